@@ -1,0 +1,61 @@
+PYTHON3 ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+CELLS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
+CI_CELLS := sg13g2_dfrbp_1
+LIBRARY := plover_typ_1p20V_25C
+CI_LIBRARY := plover_ci_typ_1p20V_25C
+
+.PHONY: all nominal test ci ci-sample refine bench clean
+
+all: nominal
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# NOMINAL LIBRARY
+nominal: $(VENV)/installed
+	$(PY) -m plover characterise --cells $(CELLS) --library $(LIBRARY) \
+		--out lib/$(LIBRARY).lib --jobs $(JOBS)
+	$(PY) -m plover unseen --library lib/$(LIBRARY).lib --cells $(CELLS) \
+		--report build/reports/unseen_$(LIBRARY).csv \
+		--summary reports/unseen_$(LIBRARY).md --jobs $(JOBS)
+	signoff run signoff/nominal.toml
+	$(PY) -m plover.report.histograms build/signoff/nominal/models/reference.typ.csv \
+		--markdown reports/kit_error_$(LIBRARY).md --plot reports/kit_error_$(LIBRARY).png \
+		--run "signoff run signoff/nominal.toml at commit $$(git describe --always --dirty) on $$(date +%F)"
+	@echo "library written to lib/$(LIBRARY).lib"
+
+# TESTS
+test: $(VENV)/installed
+	$(PY) -m pytest -q
+
+# CI SAMPLE, built afresh and judged beside the committed library
+ci-sample: $(VENV)/installed
+	$(PY) -m plover characterise --cells $(CI_CELLS) --library $(CI_LIBRARY) --config ci \
+		--out build/lib/ci/$(CI_LIBRARY).lib --jobs $(JOBS)
+
+ci: ci-sample
+	$(PY) -m plover unseen --library build/lib/ci/$(CI_LIBRARY).lib --cells $(CI_CELLS) \
+		--report build/reports/unseen_$(CI_LIBRARY).csv --jobs $(JOBS)
+	signoff run signoff/ci.toml
+	signoff run signoff/nominal.toml
+
+# Commits the CI sample after a change to the generator.
+lib/ci/$(CI_LIBRARY).lib: ci-sample
+	cp build/lib/ci/$(CI_LIBRARY).lib $@
+
+# GRID REFINEMENT, recorded in the cell cards
+refine: $(VENV)/installed
+	$(PY) -m plover refine --cells $(CELLS) --log reports/grid_$(LIBRARY).txt --jobs $(JOBS)
+
+bench: $(VENV)/installed
+	$(PY) -m plover bench --cell sg13g2_dfrbp_1 --jobs $(JOBS)
+
+clean:
+	rm -rf build

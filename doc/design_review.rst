@@ -1,0 +1,241 @@
+Design review
+=============
+
+Before any design work, the plan was given to reviewers who had no part in
+it, together with the requirements and nothing else. They worked concrete
+cases through it and reported only the faults they could show with a failing
+case, and the plan was then fixed.
+
+Rows R1 to R11 come from the first review, in which several cases were
+checked with short ngspice, OpenSTA and Yosys runs. Rows S1 to S3 come from a
+second review that read the plan and the specification without simulation.
+Rows P1 to P4 were found while the nominal library was built, by the runs
+named in each row. Where a row says "not built yet", the part that covers it
+belongs to a later step and the row is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - critical
+     - A single clock-to-Q pushout criterion served every constraint, but
+       several passing probes have no output edge to time. Removal on
+       sg13g2_dfrbp_1 passes with Q held at its reset value, disabling setup
+       on sg13g2_slgcp_1 passes with GCLK held low, and on sg13g2_dlhq_1 Q
+       already follows D before the falling GATE. On sg13g2_slgcp_1 hold, a
+       runt GCLK pulse passes the pushout test. These searches either fail
+       and drop the cell or write an optimistic value.
+     - Four named pass criteria (``edge``, ``quiet``, ``pulse``,
+       ``latch``). The cell card picks one for each constraint.
+     - tests/test_criteria.py (not built yet; constraints are the next step
+       of use case 1)
+   * - R2
+     - critical
+     - A probe that does not switch is a normal outcome of a constraint
+       search. ngspice 45 prints an error for the missed ``meas``, drops the
+       value and carries on, so the first expected failing probe became a
+       failed point. An unchecked bracket wrote its passing end even when
+       both ends failed (sg13g2_dfrbp_1 setup moves from 112.5 ps to
+       271.8 ps between two kit grid points). The 30-step cap could never be
+       reached.
+     - Each point prints an outcome flag, crossing times are printed only
+       under a guard, and every line carries its point index. Both ends of
+       a bracket are simulated and must straddle the limit, with a bounded
+       number of widenings. Bisection is capped at 16 steps, which a search
+       can reach. Brackets start from the previous supply step and never
+       from a point of the same deck.
+     - tests/test_search.py (not built yet; constraints step)
+   * - R3
+     - high
+     - The kit's 4 by 4 constraint grid is too coarse. For sg13g2_dfrbp_1
+       setup at 18.6 ps CLK slew and 142.5 ps D slew, a direct run gives
+       168.2 ps against 160.9 ps from interpolation, and the miss grows to
+       10.9 ps at 267.5 ps, against a 3 ps bound. The planned check re-ran
+       the table's own points and could not see this.
+     - Constraint grids gain points until every midpoint is within 1.5 ps
+       (about 6 by 6). The check runs at midpoints in both axes and in the
+       last interval.
+     - off-grid constraint gate in CI (not built yet; constraints step)
+   * - R4
+     - high
+     - A defect resistance at +2 sigma of the 1.20 V spread is too small.
+       On 60 samples the spread is 1.55 % at 1.20 V and 5.1 % at 0.60 V. An
+       RC-like shift of +8.6 ps moves the slope of ln(clock-to-Q) by only
+       0.6 of the scatter (0.44 by a second estimate), so the slope
+       acceptance fails on every cell. No passing check existed for the
+       dropped-resistor fault to break.
+     - The resistance is set so that the defect-free clock-to-Q at 1.20 V
+       reaches the midpoint of its tt and ss values (about +10 %, or six
+       sigma). Every defect variant is checked against this target within
+       2 %, which catches a dropped resistor.
+     - defect target check (not built yet; variants step)
+   * - R5
+     - high
+     - The CI budget priced every transient at its 1.20 V cost. With a
+       fixed 10 ps step a 0.60 V transient takes 3.2 s, nine times longer,
+       and up to 9.5 s on sg13g2_sdfbbp_1. The defect study was left out of
+       the budget, and the signoff figure of 45 CPU-s per cell-corner was
+       measured at 1.20 V only. Recomputed, CI needed about 122 minutes on
+       two cores against the 60 allowed.
+     - The window and maximum step scale with the clock-to-Q of each supply
+       step (0.58 s per transient at 0.60 V, with a delay 0.23 % lower than
+       at a 10 ps step). CI runs a 20-sample defect smoke run, and the
+       budget was recomputed. The signoff time at 0.60 V is measured before
+       the CI sample of the sweep is fixed.
+     - stage times printed by .ci/run; reports/ci_times.md from a run with
+       ``JOBS=2``
+   * - R6
+     - high
+     - The plan committed six-cell nominal and sweep libraries, while CI
+       rebuilt only sg13g2_dfrbp_1. Either ``rebuilt`` fails on every
+       landing or five cells are never tied to the generator. The 1.20 V
+       sweep step and the nominal library shared one name, and a cell
+       dropped by a full run stayed in the committed file.
+     - Distinct library names (plover_typ, plover_sweep, plover_var,
+       plover_ci). The CI sample is committed and paired with a fresh build
+       through ``rebuilt``. The nominal library carries a source fingerprint
+       that a test compares. Sweep and variant libraries are build outputs
+       with reports. A test checks that the committed cells equal the cell
+       cards less the cells left out.
+     - tests/test_libraries.py (fingerprint and committed-cell tests);
+       signoff ``[[rebuilt]]`` on lib/ci/plover_ci_typ_1p20V_25C.lib
+   * - R7
+     - critical
+     - Fmax was taken from the worst setup slack at a fixed period. With an
+       sg13g2_dlhq_1 lockup latch between two sg13g2_dfrbp_1, OpenSTA
+       borrows 0.18 ns and reports zero slack at periods of 10, 2, 1 and
+       0.6 ns, so every device gets Fmax = 1/T. With ideal clocks the delay
+       of the clock gate counts as zero.
+     - The minimum period of each device is found by bisection on the clock
+       period, with propagated clocks and no latch between flops of one
+       clock in the Fmax design. ``find_clk_min_period`` is only compared
+       with the bisection.
+     - not built yet (pipeline timing step)
+   * - R8
+     - high
+     - Mapping the pipeline in Yosys fails. ``dfflibmap`` maps every flop
+       to sg13g2_dfrbpq_1 (the smallest area) and never uses
+       sg13g2_sdfbbp_1. ``abc`` then stops with "0 cells" because no cell
+       is combinational, and Yosys exits with status 1.
+     - designs/pipeline.v is written as instances. A separate small
+       behavioural design is mapped with ``dfflibmap`` and ``clockgate``
+       onto every library, and ``abc`` is not run.
+     - not built yet (Yosys mapping check, pipeline timing step)
+   * - R9
+     - medium
+     - The full run takes about 14 hours on eight cores with fixed steps,
+       and it is not split into runs that fit a working day.
+     - Scaled time steps, and separate resumable make targets of at most
+       240 minutes each on eight cores, each with its own report.
+     - not built yet (make sweep, make variants, make study)
+   * - R10
+     - medium
+     - SET_B to Q_N on sg13g2_sdfbbp_1 has no ``when`` condition and is
+       5.6 % slower with RESET_B low than high (2.51 ns, 300 fF). Simulating
+       one side state writes the faster value and fails the slowest side
+       state rule that signoff applies.
+     - Every side state that the function allows is simulated, and the
+       slowest is written.
+     - side-state maximum in plover/measure.py, tests/test_measure.py
+       (unequal values in both orders); sdfbbp_1 itself is not built yet
+   * - R11
+     - medium
+     - The cache key left out the OSDI binaries, and the cache held parsed
+       values. Stale results survive a model rebuild or a parser fix, and a
+       fault planted in the parser is hidden by the cached values.
+     - The key includes the OSDI binaries. The cache holds raw ngspice
+       output, and parsing always runs again. CI starts with an empty cache.
+     - tests/test_runner.py (changing an included file changes the key);
+       faults not built yet
+   * - S1
+     - high
+     - Hold of a rising GATE or SCE on sg13g2_slgcp_1 was searched with
+       ``pulse``. Hold is met when the late-rising GATE keeps GCLK low, but
+       ``pulse`` passes only when GCLK rises, so the passing and failing
+       ends are swapped. A bracket check that asks only for one passing and
+       one failing end accepts this, and bisection finds the enabling setup
+       limit instead (hold written as -60 ps where setup needs 60 ps).
+     - ``pulse`` is used only for hold of a falling GATE or SCE, and
+       ``quiet`` for a rising one. Every search states which end of its
+       bracket must pass, and a bracket the other way round is a failed
+       point.
+     - not built yet (sg13g2_slgcp_1 constraints); listed in
+       signoff/pending
+   * - S2
+     - high
+     - Some defects in the pipeline cannot change Fmax. The last stage
+       (sg13g2_sdfbbp_1) feeds no flop, so a defect there lies on no setup
+       path. With the defective flop drawn evenly from the 16, that is about
+       a quarter of the defective devices. Paths through the gated stage
+       are longer by the whole clock-gate delay and mask defects elsewhere.
+     - The last stage feeds back to the first, every stage is clocked
+       through its own gate, and path delays are balanced. A test checks
+       that a defect at each permitted position lowers the Fmax of a device
+       without mismatch.
+     - not built yet (pipeline timing step); listed in signoff/pending
+   * - S3
+     - medium
+     - sg13g2_dfrbp_2 is a listed flip-flop but is not in the pipeline, so
+       no defect or Monte Carlo library is built for it and its variants
+       never reach Liberty. No check notices, because variant libraries are
+       not committed.
+     - Variant libraries are built for every listed flip-flop, and the
+       cells of each built variant library are checked against the cell
+       cards.
+     - not built yet (variants step); listed in signoff/pending
+
+   * - P1
+     - high
+     - The kit's 7 by 7 delay grid does not meet the bound between its
+       points. The first library build, checked by ``plover unseen``,
+       missed at the load midpoint 12.2 fF on four tables of
+       sg13g2_dfrbp_1, worst CLK to Q_N fall transition, 6.07 ps (8.3 %)
+       off at 135.3 ps slew. ``signoff`` found the same on sg13g2_dfrbpq_1
+       CLK to Q rise transition (+5.7 % at 1885 ps and 12.2 fF). The
+       review's figure of 0.77 of the bound was taken from the kit's own
+       tables, not from direct runs.
+     - ``plover refine`` runs every cell centre and edge midpoint, and
+       halves the slew or load interval that misses half the bound
+       (2.5 % or 1 ps) until none does. The grid is recorded in the cell
+       card.
+     - unseen-point gate in CI; reports/unseen_plover_typ_1p20V_25C.md
+   * - P2
+     - high
+     - ngspice's default charge tolerance (1e-14 C) is larger than the
+       whole charge of a 1 fF load at 1.2 V. The time step at fast edges
+       is then too coarse, and sg13g2_dfrbp_1 CLK to Q_N rise transition
+       at 174 ps and 1 fF came out 26.69 ps against 24.69 ps from
+       ``signoff`` (+8.1 %, a grid point).
+     - Every template sets ``chgtol=1e-16``. The same point then gives
+       24.72 ps, and a transient runs about a third faster.
+     - ``signoff`` arcs check on both cells
+   * - P3
+     - medium
+     - Two plover processes sharing ``build/runs/workerN`` overwrite each
+       other's deck and output. This happened when a second process ran
+       during grid refinement.
+     - Run folders are named by process and worker.
+     - tests/test_runner.py (worker folder)
+   * - P4
+     - low
+     - ``signoff`` loads every output of a cell with the point's load. A
+       deck that loads only the measured output differs by about 1 %
+       (sg13g2_dfrbp_1 CLK to Q at 2.51 ns and 300 fF, 1358 ps with Q_N
+       open against 1345 ps with both loaded).
+     - Every output carries the point's load, so one transient times both
+       outputs.
+     - ``signoff`` arcs check
+
+The first review found the rest of the plan sound. The chain from deck to
+NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time
+conventions match what OpenSTA reads. The pin-level receiver capacitance
+group is correct. A 30-point CCS vector meets the 3 % charge bound, and a
+0.5 ps bisection step is fine enough for the 3 ps constraint bound. Its
+finding that the kit's 7 by 7 delay grid stays within the bound between
+points (worst 0.77 of it) does not hold against direct runs (row P1).

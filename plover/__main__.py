@@ -1,0 +1,5 @@
+import sys
+
+from plover.cli import main
+
+sys.exit(main())

@@ -1,0 +1,142 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CARD_DIR = Path(__file__).resolve().parent.parent / "cells"
+
+
+class CardError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    cases: dict                    # output edge ("rise", "fall") -> case name
+    when: str | None = None
+    sdf_cond: str | None = None
+    left_out: str | None = None    # reason and measured error of an arc kept out of the library
+
+    @property
+    def name(self):
+        return f"{self.related_pin}-{self.pin}"
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    init: tuple                    # steps, each a dict pin -> 0 or 1
+    sides: tuple                   # side states, each a dict pin -> 0 or 1; () for one state
+    edge_pin: str
+    edge: str                      # "rise" or "fall"
+
+
+@dataclass
+class Card:
+    cell: str
+    pins: dict
+    ff: dict
+    arcs: list
+    cases: dict
+    step_ns: float
+    edge_ps: float
+    capacitance_states: list
+    grid: dict = field(default_factory=dict)
+    path: Path | None = None
+
+    @property
+    def inputs(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
+
+    @property
+    def outputs(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
+
+    def outputs_of(self, case_name):
+        found = {}
+        for arc in self.arcs:
+            for edge, name in arc.cases.items():
+                if name != case_name:
+                    continue
+                if found.get(arc.pin, edge) != edge:
+                    raise CardError(f"{self.cell}: case {case_name} gives {arc.pin} two edges")
+                found[arc.pin] = edge
+        return found
+
+
+def parse_levels(text, pins, where):
+    levels = {}
+    for word in text.split():
+        name, _, value = word.partition("=")
+        if name not in pins or value not in ("0", "1"):
+            raise CardError(f"{where}: cannot read '{word}'")
+        levels[name] = int(value)
+    return levels
+
+
+def load_card(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CardError(f"{path}: {error}") from None
+    try:
+        return build_card(data, path)
+    except KeyError as error:
+        raise CardError(f"{path}: missing key {error}") from None
+
+
+def build_card(data, path):
+    cell = data["cell"]
+    pins = data["pins"]
+    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    stimulus = data["stimulus"]
+
+    cases = {}
+    for name, entry in data["case"].items():
+        where = f"{path}: case {name}"
+        edge_pin, _, edge = entry["edge"].partition("=")
+        if edge_pin not in inputs or edge not in ("rise", "fall"):
+            raise CardError(f"{where}: bad edge '{entry['edge']}'")
+        init = tuple(parse_levels(step, inputs, where) for step in entry["init"])
+        sides = tuple(parse_levels(step, inputs, where) for step in entry.get("sides", []))
+        if any(edge_pin in side for side in sides):
+            raise CardError(f"{where}: a side state names the measured pin")
+        cases[name] = Case(name, init, sides, edge_pin, edge)
+
+    arcs = []
+    for entry in data["arc"]:
+        edges = {edge: entry[edge] for edge in ("rise", "fall") if edge in entry}
+        if not edges:
+            raise CardError(f"{path}: arc {entry['related_pin']}-{entry['pin']} has no case")
+        for case_name in edges.values():
+            if case_name not in cases:
+                raise CardError(f"{path}: unknown case {case_name}")
+        if ("when" in entry) != ("sdf_cond" in entry):
+            raise CardError(f"{path}: arc {entry['related_pin']}-{entry['pin']} needs both "
+                            f"when and sdf_cond")
+        arcs.append(Arc(entry["pin"], entry["related_pin"], entry["timing_type"],
+                        entry["timing_sense"], edges, entry.get("when"), entry.get("sdf_cond"),
+                        entry.get("left_out")))
+
+    states = [parse_levels(text, inputs, f"{path}: capacitance")
+              for text in data["capacitance"]["states"]]
+    card = Card(cell, pins, data.get("ff", {}), arcs, cases, float(stimulus["step_ns"]),
+                float(stimulus["edge_ps"]), states, data.get("grid", {}), path)
+    for case_name in cases:
+        card.outputs_of(case_name)
+    return card
+
+
+def find_card(cell, directory=CARD_DIR):
+    path = Path(directory) / f"{cell}.toml"
+    if not path.exists():
+        raise CardError(f"no cell card for {cell} in {directory}")
+    return load_card(path)
+
+
+def all_cards(directory=CARD_DIR):
+    return [load_card(path) for path in sorted(Path(directory).glob("*.toml"))]

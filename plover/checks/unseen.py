@@ -1,0 +1,172 @@
+import csv
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from plover.deck import NOMINAL, arc_deck
+from plover.measure import gather, split_points
+from plover.table import Table, TableError
+
+DELAY_SHARE = 0.05                 # accuracy bound on unseen points: 5 % or 2 ps
+DELAY_FLOOR_NS = 0.002
+REFINE_SHARE = 0.025               # grid refinement aims at half of it
+REFINE_FLOOR_NS = 0.001
+TABLE_KINDS = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1),
+               "cell_fall": ("fall", 0), "fall_transition": ("fall", 1)}
+
+
+@dataclass
+class Miss:
+    cell: str
+    arc: str
+    kind: str
+    slew: float
+    load: float
+    table: float
+    direct: float
+
+    @property
+    def error(self):
+        return abs(self.table - self.direct)
+
+
+def allowed(direct, share=DELAY_SHARE, floor=DELAY_FLOOR_NS):
+    return max(share * abs(direct), floor)
+
+
+def offgrid_points(index_1, index_2):
+    """Centres of every grid cell, and four points inside the last cell of both axes."""
+    points = []
+    for i, j in itertools.product(range(len(index_1) - 1), range(len(index_2) - 1)):
+        points.append(((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2))
+    x0, x1 = index_1[-2], index_1[-1]
+    y0, y1 = index_2[-2], index_2[-1]
+    for u, v in itertools.product((0.25, 0.75), (0.25, 0.75)):
+        points.append((x0 + u * (x1 - x0), y0 + v * (y1 - y0)))
+    return [(round(x, 6), round(y, 7)) for x, y in points]
+
+
+def compare(table, direct, share=DELAY_SHARE, floor=DELAY_FLOOR_NS):
+    """Rows of (slew, load, table value, direct value, error, bound) for every direct point."""
+    rows = []
+    for (x, y), value in sorted(direct.items()):
+        interpolated = table.lookup(x, y)
+        rows.append((x, y, interpolated, value, abs(interpolated - value),
+                     allowed(value, share, floor)))
+    return rows
+
+
+def worst(rows):
+    """The row with the largest error over its bound; None for no rows."""
+    best = None
+    for row in rows:
+        if best is None or row[4] / row[5] > best[4] / best[5]:
+            best = row
+    return best
+
+
+def direct_runs(card, kit, runner, points, corner=NOMINAL):
+    decks = []
+    for name, case in card.cases.items():
+        for side, chunk in split_points(points, len(case.sides)):
+            decks.append(arc_deck(card, name, chunk, kit, corner, side=side))
+    return runner.run(decks)
+
+
+def direct_figures(card, results, corner=NOMINAL):
+    """(arc name, table kind) -> {(slew, load): slowest value}, plus failures."""
+    figures = {}
+    failures = [failure for result in results for failure in result.failures]
+    for arc in card.arcs:
+        for edge, case_name in arc.cases.items():
+            collected, problems = gather(results, card, case_name, arc.pin, edge, corner.vdd)
+            failures.extend(problems)
+            nsides = max(1, len(card.cases[case_name].sides))
+            for kind, (kind_edge, column) in TABLE_KINDS.items():
+                if kind_edge != edge:
+                    continue
+                figures[(arc.name, kind)] = {
+                    point: max(item[column] for item in values)
+                    for point, values in collected.items() if len(values) == nsides}
+    return figures, failures
+
+
+def check_cell(card, tables, kit, runner, corner=NOMINAL, share=DELAY_SHARE,
+               floor=DELAY_FLOOR_NS):
+    """tables: (arc name, kind) -> Table read from the library. Returns report rows and failures."""
+    grids = {(table.index_1, table.index_2) for table in tables.values()}
+    points = sorted({p for grid in grids for p in offgrid_points(*grid)})
+    results = direct_runs(card, kit, runner, points, corner)
+    figures, failures = direct_figures(card, results, corner)
+    report = []
+    for key, table in sorted(tables.items()):
+        direct = {p: v for p, v in figures.get(key, {}).items()
+                  if p in offgrid_points(table.index_1, table.index_2)}
+        expected = offgrid_points(table.index_1, table.index_2)
+        if len(direct) != len(expected):
+            failures.append(f"{card.cell} {key[0]} {key[1]}: {len(expected) - len(direct)} "
+                            f"unseen points have no direct run")
+        try:
+            rows = compare(table, direct, share, floor)
+        except TableError as error:
+            failures.append(f"{card.cell} {key[0]} {key[1]}: {error}")
+            continue
+        report += [(card.cell, key[0], key[1]) + row for row in rows]
+    return report, failures
+
+
+def write_report(path, rows):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "arc", "table", "slew_ns", "load_pf", "table_ns", "direct_ns",
+                         "error_ns", "bound_ns"])
+        for row in rows:
+            writer.writerow([f"{v:.6g}" if isinstance(v, float) else v for v in row])
+
+
+def table_from_liberty(group):
+    index_1 = [float(v) for v in str(group["index_1"][0]).strip('"').split(",")]
+    index_2 = [float(v) for v in str(group["index_2"][0]).strip('"').split(",")]
+    values = group.get_array("values")
+    return Table(index_1, index_2, values)
+
+
+def library_tables(path):
+    """cell -> {(arc name, kind): Table} for every delay and transition table of a library."""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    except Exception as error:
+        raise TableError(f"{path}: cannot parse: {str(error).splitlines()[0]}") from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        tables = found.setdefault(str(cell.args[0]).strip('"'), {})
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                for kind in TABLE_KINDS:
+                    for group in timing.get_groups(kind):
+                        tables[(f"{related}-{pin_name}", kind)] = table_from_liberty(group)
+    return found
+
+
+def summary(rows, title, run):
+    """Markdown table of the worst error of every table, for reports/."""
+    by_table = {}
+    for row in rows:
+        by_table.setdefault(row[:3], []).append(row[3:])
+    lines = [f"# {title}", "", run, "",
+             "| Cell | Arc | Table | Points | Worst error | At slew, load | Bound | Result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (cell, arc, kind), table_rows in sorted(by_table.items()):
+        x, y, _, direct, error, bound = worst(table_rows)
+        result = "miss" if error > bound else "pass"
+        lines.append(f"| {cell} | {arc} | {kind} | {len(table_rows)} | {error * 1000:.2f} ps "
+                     f"({error / abs(direct) * 100:.2f} %) | {x:g} ns, {y:g} pF | "
+                     f"{bound * 1000:.2f} ps | {result} |")
+    return "\n".join(lines) + "\n"

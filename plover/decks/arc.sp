@@ -1,0 +1,60 @@
+* @TITLE@
+.lib cornerMOSlv.lib @SECTION@
+.include @NETLIST@
+.param vdd=@VDD@ slew=@SLEW0@ cload=@LOAD0@ @SIDE_PARAMS@
+.temp @TEMP@
+.option method=gear chgtol=1e-16
+
+* SUPPLIES
+VVDD vdd 0 {vdd}
+VVSS vss 0 0
+
+* STIMULUS
+@SOURCES@
+
+* CELL AND LOADS
+X1 @PORTS@ @CELL@
+@LOADS@
+
+.control
+set num_threads=1
+compose slews values @SLEWS@
+compose loads values @LOADS_F@
+@SIDE_VECTORS@
+let n = 0
+while n < @NPOINTS@
+  echo "point = $&n"
+  let s = slews[n]
+  let c = loads[n]
+  alterparam slew = $&s
+  alterparam cload = $&c
+@SIDE_ALTER@
+  reset
+  let tedge = @TEDGE@
+  let tstop = tedge + s/@SWING@ + @SETTLE@ + c*@PER_FARAD@
+
+  * The window doubles at most twice while an output has not settled.
+  let tries = 0
+  while tries < 3
+    tran @TSTEP@ $&tstop 0 @TMAX@
+@MEAS_END@
+    if @SETTLED@
+      let tries = 3
+    else
+      let tries = tries + 1
+      let tstop = 2*tstop
+      if tries < 3
+        destroy all
+      end
+    end
+  end
+
+  meas tran tin when v(@INPUT@)=@VHALF@ @IN_DIR@=1 td=$&tedge
+  echo "tin[$&n] = $&tin"
+@MEAS@
+  destroy all
+  let n = n + 1
+end
+quit
+.endc
+.end

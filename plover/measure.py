@@ -1,0 +1,183 @@
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from plover.deck import NOMINAL, SETTLED_SHARE, arc_deck, pincap_deck, spice_name
+from plover.runner import Failure
+from plover.table import Table
+
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+
+@dataclass
+class ArcTables:
+    arc: object
+    tables: dict = field(default_factory=dict)   # "cell_rise", "rise_transition", ... -> Table
+
+
+@dataclass
+class CellResult:
+    card: object
+    corner: object
+    grid: tuple
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)   # pin -> dict of pF figures
+    failures: list = field(default_factory=list)
+    results: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures
+
+
+def cell_grid(card, kit, corner=NOMINAL):
+    recorded = card.grid.get(corner.name)
+    if recorded:
+        return tuple(recorded["slew"]), tuple(recorded["load"])
+    template = kit.header().templates[DELAY_TEMPLATE]
+    return tuple(template.indices[0]), tuple(template.indices[1])
+
+
+# POINT FIGURES
+def edge_figures(values, pin, edge, vdd, derate=1.0):
+    name = spice_name(pin)
+    final = values[f"vend_{name}"]
+    target = vdd if edge == "rise" else 0.0
+    if abs(final - target) > SETTLED_SHARE * vdd:
+        return None, f"{pin} ends at {final:.4g} V, not at its {edge} rail"
+    delay = values[f"tmid_{name}"] - values["tin"]
+    if edge == "rise":
+        slew = values[f"thigh_{name}"] - values[f"tlow_{name}"]
+    else:
+        slew = values[f"tlow_{name}"] - values[f"thigh_{name}"]
+    if slew <= 0:
+        return None, f"{pin} {edge} slew is {slew:.4g} s"
+    return (delay * 1e9, slew * derate * 1e9), None
+
+
+def slowest(figures):
+    # figures: per side state (delay, slew); the slowest delay and the slowest slew are written
+    delays = [item[0] for item in figures]
+    slews = [item[1] for item in figures]
+    return max(delays), max(slews)
+
+
+def point_figures(result, pin, edge, vdd):
+    collected = {}
+    failures = []
+    for index, (point, values) in enumerate(zip(result.deck.points, result.values)):
+        if values is None:
+            continue
+        figures, problem = edge_figures(values, pin, edge, vdd, result.deck.meta["derate"])
+        if problem:
+            failures.append(Failure(result.deck.name, result.key, index, problem))
+            continue
+        collected.setdefault((point["slew"], point["load"]), []).append(figures)
+    return collected, failures
+
+
+# CELL
+CHUNK = 24                         # points per deck, so one case spreads over several workers
+
+
+def split_points(points, sides):
+    count = -(-len(points) // CHUNK)
+    bounds = [round(k * len(points) / count) for k in range(count + 1)]
+    chunks = []
+    for side in range(max(1, sides)):
+        for start, end in zip(bounds, bounds[1:]):
+            chunks.append((side, points[start:end]))
+    return chunks
+
+
+def case_decks(card, kit, points, corner=NOMINAL):
+    decks = []
+    for name, case in card.cases.items():
+        for side, chunk in split_points(points, len(case.sides)):
+            decks.append(arc_deck(card, name, chunk, kit, corner, side=side))
+    return decks
+
+
+def gather(results, card, case_name, pin, edge, vdd):
+    collected = {}
+    failures = []
+    for result in results:
+        meta = result.deck.meta
+        if meta["card"] != card.cell or meta["case"] != case_name:
+            continue
+        part, problems = point_figures(result, pin, edge, vdd)
+        failures.extend(problems)
+        for point, figures in part.items():
+            collected.setdefault(point, []).extend(figures)
+    return collected, failures
+
+
+def arc_tables(card, results, slews, loads, vdd):
+    entries = []
+    failures = []
+    points = list(itertools.product(slews, loads))
+    for arc in card.arcs:
+        entry = ArcTables(arc)
+        for edge, case_name in arc.cases.items():
+            collected, problems = gather(results, card, case_name, arc.pin, edge, vdd)
+            failures.extend(problems)
+            nsides = max(1, len(card.cases[case_name].sides))
+            if any(len(collected.get(point, [])) != nsides for point in points):
+                continue
+            delay = np.empty((len(slews), len(loads)))
+            slew = np.empty_like(delay)
+            for (i, x), (j, y) in itertools.product(enumerate(slews), enumerate(loads)):
+                delay[i, j], slew[i, j] = slowest(collected[(x, y)])
+            entry.tables[f"cell_{edge}"] = Table(slews, loads, delay)
+            entry.tables[f"{edge}_transition"] = Table(slews, loads, slew)
+        entries.append(entry)
+    return entries, failures
+
+
+def pin_capacitance(result, vdd):
+    rise = [-values["qrise"] / vdd * 1e12 for values in result.values]
+    fall = [values["qfall"] / vdd * 1e12 for values in result.values]
+    if min(rise) <= 0 or min(fall) <= 0:
+        return None
+    return {"rise": float(np.mean(rise)), "fall": float(np.mean(fall)),
+            "rise_range": (min(rise), max(rise)), "fall_range": (min(fall), max(fall))}
+
+
+def characterise(cards, kit, runner, corner=NOMINAL):
+    plans = {}
+    decks = []
+    for card in cards:
+        slews, loads = cell_grid(card, kit, corner)
+        points = list(itertools.product(slews, loads))
+        arcs = case_decks(card, kit, points, corner)
+        caps = [pincap_deck(card, pin, kit, corner) for pin in card.inputs]
+        plans[card.cell] = (slews, loads, arcs, caps)
+        decks += arcs + caps
+    finished = dict(zip((deck.name for deck in decks), runner.run(decks)))
+
+    cells = []
+    for card in cards:
+        slews, loads, arcs, caps = plans[card.cell]
+        results = [finished[deck.name] for deck in arcs]
+        cell = CellResult(card, corner, (slews, loads), results=results)
+        for result in results:
+            cell.failures.extend(result.failures)
+        cell.arcs, problems = arc_tables(card, results, slews, loads, corner.vdd)
+        cell.failures.extend(problems)
+        for deck in caps:
+            result = finished[deck.name]
+            cell.failures.extend(result.failures)
+            if not result.ok:
+                continue
+            figures = pin_capacitance(result, corner.vdd)
+            if figures is None:
+                cell.failures.append(Failure(deck.name, result.key, None,
+                                             f"{deck.meta['pin']} draws charge of the wrong sign"))
+                continue
+            cell.capacitance[deck.meta["pin"]] = figures
+        if any(len(entry.tables) != 2 * len(entry.arc.cases) for entry in cell.arcs):
+            if not cell.failures:
+                cell.failures.append(Failure(card.cell, "", None, "an arc has no table"))
+        cells.append(cell)
+    return cells

@@ -1,0 +1,91 @@
+import re
+from dataclasses import replace
+
+import pytest
+from liberty.parser import parse_liberty
+
+from plover.cards import find_card
+from plover.checks.unseen import library_tables
+from plover.deck import NOMINAL
+from plover.kit import Kit
+from plover.liberty import write_library
+from plover.measure import ArcTables, CellResult
+from plover.table import Table
+
+SLEWS = (0.0186, 0.2, 2.5074)
+LOADS = (0.001, 0.05, 0.3)
+
+
+def fake_cell(card):
+    cell = CellResult(card, NOMINAL, (SLEWS, LOADS))
+    for number, arc in enumerate(card.arcs):
+        entry = ArcTables(arc)
+        for edge in arc.cases:
+            # corners all differ, and rows follow the slew index
+            values = [[0.1 * number + i + 0.01 * j + (0.5 if edge == "fall" else 0)
+                       for j in range(3)] for i in range(3)]
+            entry.tables[f"cell_{edge}"] = Table(SLEWS, LOADS, values)
+            entry.tables[f"{edge}_transition"] = Table(SLEWS, LOADS, values)
+        cell.arcs.append(entry)
+    for pin in card.inputs:
+        cell.capacitance[pin] = {"rise": 0.0021, "fall": 0.0019, "rise_range": (0.002, 0.0022),
+                                 "fall_range": (0.0018, 0.002)}
+    return cell
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    kit = Kit()
+    card = find_card("sg13g2_dfrbp_1")
+    card.arcs[3] = replace(card.arcs[3], left_out="test")
+    path = tmp_path_factory.mktemp("lib") / "test.lib"
+    write_library(path, [fake_cell(card)], kit, NOMINAL, "plover_test_1p20V_25C", "test",
+                  "0123456789abcdef")
+    return path, card
+
+
+def test_header_follows_the_kit(written):
+    path, _ = written
+    library = parse_liberty(path.read_text())
+    assert str(library["time_unit"]).strip('"') == "1ns"
+    assert float(library["slew_lower_threshold_pct_rise"]) == 20
+    assert float(library["slew_derate_from_library"]) == 1
+    assert float(library["nom_voltage"]) == 1.2
+    assert library.get_groups("operating_conditions")[0]["voltage"] == 1.2
+    assert "fingerprint: 0123456789abcdef" in path.read_text()[:300]
+
+
+def test_every_signal_pin_names_its_supplies(written):
+    path, _ = written
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    assert {str(g.args[0]) for g in cell.get_groups("pg_pin")} == {"VDD", "VSS"}
+    for pin in cell.get_groups("pin"):
+        assert str(pin["related_power_pin"]) == "VDD"
+        assert str(pin["related_ground_pin"]) == "VSS"
+
+
+def test_tables_are_read_back_in_slew_then_load_order(written):
+    path, card = written
+    tables = library_tables(path)["sg13g2_dfrbp_1"]
+    table = tables[("CLK-Q", "cell_rise")]
+    assert table.lookup(2.5074, 0.001) == pytest.approx(2.0)
+    assert table.lookup(0.0186, 0.3) == pytest.approx(0.02)
+    assert tables[("CLK-Q", "cell_fall")].lookup(0.0186, 0.001) == pytest.approx(0.5)
+
+
+def test_when_sdf_cond_and_left_out_arc(written):
+    path, card = written
+    text = path.read_text()
+    assert text.count('when : "RESET_B";') == 2
+    assert text.count("sdf_cond : \"RESET_B == 1'b1\";") == 2
+    assert card.arcs[3].name == "RESET_B-Q_N"
+    assert ("RESET_B-Q_N", "cell_rise") not in library_tables(path)["sg13g2_dfrbp_1"]
+    assert len(re.findall(r"timing_type : preset;", text)) == 0
+
+
+def test_capacitance_is_written_in_pf(written):
+    path, _ = written
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert float(pins["D"]["rise_capacitance"]) == pytest.approx(0.0021)
+    assert float(pins["D"]["capacitance"]) == pytest.approx(0.002)

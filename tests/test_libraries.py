@@ -1,0 +1,82 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from plover.cards import all_cards
+from plover.liberty import fingerprint
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
+
+
+# Each configured library, or its committed copy where signoff pairs a fresh build with one.
+def committed_libraries():
+    for config in CONFIGS:
+        data = tomllib.loads(config.read_text())
+        for corner in data["corner"]:
+            for pattern in corner["lib"]:
+                for rebuilt in data.get("rebuilt", []):
+                    if rebuilt["built"] == pattern:
+                        pattern = rebuilt["committed"]
+                yield config, data, corner, pattern
+
+
+def library_path(pattern):
+    paths = sorted(ROOT.glob(pattern))
+    assert len(paths) == 1, f"{pattern} matches {len(paths)} files"
+    return paths[0]
+
+
+def left_out(config_name, corner_name):
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    found = set()
+    for row in rows:
+        match = re.match(rf"^{re.escape(config_name)}:liberty:(\w+)/{corner_name}/present\s", row)
+        if match:
+            found.add(match.group(1))
+    return found
+
+
+def cells_in(path):
+    return re.findall(r"^\s*cell \((\w+)\)", path.read_text(), flags=re.MULTILINE)
+
+
+LIBRARIES = list(committed_libraries())
+
+
+@pytest.mark.parametrize("config, data, corner, pattern", LIBRARIES,
+                         ids=[f"{c.stem}-{Path(p).name}" for c, _, _, p in LIBRARIES])
+def test_committed_cells_are_the_configured_cells_less_those_left_out(config, data, corner,
+                                                                      pattern):
+    path = library_path(pattern)
+    expected = set(data["library"]["cells"]) - left_out(config.stem, corner["name"])
+    assert sorted(cells_in(path)) == sorted(expected)
+
+
+@pytest.mark.parametrize("config, data, corner, pattern", LIBRARIES,
+                         ids=[f"{c.stem}-{Path(p).name}" for c, _, _, p in LIBRARIES])
+def test_committed_library_matches_its_sources(config, data, corner, pattern):
+    path = library_path(pattern)
+    head = path.read_text()[:2000]
+    match = re.search(r"fingerprint: (\w+)", head)
+    assert match, f"{path.name} has no fingerprint"
+    assert match.group(1) == fingerprint(), (
+        f"{path.name} was built from other sources: rebuild it (make, or make lib/ci/...)")
+    assert re.search(r"command: plover characterise ", head)
+
+
+def test_nominal_configuration_covers_every_card():
+    data = tomllib.loads((ROOT / "signoff" / "nominal.toml").read_text())
+    assert sorted(data["library"]["cells"]) == sorted(card.cell for card in all_cards())
+
+
+def test_fingerprint_follows_the_sources(tmp_path):
+    for folder in ("cells", "plover/decks"):
+        (tmp_path / folder).mkdir(parents=True)
+    (tmp_path / "cells" / "a.toml").write_text("cell = 'a'\n")
+    (tmp_path / "plover" / "deck.py").write_text("x = 1\n")
+    before = fingerprint(tmp_path)
+    (tmp_path / "plover" / "deck.py").write_text("x = 2\n")
+    assert fingerprint(tmp_path) != before

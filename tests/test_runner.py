@@ -1,0 +1,162 @@
+import os
+import stat
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from plover import runner as runner_module
+from plover.deck import Deck
+from plover.runner import Runner, deck_key, inputs_digest, parse_output
+
+
+def deck(count=3, fields=("delay",), expected=()):
+    return Deck("test", "* test\n", [{} for _ in range(count)], fields, expected)
+
+
+def lines(*blocks):
+    return "\n".join(blocks) + "\n"
+
+
+# PARSING
+def test_clean_output():
+    values, failures = parse_output(deck(2), lines("point = 0", "delay[0] = 1.5e-10",
+                                                   "point = 1", "delay[1] = 2E-10"), "k")
+    assert failures == []
+    assert values == [{"delay": 1.5e-10}, {"delay": 2e-10}]
+
+
+def test_error_line_fails_its_point_only():
+    text = lines("point = 0", "delay[0] = 1e-10", "point = 1",
+                 "Error: measure  delay  when(WHEN) : out of interval", "delay[1] = ",
+                 "point = 2", "delay[2] = 3e-10")
+    values, failures = parse_output(deck(), text, "k")
+    assert values[0] == {"delay": 1e-10} and values[2] == {"delay": 3e-10}
+    assert values[1] is None
+    assert [f.point for f in failures] == [1]
+    assert "out of interval" in failures[0].message
+
+
+def test_expected_error_is_an_outcome():
+    text = lines("point = 0", "Error: measure  probe  when(WHEN) : out of interval",
+                 "delay[0] = 1e-10")
+    values, failures = parse_output(deck(1, expected=(r"measure\s+probe",)), text, "k")
+    assert failures == [] and values == [{"delay": 1e-10}]
+    values, failures = parse_output(deck(1, expected=(r"measure\s+other",)), text, "k")
+    assert values == [None] and failures
+
+
+def test_missing_indexed_line_fails_the_point():
+    values, failures = parse_output(deck(2), lines("point = 0", "delay[0] = 1e-10",
+                                                   "point = 1"), "k")
+    assert values[1] is None and failures[0].point == 1
+    assert "no value for delay" in failures[0].message
+
+
+@pytest.mark.parametrize("text", ["nan", "NaN", "inf", "-inf", "1.2.3", ""])
+def test_non_finite_or_garbled_value_fails(text):
+    values, failures = parse_output(deck(1), lines("point = 0", f"delay[0] = {text}"), "k")
+    assert values == [None] and failures[0].point == 0
+
+
+def test_value_under_the_wrong_point_fails_the_deck():
+    values, failures = parse_output(deck(2), lines("point = 0", "delay[1] = 1e-10"), "k")
+    assert any(f.point is None for f in failures)
+
+
+def test_error_before_any_point_fails_the_deck():
+    text = lines("Error: Library psp103.osdi couldn't be loaded!", "point = 0", "delay[0] = 1")
+    values, failures = parse_output(deck(1), text, "k")
+    assert failures[0].point is None
+
+
+# CACHE KEY
+def test_key_follows_every_included_file_and_version(tmp_path):
+    files = []
+    for name in ("cells.spice", "models.lib", ".spiceinit", "psp103.osdi"):
+        path = tmp_path / name
+        path.write_bytes(b"original " + name.encode())
+        files.append(path)
+    base = inputs_digest(files, "ngspice-45")
+    assert inputs_digest(files, "ngspice-44") != base
+    for path in files:
+        saved = path.read_bytes()
+        path.write_bytes(saved + b" ")
+        assert inputs_digest(files, "ngspice-45") != base, path.name
+        path.write_bytes(saved)
+    assert inputs_digest(files, "ngspice-45") == base
+    assert deck_key("deck a", base) != deck_key("deck b", base)
+    assert deck_key("deck a", base) != deck_key("deck a", inputs_digest(files[:-1], "ngspice-45"))
+
+
+# PROCESS HANDLING
+@dataclass
+class FakeKit:
+    root: Path
+
+    name = "ihp-sg13g2"
+
+    @property
+    def pdk_root(self):
+        return self.root
+
+    @property
+    def spiceinit(self):
+        return self.root / ".spiceinit"
+
+    def input_files(self):
+        return [self.spiceinit]
+
+
+def fake_ngspice(tmp_path, body):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      'if [ "$1" = "--version" ]; then echo "** ngspice-45 : fake"; exit 0; fi\n'
+                      f'echo run >> "{tmp_path}/calls"\n' + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return script
+
+
+@pytest.fixture
+def kit(tmp_path):
+    (tmp_path / ".spiceinit").write_text("* init\n")
+    return FakeKit(tmp_path)
+
+
+def calls(tmp_path):
+    path = tmp_path / "calls"
+    return len(path.read_text().splitlines()) if path.exists() else 0
+
+
+def test_non_zero_exit_fails_every_point_after_bounded_retries(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(tmp_path, 'echo "point = 0"\n'
+                                                                   'echo "delay[0] = 1"\nexit 1\n')))
+    runner = Runner(kit, tmp_path / "build", jobs=1)
+    (result,) = runner.run([deck(1)])
+    assert result.values == [None]
+    assert "exited 1" in result.failures[0].message
+    assert calls(tmp_path) == 1 + runner_module.RETRIES
+    assert not any((tmp_path / "build" / "cache").iterdir())
+
+
+def test_good_run_is_cached_and_parsed_again(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
+        tmp_path, 'echo "point = 0"\necho "delay[0] = 1.5e-10"\n')))
+    runner = Runner(kit, tmp_path / "build", jobs=2)
+    first, = runner.run([deck(1)])
+    second, = runner.run([deck(1)])
+    assert first.values == second.values == [{"delay": 1.5e-10}]
+    assert not first.cached and second.cached
+    assert calls(tmp_path) == 1
+    entry = tmp_path / "build" / "cache" / first.key
+    assert (entry / "output.txt").read_text().startswith("point = 0")
+
+
+def test_worker_folder_gets_the_spiceinit_and_one_thread(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
+        tmp_path, 'echo "point = 0"\necho "delay[0] = $OMP_NUM_THREADS"\n'
+                  'test -f .spiceinit || echo "Error: no spiceinit"\n')))
+    runner = Runner(kit, tmp_path / "build", jobs=1)
+    (result,) = runner.run([deck(1)])
+    assert result.ok and result.values == [{"delay": 1.0}]
+    assert os.path.exists(tmp_path / "build" / "runs" / f"{os.getpid()}-worker0" / ".spiceinit")

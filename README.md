@@ -1,0 +1,89 @@
+# PLOVER
+
+PLOVER characterises sequential cells of the IHP SG13G2 standard-cell library in ngspice 45 and
+writes Liberty models of them that OpenSTA and Yosys read. Every table comes from our own
+transistor-level runs of the kit's netlists. The kit's typical Liberty is read only for its header
+conventions (units, thresholds, slew derate, operating conditions and index values) and as the
+reference that `signoff` compares our tables with.
+
+The libraries feed a defect-aware timing study: per-supply libraries, Monte Carlo and
+resistive-open variants, and an OpenSTA Fmax(Vdd) study that selects a small set of supply
+voltages. This release holds the first part of it, the nominal NLDM library of two flip-flops.
+
+## Set-up
+
+On a machine with the tools below, two commands do all the set-up:
+
+```
+make          # characterise, check and sign off lib/plover_typ_1p20V_25C.lib
+make test     # run the tests
+```
+
+Both create the Python environment in `.venv` from `pyproject.toml` on first use.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation |
+| IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`) | netlists, `cornerMOSlv.lib`, `.spiceinit`, typical Liberty header, LEF |
+| `signoff` | the project's sign-off; it runs OpenSTA and Yosys on our libraries and simulates again |
+| Python 3.11 or newer with `venv`, GNU make | the package and its tests |
+
+`signoff` is the sign-off tool this project needs. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
+
+Every package that the specification names is served and used as named: numpy, scipy, pandas,
+matplotlib, liberty-parser, scikit-learn and pytest.
+
+## Flow
+
+| Command | What it does |
+|---|---|
+| `plover characterise` | renders the decks of each cell card, runs ngspice, fits the tables and writes one library |
+| `plover unseen` | runs ngspice at points the grid never saw and compares them with the library's bilinear interpolation |
+| `plover refine` | adds grid points until interpolation at every interval midpoint is within half the accuracy bound, and records the grid in the cell card |
+| `plover bench` | times one cell's characterisation from an empty cache |
+
+A cell card (`cells/*.toml`) names the pins, the `ff` group, the arcs with their `timing_type`,
+`timing_sense` and `when`, and the stimulus cases. A case is a list of input steps that puts the cell
+in its starting state, optional side states, and the measured edge. An arc is simulated in every side
+state that its case lists, and the slowest delay and slowest transition are written.
+
+A deck template (`plover/decks/`) is rendered once per group of points. It loads the models and
+the cell once, loops over its points in `.control` with `alterparam` and `reset`, and prints each
+result as `name[point] = value`. ngspice runs with one thread, each worker in its own folder
+under `build/runs/` with a copy of the kit's `.spiceinit`. The raw output is cached in
+`build/cache/` under a hash of the deck, every file it includes, the OSDI binaries and the
+ngspice version, and it is parsed again on every run. A point that fails gets no value, its
+table is not written and its cell leaves the library, with a row for `signoff/pending`.
+
+Inputs are straight ramps whose 20 % to 80 % time is the slew index. Every output carries the
+load of the point. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's header.
+
+## Make targets
+
+| Target | Work |
+|---|---|
+| `make` | the nominal library of both cells at tt, 1.20 V, 25 C, its unseen-point gate and `signoff run signoff/nominal.toml` |
+| `make test` | pytest |
+| `make ci` | the CI sample (sg13g2_dfrbp_1 alone), built afresh, its gate and both sign-off runs |
+| `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
+| `make refine` | grid refinement, written into the cell cards |
+| `make bench` | ngspice transients, their CPU time and the wall time of characterising sg13g2_dfrbp_1 |
+
+`JOBS` sets the number of ngspice workers (default: the machine's cores). `.ci/run` installs what
+it needs, runs `make test`, builds the CI sample with an empty cache and `JOBS=2`, and runs both
+sign-off configurations whole.
+
+## Libraries
+
+| File | Cells | Content |
+|---|---|---|
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbpq_1 | NLDM delay and transition, pin capacitance |
+| `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample, paired with a fresh build by `signoff`'s `rebuilt` check |
+
+Each library begins with a comment that names its generator, the command that made it and a
+fingerprint of the cell cards, deck templates and measurement, fitting and writing code. A test
+fails when the fingerprint no longer matches the sources.
+
+Open items, including every cell, arc, use case and planted fault not built yet, are listed in
+`signoff/pending`. Design review findings are kept in `doc/design_review.rst`.
