@@ -55,7 +55,8 @@ refine: $(VENV)/installed
 	$(PY) -m plover refine --cells $(CELLS) --log reports/grid_$(LIBRARY).txt --jobs $(JOBS)
 
 bench: $(VENV)/installed
-	$(PY) -m plover bench --cell sg13g2_dfrbp_1 --jobs $(JOBS)
+	$(PY) -m plover bench --cell sg13g2_dfrbp_1 --report reports/bench_sg13g2_dfrbp_1.txt \
+		--jobs $(JOBS)
 
 clean:
 	rm -rf build

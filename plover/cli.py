@@ -196,6 +196,9 @@ def command_bench(args):
     runner_cpu = cell.results[0].cpu_seconds
 
     lines = [
+        f"Made by `{recorded_command(sys.argv[1:])}` with {runner.jobs} workers at commit "
+        f"{source_commit()} on {time.strftime('%Y-%m-%d')}, from an empty cache. Generated file.",
+        "",
         f"cell                         {args.cell}",
         f"jobs                         {runner.jobs}",
         f"decks                        {stats.decks}",
@@ -207,7 +210,7 @@ def command_bench(args):
         f"one deck, bare ngspice CPU   {bare_cpu:.2f} s",
         f"one deck, through runner     {runner_cpu:.2f} s",
     ]
-    report = Path(args.build) / "reports" / "bench.txt"
+    report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -241,6 +244,7 @@ def main(argv=None):
 
     bench = commands.add_parser("bench", help="time one cell's characterisation from an empty cache")
     bench.add_argument("--cell", default="sg13g2_dfrbp_1")
+    bench.add_argument("--report", default="build/reports/bench.txt")
     bench.set_defaults(handler=command_bench)
 
     for sub in (build, check, grid, bench):

@@ -268,7 +268,8 @@ def _header_text(path: Path) -> str:
     if not path.is_file():
         raise KitError(f"{path}: Liberty file not found")
 
-    # Stop at the first cell and close the library by hand; parsing all 1.7 MB takes far longer.
+    # Stop at the first cell and close the library group there, because parsing all
+    # 1.7 MB takes far longer.
     lines = []
     try:
         with path.open(encoding="utf-8", errors="replace") as stream:

@@ -22,7 +22,7 @@ def test_grid_points_come_back():
 
 
 def test_off_grid_in_both_axes_first_cell():
-    # x a quarter of the way, y three quarters: weights by hand
+    # x a quarter of the way, y three quarters, weights written out
     x, y = 0.15, 0.04
     u, v = 0.25, 0.75
     expected = (1 - u) * (1 - v) * 1 + u * (1 - v) * 3 + (1 - u) * v * 2 + u * v * 7

@@ -85,5 +85,22 @@ Each library begins with a comment that names its generator, the command that ma
 fingerprint of the cell cards, deck templates and measurement, fitting and writing code. A test
 fails when the fingerprint no longer matches the sources.
 
+The delay grid starts from the kit's 7 by 7 index values. `make refine` ran ngspice at every
+cell centre and edge midpoint and added load points until bilinear interpolation came within
+2.5 % or 1 ps everywhere (sg13g2_dfrbp_1 7 by 10, sg13g2_dfrbpq_1 7 by 9). The grid is recorded
+in each cell card, so a rebuild uses the same points.
+
+## Accuracy
+
+| Figure | Bound | Result | Run |
+|---|---|---|---|
+| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | met on every table of both cells | `reports/unseen_plover_typ_1p20V_25C.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.31 % | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the commit named in the reports |
+
+The cell centres of the final grid were also probed by the refinement, so the unseen-point gate
+is not independent of the grid choice there. The four points inside the last cell of each table
+were not probed by it. No table contains any of these points.
+
 Open items, including every cell, arc, use case and planted fault not built yet, are listed in
 `signoff/pending`. Design review findings are kept in `doc/design_review.rst`.
