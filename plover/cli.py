@@ -19,15 +19,22 @@ def pending_rows(config, cell, corner):
     return [f"{rows[0]}  left out: {reasons}"]
 
 
+# The commit of the sources; libraries and reports being rewritten do not make it dirty.
 def source_commit():
     import subprocess
 
+    root = Path(__file__).resolve().parent.parent
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                                text=True, timeout=30, cwd=Path(__file__).resolve().parent.parent)
+        head = subprocess.run(["git", "describe", "--always"], capture_output=True, text=True,
+                              timeout=30, cwd=root)
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!lib",
+                                  ":!reports"], capture_output=True, timeout=30, cwd=root)
     except (OSError, subprocess.TimeoutExpired):
         return "unknown"
-    return result.stdout.strip() or "unknown"
+    commit = head.stdout.strip()
+    if head.returncode != 0 or not commit:
+        return "unknown"
+    return commit + ("-dirty" if changed.returncode != 0 else "")
 
 
 # The worker count changes no figure, so it stays out of the library header.
