@@ -1,6 +1,6 @@
 # Unseen points of plover_typ_1p20V_25C.lib
 
-Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbpq_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at commit f915032 on 2026-12-19. Each point is a direct ngspice run against bilinear interpolation of the written table. Generated file.
+Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbpq_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at commit 52586df on 2026-12-19. Each point is a direct ngspice run against bilinear interpolation of the written table. Generated file.
 
 | Cell | Arc | Table | Points | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|
