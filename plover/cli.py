@@ -214,8 +214,8 @@ def command_bench(args):
         f"CPU time per transient       {stats.cpu_seconds / max(1, stats.transients):.3f} s",
         f"wall time                    {wall:.1f} s",
         f"wall time x jobs             {wall * runner.jobs:.1f} s",
-        f"one deck, bare ngspice CPU   {bare_cpu:.2f} s",
-        f"one deck, through runner     {runner_cpu:.2f} s",
+        f"first deck, ngspice alone    {bare_cpu:.2f} CPU-s",
+        f"first deck, in the run       {runner_cpu:.2f} CPU-s (beside {runner.jobs - 1} others)",
     ]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
