@@ -38,3 +38,10 @@ def test_missing_file_and_columns_fail(tmp_path):
     path.write_text("cell,arc\nc,CLK-Q\n")
     with pytest.raises(ReportError):
         load(path)
+
+
+def test_largest_error_in_either_order(tmp_path):
+    rows = ["c,CLK-Q,rising_edge,cell_rise,0 0,101,100\n", "c,CLK-Q,rising_edge,cell_rise,0 1,70,100\n"]
+    for body in (rows[0] + rows[1], rows[1] + rows[0]):
+        text = table(load(write(tmp_path, body)))
+        assert "| clock to output delay | 2 | -14.50 % | 15.50 % | 30.00 % |" in text

@@ -121,3 +121,18 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell():
     assert not cell.ok
     assert any("timestep" in failure.message for failure in cell.failures)
     assert not any(entry.tables for entry in cell.arcs if entry.arc.related_pin == "RESET_B")
+
+
+def test_capacitance_range_in_either_order_and_wrong_sign():
+    from types import SimpleNamespace
+
+    from plover.measure import pin_capacitance
+
+    low, high = {"qrise": -1.2e-15, "qfall": 2.4e-15}, {"qrise": -3.6e-15, "qfall": 1.2e-15}
+    for order in ([low, high], [high, low]):
+        figures = pin_capacitance(SimpleNamespace(values=order), 1.2)
+        assert figures["rise_range"] == pytest.approx((1e-3, 3e-3))
+        assert figures["fall_range"] == pytest.approx((1e-3, 2e-3))
+        assert figures["rise"] == pytest.approx(2e-3)
+    flipped = {"qrise": 1.2e-15, "qfall": 2.4e-15}
+    assert pin_capacitance(SimpleNamespace(values=[low, flipped]), 1.2) is None

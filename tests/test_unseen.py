@@ -74,3 +74,14 @@ def test_refinement_splits_only_the_axis_that_misses():
     # a lone centre miss splits both axes
     new_slews, new_loads = splits({(0.5, 0.125)}, slews, loads, slew_mids, load_mids)
     assert new_slews == (0.1, 0.3, 0.5, 0.7) and new_loads == (0.01, 0.05, 0.125, 0.2)
+
+
+def test_refinement_bound_is_half_the_gate():
+    from plover.checks.unseen import REFINE_FLOOR_NS, REFINE_SHARE
+
+    assert allowed(0.100, REFINE_SHARE, REFINE_FLOOR_NS) == pytest.approx(0.0025)
+    assert allowed(0.030, REFINE_SHARE, REFINE_FLOOR_NS) == pytest.approx(0.001)
+    table = Table(INDEX_1, INDEX_2, [[0.1] * 3] * 3)
+    inside = compare(table, {(0.2, 0.03): 0.1 / 1.0249}, REFINE_SHARE, REFINE_FLOOR_NS)[0]
+    outside = compare(table, {(0.2, 0.03): 0.1 / 1.0251}, REFINE_SHARE, REFINE_FLOOR_NS)[0]
+    assert inside[4] <= inside[5] and outside[4] > outside[5]
