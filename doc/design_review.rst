@@ -46,9 +46,9 @@ belongs to a later step and the row is still open.
        reached.
      - Each point prints an outcome flag, crossing times are printed only
        under a guard, and every line carries its point index. Both ends of
-       a bracket are simulated and must straddle the limit, with a bounded
-       number of widenings. Bisection is capped at 16 steps, which a search
-       can reach. Brackets start from the previous supply step and never
+       a bracket are simulated and must straddle the limit. A bracket that
+       does not is widened by two at most four times, and then the point
+       fails. Bisection is capped at 16 steps, which a search can reach. Brackets start from the previous supply step and never
        from a point of the same deck.
      - tests/test_search.py (not built yet; constraints step)
    * - R3
