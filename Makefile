@@ -9,7 +9,7 @@ LIBRARY := plover_typ_1p20V_25C
 COMMIT = $(shell git describe --always)$(shell git diff --quiet HEAD -- . ':!lib' ':!reports' || echo -dirty)
 CI_LIBRARY := plover_ci_typ_1p20V_25C
 
-.PHONY: all nominal test ci ci-sample refine bench clean
+.PHONY: all nominal test ci-sample refine bench clean
 
 all: nominal
 
@@ -36,16 +36,10 @@ nominal: $(VENV)/installed
 test: $(VENV)/installed
 	$(PY) -m pytest -q
 
-# CI SAMPLE, built afresh and judged beside the committed library
+# CI SAMPLE, built afresh by .ci/run and judged beside the committed library
 ci-sample: $(VENV)/installed
 	$(PY) -m plover characterise --cells $(CI_CELLS) --library $(CI_LIBRARY) --config ci \
 		--out build/lib/ci/$(CI_LIBRARY).lib --jobs $(JOBS)
-
-ci: ci-sample
-	$(PY) -m plover unseen --library build/lib/ci/$(CI_LIBRARY).lib --cells $(CI_CELLS) \
-		--report build/reports/unseen_$(CI_LIBRARY).csv --jobs $(JOBS)
-	signoff run signoff/ci.toml
-	signoff run signoff/nominal.toml
 
 # Commits the CI sample after a change to the generator.
 lib/ci/$(CI_LIBRARY).lib: ci-sample

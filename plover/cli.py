@@ -125,11 +125,7 @@ def command_unseen(args):
     misses = [row for row in rows if row[7] > row[8]]
     print(f"unseen points: {len(rows)} compared, {len(misses)} outside "
           f"{share * 100:g} % or {floor * 1000:g} ps; report {args.report}")
-    by_table = {}
-    for row in rows:
-        by_table.setdefault(row[:3], []).append(row[3:])
-    for key, table_rows in sorted(by_table.items()):
-        row = unseen.worst(table_rows)
+    for key, (row, _) in unseen.worst_by_table(rows).items():
         state = "MISS" if row[4] > row[5] else "ok"
         print(f"  {state:4} {key[0]} {key[1]} {key[2]}: worst {row[4] * 1000:.2f} ps "
               f"({row[4] / abs(row[3]) * 100:.2f} %) at slew {row[0]:g} ns, load {row[1]:g} pF, "

@@ -3,8 +3,8 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from plover.deck import NOMINAL, arc_deck
-from plover.measure import gather, split_points
+from plover.deck import NOMINAL
+from plover.measure import case_decks, gather
 from plover.table import Table, TableError
 
 DELAY_SHARE = 0.05                 # accuracy bound on unseen points: 5 % or 2 ps
@@ -66,11 +66,7 @@ def worst(rows):
 
 
 def direct_runs(card, kit, runner, points, corner=NOMINAL):
-    decks = []
-    for name, case in card.cases.items():
-        for side, chunk in split_points(points, len(case.sides)):
-            decks.append(arc_deck(card, name, chunk, kit, corner, side=side))
-    return runner.run(decks)
+    return runner.run(case_decks(card, kit, points, corner))
 
 
 def direct_figures(card, results, corner=NOMINAL):
@@ -155,18 +151,23 @@ def library_tables(path):
     return found
 
 
-def summary(rows, title, run):
-    """Markdown table of the worst error of every table, for reports/."""
+def worst_by_table(rows):
+    """(cell, arc, table kind) -> (worst row, number of points)."""
     by_table = {}
     for row in rows:
         by_table.setdefault(row[:3], []).append(row[3:])
+    return {key: (worst(table_rows), len(table_rows)) for key, table_rows in sorted(by_table.items())}
+
+
+def summary(rows, title, run):
+    """Markdown table of the worst error of every table, for reports/."""
     lines = [f"# {title}", "", run, "",
              "| Cell | Arc | Table | Points | Worst error | At slew, load | Bound | Result |",
              "|---|---|---|---|---|---|---|---|"]
-    for (cell, arc, kind), table_rows in sorted(by_table.items()):
-        x, y, _, direct, error, bound = worst(table_rows)
+    for (cell, arc, kind), (row, count) in worst_by_table(rows).items():
+        x, y, _, direct, error, bound = row
         result = "miss" if error > bound else "pass"
-        lines.append(f"| {cell} | {arc} | {kind} | {len(table_rows)} | {error * 1000:.2f} ps "
+        lines.append(f"| {cell} | {arc} | {kind} | {count} | {error * 1000:.2f} ps "
                      f"({error / abs(direct) * 100:.2f} %) | {x:g} ns, {y:g} pF | "
                      f"{bound * 1000:.2f} ps | {result} |")
     return "\n".join(lines) + "\n"

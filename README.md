@@ -65,7 +65,7 @@ load of the point. Delay is taken at 50 % and slew from 20 % to 80 %, as in the 
 |---|---|
 | `make` | the nominal library of both cells at tt, 1.20 V, 25 C, its unseen-point gate and `signoff run signoff/nominal.toml` |
 | `make test` | pytest |
-| `make ci` | the CI sample (sg13g2_dfrbp_1 alone), built afresh, its gate and both sign-off runs |
+| `make ci-sample` | the CI sample (sg13g2_dfrbp_1 alone), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
 | `make refine` | grid refinement, written into the cell cards |
 | `make bench` | ngspice transients, their CPU time and the wall time of characterising sg13g2_dfrbp_1 |
