@@ -28,6 +28,7 @@ nominal: $(VENV)/installed
 		--summary reports/unseen_$(LIBRARY).md --jobs $(JOBS)
 	signoff run signoff/nominal.toml
 	$(PY) -m plover.report.histograms build/signoff/nominal/models/reference.typ.csv \
+		--library lib/$(LIBRARY).lib --jobs $(JOBS) \
 		--markdown reports/kit_error_$(LIBRARY).md --plot reports/kit_error_$(LIBRARY).png \
 		--run "signoff run signoff/nominal.toml at commit $(COMMIT) on $$(date +%F)"
 	@echo "library written to lib/$(LIBRARY).lib"

@@ -10,7 +10,8 @@ Rows R1 to R11 come from the first review, in which several cases were
 checked with short ngspice, OpenSTA and Yosys runs. Rows S1 to S3 come from a
 second review that read the plan and the specification without simulation.
 Rows P1 to P4 were found while the nominal library was built, by the runs
-named in each row. Where a row says "not built yet", the part that covers it
+named in each row. Rows M1 to M4 came from runs made when the nominal
+library was looked at again, and were repaired in the measurement code. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -231,6 +232,51 @@ belongs to a later step and the row is still open.
      - Every output carries the point's load, so one transient times both
        outputs.
      - ``signoff`` arcs check
+   * - M1
+     - high
+     - Pin capacitance was integrated over the input ramp only. A separate
+       deck that integrates sg13g2_dfrbp_1 D until every node has settled
+       gives 1.721 fF against 1.546 fF written, because the Miller charge of
+       internal nodes that switch after the ramp was lost. The value
+       depended on slew and state, and RESET_B never saw the state in which
+       its fall clears a stored 1.
+     - Each edge is integrated from the ramp start until a doubled window
+       adds less than 0.5 %, less the static current, in every state that
+       the card lists (init steps per state, a clearing RESET_B state
+       included). The largest state is written, and the ranges span all.
+     - tests/test_second_simulation.py (D and CLK within 3 % of
+       tests/cases/dfrbp_1_pin_charge.sp); tests/test_measure.py (settling
+       limit both sides, state order, garbled lines)
+   * - M2
+     - medium
+     - The unseen-point gate ran at the cell centres, which are the points
+       where ``plover refine`` had already run ngspice and added grid
+       points, so only four points per table were new to it.
+     - The gate runs at one third and two thirds along every interval of
+       both axes, the last intervals included. Each table reports how many
+       of its points a grid point or refinement probe also holds, and a
+       table with any such point fails.
+     - tests/test_unseen.py; reports/unseen_plover_typ_1p20V_25C.md
+   * - M3
+     - low
+     - ``make bench`` at 8 workers spent 47.5 s of wall time on 302.2 CPU-s
+       of ngspice, 26 % idle, because 21 decks were shared among 8 workers
+       unevenly.
+     - Decks hold at most 6 points, and the runner starts the decks with
+       the longest simulated time first.
+     - tests/test_runner.py (order in both directions);
+       reports/bench_sg13g2_dfrbp_1.txt
+   * - M4
+     - low
+     - The kit-error report gave an asynchronous transition 41.6 % from the
+       kit (sg13g2_dfrbp_1 RESET_B to Q_N at 96.6 ps and 1 fF) with no
+       cause. Ours is the slowest side state (CLK low, the slave node
+       cleared through the feedback stack) and the kit's is close to the
+       CLK high states.
+     - The report simulates every side state again at its five largest
+       errors and names the state that set each value. The slowest-state
+       rule stays.
+     - tests/test_histograms.py; reports/kit_error_plover_typ_1p20V_25C.md
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

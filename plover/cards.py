@@ -43,7 +43,7 @@ class Card:
     cases: dict
     step_ns: float
     edge_ps: float
-    capacitance_states: list
+    capacitance: dict              # input pin -> states, each a tuple of init steps
     grid: dict = field(default_factory=dict)
     path: Path | None = None
 
@@ -122,10 +122,22 @@ def build_card(data, path):
                         entry["timing_sense"], edges, entry.get("when"), entry.get("sdf_cond"),
                         entry.get("left_out")))
 
-    states = [parse_levels(text, inputs, f"{path}: capacitance")
-              for text in data["capacitance"]["states"]]
+    capacitance = {}
+    for pin, states in data["capacitance"].items():
+        where = f"{path}: capacitance of {pin}"
+        if pin not in inputs:
+            raise CardError(f"{where}: not an input")
+        if (not isinstance(states, list) or not states
+                or not all(isinstance(state, list) and state for state in states)
+                or not all(isinstance(step, str) for state in states for step in state)):
+            raise CardError(f"{where}: needs a list of states, each a list of steps")
+        capacitance[pin] = tuple(tuple(parse_levels(step, inputs, where) for step in state)
+                                 for state in states)
+    missing = sorted(set(inputs) - set(capacitance))
+    if missing:
+        raise CardError(f"{path}: no capacitance states for {', '.join(missing)}")
     card = Card(cell, pins, data.get("ff", {}), arcs, cases, float(stimulus["step_ns"]),
-                float(stimulus["edge_ps"]), states, data.get("grid", {}), path)
+                float(stimulus["edge_ps"]), capacitance, data.get("grid", {}), path)
     for case_name in cases:
         card.outputs_of(case_name)
     return card

@@ -104,32 +104,36 @@ def command_unseen(args):
     share = unseen.REFINE_SHARE if args.refine else unseen.DELAY_SHARE
     floor = unseen.REFINE_FLOOR_NS if args.refine else unseen.DELAY_FLOOR_NS
     rows = []
+    seen = {}
     problems = []
     for name in args.cells:
         if name not in libraries or not libraries[name]:
             problems.append(f"{name}: no timing table in {args.library}")
             continue
-        report, failures = unseen.check_cell(find_card(name), libraries[name], kit, runner,
-                                             NOMINAL, share, floor)
+        report, failures, earlier = unseen.check_cell(find_card(name), libraries[name], kit,
+                                                      runner, NOMINAL, share, floor)
         rows += report
+        seen.update(earlier)
         problems += [str(failure) for failure in failures]
     unseen.write_report(args.report, rows)
     if args.summary:
         run = (f"Made by `{recorded_command(sys.argv[1:])}` at commit {source_commit()} on "
                f"{time.strftime('%Y-%m-%d')}. Each point is a direct ngspice run against bilinear "
-               f"interpolation of the written table. Generated file.")
+               f"interpolation of the written table, at one third and two thirds along every "
+               f"interval of both axes. Simulated before counts the points that characterisation "
+               f"or grid refinement also runs on this grid. Generated file.")
         title = f"Unseen points of {Path(args.library).name}"
         Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.summary).write_text(unseen.summary(rows, title, run))
+        Path(args.summary).write_text(unseen.summary(rows, seen, title, run))
 
     misses = [row for row in rows if row[7] > row[8]]
     print(f"unseen points: {len(rows)} compared, {len(misses)} outside "
           f"{share * 100:g} % or {floor * 1000:g} ps; report {args.report}")
-    for key, (row, _) in unseen.worst_by_table(rows).items():
+    for key, (row, count) in unseen.worst_by_table(rows).items():
         state = "MISS" if row[4] > row[5] else "ok"
         print(f"  {state:4} {key[0]} {key[1]} {key[2]}: worst {row[4] * 1000:.2f} ps "
               f"({row[4] / abs(row[3]) * 100:.2f} %) at slew {row[0]:g} ns, load {row[1]:g} pF, "
-              f"bound {row[5] * 1000:.2f} ps")
+              f"bound {row[5] * 1000:.2f} ps, {seen[key]} of {count} points simulated before")
     for problem in problems:
         print(f"  FAIL {problem}")
     return 1 if misses or problems else 0

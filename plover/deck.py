@@ -229,60 +229,73 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
     }
     digest = hashlib.sha256(repr(points).encode()).hexdigest()[:8]
     name = f"{card.cell}.{case_name}.{corner.name}.{digest}"
+    cost = sum(tedge + p["slew"] * 1e-9 / levels.swing + SETTLE + p["load"] * 1e-12 * PER_FARAD
+               for p in points)
     meta = {"card": card.cell, "case": case_name, "outputs": outputs, "sides": sides,
-            "vdd": vdd, "tedge": tedge, "derate": levels.derate}
+            "vdd": vdd, "tedge": tedge, "derate": levels.derate, "cost": cost}
     return Deck(name, render("arc.sp", values), points, tuple(fields), meta=meta)
 
 
 # CAPACITANCE DECKS
-def pincap_deck(card, pin, kit, corner=NOMINAL):
+CAP_WINDOW = 2e-9                  # first window after each edge, doubled while the charge moves
+CAP_TRIES = 4                      # windows tried, so at most 16 ns after each edge
+CAP_SETTLED = 0.005                # charge share that the second half of a window may add
+CAP_BEFORE = 0.2e-9                # static current is averaged over this time before the edge
+
+
+def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
     vdd = corner.vdd
     step = card.step_ns * 1e-9
+    edge = card.edge_ps * 1e-12
     ramp = CAP_SLEW / kit_levels(kit.header()).swing
-    rise_at, fall_at = step, 2 * step
-    states = []
-    for state in card.capacitance_states:
-        others = {name: level for name, level in state.items() if name != pin}
-        if others not in states:
-            states.append(others)
-    side_pins = sorted({name for state in states for name in state})
-    params, vectors, alters = side_blocks(side_pins, states)
+    steps = card.capacitance[pin][state_index]
+    first = len(steps) * step
 
     lines = []
+    start_level = None
     for name in card.inputs:
         node = spice_name(name)
+        level = steps[0].get(name, 0)
+        points = [("0", number(level * vdd))]
+        for index, levels in enumerate(steps[1:], start=1):
+            if name in levels and levels[name] != level:
+                points += [(number(index * step), number(level * vdd)),
+                           (number(index * step + edge), number(levels[name] * vdd))]
+                level = levels[name]
         if name == pin:
-            pwl = (f"0 0 {number(rise_at)} 0 {number(rise_at + ramp)} {number(vdd)} "
-                   f"{number(fall_at)} {number(vdd)} {number(fall_at + ramp)} 0")
-            lines.append(f"V{node} {node} 0 PWL({pwl})")
-        elif name in side_pins:
-            lines.append(f"V{node} {node} 0 {{side_{node}*vdd}}")
-        else:
-            lines.append(f"V{node} {node} 0 0")
+            start_level = level
+            away = 1 - level
+            points += [(number(first), number(level * vdd)),
+                       (number(first + ramp), number(away * vdd)),
+                       (f"{{{number(first)}+win}}", number(away * vdd)),
+                       (f"{{{number(first + ramp)}+win}}", number(level * vdd))]
+        pwl = " ".join(f"{time} {value}" for time, value in points)
+        lines.append(f"V{node} {node} 0 PWL({pwl})")
     values = {
-        "TITLE": f"{card.cell} {pin} capacitance at {corner.name}",
+        "TITLE": f"{card.cell} {pin} capacitance in state {state_index} at {corner.name}",
         "SECTION": corner.section,
         "NETLIST": kit.netlist,
         "VDD": number(vdd),
-        "SIDE_PARAMS": params,
         "TEMP": number(corner.temp),
         "SOURCES": "\n".join(lines),
         "PORTS": port_nodes(card, kit.subckt_ports(card.cell)),
         "CELL": card.cell,
         "LOADS": load_lines(card).replace("{cload}", "1f"),
-        "SIDE_VECTORS": vectors,
-        "SIDE_ALTER": alters,
-        "NPOINTS": len(states),
         "TSTEP": number(TIME_STEP),
         "TMAX": number(TIME_STEP),
-        "TSTOP": number(fall_at + ramp + step),
         "PIN": spice_name(pin),
-        "RISE_FROM": number(rise_at),
-        "RISE_TO": number(rise_at + ramp),
-        "FALL_FROM": number(fall_at),
-        "FALL_TO": number(fall_at + ramp),
+        "FIRST_EDGE": number(first),
+        "WINDOW": number(CAP_WINDOW),
+        "TRIES": CAP_TRIES,
+        "SHARE": number(CAP_SETTLED),
+        "RAMP": number(ramp),
+        "BEFORE": number(CAP_BEFORE),
     }
-    name = f"{card.cell}.cap_{pin}.{corner.name}"
-    meta = {"card": card.cell, "pin": pin, "vdd": vdd}
-    return Deck(name, render("pincap.sp", values), [{"state": s} for s in states],
-                ("qrise", "qfall"), meta=meta)
+    name = f"{card.cell}.cap_{pin}_{state_index}.{corner.name}"
+    edges = ("rise", "fall") if start_level == 0 else ("fall", "rise")
+    meta = {"card": card.cell, "pin": pin, "state": state_index, "vdd": vdd, "edges": edges,
+            "ramp": ramp, "cost": first + 2 * CAP_WINDOW}
+    return Deck(name, render("pincap.sp", values), [{"state": state_index}],
+                ("window", "i0_before", "q1_half", "q1_full", "i1_end", "q2_half", "q2_full",
+                 "i2_end"),
+                meta=meta)

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from plover.deck import NOMINAL, SETTLED_SHARE, arc_deck, pincap_deck, spice_name
+from plover.deck import CAP_SETTLED, NOMINAL, SETTLED_SHARE, arc_deck, pincap_deck, spice_name
 from plover.runner import Failure
 from plover.table import Table
 
@@ -78,7 +78,7 @@ def point_figures(result, pin, edge, vdd):
 
 
 # CELL
-CHUNK = 24                         # points per deck, so one case spreads over several workers
+CHUNK = 6                          # points per deck, so one case spreads over several workers
 
 
 def split_points(points, sides):
@@ -135,13 +135,52 @@ def arc_tables(card, results, slews, loads, vdd):
     return entries, failures
 
 
-def pin_capacitance(result, vdd):
-    rise = [-values["qrise"] / vdd * 1e12 for values in result.values]
-    fall = [values["qfall"] / vdd * 1e12 for values in result.values]
-    if min(rise) <= 0 or min(fall) <= 0:
-        return None
-    return {"rise": float(np.mean(rise)), "fall": float(np.mean(fall)),
-            "rise_range": (min(rise), max(rise)), "fall_range": (min(fall), max(fall))}
+# CAPACITANCE
+def settled_charge(half, full, before, after, window, ramp, share=CAP_SETTLED):
+    """Charge of one edge less the static current, or a problem when it has not settled.
+
+    The static current switches from its value before the edge to its value at the end of the
+    window halfway up the ramp.
+    """
+    charge = full - before * ramp / 2 - after * (window - ramp / 2)
+    first_half = half - before * ramp / 2 - after * (window / 2 - ramp / 2)
+    moved = abs(charge - first_half)
+    if moved >= share * abs(charge):
+        return None, (f"charge still moves by {moved / abs(charge) * 100:.2f} % over the second "
+                      f"half of a {window * 1e9:.3g} ns window")
+    return charge, None
+
+
+def state_capacitance(values, edges, vdd, ramp):
+    """Rise and fall capacitance (pF) of one state, from the charge the pin's source delivers."""
+    figures = {}
+    before = values["i0_before"]
+    for order, edge in enumerate(edges, start=1):
+        after = values[f"i{order}_end"]
+        charge, problem = settled_charge(values[f"q{order}_half"], values[f"q{order}_full"],
+                                         before, after, values["window"], ramp)
+        if problem:
+            return None, f"{edge} edge: {problem}"
+        # The source delivers charge on a rising edge, so ngspice's current is negative then.
+        capacitance = (-charge if edge == "rise" else charge) / vdd * 1e12
+        if capacitance <= 0:
+            return None, f"{edge} edge draws charge of the wrong sign ({capacitance:.4g} pF)"
+        figures[edge] = capacitance
+        before = after
+    return figures, None
+
+
+def pin_capacitance(states):
+    """Largest rise and fall over the states, with the range that spans them all."""
+    rise = [state["rise"] for state in states]
+    fall = [state["fall"] for state in states]
+    return {"rise": max(rise), "fall": max(fall), "rise_range": (min(rise), max(rise)),
+            "fall_range": (min(fall), max(fall))}
+
+
+def capacitance_decks(card, kit, corner=NOMINAL):
+    return [pincap_deck(card, pin, index, kit, corner)
+            for pin in card.inputs for index in range(len(card.capacitance[pin]))]
 
 
 def characterise(cards, kit, runner, corner=NOMINAL):
@@ -151,7 +190,7 @@ def characterise(cards, kit, runner, corner=NOMINAL):
         slews, loads = cell_grid(card, kit, corner)
         points = list(itertools.product(slews, loads))
         arcs = case_decks(card, kit, points, corner)
-        caps = [pincap_deck(card, pin, kit, corner) for pin in card.inputs]
+        caps = capacitance_decks(card, kit, corner)
         plans[card.cell] = (slews, loads, arcs, caps)
         decks += arcs + caps
     finished = dict(zip((deck.name for deck in decks), runner.run(decks)))
@@ -165,17 +204,22 @@ def characterise(cards, kit, runner, corner=NOMINAL):
             cell.failures.extend(result.failures)
         cell.arcs, problems = arc_tables(card, results, slews, loads, corner.vdd)
         cell.failures.extend(problems)
+        states = {}
         for deck in caps:
             result = finished[deck.name]
             cell.failures.extend(result.failures)
             if not result.ok:
                 continue
-            figures = pin_capacitance(result, corner.vdd)
-            if figures is None:
-                cell.failures.append(Failure(deck.name, result.key, None,
-                                             f"{deck.meta['pin']} draws charge of the wrong sign"))
+            figures, problem = state_capacitance(result.values[0], deck.meta["edges"],
+                                                 corner.vdd, deck.meta["ramp"])
+            if problem:
+                cell.failures.append(Failure(deck.name, result.key, 0,
+                                             f"{deck.meta['pin']}: {problem}"))
                 continue
-            cell.capacitance[deck.meta["pin"]] = figures
+            states.setdefault(deck.meta["pin"], []).append(figures)
+        for pin in card.inputs:
+            if len(states.get(pin, [])) == len(card.capacitance[pin]):
+                cell.capacitance[pin] = pin_capacitance(states[pin])
         if any(len(entry.tables) != 2 * len(entry.arc.cases) for entry in cell.arcs):
             if not cell.failures:
                 cell.failures.append(Failure(card.cell, "", None, "an arc has no table"))

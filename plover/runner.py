@@ -136,6 +136,14 @@ def parse_output(deck, output, key):
 
 
 # RUNNER
+DECK_OVERHEAD = 3e-9               # loading models and cell, in seconds of simulated time
+
+
+def deck_cost(deck):
+    """Simulated time of a deck, a stand-in for its CPU time."""
+    return deck.meta.get("cost", 0.0) + DECK_OVERHEAD
+
+
 class Runner:
     def __init__(self, kit, build="build", jobs=None):
         self.kit = kit
@@ -220,7 +228,13 @@ class Runner:
                 self.stats.cpu_seconds += cpu
         return DeckResult(deck, key, cached, values, failures, cpu, transients)
 
+    # Longest decks start first, so that no worker is left with a long one at the end. The
+    # results come back in the order of the decks given.
     def run(self, decks):
         self.cache.mkdir(parents=True, exist_ok=True)
+        order = sorted(range(len(decks)), key=lambda index: -deck_cost(decks[index]))
+        results = [None] * len(decks)
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(self.run_one, decks))
+            for index, result in zip(order, pool.map(self.run_one, [decks[i] for i in order])):
+                results[index] = result
+        return results

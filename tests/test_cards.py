@@ -28,7 +28,9 @@ rise = "one"
 init = ["D=1", "RESET_B=1"]
 edge = "CLK=rise"
 [capacitance]
-states = ["CLK=0 D=0 RESET_B=1"]
+CLK = [["D=0", "RESET_B=1"]]
+D = [["", "RESET_B=1"], ["", "RESET_B=1", "CLK=1"]]
+RESET_B = [["D=1", "RESET_B=1", "CLK=1"]]
 """
 
 
@@ -56,6 +58,13 @@ def test_good_card(tmp_path):
     ('rise = "one"', 'rise = "two"'),
     ('step_ns = 1.5\n', ''),
     ('[capacitance]', '[capacity]'),
+    ('CLK = [["D=0", "RESET_B=1"]]', ''),
+    ('CLK = [["D=0", "RESET_B=1"]]', 'CLK = []'),
+    ('CLK = [["D=0", "RESET_B=1"]]', 'CLK = ["D=0"]'),
+    ('CLK = [["D=0", "RESET_B=1"]]', 'CLK = [[]]'),
+    ('CLK = [["D=0", "RESET_B=1"]]', 'CLK = [["D=0", 1]]'),
+    ('CLK = [["D=0", "RESET_B=1"]]', 'CLK = [["D=0", "RESET_B=1"]]\nQ = [["D=1"]]'),
+    ('CLK = [["D=0", "RESET_B=1"]]', 'CLK = [["D=0", "RESET=1"]]'),
     ('cell = "sg13g2_dfrbp_1"', 'cell = sg13g2_dfrbp_1'),
 ])
 def test_broken_cards_fail(tmp_path, old, new):

@@ -45,3 +45,73 @@ def test_largest_error_in_either_order(tmp_path):
     for body in (rows[0] + rows[1], rows[1] + rows[0]):
         text = table(load(write(tmp_path, body)))
         assert "| clock to output delay | 2 | -14.50 % | 15.50 % | 30.00 % |" in text
+
+
+# LARGEST ERRORS AND THEIR SIDE STATES
+def test_largest_keeps_the_order_of_size_and_sign(tmp_path):
+    from plover.report.histograms import largest
+
+    frame = load(write(tmp_path, "c,CLK-Q,rising_edge,cell_rise,0 0,101,100\n"
+                                 "c,CLK-Q,rising_edge,cell_rise,0 1,70,100\n"
+                                 "c,CLK-Q,rising_edge,cell_rise,0 2,120,100\n"))
+    assert list(largest(frame, 2)["index"]) == ["0 1", "0 2"]
+
+
+def reference_row(arc="RESET_B-Q_N", kind="rise_transition", index="1 0"):
+    return {"cell": "sg13g2_dfrbp_1", "arc": arc, "table": kind, "index": index}
+
+
+def test_index_is_placed_on_our_own_table():
+    from plover.cards import find_card
+    from plover.report.histograms import arc_point
+    from plover.table import Table
+
+    card = find_card("sg13g2_dfrbp_1")
+    tables = {("RESET_B-Q_N", "rise_transition"): Table((0.1, 0.2), (0.001, 0.004, 0.009),
+                                                        [[1, 2, 3], [4, 5, 6]])}
+    arc, case, edge, point = arc_point(card, tables, reference_row(index="1 2"))
+    assert (arc.name, case, edge, point) == ("RESET_B-Q_N", "clear", "rise", (0.2, 0.009))
+    for row in (reference_row(index="2 0"), reference_row(index="x"),
+                reference_row(arc="CLK-QQ"), reference_row(kind="cell_fall")):
+        with pytest.raises(ReportError):
+            arc_point(card, tables, row)
+
+
+class SideRunner:
+    """Gives each side state of a one-point deck its own Q_N rise transition."""
+
+    def __init__(self, slews_ps):
+        self.slews_ps = slews_ps
+
+    def run(self, decks):
+        from plover.runner import DeckResult
+
+        results = []
+        for deck in decks:
+            values = []
+            for point in deck.points:
+                slew = self.slews_ps[point["side"]] * 1e-12
+                values.append({"tin": 0.0, "tmid_q": 1e-10, "tlow_q": 1.2e-10,
+                               "thigh_q": 1.0e-10, "vend_q": 0.0, "tmid_q_n": 1e-10,
+                               "tlow_q_n": 1e-10, "thigh_q_n": 1e-10 + slew, "vend_q_n": 1.2})
+            results.append(DeckResult(deck, "key", False, values, []))
+        return results
+
+
+@pytest.mark.parametrize("slews", [(37.0, 26.0, 26.5, 26.8), (26.0, 26.5, 26.8, 37.0)])
+def test_side_state_that_sets_the_value_in_either_order(slews):
+    import pandas as pd
+
+    from plover.cards import find_card
+    from plover.kit import Kit
+    from plover.report.histograms import side_states
+
+    card = find_card("sg13g2_dfrbp_1")
+    rows = pd.DataFrame([reference_row()])
+    places = [(card, card.arcs[3], "clear", "rise", (0.0966, 0.001))]
+    (states,) = side_states(rows, places, Kit(), SideRunner(slews))
+    sides = card.cases["clear"].sides
+    slowest = sides[slews.index(max(slews))]
+    assert states[0] == (pytest.approx(37.0), " ".join(f"{pin}={level}"
+                                                       for pin, level in sorted(slowest.items())))
+    assert [value for value, _ in states] == pytest.approx(sorted(slews, reverse=True))

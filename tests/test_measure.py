@@ -50,7 +50,7 @@ def test_missing_figure_fails():
 def test_points_split_into_balanced_decks_per_side():
     points = list(range(49))
     chunks = split_points(points, 4)
-    assert len(chunks) == 4 * 3
+    assert len(chunks) == 4 * 9
     assert sorted(p for side, chunk in chunks if side == 2 for p in chunk) == points
     assert max(len(chunk) for _, chunk in chunks) - min(len(chunk) for _, chunk in chunks) <= 1
 
@@ -76,7 +76,10 @@ class StandInRunner:
             failures = []
             for index, point in enumerate(deck.points):
                 if "case" not in deck.meta:
-                    values.append({"qrise": -2.4e-15, "qfall": 2.4e-15})
+                    first = -2.4e-15 if deck.meta["edges"][0] == "rise" else 2.4e-15
+                    values.append({"window": 2e-9, "i0_before": 0.0, "q1_half": first,
+                                   "q1_full": first, "i1_end": 0.0, "q2_half": -first,
+                                   "q2_full": -first, "i2_end": 0.0})
                     continue
                 if deck.meta["case"] == self.fail_case and index == 0:
                     values.append(None)
@@ -123,16 +126,78 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell():
     assert not any(entry.tables for entry in cell.arcs if entry.arc.related_pin == "RESET_B")
 
 
-def test_capacitance_range_in_either_order_and_wrong_sign():
-    from types import SimpleNamespace
-
+def test_capacitance_takes_the_largest_state_in_either_order():
     from plover.measure import pin_capacitance
 
-    low, high = {"qrise": -1.2e-15, "qfall": 2.4e-15}, {"qrise": -3.6e-15, "qfall": 1.2e-15}
+    low, high = {"rise": 1e-3, "fall": 2e-3}, {"rise": 3e-3, "fall": 1.5e-3}
     for order in ([low, high], [high, low]):
-        figures = pin_capacitance(SimpleNamespace(values=order), 1.2)
+        figures = pin_capacitance(order)
+        assert figures["rise"] == pytest.approx(3e-3)
+        assert figures["fall"] == pytest.approx(2e-3)
         assert figures["rise_range"] == pytest.approx((1e-3, 3e-3))
-        assert figures["fall_range"] == pytest.approx((1e-3, 2e-3))
-        assert figures["rise"] == pytest.approx(2e-3)
-    flipped = {"qrise": 1.2e-15, "qfall": 2.4e-15}
-    assert pin_capacitance(SimpleNamespace(values=[low, flipped]), 1.2) is None
+        assert figures["fall_range"] == pytest.approx((1.5e-3, 2e-3))
+
+
+# CHARGE SETTLING
+def charge_values(first, second, moved=0.0, before=0.0, after=0.0, window=2e-9):
+    return {"window": window, "i0_before": before, "i1_end": after, "i2_end": before,
+            "q1_full": first, "q1_half": first * (1 - moved), "q2_full": second,
+            "q2_half": second}
+
+
+def test_settling_limit_both_sides():
+    from plover.measure import state_capacitance
+
+    figures, problem = state_capacitance(charge_values(-2.4e-15, 2.4e-15, moved=0.0049),
+                                         ("rise", "fall"), 1.2, 1.6e-10)
+    assert problem is None
+    assert figures == pytest.approx({"rise": 2e-3, "fall": 2e-3})
+    figures, problem = state_capacitance(charge_values(-2.4e-15, 2.4e-15, moved=0.0051),
+                                         ("rise", "fall"), 1.2, 1.6e-10)
+    assert figures is None and "moves by 0.51 %" in problem
+
+
+def test_static_current_is_taken_out():
+    from plover.measure import settled_charge
+
+    # 1 nA before the edge and 3 nA after it, over a 2 ns window with a 0.2 ns ramp
+    static = 1e-9 * 0.1e-9 + 3e-9 * 1.9e-9
+    half_static = 1e-9 * 0.1e-9 + 3e-9 * 0.9e-9
+    charge, problem = settled_charge(2e-15 + half_static, 2e-15 + static, 1e-9, 3e-9, 2e-9,
+                                     0.2e-9)
+    assert problem is None
+    assert charge == pytest.approx(2e-15)
+
+
+def test_falling_first_edge_and_wrong_sign():
+    from plover.measure import state_capacitance
+
+    figures, problem = state_capacitance(charge_values(3.6e-15, -2.4e-15), ("fall", "rise"), 1.2,
+                                         1.6e-10)
+    assert figures == pytest.approx({"fall": 3e-3, "rise": 2e-3})
+    figures, problem = state_capacitance(charge_values(2.4e-15, -2.4e-15), ("rise", "fall"), 1.2,
+                                         1.6e-10)
+    assert figures is None and "wrong sign" in problem
+
+
+@pytest.mark.parametrize("line, message", [
+    ("q1_full[0] = 2.4e-15\n", "no value for q1_full"),
+    ("q1_full[0] = -2.4e-15 fC\n", "q1_full is"),
+    ("q1_full[0] = nan\n", "q1_full is nan"),
+])
+def test_missing_or_garbled_capacitance_line_fails_the_point(line, message):
+    from plover.cards import find_card
+    from plover.deck import pincap_deck
+    from plover.kit import Kit
+    from plover.runner import parse_output
+
+    deck = pincap_deck(find_card("sg13g2_dfrbp_1"), "D", 0, Kit())
+    good = ("point = 0\nwindow[0] = 2e-09\ni0_before[0] = 1e-12\nq1_half[0] = -2.4e-15\n"
+            "q1_full[0] = -2.4e-15\ni1_end[0] = 1e-12\nq2_half[0] = 2.4e-15\n"
+            "q2_full[0] = 2.4e-15\ni2_end[0] = 1e-12\n")
+    values, failures = parse_output(deck, good, "key")
+    assert not failures and values[0]["q1_full"] == pytest.approx(-2.4e-15)
+    broken = good.replace("q1_full[0] = -2.4e-15\n", "" if "no value" in message else line)
+    values, failures = parse_output(deck, broken, "key")
+    assert values == [None]
+    assert message in failures[0].message

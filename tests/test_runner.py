@@ -160,3 +160,18 @@ def test_worker_folder_gets_the_spiceinit_and_one_thread(tmp_path, kit, monkeypa
     (result,) = runner.run([deck(1)])
     assert result.ok and result.values == [{"delay": 1.0}]
     assert os.path.exists(tmp_path / "build" / "runs" / f"{os.getpid()}-worker0" / ".spiceinit")
+
+
+# The fake ngspice logs each deck's title as it starts, with one worker so the order is strict.
+@pytest.mark.parametrize("costs", [(1e-9, 5e-9), (5e-9, 1e-9)])
+def test_longest_deck_starts_first_and_results_keep_their_order(tmp_path, kit, monkeypatch, costs):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
+        tmp_path, 'head -n 1 deck.sp >> "$(dirname "$0")/started"\n'
+                  'echo "point = 0"\necho "delay[0] = $(head -n 1 deck.sp | cut -c3-)"\n')))
+    decks = [Deck(f"d{index}", f"* {index}\n", [{}], ("delay",), meta={"cost": cost})
+             for index, cost in enumerate(costs)]
+    results = Runner(kit, tmp_path / "build", jobs=1).run(decks)
+    assert [result.values[0]["delay"] for result in results] == [0.0, 1.0]
+    started = (tmp_path / "started").read_text().split()
+    longest = costs.index(max(costs))
+    assert started[1] == str(longest)

@@ -31,13 +31,18 @@ def test_clock_to_q_against_a_separate_deck(tmp_path):
     assert abs(direct["rise_delay"] - direct["fall_delay"]) * 1e9 > 2 * 0.02 * 0.35
 
 
-# Charge through a series resistor against the written capacitance of D: catches a factor
-# of 2 or a unit slip, not a small error.
-def test_d_capacitance_against_resistor_charge(tmp_path):
-    direct = run_case("dfrbp_1_d_charge.sp", tmp_path)
-    rise = direct["qrise"] / 1.2 * 1e12
-    fall = -direct["qfall"] / 1.2 * 1e12
-    written_rise = pin_attribute("sg13g2_dfrbp_1", "D", "rise_capacitance")
-    written_fall = pin_attribute("sg13g2_dfrbp_1", "D", "fall_capacitance")
-    assert written_rise == pytest.approx(rise, rel=0.2)
-    assert written_fall == pytest.approx(fall, rel=0.2)
+# Full-window charge from a deck written apart from the templates, in two states per pin,
+# against the written largest rise and fall capacitance. 3 % catches a lost Miller charge (about
+# 10 % on D) as well as a factor of 2 or a unit slip.
+@pytest.fixture(scope="module")
+def pin_charge(tmp_path_factory):
+    return run_case("dfrbp_1_pin_charge.sp", tmp_path_factory.mktemp("charge"))
+
+
+@pytest.mark.parametrize("pin, sources", [("D", ("vd0", "vd1")), ("CLK", ("vc0", "vc1"))])
+def test_capacitance_against_a_separate_full_window_deck(pin_charge, pin, sources):
+    direct = pin_charge
+    for edge in ("rise", "fall"):
+        expected = max(direct[f"{source}_{edge}"] for source in sources) * 1e12
+        written = pin_attribute("sg13g2_dfrbp_1", pin, f"{edge}_capacitance")
+        assert written == pytest.approx(expected, rel=0.03), edge

@@ -10,12 +10,39 @@ INDEX_2 = (0.01, 0.05, 0.2)
 
 def test_offgrid_points_lie_off_the_grid_in_both_axes():
     points = offgrid_points(INDEX_1, INDEX_2)
-    assert len(points) == 2 * 2 + 4
+    assert len(points) == 2 * 2 * 2
     for x, y in points:
         assert x not in INDEX_1 and y not in INDEX_2
         assert INDEX_1[0] < x < INDEX_1[-1] and INDEX_2[0] < y < INDEX_2[-1]
     last = [(x, y) for x, y in points if x > 0.3 and y > 0.05]
-    assert len(last) == 1 + 4
+    assert sorted(last) == [(round(0.3 + 0.4 / 3, 6), round(0.05 + 0.15 * 2 / 3, 7)),
+                            (round(0.3 + 0.8 / 3, 6), round(0.05 + 0.15 / 3, 7))]
+    xs = sorted({x for x, _ in points})
+    assert xs == [round(v, 6) for v in (0.1 + 0.2 / 3, 0.1 + 0.4 / 3, 0.3 + 0.4 / 3,
+                                        0.3 + 0.8 / 3)]
+
+
+def test_no_unseen_point_is_a_refinement_probe_or_grid_point():
+    from plover.cards import find_card
+    from plover.checks.unseen import earlier_points
+    from plover.kit import Kit
+    from plover.measure import cell_grid
+
+    for grid in ((INDEX_1, INDEX_2), cell_grid(find_card("sg13g2_dfrbp_1"), Kit())):
+        earlier = earlier_points(*grid)
+        assert len(earlier) == (2 * len(grid[0]) - 1) * (2 * len(grid[1]) - 1)
+        assert not earlier & set(offgrid_points(*grid))
+    # a probe point does count as simulated before
+    assert (0.2, 0.03) in earlier_points(INDEX_1, INDEX_2)
+
+
+def test_summary_marks_a_table_with_earlier_points_as_a_miss():
+    from plover.checks.unseen import summary
+
+    rows = [("cell", "CLK-Q", "cell_rise", 0.2, 0.03, 0.1, 0.1, 0.0, 0.005)]
+    clean = summary(rows, {("cell", "CLK-Q", "cell_rise"): 0}, "t", "run")
+    dirty = summary(rows, {("cell", "CLK-Q", "cell_rise"): 1}, "t", "run")
+    assert clean.rstrip().endswith("| pass |") and dirty.rstrip().endswith("| miss |")
 
 
 def test_bound_is_five_percent_or_two_ps():

@@ -35,15 +35,23 @@ def allowed(direct, share=DELAY_SHARE, floor=DELAY_FLOOR_NS):
 
 
 def offgrid_points(index_1, index_2):
-    """Centres of every grid cell, and four points inside the last cell of both axes."""
+    """One third and two thirds along every interval of both axes, crossed within each cell."""
     points = []
     for i, j in itertools.product(range(len(index_1) - 1), range(len(index_2) - 1)):
-        points.append(((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2))
-    x0, x1 = index_1[-2], index_1[-1]
-    y0, y1 = index_2[-2], index_2[-1]
-    for u, v in itertools.product((0.25, 0.75), (0.25, 0.75)):
-        points.append((x0 + u * (x1 - x0), y0 + v * (y1 - y0)))
+        x0, x1 = index_1[i], index_1[i + 1]
+        y0, y1 = index_2[j], index_2[j + 1]
+        for u, v in ((1 / 3, 2 / 3), (2 / 3, 1 / 3)):
+            points.append((x0 + u * (x1 - x0), y0 + v * (y1 - y0)))
     return [(round(x, 6), round(y, 7)) for x, y in points]
+
+
+def earlier_points(index_1, index_2):
+    """Points that characterisation and grid refinement simulate on this grid."""
+    from plover.refine import probe_points
+
+    probes, _, _ = probe_points(index_1, index_2)
+    grid = itertools.product((round(x, 6) for x in index_1), (round(y, 7) for y in index_2))
+    return set(probes) | set(grid)
 
 
 def compare(table, direct, share=DELAY_SHARE, floor=DELAY_FLOOR_NS):
@@ -89,16 +97,25 @@ def direct_figures(card, results, corner=NOMINAL):
 
 def check_cell(card, tables, kit, runner, corner=NOMINAL, share=DELAY_SHARE,
                floor=DELAY_FLOOR_NS):
-    """tables: (arc name, kind) -> Table read from the library. Returns report rows and failures."""
+    """tables: (arc name, kind) -> Table read from the library.
+
+    Returns report rows, failures, and for each table the number of its points that an earlier
+    run of characterisation or refinement simulated, which must be none.
+    """
     grids = {(table.index_1, table.index_2) for table in tables.values()}
     points = sorted({p for grid in grids for p in offgrid_points(*grid)})
     results = direct_runs(card, kit, runner, points, corner)
     figures, failures = direct_figures(card, results, corner)
     report = []
+    seen = {}
     for key, table in sorted(tables.items()):
-        direct = {p: v for p, v in figures.get(key, {}).items()
-                  if p in offgrid_points(table.index_1, table.index_2)}
         expected = offgrid_points(table.index_1, table.index_2)
+        earlier = earlier_points(table.index_1, table.index_2)
+        seen[(card.cell,) + key] = sum(point in earlier for point in expected)
+        if seen[(card.cell,) + key]:
+            failures.append(f"{card.cell} {key[0]} {key[1]}: {seen[(card.cell,) + key]} unseen "
+                            f"points were simulated before")
+        direct = {p: v for p, v in figures.get(key, {}).items() if p in expected}
         if len(direct) != len(expected):
             failures.append(f"{card.cell} {key[0]} {key[1]}: {len(expected) - len(direct)} "
                             f"unseen points have no direct run")
@@ -108,7 +125,7 @@ def check_cell(card, tables, kit, runner, corner=NOMINAL, share=DELAY_SHARE,
             failures.append(f"{card.cell} {key[0]} {key[1]}: {error}")
             continue
         report += [(card.cell, key[0], key[1]) + row for row in rows]
-    return report, failures
+    return report, failures, seen
 
 
 def write_report(path, rows):
@@ -159,15 +176,16 @@ def worst_by_table(rows):
     return {key: (worst(table_rows), len(table_rows)) for key, table_rows in sorted(by_table.items())}
 
 
-def summary(rows, title, run):
+def summary(rows, seen, title, run):
     """Markdown table of the worst error of every table, for reports/."""
     lines = [f"# {title}", "", run, "",
-             "| Cell | Arc | Table | Points | Worst error | At slew, load | Bound | Result |",
-             "|---|---|---|---|---|---|---|---|"]
-    for (cell, arc, kind), (row, count) in worst_by_table(rows).items():
+             "| Cell | Arc | Table | Points | Simulated before | Worst error | At slew, load | "
+             "Bound | Result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for key, (row, count) in worst_by_table(rows).items():
         x, y, _, direct, error, bound = row
-        result = "miss" if error > bound else "pass"
-        lines.append(f"| {cell} | {arc} | {kind} | {count} | {error * 1000:.2f} ps "
+        result = "miss" if error > bound or seen[key] else "pass"
+        lines.append(f"| {' | '.join(key)} | {count} | {seen[key]} | {error * 1000:.2f} ps "
                      f"({error / abs(direct) * 100:.2f} %) | {x:g} ns, {y:g} pF | "
                      f"{bound * 1000:.2f} ps | {result} |")
     return "\n".join(lines) + "\n"

@@ -51,6 +51,76 @@ def table(frame):
     return "\n".join(rows)
 
 
+# LARGEST ERRORS
+def largest(frame, count):
+    order = frame["error_pct"].abs().sort_values(ascending=False, kind="stable").index
+    return frame.loc[order[:count]]
+
+
+def state_name(levels):
+    return " ".join(f"{pin}={level}" for pin, level in sorted(levels.items())) or "one state"
+
+
+def arc_point(card, tables, row):
+    """The arc, its case, its edge and its (slew, load) point for one row of signoff's CSV.
+
+    The CSV indexes our own table, so the point is read from the library's indices.
+    """
+    name = row["arc"].split("@")[0]
+    kind = row["table"]
+    arcs = [arc for arc in card.arcs if arc.name == name]
+    edge = kind.split("_")[-1] if kind.startswith("cell_") else kind.split("_")[0]
+    if len(arcs) != 1 or edge not in arcs[0].cases or (name, kind) not in tables:
+        raise ReportError(f"{row['cell']} {row['arc']} {kind}: no such arc in the card and "
+                          f"library")
+    table = tables[(name, kind)]
+    try:
+        i, j = (int(word) for word in str(row["index"]).split())
+        point = (table.index_1[i], table.index_2[j])
+    except (ValueError, IndexError):
+        raise ReportError(f"{row['cell']} {row['arc']} {kind}: cannot place index "
+                          f"'{row['index']}' in the library's table") from None
+    return arcs[0], arcs[0].cases[edge], edge, point
+
+
+def side_states(rows, places, kit, runner):
+    """For each row, every side state's value (ps) from a direct run, slowest first."""
+    from plover.deck import arc_deck
+    from plover.measure import edge_figures
+
+    decks = [arc_deck(card, case_name, [point], kit)
+             for card, _, case_name, _, point in places]
+    places = [(card, arc, edge) for card, arc, _, edge, _ in places]
+    found = []
+    for (card, arc, edge), (_, row), result in zip(places, rows.iterrows(), runner.run(decks)):
+        column = 0 if row["table"].startswith("cell_") else 1
+        states = []
+        for point, values in zip(result.deck.points, result.values):
+            if values is None:
+                raise ReportError(f"{row['cell']} {row['arc']}: a direct run failed: "
+                                  f"{result.failures[0].message}")
+            figures, problem = edge_figures(values, arc.pin, edge, result.deck.meta["vdd"],
+                                            result.deck.meta["derate"])
+            if problem:
+                raise ReportError(f"{row['cell']} {row['arc']}: {problem}")
+            side = result.deck.meta["sides"][point["side"]]
+            states.append((figures[column] * 1000, state_name(side)))
+        found.append(sorted(states, reverse=True))
+    return found
+
+
+def largest_table(rows, states):
+    lines = ["| Cell | Arc | Table | Slew, load | Ours | Kit | Error | Written from | "
+             "Each side state, direct run |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for (_, row), found in zip(rows.iterrows(), states):
+        each = ", ".join(f"{name} {value:.2f} ps" for value, name in found)
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['table']} | {row['point']} | "
+                     f"{row['own_ps']:.2f} ps | {row['kit_ps']:.2f} ps | "
+                     f"{row['error_pct']:+.2f} % | {found[0][1]} | {each} |")
+    return "\n".join(lines)
+
+
 def plot(frame, path):
     import matplotlib
 
@@ -73,19 +143,45 @@ def main(argv=None):
     parser.add_argument("--markdown", required=True)
     parser.add_argument("--plot", required=True)
     parser.add_argument("--run", required=True, help="the sign-off run that wrote the CSV")
+    parser.add_argument("--library", required=True, help="the library that signoff compared")
+    parser.add_argument("--largest", type=int, default=5, help="errors explained by side state")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
+
+    from plover.cards import CardError, find_card
+    from plover.checks.unseen import library_tables
+    from plover.kit import Kit, KitError
+    from plover.runner import RunError, Runner
+    from plover.table import TableError
+
     try:
         frame = load(args.reference)
-    except ReportError as error:
+        kit = Kit(args.kit)
+        tables = library_tables(args.library)
+        rows = largest(frame, args.largest).copy()
+        places = []
+        for _, row in rows.iterrows():
+            card = find_card(row["cell"])
+            places.append((card,) + arc_point(card, tables.get(row["cell"], {}), row))
+        rows["point"] = [f"{place[-1][0]:g} ns, {place[-1][1]:g} pF" for place in places]
+        states = side_states(rows, places, kit, Runner(kit, args.build, args.jobs))
+    except (ReportError, KitError, CardError, RunError, TableError) as error:
         print(f"histograms: {error}", file=sys.stderr)
         return 1
     plot(frame, args.plot)
     text = (f"# Error against the kit's typical tables\n\n"
             f"Generated by plover.report.histograms from {args.run}. The error is "
             f"(ours - kit) / kit for every delay and transition entry that signoff compared "
-            f"(plain netlists).\n\n{table(frame)}\n\n![histograms]({Path(args.plot).name})\n")
+            f"(plain netlists).\n\n{table(frame)}\n\n![histograms]({Path(args.plot).name})\n\n"
+            f"## Largest errors\n\n"
+            f"Every side state that the arc allows was simulated again at the kit's grid point, "
+            f"and the table holds the slowest. The last column lists each state's value from "
+            f"this direct run, slowest first.\n\n{largest_table(rows, states)}\n")
     Path(args.markdown).write_text(text)
     print(table(frame))
+    print(largest_table(rows, states))
     return 0
 
 

@@ -59,6 +59,16 @@ table is not written and its cell leaves the library, with a row for `signoff/pe
 Inputs are straight ramps whose 20 % to 80 % time is the slew index. Every output carries the
 load of the point. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's header.
 
+Input capacitance is measured in every state that the card lists for the pin. A state is a short
+list of init steps, after which the pin ramps away from its level (96.6 ps from 20 % to 80 %) and
+back. The charge that the pin's source delivers on each edge is integrated from the start of the
+ramp until it settles, and the static current is taken out (its value before the edge up to the
+middle of the ramp, its value at the end of the window after that). The window starts at 2 ns
+and doubles, at most three times, until its second half adds less than 0.5 % of the charge. The
+capacitance is that charge over the supply voltage. `rise_capacitance` and `fall_capacitance`
+are the largest over the states, the `_range` groups span every state, and `capacitance` is the
+mean of rise and fall, as the kit writes it for most of its pins.
+
 ## Make targets
 
 | Target | Work |
