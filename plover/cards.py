@@ -1,8 +1,12 @@
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 CARD_DIR = Path(__file__).resolve().parent.parent / "cells"
+DIRECTIONS = ("input", "output")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+SUPPLY_PORTS = ("VDD", "VSS")
 
 
 class CardError(Exception):
@@ -77,21 +81,85 @@ def parse_levels(text, pins, where):
     return levels
 
 
-def load_card(path):
+def positive_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise CardError(f"{where} is {value!r}, not a positive number")
+    return float(value)
+
+
+def check_pins(pins, path):
+    if not isinstance(pins, dict) or not pins:
+        raise CardError(f"{path}: [pins] names no pin")
+    for name, pin in pins.items():
+        if not isinstance(pin, dict) or pin.get("direction") not in DIRECTIONS:
+            raise CardError(f"{path}: pin {name} needs a direction of input or output")
+        if pin["direction"] == "output" and not isinstance(pin.get("function"), str):
+            raise CardError(f"{path}: output pin {name} has no function")
+
+
+def check_grid(grid, path):
+    if not isinstance(grid, dict):
+        raise CardError(f"{path}: grid is not a table")
+    for corner, axes in grid.items():
+        for axis in ("slew", "load"):
+            where = f"{path}: grid.{corner}.{axis}"
+            values = axes.get(axis) if isinstance(axes, dict) else None
+            if not isinstance(values, list) or len(values) < 2:
+                raise CardError(f"{where} needs a list of at least two numbers")
+            numbers = [positive_number(value, f"{where} entry {index}")
+                       for index, value in enumerate(values)]
+            if any(b <= a for a, b in zip(numbers, numbers[1:])):
+                raise CardError(f"{where} does not rise strictly")
+
+
+def check_arc(entry, pins, path):
+    where = f"{path}: arc {entry['related_pin']}-{entry['pin']}"
+    if pins.get(entry["pin"], {}).get("direction") != "output":
+        raise CardError(f"{where}: pin {entry['pin']} is not an output of the card")
+    if pins.get(entry["related_pin"], {}).get("direction") != "input":
+        raise CardError(f"{where}: related_pin {entry['related_pin']} is not an input of the card")
+    if entry["timing_sense"] not in TIMING_SENSES:
+        raise CardError(f"{where}: timing_sense {entry['timing_sense']} is not one of "
+                        f"{', '.join(TIMING_SENSES)}")
+
+
+def check_ports(card, kit):
+    """The card's pins must be exactly the signal ports of the kit's subcircuit."""
+    ports = [port for port in kit.subckt_ports(card.cell) if port not in SUPPLY_PORTS]
+    extra = [name for name in card.pins if name not in ports]
+    missing = [port for port in ports if port not in card.pins]
+    if extra:
+        raise CardError(f"{card.path}: pin {', '.join(extra)} is not a port of subcircuit "
+                        f"{card.cell} ({' '.join(ports)})")
+    if missing:
+        raise CardError(f"{card.path}: port {', '.join(missing)} of subcircuit {card.cell} "
+                        f"is not in the card")
+
+
+def load_card(path, kit=None):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CardError(f"{path}: {error}") from None
     try:
-        return build_card(data, path)
+        card = build_card(data, path)
     except KeyError as error:
         raise CardError(f"{path}: missing key {error}") from None
+    except (TypeError, AttributeError, ValueError) as error:
+        raise CardError(f"{path}: malformed entry ({error})") from None
+    if kit is not None:
+        check_ports(card, kit)
+    return card
 
 
 def build_card(data, path):
     cell = data["cell"]
+    if cell != path.stem:
+        raise CardError(f"{path}: cell {cell} differs from the file name")
     pins = data["pins"]
+    check_pins(pins, path)
     inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
     stimulus = data["stimulus"]
 
@@ -109,6 +177,7 @@ def build_card(data, path):
 
     arcs = []
     for entry in data["arc"]:
+        check_arc(entry, pins, path)
         edges = {edge: entry[edge] for edge in ("rise", "fall") if edge in entry}
         if not edges:
             raise CardError(f"{path}: arc {entry['related_pin']}-{entry['pin']} has no case")
@@ -124,19 +193,22 @@ def build_card(data, path):
 
     states = [parse_levels(text, inputs, f"{path}: capacitance")
               for text in data["capacitance"]["states"]]
-    card = Card(cell, pins, data.get("ff", {}), arcs, cases, float(stimulus["step_ns"]),
-                float(stimulus["edge_ps"]), states, data.get("grid", {}), path)
+    step_ns = positive_number(stimulus["step_ns"], f"{path}: step_ns")
+    edge_ps = positive_number(stimulus["edge_ps"], f"{path}: edge_ps")
+    grid = data.get("grid", {})
+    check_grid(grid, path)
+    card = Card(cell, pins, data.get("ff", {}), arcs, cases, step_ns, edge_ps, states, grid, path)
     for case_name in cases:
         card.outputs_of(case_name)
     return card
 
 
-def find_card(cell, directory=CARD_DIR):
+def find_card(cell, directory=CARD_DIR, kit=None):
     path = Path(directory) / f"{cell}.toml"
     if not path.exists():
         raise CardError(f"no cell card for {cell} in {directory}")
-    return load_card(path)
+    return load_card(path, kit)
 
 
-def all_cards(directory=CARD_DIR):
-    return [load_card(path) for path in sorted(Path(directory).glob("*.toml"))]
+def all_cards(directory=CARD_DIR, kit=None):
+    return [load_card(path, kit) for path in sorted(Path(directory).glob("*.toml"))]

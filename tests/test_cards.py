@@ -32,10 +32,10 @@ states = ["CLK=0 D=0 RESET_B=1"]
 """
 
 
-def card_from(tmp_path, text):
-    path = tmp_path / "card.toml"
+def card_from(tmp_path, text, kit=None):
+    path = tmp_path / "sg13g2_dfrbp_1.toml"
     path.write_text(text)
-    return load_card(path)
+    return load_card(path, kit)
 
 
 def test_cards_in_the_project_load():
@@ -57,6 +57,18 @@ def test_good_card(tmp_path):
     ('step_ns = 1.5\n', ''),
     ('[capacitance]', '[capacity]'),
     ('cell = "sg13g2_dfrbp_1"', 'cell = sg13g2_dfrbp_1'),
+    ('cell = "sg13g2_dfrbp_1"', 'cell = "sg13g2_dfrbpq_1"'),
+    ('step_ns = 1.5', 'step_ns = "fast"'),
+    ('step_ns = 1.5', 'step_ns = 0'),
+    ('step_ns = 1.5', 'step_ns = true'),
+    ('edge_ps = 20', 'edge_ps = -20'),
+    ('pin = "Q"', 'pin = "QQ"'),
+    ('related_pin = "CLK"', 'related_pin = "Q"'),
+    ('timing_sense = "non_unate"', 'timing_sense = "binate"'),
+    ('D = { direction = "input" }', 'D = { direction = "in" }'),
+    ('Q = { direction = "output", function = "IQ" }', 'Q = { direction = "output" }'),
+    ('init = ["D=1", "RESET_B=1"]', 'init = "D=1"'),
+    ('[pins]', 'pins = 3\n[pin]'),
 ])
 def test_broken_cards_fail(tmp_path, old, new):
     assert old in GOOD
@@ -103,3 +115,54 @@ def test_when_needs_its_sdf_cond(tmp_path):
     card = card_from(tmp_path, text.replace('when = "RESET_B"',
                                             'when = "RESET_B"\nsdf_cond = "RESET_B == 1\'b1"'))
     assert card.arcs[0].when == "RESET_B"
+
+
+GRID = "\n[grid.typ_1p20V_25C]\nslew = [0.0186, 0.0966]\nload = [0.001, 0.0038]\n"
+
+
+def test_grid_of_positive_rising_numbers(tmp_path):
+    card = card_from(tmp_path, GOOD + GRID)
+    assert card.grid["typ_1p20V_25C"]["load"] == [0.001, 0.0038]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("slew = [0.0186, 0.0966]", 'slew = [0.0186, "0.0966"]'),
+    ("slew = [0.0186, 0.0966]", "slew = [0.0966, 0.0186]"),
+    ("slew = [0.0186, 0.0966]", "slew = [0.0186, 0.0186]"),
+    ("slew = [0.0186, 0.0966]", "slew = [0.0186]"),
+    ("load = [0.001, 0.0038]", "load = [0, 0.0038]"),
+    ("load = [0.001, 0.0038]", "load = 0.001"),
+    ("load = [0.001, 0.0038]\n", ""),
+])
+def test_broken_grids_fail(tmp_path, old, new):
+    assert old in GRID
+    with pytest.raises(CardError):
+        card_from(tmp_path, GOOD + GRID.replace(old, new))
+
+
+# PINS AGAINST THE KIT
+def test_pins_match_the_kit_subcircuit(tmp_path):
+    from plover.kit import Kit
+
+    kit = Kit()
+    for card in all_cards(kit=kit):
+        assert set(card.pins) | {"VDD", "VSS"} == set(kit.subckt_ports(card.cell))
+    full = GOOD.replace('Q = { direction = "output", function = "IQ" }',
+                        'Q = { direction = "output", function = "IQ" }\n'
+                        'Q_N = { direction = "output", function = "IQN" }')
+    assert card_from(tmp_path, full, kit).outputs == ["Q", "Q_N"]
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ('Q = { direction = "output", function = "IQ" }',
+     'Q = { direction = "output", function = "IQ" }\nQ_N = { direction = "output", function = "IQN" }\n'
+     'QQ = { direction = "output", function = "IQ" }', "pin QQ"),
+    ('Q = { direction = "output", function = "IQ" }',
+     'Q = { direction = "output", function = "IQ" }', "port Q_N"),
+])
+def test_pin_that_the_subcircuit_lacks_fails_when_the_card_loads(tmp_path, old, new, named):
+    from plover.kit import Kit
+
+    text = GOOD.replace(old, new).replace('pin = "Q"', 'pin = "QQ"' if "QQ" in new else 'pin = "Q"')
+    with pytest.raises(CardError, match=named):
+        card_from(tmp_path, text, Kit())
