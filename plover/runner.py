@@ -3,8 +3,11 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,9 +17,15 @@ RETRIES = 1                        # reruns of a process that exits non-zero
 POINT_LINE = re.compile(r"^point = (\d+)\s*$")
 VALUE_LINE = re.compile(r"^(\w+)\[(\d+)\] = (.*)$")
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+ENTRY_FILES = ("deck.sp", "output.txt")
+CHECKSUM_FILE = "sha256"
 
 
 class RunError(Exception):
+    pass
+
+
+class Stopped(Exception):
     pass
 
 
@@ -135,22 +144,65 @@ def parse_output(deck, output, key):
     return [None if index in failed else values[index] for index in range(count)], failures
 
 
+# CACHE ENTRIES
+def checksum_text(contents):
+    return "".join(f"{hashlib.sha256(contents[name]).hexdigest()}  {name}\n"
+                   for name in ENTRY_FILES)
+
+
+def read_entry(entry):
+    """Output of a cache entry, or the reason it cannot be used."""
+    try:
+        listed = (entry / CHECKSUM_FILE).read_text()
+        contents = {name: (entry / name).read_bytes() for name in ENTRY_FILES}
+    except OSError as error:
+        return None, f"cannot be read ({error.strerror or error})"
+    if listed != checksum_text(contents):
+        return None, "does not match its checksum"
+    return contents["output.txt"].decode(errors="replace"), None
+
+
+def write_entry(cache, key, text, output):
+    contents = {"deck.sp": text.encode(), "output.txt": output.encode()}
+    partial = cache / f"{key}.partial-{os.getpid()}-{threading.get_ident()}"
+    partial.mkdir(parents=True, exist_ok=True)
+    for name, data in contents.items():
+        (partial / name).write_bytes(data)
+    (partial / CHECKSUM_FILE).write_text(checksum_text(contents))
+    try:
+        partial.rename(cache / key)
+    except OSError:
+        shutil.rmtree(partial, ignore_errors=True)
+
+
 # RUNNER
 class Runner:
-    def __init__(self, kit, build="build", jobs=None):
+    def __init__(self, kit, build="build", jobs=None, progress=None):
         self.kit = kit
         self.build = Path(build)
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
         self.jobs = jobs or os.cpu_count() or 1
+        self.progress = progress
         self.version = ngspice_version()
         self.inputs = inputs_digest(kit.input_files(), self.version)
         self.stats = Stats()
         self.slots = list(range(self.jobs))
         self.slot_lock = threading.Lock()
+        self.processes = set()
+        self.process_lock = threading.Lock()
+        self.stopping = False
+        self.done = 0
+        self.total = 0
+        self.started = time.time()
+        self.before = (0, 0.0)
 
     def key(self, deck):
         return deck_key(deck.text, self.inputs)
+
+    def say(self, line):
+        stream = self.progress or sys.stderr
+        print(line, file=stream, flush=True)
 
     def environment(self):
         env = dict(os.environ)
@@ -158,50 +210,89 @@ class Runner:
                     "OMP_NUM_THREADS": "1", "SPICE_ASYNC": "0"})
         return env
 
-    def execute(self, deck, key):
+    def folder(self, slot):
+        return self.runs / f"{os.getpid()}-worker{slot}"
+
+    # ngspice runs in its own session, so a terminal interrupt reaches plover alone and the
+    # runner ends its own processes. The child is left a zombie until it is taken out of the
+    # process set, so that stop() never signals a reused process id.
+    def spawn(self, folder, handle):
+        with self.process_lock:
+            if self.stopping:
+                raise Stopped()
+            process = subprocess.Popen([NGSPICE, "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       env=self.environment(), start_new_session=True)
+            self.processes.add(process)
+        os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+        with self.process_lock:
+            self.processes.discard(process)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if self.stopping:
+            raise Stopped()
+        return process.returncode, usage.ru_utime + usage.ru_stime
+
+    def execute(self, deck):
         with self.slot_lock:
             slot = self.slots.pop()
         try:
-            folder = self.runs / f"{os.getpid()}-worker{slot}"
+            folder = self.folder(slot)
             folder.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(self.kit.spiceinit, folder / ".spiceinit")
             (folder / "deck.sp").write_text(deck.text)
             log = folder / "output.txt"
             with open(log, "w") as handle:
-                process = subprocess.Popen([NGSPICE, "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                           env=self.environment())
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-            cpu = usage.ru_utime + usage.ru_stime
-            return process.returncode, log.read_text(errors="replace"), cpu
+                code, cpu = self.spawn(folder, handle)
+            return code, log.read_text(errors="replace"), cpu
         finally:
             with self.slot_lock:
                 self.slots.append(slot)
 
+    def stop(self):
+        with self.process_lock:
+            self.stopping = True
+            for process in self.processes:
+                try:
+                    os.killpg(process.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+
+    def remove_folders(self):
+        for slot in range(self.jobs):
+            shutil.rmtree(self.folder(slot), ignore_errors=True)
+        for partial in self.cache.glob(f"*.partial-{os.getpid()}-*"):
+            shutil.rmtree(partial, ignore_errors=True)
+
+    # A cached output is used only when its checksum holds and it parses cleanly, and only a
+    # clean run is cached, so a damaged or failed entry is simulated again on the next run.
+    def cached_output(self, deck, key):
+        entry = self.cache / key
+        if not entry.exists():
+            return None
+        output, problem = read_entry(entry)
+        if problem is None:
+            _, failures = parse_output(deck, output, key)
+            if failures:
+                problem = f"has {len(failures)} failures in its output"
+        if problem is None:
+            return output
+        self.say(f"cache entry {key} ({deck.name}) {problem}; discarded, simulating again")
+        shutil.rmtree(entry, ignore_errors=True)
+        return None
+
     def run_one(self, deck):
         key = self.key(deck)
-        entry = self.cache / key
-        cached = (entry / "output.txt").exists()
+        output = self.cached_output(deck, key)
+        cached = output is not None
         cpu = 0.0
-        if cached:
-            output = (entry / "output.txt").read_text(errors="replace")
-            code = 0
-        else:
+        code = 0
+        if not cached:
             for _ in range(1 + RETRIES):
-                code, output, used = self.execute(deck, key)
+                code, output, used = self.execute(deck)
                 cpu += used
                 if code == 0:
                     break
-            if code == 0:
-                partial = self.cache / f"{key}.partial{threading.get_ident()}"
-                partial.mkdir(parents=True, exist_ok=True)
-                (partial / "deck.sp").write_text(deck.text)
-                (partial / "output.txt").write_text(output)
-                if entry.exists():
-                    shutil.rmtree(partial)
-                else:
-                    partial.rename(entry)
 
         if code != 0:
             tail = " | ".join(line for line in output.splitlines()[-3:] if line.strip())
@@ -211,6 +302,9 @@ class Runner:
             values, failures = parse_output(deck, output, key)
             if any(f.point is None for f in failures):
                 values = [None] * len(deck.points)
+            if not cached and not failures:
+                write_entry(self.cache, key, deck.text, output)
+
         transients = output.count("Initial Transient Solution")
         with self.stats.lock:
             self.stats.decks += 1
@@ -218,9 +312,31 @@ class Runner:
             if not cached:
                 self.stats.transients += transients
                 self.stats.cpu_seconds += cpu
+            self.done += 1
+            self.say(f"deck {self.done} of {self.total} done, "
+                     f"{self.stats.cached - self.before[0]} cached, "
+                     f"{self.stats.cpu_seconds - self.before[1]:.0f} CPU-s, "
+                     f"{time.time() - self.started:.0f} s "
+                     f"({deck.name}{', cached' if cached else ''}"
+                     f"{', FAILED' if failures else ''})")
         return DeckResult(deck, key, cached, values, failures, cpu, transients)
 
+    # On an interrupt the runner's own ngspice processes are killed, finished entries stay in
+    # the cache, and the worker folders of this process are removed.
     def run(self, decks):
         self.cache.mkdir(parents=True, exist_ok=True)
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(self.run_one, decks))
+        self.stopping = False
+        self.done = 0
+        self.total = len(decks)
+        self.started = time.time()
+        self.before = (self.stats.cached, self.stats.cpu_seconds)
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            futures = [pool.submit(self.run_one, deck) for deck in decks]
+            return [future.result() for future in futures]
+        except BaseException:
+            self.stop()
+            raise
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+            self.remove_folders()

@@ -154,9 +154,87 @@ def test_good_run_is_cached_and_parsed_again(tmp_path, kit, monkeypatch):
 
 def test_worker_folder_gets_the_spiceinit_and_one_thread(tmp_path, kit, monkeypatch):
     monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
-        tmp_path, 'echo "point = 0"\necho "delay[0] = $OMP_NUM_THREADS"\n'
+        tmp_path, f'pwd > "{tmp_path}/cwd"\n'
+                  'echo "point = 0"\necho "delay[0] = $OMP_NUM_THREADS"\n'
                   'test -f .spiceinit || echo "Error: no spiceinit"\n')))
     runner = Runner(kit, tmp_path / "build", jobs=1)
     (result,) = runner.run([deck(1)])
     assert result.ok and result.values == [{"delay": 1.0}]
-    assert os.path.exists(tmp_path / "build" / "runs" / f"{os.getpid()}-worker0" / ".spiceinit")
+    folder = tmp_path / "build" / "runs" / f"{os.getpid()}-worker0"
+    assert (tmp_path / "cwd").read_text().strip() == str(folder)
+    assert not folder.exists()
+
+
+# CACHE ENTRIES
+GOOD_RUN = ('echo "point = 0"\necho "delay[0] = 1.5e-10"\n'
+            'echo "point = 1"\necho "delay[1] = 2.5e-10"\n')
+
+
+def cached_entry(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(tmp_path, GOOD_RUN)))
+    (first,) = Runner(kit, tmp_path / "build", jobs=1).run([deck(2)])
+    assert first.ok and not first.cached
+    return tmp_path / "build" / "cache" / first.key
+
+
+@pytest.mark.parametrize("damage", ["byte", "half", "checksum", "no checksum", "no deck"])
+def test_damaged_entry_is_named_and_simulated_again(tmp_path, kit, monkeypatch, capsys, damage):
+    entry = cached_entry(tmp_path, kit, monkeypatch)
+    output = entry / "output.txt"
+    text = output.read_text()
+    if damage == "byte":
+        output.write_text(text.replace("2.5e-10", "2.6e-10"))
+    elif damage == "half":
+        output.write_text(text[:len(text) // 2])
+    elif damage == "checksum":
+        checksum = entry / "sha256"
+        checksum.write_text(checksum.read_text().replace("0", "1", 1))
+    elif damage == "no checksum":
+        (entry / "sha256").unlink()
+    else:
+        (entry / "deck.sp").unlink()
+    capsys.readouterr()
+
+    (again,) = Runner(kit, tmp_path / "build", jobs=1).run([deck(2)])
+    assert not again.cached and again.values == [{"delay": 1.5e-10}, {"delay": 2.5e-10}]
+    assert calls(tmp_path) == 2
+    err = capsys.readouterr().err
+    assert f"cache entry {entry.name} (test) " in err and "simulating again" in err
+    assert output.read_text() == text
+
+    (third,) = Runner(kit, tmp_path / "build", jobs=1).run([deck(2)])
+    assert third.cached and calls(tmp_path) == 2
+
+
+def test_entry_that_no_longer_parses_is_simulated_again(tmp_path, kit, monkeypatch, capsys):
+    entry = cached_entry(tmp_path, kit, monkeypatch)
+    capsys.readouterr()
+    (again,) = Runner(kit, tmp_path / "build", jobs=1).run([deck(2, fields=("delay", "slew"))])
+    assert not again.cached and calls(tmp_path) == 2
+    assert "has 2 failures in its output" in capsys.readouterr().err
+    assert not entry.exists()
+
+
+def test_failed_simulation_is_never_cached(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
+        tmp_path, 'echo "point = 0"\necho "Error: timestep too small"\n'
+                  'echo "point = 1"\necho "delay[1] = 2.5e-10"\n')))
+    for count in (1, 2):
+        (result,) = Runner(kit, tmp_path / "build", jobs=1).run([deck(2)])
+        assert result.values[0] is None and result.values[1] == {"delay": 2.5e-10}
+        assert not result.cached and calls(tmp_path) == count
+    assert not any((tmp_path / "build" / "cache").iterdir())
+
+
+# PROGRESS
+def test_one_progress_line_per_finished_deck(tmp_path, kit, monkeypatch, capsys):
+    cached_entry(tmp_path, kit, monkeypatch)
+    capsys.readouterr()
+    decks = [deck(2), Deck("other", "* other\n", [{}, {}], ("delay",))]
+    Runner(kit, tmp_path / "build", jobs=1).run(decks)
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith("deck 1 of 2 done, 1 cached, 0 CPU-s, ")
+    assert lines[0].endswith(" s (test, cached)")
+    assert lines[1].startswith("deck 2 of 2 done, 1 cached, ")
+    assert lines[1].endswith(" s (other)")
