@@ -6,7 +6,6 @@ JOBS ?= $(shell nproc)
 CELLS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 CI_CELLS := sg13g2_dfrbp_1
 LIBRARY := plover_typ_1p20V_25C
-COMMIT = $(shell git describe --always)$(shell git diff --quiet HEAD -- . ':!lib' ':!reports' || echo -dirty)
 CI_LIBRARY := plover_ci_typ_1p20V_25C
 
 .PHONY: all nominal test ci-sample refine bench clean
@@ -29,7 +28,7 @@ nominal: $(VENV)/installed
 	signoff run signoff/nominal.toml
 	$(PY) -m plover.report.histograms build/signoff/nominal/models/reference.typ.csv \
 		--markdown reports/kit_error_$(LIBRARY).md --plot reports/kit_error_$(LIBRARY).png \
-		--run "signoff run signoff/nominal.toml at commit $(COMMIT) on $$(date +%F)"
+		--run "signoff run signoff/nominal.toml"
 	@echo "library written to lib/$(LIBRARY).lib"
 
 # TESTS

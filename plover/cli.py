@@ -1,5 +1,7 @@
 import argparse
+import re
 import shlex
+import signal
 import sys
 import time
 from pathlib import Path
@@ -9,32 +11,42 @@ from plover.deck import NOMINAL
 from plover.kit import Kit, KitError
 from plover.liberty import write_library
 from plover.measure import characterise
+from plover.provenance import run_line
 from plover.runner import RunError, Runner
 
 
-def pending_rows(config, cell, corner):
-    rows = [f"{config}:liberty:{cell.card.cell}/{corner.signoff}/present"]
-    reasons = "; ".join(f"deck {f.key} ({f.deck}) point {f.point}: {f.message}"
-                        for f in cell.failures[:3])
-    return [f"{rows[0]}  left out: {reasons}"]
+class Terminated(BaseException):
+    pass
 
 
-# The commit of the sources; libraries and reports being rewritten do not make it dirty.
-def source_commit():
-    import subprocess
+# FAILED CELLS
+def listed_left_out(path, config, corner):
+    """Cells that the pending list already leaves out of this configuration, each with a reason."""
+    path = Path(path)
+    if not path.exists():
+        return set()
+    pattern = re.compile(rf"^{re.escape(config)}:liberty:(\S+)/{re.escape(corner.signoff)}"
+                         rf"/present\s+\S")
+    return {match.group(1) for line in path.read_text().splitlines()
+            if (match := pattern.match(line))}
 
-    root = Path(__file__).resolve().parent.parent
-    try:
-        head = subprocess.run(["git", "describe", "--always"], capture_output=True, text=True,
-                              timeout=30, cwd=root)
-        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!lib",
-                                  ":!reports"], capture_output=True, timeout=30, cwd=root)
-    except (OSError, subprocess.TimeoutExpired):
-        return "unknown"
-    commit = head.stdout.strip()
-    if head.returncode != 0 or not commit:
-        return "unknown"
-    return commit + ("-dirty" if changed.returncode != 0 else "")
+
+def failure_line(cell, failure):
+    points = {result.deck.name: result.deck.points for result in cell.results}
+    where = "every point" if failure.point is None else f"point {failure.point}"
+    point = points.get(failure.deck, [])
+    if failure.point is not None and failure.point < len(point) and "slew" in point[failure.point]:
+        slew, load = point[failure.point]["slew"], point[failure.point]["load"]
+        where += f" (slew {slew:g} ns, load {load:g} pF)"
+    return f"FAIL {cell.card.cell} deck {failure.deck} {where}: {failure.message}"
+
+
+def pending_row(config, cell, corner):
+    first = cell.failures[0]
+    where = "every point" if first.point is None else f"point {first.point}"
+    return (f"{config}:liberty:{cell.card.cell}/{corner.signoff}/present  left out: "
+            f"{len(cell.failures)} failed points or decks, first deck {first.deck} {where}: "
+            f"{first.message}")
 
 
 # The worker count changes no figure, so it stays out of the library header.
@@ -51,43 +63,43 @@ def recorded_command(argv):
     return "plover " + " ".join(shlex.quote(word) for word in words)
 
 
-def add_pending(path, rows):
-    path = Path(path)
-    text = path.read_text() if path.exists() else ""
-    keys = {line.split()[0] for line in text.splitlines() if line.strip()}
-    new = [row for row in rows if row.split()[0] not in keys]
-    if new:
-        path.write_text(text + ("" if not text or text.endswith("\n") else "\n")
-                        + "\n".join(new) + "\n")
-    return len(new)
-
-
+# The library and the pending list are never written on a failure. A cell that fails and is
+# not listed as left out stops the run, and the rows it would need go to build/reports/.
 def command_characterise(args):
     kit = Kit(args.kit)
-    runner = Runner(kit, args.build, args.jobs)
     corner = NOMINAL
-    cards = [find_card(name) for name in args.cells]
+    cards = [find_card(name, kit=kit) for name in args.cells]
+    runner = Runner(kit, args.build, args.jobs)
     started = time.time()
     cells = characterise(cards, kit, runner, corner)
-    kept = [cell for cell in cells if cell.ok]
-    left = [cell for cell in cells if not cell.ok]
-
-    command = recorded_command(sys.argv[1:])
-    write_library(args.out, kept, kit, corner, args.library, command)
+    listed = listed_left_out(args.pending, args.config, corner)
+    kept = [cell for cell in cells if cell.ok and cell.card.cell not in listed]
+    failed = [cell for cell in cells if not cell.ok and cell.card.cell not in listed]
     stats = runner.stats
-    print(f"{args.out}: {len(kept)} of {len(cells)} cells, {stats.decks} decks "
-          f"({stats.cached} cached), {stats.transients} transients, "
-          f"{stats.cpu_seconds:.0f} CPU-s, {time.time() - started:.0f} s")
-    if left:
-        report = Path(args.build) / "reports" / f"{args.library}.left_out.txt"
-        report.parent.mkdir(parents=True, exist_ok=True)
-        rows = [row for cell in left for row in pending_rows(args.config, cell, corner)]
-        report.write_text("\n".join(rows) + "\n")
-        added = add_pending(args.pending, rows)
-        print(f"left out of the library ({added} rows added to {args.pending}):")
-        for row in rows:
-            print("  " + row)
-        return 3
+    print(f"{len(cells)} cells, {stats.decks} decks ({stats.cached} cached), "
+          f"{stats.transients} transients, {stats.cpu_seconds:.0f} CPU-s, "
+          f"{time.time() - started:.0f} s")
+    for cell in cells:
+        if cell.card.cell in listed:
+            state = "fails" if not cell.ok else "passes now, so its row can be removed"
+            print(f"{cell.card.cell} is left out as {args.pending} lists it ({state})")
+
+    proposal = Path(args.build) / "reports" / f"{args.library}.pending.txt"
+    if failed:
+        for cell in failed:
+            for failure in cell.failures:
+                print(failure_line(cell, failure), file=sys.stderr)
+        proposal.parent.mkdir(parents=True, exist_ok=True)
+        proposal.write_text("".join(pending_row(args.config, cell, corner) + "\n"
+                                    for cell in failed))
+        names = ", ".join(cell.card.cell for cell in failed)
+        print(f"plover characterise: {names} failed; {args.out} is not written, the rows it "
+              f"would need are in {proposal}", file=sys.stderr)
+        return 1
+
+    proposal.unlink(missing_ok=True)
+    write_library(args.out, kept, kit, corner, args.library, recorded_command(args.words))
+    print(f"{args.out}: {len(kept)} of {len(cells)} cells written")
     return 0
 
 
@@ -95,6 +107,7 @@ def command_unseen(args):
     from plover.checks import unseen
 
     kit = Kit(args.kit)
+    cards = {name: find_card(name, kit=kit) for name in args.cells}
     runner = Runner(kit, args.build, args.jobs)
     try:
         libraries = unseen.library_tables(args.library)
@@ -109,15 +122,14 @@ def command_unseen(args):
         if name not in libraries or not libraries[name]:
             problems.append(f"{name}: no timing table in {args.library}")
             continue
-        report, failures = unseen.check_cell(find_card(name), libraries[name], kit, runner,
+        report, failures = unseen.check_cell(cards[name], libraries[name], kit, runner,
                                              NOMINAL, share, floor)
         rows += report
         problems += [str(failure) for failure in failures]
     unseen.write_report(args.report, rows)
     if args.summary:
-        run = (f"Made by `{recorded_command(sys.argv[1:])}` at commit {source_commit()} on "
-               f"{time.strftime('%Y-%m-%d')}. Each point is a direct ngspice run against bilinear "
-               f"interpolation of the written table. Generated file.")
+        run = (f"Made by {run_line(recorded_command(args.words))}. Each point is a direct "
+               f"ngspice run against bilinear interpolation of the written table. Generated file.")
         title = f"Unseen points of {Path(args.library).name}"
         Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
         Path(args.summary).write_text(unseen.summary(rows, title, run))
@@ -139,18 +151,18 @@ def command_refine(args):
     from plover.refine import RefineError, record_grid, refine
 
     kit = Kit(args.kit)
+    cards = [find_card(name, kit=kit) for name in args.cells]
     runner = Runner(kit, args.build, args.jobs)
     status = 0
-    summary = [f"Grid refinement made by `{recorded_command(sys.argv[1:])}` at commit "
-               f"{source_commit()} on {time.strftime('%Y-%m-%d')}. Generated file.", ""]
+    summary = []
 
     def log(line):
         print(line)
         if not line.startswith("  miss"):
             summary.append(line)
 
-    for name in args.cells:
-        card = find_card(name)
+    for card in cards:
+        name = card.cell
         try:
             slews, loads = refine(card, kit, runner, NOMINAL, log=log)
         except RefineError as error:
@@ -160,9 +172,11 @@ def command_refine(args):
             continue
         record_grid(card, NOMINAL, slews, loads)
         log(f"{name}: grid {len(slews)} by {len(loads)} recorded in {card.path.name}")
+    # The log is named once the grids are recorded, because the cards are fingerprinted sources.
     if args.log:
+        head = f"Grid refinement made by {run_line(recorded_command(args.words))}. Generated file."
         Path(args.log).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.log).write_text("\n".join(summary) + "\n")
+        Path(args.log).write_text("\n".join([head, ""] + summary) + "\n")
     return status
 
 
@@ -174,8 +188,8 @@ def command_bench(args):
     kit = Kit(args.kit)
     folder = Path(args.build) / "bench"
     shutil.rmtree(folder, ignore_errors=True)
+    card = find_card(args.cell, kit=kit)
     runner = Runner(kit, folder, args.jobs)
-    card = find_card(args.cell)
 
     started = time.time()
     (cell,) = characterise([card], kit, runner, NOMINAL)
@@ -199,8 +213,8 @@ def command_bench(args):
     runner_cpu = cell.results[0].cpu_seconds
 
     lines = [
-        f"Made by `{recorded_command(sys.argv[1:])}` with {runner.jobs} workers at commit "
-        f"{source_commit()} on {time.strftime('%Y-%m-%d')}, from an empty cache. Generated file.",
+        f"Made by {run_line(recorded_command(args.words))} with {runner.jobs} workers, from an "
+        f"empty cache. Generated file.",
         "",
         f"cell                         {args.cell}",
         f"jobs                         {runner.jobs}",
@@ -220,16 +234,59 @@ def command_bench(args):
     return 0 if cell.ok else 1
 
 
+# COMMAND LINE
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be a positive count, not {value}")
+    return value
+
+
+def terminate(number, frame):
+    raise Terminated()
+
+
+# SIGTERM is raised as an exception in the main thread, so that the runner ends its ngspice
+# processes on the way out just as for SIGINT.
+def guarded(work):
+    previous = signal.signal(signal.SIGTERM, terminate)
+    try:
+        return work()
+    except (KitError, CardError, RunError) as error:
+        print(f"plover: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("plover: interrupted by SIGINT; ngspice stopped, finished decks stay cached",
+              file=sys.stderr)
+        return 130
+    except Terminated:
+        print("plover: terminated by SIGTERM; ngspice stopped, finished decks stay cached",
+              file=sys.stderr)
+        return 143
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="plover")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = Parser(prog="plover")
     commands = parser.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser("characterise", help="characterise cells and write a library")
     build.add_argument("--cells", nargs="+", required=True)
     build.add_argument("--library", required=True)
     build.add_argument("--out", required=True)
-    build.add_argument("--config", default="nominal", help="signoff configuration for pending rows")
-    build.add_argument("--pending", default="signoff/pending")
+    build.add_argument("--config", default="nominal", help="signoff configuration of the library")
+    build.add_argument("--pending", default="signoff/pending",
+                       help="pending list, read for cells already left out")
     build.set_defaults(handler=command_characterise)
 
     check = commands.add_parser("unseen", help="interpolated tables against direct runs off the grid")
@@ -253,14 +310,15 @@ def main(argv=None):
     for sub in (build, check, grid, bench):
         sub.add_argument("--kit", default="ihp-sg13g2")
         sub.add_argument("--build", default="build")
-        sub.add_argument("--jobs", type=int, default=None)
+        sub.add_argument("--jobs", type=positive_count, default=None,
+                         help="ngspice processes at once (default: the machine's cores)")
 
-    args = parser.parse_args(argv)
     try:
-        return args.handler(args)
-    except (KitError, CardError, RunError) as error:
-        print(f"plover: {error}", file=sys.stderr)
-        return 2
+        args = parser.parse_args(argv)
+    except SystemExit as done:
+        return done.code
+    args.words = argv
+    return guarded(lambda: args.handler(args))
 
 
 if __name__ == "__main__":

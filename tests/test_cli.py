@@ -1,4 +1,16 @@
-from plover.cli import add_pending, recorded_command
+import stat
+from pathlib import Path
+
+import pytest
+
+from plover import cards, cli
+from plover import runner as runner_module
+from plover.cli import main, recorded_command
+
+ROOT = Path(__file__).resolve().parent.parent
+CARD = ROOT / "cells" / "sg13g2_dfrbp_1.toml"
+PENDING = ROOT / "signoff" / "pending"
+CI_LIBRARY = ROOT / "lib" / "ci" / "plover_ci_typ_1p20V_25C.lib"
 
 
 def test_jobs_stay_out_of_the_recorded_command():
@@ -8,11 +20,119 @@ def test_jobs_stay_out_of_the_recorded_command():
         "plover characterise --out 'x y'"
 
 
-def test_pending_rows_are_added_once(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("plover:cell:x  not built")
-    rows = ["nominal:liberty:a/typ/present  left out: deck 1234 point 3: Error: timestep too small"]
-    assert add_pending(path, rows) == 1
-    assert add_pending(path, rows) == 0
-    lines = path.read_text().splitlines()
-    assert lines == ["plover:cell:x  not built", rows[0]]
+def one_line(capsys):
+    out, err = capsys.readouterr()
+    lines = err.splitlines()
+    assert len(lines) == 1, err
+    assert "Traceback" not in out + err
+    return lines[0]
+
+
+# ARGUMENTS
+@pytest.mark.parametrize("jobs", ["-1", "0", "two", "1.5"])
+def test_jobs_must_be_a_positive_count(capsys, tmp_path, jobs):
+    assert main(["characterise", "--cells", "sg13g2_dfrbp_1", "--library", "x",
+                 "--out", str(tmp_path / "x.lib"), "--jobs", jobs]) == 2
+    assert "--jobs" in one_line(capsys)
+    assert not (tmp_path / "x.lib").exists()
+
+
+def test_one_job_is_accepted(capsys, tmp_path):
+    assert main(["characterise", "--cells", "nocell", "--library", "x",
+                 "--out", str(tmp_path / "x.lib"), "--jobs", "1"]) == 2
+    line = one_line(capsys)
+    assert "no cell card for nocell" in line and "--jobs" not in line
+
+
+# CARDS THAT FAIL WHEN THEY LOAD
+@pytest.mark.parametrize("old, new, named", [
+    ('cell = "sg13g2_dfrbp_1"', 'cell = "sg13g2_dfrbpq_1"', "differs from the file name"),
+    ("step_ns = 1.5", 'step_ns = "fast"', "step_ns is 'fast'"),
+    ("slew = [0.0186, 0.0966,", 'slew = [0.0186, "0.0966",', "slew entry 1"),
+    ('Q_N = { direction = "output", function = "IQN" }',
+     'Q_N = { direction = "output", function = "IQN" }\n'
+     'QQ = { direction = "output", function = "IQ" }', "pin QQ is not a port"),
+])
+def test_bad_card_ends_in_one_line(capsys, monkeypatch, tmp_path, old, new, named):
+    text = CARD.read_text()
+    assert old in text
+    text = text.replace(old, new)
+    if "QQ" in new:
+        text = text.replace('pin = "Q"\n', 'pin = "QQ"\n', 1)
+    (tmp_path / CARD.name).write_text(text)
+    monkeypatch.setattr(cli, "find_card",
+                        lambda name, kit=None: cards.find_card(name, tmp_path, kit))
+    assert main(["characterise", "--cells", "sg13g2_dfrbp_1", "--library", "x",
+                 "--out", str(tmp_path / "x.lib"), "--build", str(tmp_path / "build"),
+                 "--jobs", "1"]) == 2
+    assert named in one_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+# FAILING CELLS
+# Every point of every deck prints an error, as a deck that does not converge would.
+FAILING = """#!/bin/sh
+if [ "$1" = "--version" ]; then echo "** ngspice-45 : failing stand-in"; exit 0; fi
+count=$(sed -n 's/^while n < \\([0-9]*\\)$/\\1/p' deck.sp)
+n=0
+while [ "$n" -lt "$count" ]; do
+  echo "point = $n"
+  echo "Error: timestep too small; trouble with node x1.net1"
+  n=$((n + 1))
+done
+"""
+
+
+@pytest.fixture
+def failing_ngspice(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text(FAILING)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setattr(runner_module, "NGSPICE", str(script))
+
+
+def characterise_ci(tmp_path, out, pending):
+    return main(["characterise", "--cells", "sg13g2_dfrbp_1", "--library",
+                 "plover_ci_typ_1p20V_25C", "--config", "ci", "--out", str(out),
+                 "--pending", str(pending), "--build", str(tmp_path / "build"), "--jobs", "2"])
+
+
+def test_failing_cell_leaves_committed_files_alone(capsys, tmp_path, failing_ngspice):
+    saved = {path: path.read_bytes() for path in (PENDING, CI_LIBRARY)}
+    try:
+        status = characterise_ci(tmp_path, CI_LIBRARY, PENDING)
+        changed = [path.name for path, data in saved.items() if path.read_bytes() != data]
+    finally:
+        for path, data in saved.items():
+            path.write_bytes(data)
+    assert status == 1
+    assert changed == []
+
+    err = capsys.readouterr().err.splitlines()
+    failures = [line for line in err if line.startswith("FAIL sg13g2_dfrbp_1 deck ")]
+    assert "point 0 (slew 0.0186 ns, load 0.001 pF): Error: timestep too small" in failures[0]
+    # 70 grid points for capture_one, capture_zero and each of the four clear side states,
+    # and eight capacitance states
+    assert len(failures) == 7 * 10 * (1 + 1 + 4) + 8
+    assert err[-1].startswith("plover characterise: sg13g2_dfrbp_1 failed;")
+
+    proposal = tmp_path / "build" / "reports" / "plover_ci_typ_1p20V_25C.pending.txt"
+    (row,) = proposal.read_text().splitlines()
+    assert row.startswith("ci:liberty:sg13g2_dfrbp_1/typ/present  left out: 428 failed points")
+    assert not any((tmp_path / "build" / "cache").iterdir())
+
+
+def test_cell_listed_as_left_out_is_left_out_without_failing(capsys, tmp_path, failing_ngspice):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING.read_text() + "ci:liberty:sg13g2_dfrbp_1/typ/present  "
+                       "left out: CLK-Q cell_rise 12 % off the direct run\n")
+    out = tmp_path / "lib" / "ci.lib"
+    assert characterise_ci(tmp_path, out, pending) == 0
+    assert "cell (" not in out.read_text()
+    assert "left out as" in capsys.readouterr().out
+
+    # a row without a reason does not count
+    pending.write_text("ci:liberty:sg13g2_dfrbp_1/typ/present\n")
+    out.unlink()
+    assert characterise_ci(tmp_path, out, pending) == 1
+    assert not out.exists()
