@@ -1,0 +1,70 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from plover.liberty import fingerprint
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORTS = sorted((ROOT / "reports").iterdir())
+RUN = re.compile(r"at source fingerprint ([0-9a-f]{16})")
+
+# Timing records hold the wall and CPU times of one run on this machine. make does not remake
+# them and a change that moves no figure does not call for timing again, so their fingerprint
+# is not compared with the sources. Each must still name the commit or fingerprint it timed.
+TIMING_RECORDS = ("ci_times.md", "bench_sg13g2_dfrbp_1.txt")
+TIMED = re.compile(r"commit [0-9a-f]{7,}|source fingerprint [0-9a-f]{16}")
+
+
+def made_by_make():
+    return [path for path in REPORTS if path.suffix in (".md", ".txt")
+            and path.name not in TIMING_RECORDS]
+
+
+def problems(text):
+    found = RUN.findall(text)
+    if len(found) != 1:
+        return [f"names {len(found)} source fingerprints"]
+    faults = []
+    if found[0] != fingerprint():
+        faults.append("was made from other sources: make it again (make, or make refine)")
+    if re.search(r"\bcommit\b|\b\d{4}-\d{2}-\d{2}\b", text):
+        faults.append("names a commit or a date, so remaking it would change the file")
+    return faults
+
+
+@pytest.mark.parametrize("path", made_by_make(), ids=lambda path: path.name)
+def test_report_was_made_from_the_current_sources(path):
+    assert problems(path.read_text()) == []
+
+
+def test_check_of_a_report_made_now(tmp_path):
+    from plover.report import histograms
+
+    reference = tmp_path / "reference.typ.csv"
+    reference.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                         "c,CLK-Q,rising_edge,cell_rise,0 0,110,100\n")
+    markdown = tmp_path / "kit_error.md"
+    assert histograms.main([str(reference), "--markdown", str(markdown), "--plot",
+                            str(tmp_path / "kit_error.png"), "--run",
+                            "signoff run signoff/nominal.toml"]) == 0
+    text = markdown.read_text()
+    assert problems(text) == []
+    assert problems(text.replace(fingerprint(), "0123456789abcdef")) != []
+    assert problems(text.replace("(plain", "on 2026-12-19 (plain")) != []
+
+
+@pytest.mark.parametrize("name", TIMING_RECORDS)
+def test_timing_record_names_what_it_timed(name):
+    assert TIMED.search((ROOT / "reports" / name).read_text())
+
+
+# An image is judged by the report that shows it, and any other kind of file is unknown here.
+def test_every_report_is_checked():
+    shown = {match for path in made_by_make()
+             for match in re.findall(r"!\[[^\]]*\]\(([^)]+)\)", path.read_text())}
+    for path in REPORTS:
+        if path.suffix == ".png":
+            assert path.name in shown, f"{path.name} is shown by no checked report"
+        else:
+            assert path.suffix in (".md", ".txt"), f"{path.name} is of a kind no test reads"
