@@ -44,7 +44,9 @@ matplotlib, liberty-parser, scikit-learn and pytest.
 | `plover bench` | times one cell's characterisation from an empty cache |
 
 A cell card (`cells/*.toml`) names the pins, the `ff` group, the arcs with their `timing_type`,
-`timing_sense` and `when`, and the stimulus cases. A case is a list of input steps that puts the cell
+`timing_sense` and `when`, and the stimulus cases. A card is checked when it loads. Its `cell`
+must match its file name, its pins must be exactly the signal ports of the kit's subcircuit, and
+its times and grid must be positive numbers. A case is a list of input steps that puts the cell
 in its starting state, optional side states, and the measured edge. An arc is simulated in every side
 state that its case lists, and the slowest delay and slowest transition are written.
 
@@ -53,8 +55,21 @@ the cell once, loops over its points in `.control` with `alterparam` and `reset`
 result as `name[point] = value`. ngspice runs with one thread, each worker in its own folder
 under `build/runs/` with a copy of the kit's `.spiceinit`. The raw output is cached in
 `build/cache/` under a hash of the deck, every file it includes, the OSDI binaries and the
-ngspice version, and it is parsed again on every run. A point that fails gets no value, its
-table is not written and its cell leaves the library, with a row for `signoff/pending`.
+ngspice version, and it is parsed again on every run. Each entry carries a SHA-256 checksum of
+its deck and output. An entry that fails its checksum or no longer parses is named on standard
+error, discarded and simulated again. Only a run that exits cleanly with every value printed is
+cached. Each finished deck prints one line on standard error with the decks done of the total,
+the number cached, the ngspice CPU time and the elapsed time.
+
+A point that fails gets no value, and its cell fails. `plover characterise` then names every
+failed point, writes the pending rows it proposes to `build/reports/LIBRARY.pending.txt` and
+exits with status 1, and it leaves the library and `signoff/pending` as they were. A cell that
+`signoff/pending` already lists as left out (a `CONFIG:liberty:CELL/CORNER/present` row with its
+measured error) stays out of the library without failing the run.
+
+SIGINT and SIGTERM end the run's own ngspice processes and remove its worker folders, and the
+decks already finished stay cached, so the next run resumes from them. An interrupt, a bad
+argument or a bad cell card ends in one line on standard error and a non-zero exit status.
 
 Inputs are straight ramps whose 20 % to 80 % time is the slew index. Every output carries the
 load of the point. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's header.
@@ -83,7 +98,11 @@ sign-off configurations whole.
 
 Each library begins with a comment that names its generator, the command that made it and a
 fingerprint of the cell cards, deck templates and measurement, fitting and writing code. A test
-fails when the fingerprint no longer matches the sources.
+fails when the fingerprint no longer matches the sources. The reports that `make` and
+`make refine` write under `reports/` name their command and the same fingerprint, with no commit
+or date, so `make` at an unchanged fingerprint leaves the working tree clean. A test compares
+each of them with the sources. The CI stage times and the bench report are timing records of one
+run and are not compared.
 
 The delay grid starts from the kit's 7 by 7 index values. `make refine` ran ngspice at every
 cell centre and edge midpoint and added load points until bilinear interpolation came within
@@ -96,7 +115,7 @@ in each cell card, so a rebuild uses the same points.
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | met on every table of both cells | `reports/unseen_plover_typ_1p20V_25C.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.31 % | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the commit named in the reports |
+| `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 
 The cell centres of the final grid were also probed by the refinement, so the unseen-point gate
 is not independent of the grid choice there. The four points inside the last cell of each table
