@@ -10,8 +10,9 @@ Rows R1 to R11 come from the first review, in which several cases were
 checked with short ngspice, OpenSTA and Yosys runs. Rows S1 to S3 come from a
 second review that read the plan and the specification without simulation.
 Rows P1 to P4 were found while the nominal library was built, by the runs
-named in each row. Rows M1 to M4 came from runs made when the nominal
-library was looked at again, and were repaired in the measurement code. Where a row says "not built yet", the part that covers it
+named in each row. Rows M1 to M8 came from runs made when the nominal
+library was looked at again and from a clean-clone run with bad inputs, and
+were repaired in the measurement and job code. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -277,6 +278,46 @@ belongs to a later step and the row is still open.
        errors and names the state that set each value. The slowest-state
        rule stays.
      - tests/test_histograms.py; reports/kit_error_plover_typ_1p20V_25C.md
+   * - M5
+     - high
+     - One byte changed in a cached ngspice output moved a cell_rise entry
+       from 0.268 to 0.768 ns with exit 0, and a cache entry cut to half
+       failed every later run until the cache was removed.
+     - Every entry carries a SHA-256 list of its files, checked on each
+       read. A damaged entry is named, discarded and simulated again, and a
+       failed run is never cached.
+     - tests/test_cache_and_interrupts.py (both damages give the committed
+       value); tests/test_runner.py
+   * - M6
+     - high
+     - A cell that failed made ``plover characterise`` write an empty
+       library over the committed one and append a row to the committed
+       ``signoff/pending``.
+     - The product never writes either file. It names each failed point,
+       writes the rows it proposes under ``build/reports/`` and exits 1. A
+       cell already listed as left out is left out without a failure.
+     - tests/test_cli.py (both files byte-identical after a failing run)
+   * - M7
+     - medium
+     - Bad inputs reached ngspice or ended in a traceback: an arc on a pin
+       that the subcircuit lacks, a card named apart from its file, a word
+       where a number belongs, ``--jobs 0`` or ``-1``. SIGINT printed a
+       traceback, and SIGTERM left ngspice running and run folders behind.
+     - Cards are checked when they load, pins against the kit's subcircuit
+       ports. Each bad input ends in one line and exit 2. An interrupt ends
+       the run's own ngspice processes, keeps finished cache entries and
+       removes the run folders.
+     - tests/test_cards.py, tests/test_cli.py,
+       tests/test_cache_and_interrupts.py
+   * - M8
+     - low
+     - ``make`` printed nothing for minutes, the editable install printed
+       about 45 setuptools warnings, and ``make`` on a clean clone rewrote
+       two committed reports because their provenance named a commit and
+       a date.
+     - One progress line per deck on standard error, package data declared,
+       and reports named by their command and the source fingerprint.
+     - tests/test_runner.py, tests/test_packaging.py, tests/test_reports.py
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

@@ -127,9 +127,11 @@ in each cell card, so a rebuild uses the same points.
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.31 % | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 
-The cell centres of the final grid were also probed by the refinement, so the unseen-point gate
-is not independent of the grid choice there. The four points inside the last cell of each table
-were not probed by it. No table contains any of these points.
+The unseen-point gate runs at one third and two thirds along every interval of both axes,
+crossed in each grid cell, so the last interval of each axis is covered too. Refinement probes
+cell centres and edge midpoints, and characterisation runs the grid points, so none of the gate's
+points was simulated before. The report gives that count per table, and a table with any such
+point fails the gate.
 
 Open items, including every cell, arc, use case and planted fault not built yet, are listed in
 `signoff/pending`. Design review findings are kept in `doc/design_review.rst`.
