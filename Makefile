@@ -7,6 +7,7 @@ CELLS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 CI_CELLS := sg13g2_dfrbp_1
 LIBRARY := plover_typ_1p20V_25C
 CI_LIBRARY := plover_ci_typ_1p20V_25C
+CI_CONSTRAINTS := setup_rising
 
 .PHONY: all nominal test ci-sample refine bench clean
 
@@ -25,6 +26,12 @@ nominal: $(VENV)/installed
 	$(PY) -m plover unseen --library lib/$(LIBRARY).lib --cells $(CELLS) \
 		--report build/reports/unseen_$(LIBRARY).csv \
 		--summary reports/unseen_$(LIBRARY).md --jobs $(JOBS)
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points diagonal \
+		--report build/reports/constraints_$(LIBRARY).csv \
+		--summary reports/constraints_$(LIBRARY).md --jobs $(JOBS)
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points corners \
+		--report build/reports/constraint_corners_$(LIBRARY).csv \
+		--summary reports/constraint_corners_$(LIBRARY).md --jobs $(JOBS)
 	signoff run signoff/nominal.toml
 	$(PY) -m plover.report.histograms build/signoff/nominal/models/reference.typ.csv \
 		--library lib/$(LIBRARY).lib --jobs $(JOBS) \
@@ -39,7 +46,7 @@ test: $(VENV)/installed
 # CI SAMPLE, built afresh by .ci/run and judged beside the committed library
 ci-sample: $(VENV)/installed
 	$(PY) -m plover characterise --cells $(CI_CELLS) --library $(CI_LIBRARY) --config ci \
-		--out build/lib/ci/$(CI_LIBRARY).lib --jobs $(JOBS)
+		--constraints $(CI_CONSTRAINTS) --out build/lib/ci/$(CI_LIBRARY).lib --jobs $(JOBS)
 
 # Commits the CI sample after a change to the generator.
 lib/ci/$(CI_LIBRARY).lib: ci-sample
@@ -48,6 +55,8 @@ lib/ci/$(CI_LIBRARY).lib: ci-sample
 # GRID REFINEMENT, recorded in the cell cards
 refine: $(VENV)/installed
 	$(PY) -m plover refine --cells $(CELLS) --log reports/grid_$(LIBRARY).txt --jobs $(JOBS)
+	$(PY) -m plover refine --tables constraint --cells $(CELLS) \
+		--log reports/constraint_grid_$(LIBRARY).txt --jobs $(JOBS)
 
 bench: $(VENV)/installed
 	$(PY) -m plover bench --cell sg13g2_dfrbp_1 --report reports/bench_sg13g2_dfrbp_1.txt \

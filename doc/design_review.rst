@@ -35,8 +35,9 @@ belongs to a later step and the row is still open.
        and drop the cell or write an optimistic value.
      - Four named pass criteria (``edge``, ``quiet``, ``pulse``,
        ``latch``). The cell card picks one for each constraint.
-     - tests/test_criteria.py (not built yet; constraints are the next step
-       of use case 1)
+     - tests/test_criteria.py (each criterion just past its limit);
+       tests/test_constraint_kit.py (one value per kind against the kit);
+       ``signoff`` arcs check on both cells
    * - R2
      - critical
      - A probe that does not switch is a normal outcome of a constraint
@@ -52,7 +53,8 @@ belongs to a later step and the row is still open.
        does not is widened by two at most four times, and then the point
        fails. Bisection is capped at 16 steps, which a search can reach. Brackets start from the previous supply step and never
        from a point of the same deck.
-     - tests/test_search.py (not built yet; constraints step)
+     - tests/test_search.py (never, always, wrong side, cap);
+       tests/test_constraint_decks.py (expected and unexpected errors)
    * - R3
      - high
      - The kit's 4 by 4 constraint grid is too coarse. For sg13g2_dfrbp_1
@@ -63,7 +65,8 @@ belongs to a later step and the row is still open.
      - Constraint grids gain points until every midpoint is within 1.5 ps
        (about 6 by 6). The check runs at midpoints in both axes and in the
        last interval.
-     - off-grid constraint gate in CI (not built yet; constraints step)
+     - constraint gate in CI (``plover constraints --points diagonal``)
+       and reports/constraints_plover_typ_1p20V_25C.md; row C2
    * - R4
      - high
      - A defect resistance at +2 sigma of the 1.20 V spread is too small.
@@ -318,6 +321,43 @@ belongs to a later step and the row is still open.
      - One progress line per deck on standard error, package data declared,
        and reports named by their command and the source fingerprint.
      - tests/test_runner.py, tests/test_packaging.py, tests/test_reports.py
+   * - C1
+     - high
+     - ngspice's ``compose`` reads ``values -5e-10 -5e-10`` as one
+       difference, so a constraint deck with negative offsets indexed a
+       scalar and every probe of it failed.
+     - Negative values are written in parentheses.
+     - tests/test_constraint_decks.py
+   * - C2
+     - high
+     - The plan expected constraint grids of about 6 by 6. Probed at the
+       midpoints of the kit's 4 by 4 grid, every constraint table of
+       sg13g2_dfrbp_1 missed linear interpolation by more than 1.5 ps at 16
+       to 18 of 18 midpoints, worst 22.9 ps (setup of a falling D). Halving
+       the missed intervals took five rounds and left grids of 11 by 10 to
+       13 by 12 (110 to 156 points a table, 850 for the cell). Probing every
+       line of such a grid would take about four times the searches of the
+       whole table, and a CI sample with all six tables would not fit in
+       60 minutes at two workers.
+     - Each constraint table has its own grid. Refinement probes interval
+       midpoints on the first, middle and last line of the other axis, and
+       the remaining lines stand as a row in ``signoff/pending``. The gate
+       runs at one third and two thirds of the diagonal cells, points that
+       no refinement or characterisation run simulates. The CI sample keeps
+       every arc of sg13g2_dfrbp_1 but only its setup tables.
+     - reports/constraint_grid_plover_typ_1p20V_25C.txt; constraint gate in
+       CI and in ``make``
+   * - C3
+     - medium
+     - With the default step control and a 10 ps maximum step, the hold
+       limit of sg13g2_dfrbp_1 at 2.5 ns D slew and 18.6 ps CLK slew was
+       -268.1 ps against -263.1 ps with a 2 ps step, 5 ps off against a
+       3 ps bound. Seven other setup and hold points moved by up to 1.2 ps.
+     - Constraint probes run with ``trtol=1``. The same point then gives
+       -263.7 ps, and no point of the comparison is more than 1.2 ps from
+       the 2 ps run, for 22 % more CPU time.
+     - constraint gate and grid-point check in CI, which run at this
+       setting; the comparison itself is not repeated by a test
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

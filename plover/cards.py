@@ -38,6 +38,50 @@ class Case:
     edge: str                      # "rise" or "fall"
 
 
+# Constrained edges before the related edge, and after it.
+BEFORE_TYPES = ("setup", "recovery", "non_seq_setup")
+AFTER_TYPES = ("hold", "removal", "non_seq_hold")
+
+
+@dataclass(frozen=True, eq=False)
+class Constraint:
+    pin: str                       # constrained pin
+    related_pin: str
+    timing_type: str               # setup_rising, hold_rising, recovery_rising, removal_rising
+    criterion: str                 # edge or quiet
+    probes: dict                   # constrained edge ("rise", "fall") -> probe name
+    left_out: str | None = None
+
+    @property
+    def kind(self):
+        return self.timing_type.rsplit("_", 1)[0]
+
+    @property
+    def related_edge(self):
+        return "rise" if self.timing_type.endswith("_rising") else "fall"
+
+    @property
+    def lead_sign(self):
+        """+1 when the constrained edge leads the related edge by the offset, -1 when it lags."""
+        return 1 if self.kind in BEFORE_TYPES else -1
+
+    @property
+    def name(self):
+        return f"{self.related_pin}-{self.pin} {self.timing_type}"
+
+    def grid_name(self, edge):
+        return f"{self.timing_type}_{self.pin}_{edge}"
+
+
+@dataclass(frozen=True)
+class Probe:
+    name: str
+    init: tuple                    # steps, each a dict pin -> 0 or 1
+    output: str
+    expect: str                    # "rise" or "fall" for edge, "0" or "1" for quiet
+    storage: tuple | None = None   # (internal node, level it must end at)
+
+
 @dataclass
 class Card:
     cell: str
@@ -48,6 +92,9 @@ class Card:
     step_ns: float
     edge_ps: float
     capacitance: dict              # input pin -> states, each a tuple of init steps
+    constraints: list = field(default_factory=list)
+    probes: dict = field(default_factory=dict)
+    probing: dict = field(default_factory=dict)
     grid: dict = field(default_factory=dict)
     path: Path | None = None
 
@@ -98,19 +145,33 @@ def check_pins(pins, path):
             raise CardError(f"{path}: output pin {name} has no function")
 
 
+def check_axis(values, where):
+    if not isinstance(values, list) or len(values) < 2:
+        raise CardError(f"{where} needs a list of at least two numbers")
+    numbers = [positive_number(value, f"{where} entry {index}")
+               for index, value in enumerate(values)]
+    if any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise CardError(f"{where} does not rise strictly")
+
+
+# A corner holds the delay axes (slew, load) and one table per constraint grid, named
+# TIMING_TYPE_PIN_EDGE, with the axes constrained and related.
 def check_grid(grid, path):
     if not isinstance(grid, dict):
         raise CardError(f"{path}: grid is not a table")
     for corner, axes in grid.items():
+        if not isinstance(axes, dict):
+            raise CardError(f"{path}: grid.{corner} is not a table")
         for axis in ("slew", "load"):
-            where = f"{path}: grid.{corner}.{axis}"
-            values = axes.get(axis) if isinstance(axes, dict) else None
-            if not isinstance(values, list) or len(values) < 2:
-                raise CardError(f"{where} needs a list of at least two numbers")
-            numbers = [positive_number(value, f"{where} entry {index}")
-                       for index, value in enumerate(values)]
-            if any(b <= a for a, b in zip(numbers, numbers[1:])):
-                raise CardError(f"{where} does not rise strictly")
+            check_axis(axes.get(axis), f"{path}: grid.{corner}.{axis}")
+        for name, table in axes.items():
+            if name in ("slew", "load"):
+                continue
+            if not isinstance(table, dict) or set(table) != {"constrained", "related"}:
+                raise CardError(f"{path}: grid.{corner}.{name} needs constrained and related "
+                                f"axes and nothing else")
+            for axis in ("constrained", "related"):
+                check_axis(table[axis], f"{path}: grid.{corner}.{name}.{axis}")
 
 
 def check_arc(entry, pins, path):
@@ -209,11 +270,69 @@ def build_card(data, path):
     edge_ps = positive_number(stimulus["edge_ps"], f"{path}: edge_ps")
     grid = data.get("grid", {})
     check_grid(grid, path)
-    card = Card(cell, pins, data.get("ff", {}), arcs, cases, step_ns, edge_ps, capacitance, grid,
-                path)
+    constraints, probes, probing = build_constraints(data, path, inputs, pins)
+    card = Card(cell, pins, data.get("ff", {}), arcs, cases, step_ns, edge_ps, capacitance,
+                constraints, probes, probing, grid, path)
     for case_name in cases:
         card.outputs_of(case_name)
     return card
+
+
+CRITERIA = ("edge", "quiet")
+PROBING_KEYS = {"step_ns": float, "window_ns": float, "load_pf": float}
+
+
+def build_constraints(data, path, inputs, pins):
+    outputs = [name for name in pins if name not in inputs]
+    probing = {}
+    if "constraint" in data:
+        settings = data["probing"]
+        for key, kind in PROBING_KEYS.items():
+            if not isinstance(settings.get(key), (int, float)) or settings[key] <= 0:
+                raise CardError(f"{path}: probing {key} must be a positive number")
+            probing[key] = kind(settings[key])
+
+    probes = {}
+    for name, entry in data.get("probe", {}).items():
+        where = f"{path}: probe {name}"
+        output, _, expect = entry["output"].partition("=")
+        if output not in outputs or expect not in ("rise", "fall", "0", "1"):
+            raise CardError(f"{where}: bad output '{entry['output']}'")
+        storage = None
+        if "storage" in entry:
+            node, _, level = entry["storage"].partition("=")
+            if not node or level not in ("0", "1"):
+                raise CardError(f"{where}: bad storage '{entry['storage']}'")
+            storage = (node, int(level))
+        init = tuple(parse_levels(step, inputs, where) for step in entry["init"])
+        probes[name] = Probe(name, init, output, expect, storage)
+
+    constraints = []
+    for entry in data.get("constraint", []):
+        where = f"{path}: constraint {entry['related_pin']}-{entry['pin']} {entry['timing_type']}"
+        if entry["pin"] not in inputs or entry["related_pin"] not in inputs:
+            raise CardError(f"{where}: both pins must be inputs")
+        constraint = Constraint(entry["pin"], entry["related_pin"], entry["timing_type"],
+                                entry["criterion"],
+                                {edge: entry[edge] for edge in ("rise", "fall") if edge in entry},
+                                entry.get("left_out"))
+        if constraint.kind not in BEFORE_TYPES + AFTER_TYPES or not (
+                entry["timing_type"].endswith(("_rising", "_falling"))):
+            raise CardError(f"{where}: unknown timing_type")
+        if constraint.criterion not in CRITERIA:
+            raise CardError(f"{where}: unknown criterion '{constraint.criterion}'")
+        if not constraint.probes:
+            raise CardError(f"{where}: no probe")
+        for probe_name in constraint.probes.values():
+            if probe_name not in probes:
+                raise CardError(f"{where}: unknown probe {probe_name}")
+            probe = probes[probe_name]
+            quiet = constraint.criterion == "quiet"
+            if quiet != (probe.expect in ("0", "1")) or (quiet and probe.storage is None):
+                raise CardError(f"{where}: probe {probe_name} does not suit the "
+                                f"{constraint.criterion} criterion")
+        constraints.append(constraint)
+    return constraints, probes, probing
 
 
 def find_card(cell, directory=CARD_DIR, kit=None):

@@ -13,6 +13,7 @@ from plover.liberty import write_library
 from plover.measure import characterise
 from plover.provenance import run_line
 from plover.runner import RunError, Runner
+from plover.table import TableError
 
 
 class Terminated(BaseException):
@@ -65,10 +66,24 @@ def recorded_command(argv):
 
 # The library and the pending list are never written on a failure. A cell that fails and is
 # not listed as left out stops the run, and the rows it would need go to build/reports/.
+def only_constraints(card, timing_types):
+    """The card with only the constraints of the given timing types."""
+    from dataclasses import replace
+
+    known = {constraint.timing_type for constraint in card.constraints}
+    unknown = sorted(set(timing_types) - known)
+    if unknown:
+        raise CardError(f"{card.cell}: no constraint of timing_type {', '.join(unknown)}")
+    return replace(card, constraints=[constraint for constraint in card.constraints
+                                      if constraint.timing_type in timing_types])
+
+
 def command_characterise(args):
     kit = Kit(args.kit)
     corner = NOMINAL
     cards = [find_card(name, kit=kit) for name in args.cells]
+    if args.constraints is not None:
+        cards = [only_constraints(card, args.constraints) for card in cards]
     runner = Runner(kit, args.build, args.jobs)
     started = time.time()
     cells = characterise(cards, kit, runner, corner)
@@ -152,8 +167,57 @@ def command_unseen(args):
     return 1 if misses or problems else 0
 
 
+def command_constraints(args):
+    from functools import partial
+
+    from plover.checks import constraints as check
+    from plover.checks.unseen import library_tables
+
+    kit = Kit(args.kit)
+    runner = Runner(kit, args.build, args.jobs)
+    try:
+        libraries = library_tables(args.library, constraints=True)
+    except TableError as error:
+        print(f"plover constraints: {error}", file=sys.stderr)
+        return 1
+    where = {"all": partial(check.unseen_points, every=True),
+             "diagonal": check.unseen_points, "corners": check.corner_points}[args.points]
+    rows = []
+    problems = []
+    for name in args.cells:
+        if not libraries.get(name):
+            problems.append(f"{name}: no constraint table in {args.library}")
+            continue
+        card = find_card(name, kit=kit)
+        if args.constraints is not None:
+            card = only_constraints(card, args.constraints)
+        found, failures = check.check_cell(card, libraries[name], kit, runner, where)
+        rows += found
+        problems += failures
+    check.write_report(args.report, rows)
+    if args.summary:
+        run = (f"Made by {run_line(recorded_command(args.words))}. Each point is a linear sweep of "
+               f"offsets in {check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side "
+               f"of the interpolated table value, with the criterion that the table was searched "
+               f"with. Generated file.")
+        Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.summary).write_text(check.summary(rows, f"Constraints of "
+                                                    f"{Path(args.library).name} against direct "
+                                                    f"runs ({args.points})", run))
+    misses = [row for row in rows if not row.passed]
+    print(f"constraint points: {len(rows)} compared, {len(misses)} outside "
+          f"{check.BOUND_NS * 1e3:g} ps; report {args.report}")
+    for row in misses:
+        error = "no direct value" if row.error is None else f"{row.error * 1e3:.2f} ps"
+        print(f"  MISS {row.cell} {row.constraint} {row.edge} at {row.constrained:g} ns, "
+              f"{row.related:g} ns: table {row.table * 1e3:.2f} ps, {error} {row.note}")
+    for problem in problems:
+        print(f"  FAIL {problem}")
+    return 1 if misses or problems or not rows else 0
+
+
 def command_refine(args):
-    from plover.refine import RefineError, record_grid, refine
+    from plover.refine import RefineError, record_grid, refine, refine_constraints
 
     kit = Kit(args.kit)
     cards = [find_card(name, kit=kit) for name in args.cells]
@@ -169,14 +233,21 @@ def command_refine(args):
     for card in cards:
         name = card.cell
         try:
-            slews, loads = refine(card, kit, runner, NOMINAL, log=log)
+            if args.tables == "delay":
+                slews, loads = refine(card, kit, runner, NOMINAL, log=log)
+                record_grid(card, NOMINAL, slews, loads)
+                sizes = f"delay grid {len(slews)} by {len(loads)}"
+            else:
+                tables = refine_constraints(card, kit, runner, NOMINAL, log=log)
+                record_grid(card, NOMINAL, tables=tables)
+                sizes = "constraint grids " + ", ".join(
+                    f"{len(a)} by {len(b)}" for a, b in tables.values())
         except RefineError as error:
             print(f"plover refine: {error}", file=sys.stderr)
             summary.append(f"{name}: {error}")
             status = 1
             continue
-        record_grid(card, NOMINAL, slews, loads)
-        log(f"{name}: grid {len(slews)} by {len(loads)} recorded in {card.path.name}")
+        log(f"{name}: {sizes} recorded in {card.path.name}")
     # The log is named once the grids are recorded, because the cards are fingerprinted sources.
     if args.log:
         head = f"Grid refinement made by {run_line(recorded_command(args.words))}. Generated file."
@@ -197,7 +268,8 @@ def command_bench(args):
     runner = Runner(kit, folder, args.jobs)
 
     started = time.time()
-    (cell,) = characterise([card], kit, runner, NOMINAL)
+    phases = {}
+    (cell,) = characterise([card], kit, runner, NOMINAL, phases=phases)
     write_library(folder / "bench.lib", [cell], kit, NOMINAL, "bench", "plover bench")
     wall = time.time() - started
     stats = runner.stats
@@ -227,6 +299,9 @@ def command_bench(args):
         f"ngspice transients           {stats.transients}",
         f"ngspice CPU time             {stats.cpu_seconds:.1f} s",
         f"CPU time per transient       {stats.cpu_seconds / max(1, stats.transients):.3f} s",
+        f"constraint transients        {phases['constraints'][0]}",
+        f"constraint CPU time          {phases['constraints'][1]:.1f} s",
+        f"constraint wall time         {phases['constraints'][2]:.1f} s",
         f"wall time                    {wall:.1f} s",
         f"wall time x jobs             {wall * runner.jobs:.1f} s",
         f"first deck, ngspice alone    {bare_cpu:.2f} CPU-s",
@@ -292,6 +367,8 @@ def main(argv=None):
     build.add_argument("--config", default="nominal", help="signoff configuration of the library")
     build.add_argument("--pending", default="signoff/pending",
                        help="pending list, read for cells already left out")
+    build.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE",
+                       help="characterise only these constraints (default: every one)")
     build.set_defaults(handler=command_characterise)
 
     check = commands.add_parser("unseen", help="interpolated tables against direct runs off the grid")
@@ -302,9 +379,20 @@ def main(argv=None):
     check.add_argument("--summary", help="markdown table of the worst error per table")
     check.set_defaults(handler=command_unseen)
 
+    limits = commands.add_parser("constraints", help="constraint tables against direct sweeps")
+    limits.add_argument("--library", required=True)
+    limits.add_argument("--cells", nargs="+", required=True)
+    limits.add_argument("--points", choices=("all", "diagonal", "corners"), required=True)
+    limits.add_argument("--report", required=True)
+    limits.add_argument("--summary", help="markdown table of the worst error per table")
+    limits.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE",
+                        help="check only these constraints (default: every one in the card)")
+    limits.set_defaults(handler=command_constraints)
+
     grid = commands.add_parser("refine", help="add grid points until midpoints interpolate well")
     grid.add_argument("--cells", nargs="+", required=True)
     grid.add_argument("--log", help="summary of every round, for reports/")
+    grid.add_argument("--tables", choices=("delay", "constraint"), default="delay")
     grid.set_defaults(handler=command_refine)
 
     bench = commands.add_parser("bench", help="time one cell's characterisation from an empty cache")
@@ -312,7 +400,7 @@ def main(argv=None):
     bench.add_argument("--report", default="build/reports/bench.txt")
     bench.set_defaults(handler=command_bench)
 
-    for sub in (build, check, grid, bench):
+    for sub in (build, check, limits, grid, bench):
         sub.add_argument("--kit", default="ihp-sg13g2")
         sub.add_argument("--build", default="build")
         sub.add_argument("--jobs", type=positive_count, default=None,

@@ -12,6 +12,7 @@ TIME_STEP = 10e-12
 SETTLE = 1.0e-9                    # after the measured ramp, unloaded
 PER_FARAD = 1.5e4                  # extra window per farad of load (15 ns per pF)
 SETTLED_SHARE = 0.01               # output within 1 % of its rail at the window's end
+QUIET_SHARE = 0.1                  # constraint probes: an output within 10 % of a rail is at it
 CAP_SLEW = 0.0966e-9               # 20-80 % transition of the capacitance ramps
 
 
@@ -71,9 +72,10 @@ def port_nodes(card, ports):
 
 
 # A vector of one value is a scalar in ngspice and cannot be indexed, so every vector
-# carries its last value twice.
+# carries its last value twice. compose reads "a -b" as a difference, so a negative value is
+# put in parentheses.
 def vector(values):
-    values = list(values)
+    values = [f"({value})" if value.startswith("-") else value for value in values]
     return " ".join(values + values[-1:])
 
 
@@ -120,6 +122,19 @@ def kit_levels(header):
 
 
 # STIMULUS
+def init_points(card, steps, pin, vdd, step):
+    """PWL points of one input through the init steps, and its level after them."""
+    edge = card.edge_ps * 1e-12
+    level = steps[0].get(pin, 0) if steps else 0
+    points = [("0", number(level * vdd))]
+    for index, levels in enumerate(steps[1:], start=1):
+        if pin in levels and levels[pin] != level:
+            points += [(number(index * step), number(level * vdd)),
+                       (number(index * step + edge), number(levels[pin] * vdd))]
+            level = levels[pin]
+    return points, level
+
+
 def case_sources(card, case, vdd, swing):
     step = card.step_ns * 1e-9
     edge = card.edge_ps * 1e-12
@@ -130,14 +145,7 @@ def case_sources(card, case, vdd, swing):
 
     lines = []
     for pin in card.inputs:
-        level = steps[0].get(pin, 0) if steps else 0
-        points = [("0", number(level * vdd))]
-        for index, levels in enumerate(steps[1:], start=1):
-            if pin in levels and levels[pin] != level:
-                start = index * step
-                points += [(number(start), number(level * vdd)),
-                           (number(start + edge), number(levels[pin] * vdd))]
-                level = levels[pin]
+        points, level = init_points(card, steps, pin, vdd, step)
         if pin in side_pins:
             name = spice_name(pin)
             points += [(number(side_time), number(level * vdd)),
@@ -246,7 +254,6 @@ CAP_BEFORE = 0.2e-9                # static current is averaged over this time b
 def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
     vdd = corner.vdd
     step = card.step_ns * 1e-9
-    edge = card.edge_ps * 1e-12
     ramp = CAP_SLEW / kit_levels(kit.header()).swing
     steps = card.capacitance[pin][state_index]
     first = len(steps) * step
@@ -255,13 +262,7 @@ def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
     start_level = None
     for name in card.inputs:
         node = spice_name(name)
-        level = steps[0].get(name, 0)
-        points = [("0", number(level * vdd))]
-        for index, levels in enumerate(steps[1:], start=1):
-            if name in levels and levels[name] != level:
-                points += [(number(index * step), number(level * vdd)),
-                           (number(index * step + edge), number(levels[name] * vdd))]
-                level = levels[name]
+        points, level = init_points(card, steps, name, vdd, step)
         if name == pin:
             start_level = level
             away = 1 - level
@@ -299,3 +300,80 @@ def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
                 ("window", "i0_before", "q1_half", "q1_full", "i1_end", "q2_half", "q2_full",
                  "i2_end"),
                 meta=meta)
+
+
+# CONSTRAINT DECKS
+def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL):
+    """probes: list of (constrained slew ns, related slew ns, offset ns), one transient each."""
+    vdd = corner.vdd
+    levels = kit_levels(kit.header())
+    swing = number(levels.swing)
+    probe = card.probes[constraint.probes[edge]]
+    step = card.probing["step_ns"] * 1e-9
+    ready = len(probe.init) * step
+
+    lines = []
+    for pin in card.inputs:
+        points, level = init_points(card, probe.init, pin, vdd, step)
+        if pin == constraint.pin:
+            target = 1 if edge == "rise" else 0
+            sign = "-" if constraint.lead_sign > 0 else "+"
+            middle = f"tc{sign}off"
+            points += [(f"{{{middle}-0.5*sd/{swing}}}", number(level * vdd)),
+                       (f"{{{middle}+0.5*sd/{swing}}}", number(target * vdd))]
+        elif pin == constraint.related_pin:
+            target = 1 if constraint.related_edge == "rise" else 0
+            points += [(f"{{tc-0.5*sc/{swing}}}", number(level * vdd)),
+                       (f"{{tc+0.5*sc/{swing}}}", number(target * vdd))]
+        else:
+            target = level
+        if pin in (constraint.pin, constraint.related_pin) and level == target:
+            raise CardError(f"{card.cell}: probe {probe.name} leaves {pin} at its target level")
+        pwl = " ".join(f"{time} {value}" for time, value in points)
+        lines.append(f"V{spice_name(pin)} {spice_name(pin)} 0 PWL({pwl})")
+
+    output = spice_name(probe.output)
+    if probe.expect in ("rise", "fall"):
+        direction = probe.expect
+    else:
+        direction = "rise" if probe.expect == "0" else "fall"
+    arrived = (f"gt {number(vdd * (1 - QUIET_SHARE))}" if direction == "rise"
+               else f"lt {number(vdd * QUIET_SHARE)}")
+    storage = f"x1.{probe.storage[0].lower()}" if probe.storage else output
+    values = {
+        "TITLE": f"{card.cell} {constraint.name} {edge} at {corner.name}",
+        "SECTION": corner.section,
+        "NETLIST": kit.netlist,
+        "VDD": number(vdd),
+        "SLEW0": number(probes[0][0] * 1e-9),
+        "READY": number(ready),
+        "LOAD": number(card.probing["load_pf"] * 1e-12),
+        "TEMP": number(corner.temp),
+        "SOURCES": "\n".join(lines),
+        "PORTS": port_nodes(card, kit.subckt_ports(card.cell)),
+        "CELL": card.cell,
+        "LOADS": load_lines(card),
+        "CONSTRAINED": vector(number(sd * 1e-9) for sd, _, _ in probes),
+        "RELATED": vector(number(sc * 1e-9) for _, sc, _ in probes),
+        "OFFSETS": vector(number(off * 1e-9) for _, _, off in probes),
+        "NPOINTS": len(probes),
+        "LEAD_SIGN": constraint.lead_sign,
+        "SWING": swing,
+        "WINDOW": number(card.probing["window_ns"] * 1e-9),
+        "TSTEP": number(TIME_STEP),
+        "TMAX": number(TIME_STEP),
+        "OUTPUT": output,
+        "STORAGE": storage,
+        "ARRIVED": arrived,
+        "VHALF": number(vdd * levels.delay),
+        "OUT_DIR": direction,
+    }
+    digest = hashlib.sha256(repr(probes).encode()).hexdigest()[:8]
+    name = f"{card.cell}.{constraint.timing_type}_{constraint.pin}_{edge}.{corner.name}.{digest}"
+    cost = sum(ready + (sd + sc) * 1e-9 / levels.swing + abs(off) * 1e-9
+               + card.probing["window_ns"] * 1e-9 for sd, sc, off in probes)
+    meta = {"card": card.cell, "constraint": constraint, "edge": edge, "probe": probe,
+            "vdd": vdd, "probes": probes, "cost": cost}
+    return Deck(name, render("constraint.sp", values), [{"probe": p} for p in probes],
+                ("tc", "out_end", "out_max", "out_min", "node_end"),
+                expected_errors=(r"out of interval",), meta=meta)

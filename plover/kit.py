@@ -112,6 +112,7 @@ class Kit:
         self._header: Header | None = None
         self._macro_sizes: dict[str, tuple[float, float] | None] | None = None
         self._subckt_ports: dict[str, list[str]] | None = None
+        self._cell_groups: dict[str, object] = {}
 
     def __repr__(self) -> str:
         return f"Kit({self.name!r}, pdk_root={str(self.pdk_root)!r})"
@@ -179,6 +180,36 @@ class Kit:
             raise KitError(f"{self.lef}: MACRO {cell} has no SIZE")
         width, height = size
         return width * height
+
+    def constraint_table(self, cell: str, pin: str, related_pin: str, timing_type: str,
+                         edge: str) -> tuple[tuple, tuple, list]:
+        """index_1, index_2 and values (ns) of one of the kit's constraint tables."""
+        if cell not in self._cell_groups:
+            self._cell_groups[cell] = _read_cell(self.liberty, cell)
+        where = f"{self.liberty}: {cell} {related_pin}-{pin} {timing_type} {edge}_constraint"
+        for pin_group in self._cell_groups[cell].get_groups("pin"):
+            if str(pin_group.args[0]).strip('"') != pin:
+                continue
+            for timing in pin_group.get_groups("timing"):
+                if (str(timing["related_pin"]).strip('"') != related_pin
+                        or str(timing["timing_type"]).strip('"') != timing_type):
+                    continue
+                tables = timing.get_groups(f"{edge}_constraint")
+                if len(tables) != 1:
+                    break
+                group = tables[0]
+                indices = [tuple(float(v) for v in str(group[key][0]).strip('"').split(","))
+                           for key in ("index_1", "index_2")]
+                values = [[float(value) for value in row] for row in group.get_array("values")]
+                return indices[0], indices[1], values
+        raise KitError(f"{where}: not found")
+
+    def constraint_range(self, cell: str, pin: str, related_pin: str, timing_type: str,
+                         edge: str) -> tuple[float, float]:
+        """Least and greatest value of one of the kit's constraint tables, in ns."""
+        _, _, values = self.constraint_table(cell, pin, related_pin, timing_type, edge)
+        flat = [value for row in values for value in row]
+        return min(flat), max(flat)
 
     def subckt_ports(self, cell: str) -> list[str]:
         if self._subckt_ports is None:
@@ -281,6 +312,35 @@ def _header_text(path: Path) -> str:
     except OSError as error:
         raise KitError(f"{path}: cannot read ({error.strerror or error})") from None
     return "".join(lines)
+
+
+def _read_cell(path: Path, cell: str):
+    """One cell group of a Liberty file, parsed on its own."""
+    from liberty.parser import parse_liberty
+
+    # The cell group runs from its opening line until its braces balance.
+    lines = []
+    depth = 0
+    pattern = re.compile(rf"\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)")
+    for line in _read_text(path).splitlines(keepends=True):
+        if not lines and not pattern.match(line):
+            continue
+        lines.append(line)
+        depth += line.count("{") - line.count("}")
+        if depth <= 0 and "{" in "".join(lines):
+            break
+    if not lines:
+        raise KitError(f"{path}: no cell {cell}")
+    text = "".join(lines)
+    try:
+        library = parse_liberty("library (cell) {\n" + text + "\n}\n")
+    except Exception as error:
+        detail = " ".join(str(error).split()) or type(error).__name__
+        raise KitError(f"{path}: cell {cell} does not parse: {detail}") from None
+    groups = library.get_groups("cell")
+    if len(groups) != 1:
+        raise KitError(f"{path}: cell {cell} does not parse as one group")
+    return groups[0]
 
 
 def _plain(value: object) -> object:

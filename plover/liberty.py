@@ -3,11 +3,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+KIT_TEMPLATES = {"delay": "TIMING_DELAY_7x7ds1", "constraint": "CONSTRAINT_4x4"}
 
 # Sources whose change alters a written library. Checks and the command line are left out.
 FINGERPRINT_SOURCES = ("cells/*.toml", "plover/decks/*", "plover/cards.py", "plover/deck.py",
                        "plover/kit.py", "plover/measure.py", "plover/runner.py",
-                       "plover/table.py", "plover/liberty.py")
+                       "plover/table.py", "plover/liberty.py", "plover/constraints.py",
+                       "plover/criteria.py")
 
 
 def fingerprint(root=ROOT):
@@ -52,14 +55,14 @@ class Writer:
         self.put("}")
 
     # TEMPLATES
-    def template_for(self, table):
-        key = (table.index_1, table.index_2)
+    def template_for(self, table, kind="delay"):
+        key = (kind, table.index_1, table.index_2)
         if key not in self.templates:
-            kit = self.header.templates.get("TIMING_DELAY_7x7ds1")
-            if kit and (tuple(kit.indices[0]), tuple(kit.indices[1])) == key:
-                name = "TIMING_DELAY_7x7ds1"
+            kit = self.header.templates.get(KIT_TEMPLATES[kind])
+            if kit and (tuple(kit.indices[0]), tuple(kit.indices[1])) == key[1:]:
+                name = KIT_TEMPLATES[kind]
             else:
-                name = f"delay_{len(key[0])}x{len(key[1])}_{len(self.templates) + 1}"
+                name = f"{kind}_{len(key[1])}x{len(key[2])}_{len(self.templates) + 1}"
             self.templates[key] = name
         return self.templates[key]
 
@@ -101,17 +104,18 @@ class Writer:
         self.attribute("default_operating_conditions", self.name)
 
     def write_templates(self):
-        for (index_1, index_2), name in self.templates.items():
+        for (kind, index_1, index_2), name in self.templates.items():
+            variables = CONSTRAINT_VARIABLES if kind == "constraint" else DELAY_VARIABLES
             self.group("lu_table_template", name)
-            self.attribute("variable_1", DELAY_VARIABLES[0])
-            self.attribute("variable_2", DELAY_VARIABLES[1])
+            self.attribute("variable_1", variables[0])
+            self.attribute("variable_2", variables[1])
             self.put(f'index_1 ("{row(index_1)}");')
             self.put(f'index_2 ("{row(index_2)}");')
             self.close()
 
     # CELLS
-    def write_table(self, kind, table):
-        self.group(kind, self.template_for(table))
+    def write_table(self, kind, table, template="delay"):
+        self.group(kind, self.template_for(table, template))
         self.put(f'index_1 ("{row(table.index_1)}");')
         self.put(f'index_2 ("{row(table.index_2)}");')
         rows = [f'"{row(values)}"' for values in table.values]
@@ -120,6 +124,19 @@ class Writer:
             self.put("  " + text + (", \\" if number < len(rows) - 1 else " \\"))
         self.put(");")
         self.close()
+
+    def write_constraints(self, cell, pin):
+        for constraint in cell.card.constraints:
+            if constraint.pin != pin or constraint.left_out:
+                continue
+            self.group("timing")
+            self.attribute("related_pin", constraint.related_pin, quote=True)
+            self.attribute("timing_type", constraint.timing_type)
+            for edge in ("rise", "fall"):
+                if edge in constraint.probes:
+                    self.write_table(f"{edge}_constraint",
+                                     cell.constraints[(constraint, edge)], "constraint")
+            self.close()
 
     def write_cell(self, cell, area):
         card = cell.card
@@ -151,6 +168,7 @@ class Writer:
             self.put(f"rise_capacitance_range ({row(cap['rise_range'])});")
             self.attribute("fall_capacitance", fmt(cap["fall"]))
             self.put(f"fall_capacitance_range ({row(cap['fall_range'])});")
+            self.write_constraints(cell, pin)
             self.close()
 
         for pin in card.outputs:

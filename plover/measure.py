@@ -1,4 +1,5 @@
 import itertools
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -23,6 +24,8 @@ class CellResult:
     grid: tuple
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)   # pin -> dict of pF figures
+    constraints: dict = field(default_factory=dict)   # (constraint, edge) -> Table
+    searches: list = field(default_factory=list)
     failures: list = field(default_factory=list)
     results: list = field(default_factory=list)
 
@@ -183,7 +186,9 @@ def capacitance_decks(card, kit, corner=NOMINAL):
             for pin in card.inputs for index in range(len(card.capacitance[pin]))]
 
 
-def characterise(cards, kit, runner, corner=NOMINAL):
+def characterise(cards, kit, runner, corner=NOMINAL, constraints=True, phases=None):
+    from plover.constraints import constraint_tables, plan_searches, run_searches, table_points
+
     plans = {}
     decks = []
     for card in cards:
@@ -194,6 +199,20 @@ def characterise(cards, kit, runner, corner=NOMINAL):
         plans[card.cell] = (slews, loads, arcs, caps)
         decks += arcs + caps
     finished = dict(zip((deck.name for deck in decks), runner.run(decks)))
+    if phases is not None:
+        arcs_done = (runner.stats.transients, runner.stats.cpu_seconds, time.time())
+
+    searches = {}
+    for card in cards:
+        wanted = table_points(card, kit, corner) if constraints else {}
+        searches[card.cell] = plan_searches(card, kit, wanted, corner)
+    search_failures = run_searches(kit, runner, [s for found in searches.values() for s in found],
+                                   corner)
+    if phases is not None:
+        phases["arcs and capacitance"] = arcs_done[:2]
+        phases["constraints"] = (runner.stats.transients - arcs_done[0],
+                                 runner.stats.cpu_seconds - arcs_done[1],
+                                 time.time() - arcs_done[2])
 
     cells = []
     for card in cards:
@@ -220,8 +239,15 @@ def characterise(cards, kit, runner, corner=NOMINAL):
         for pin in card.inputs:
             if len(states.get(pin, [])) == len(card.capacitance[pin]):
                 cell.capacitance[pin] = pin_capacitance(states[pin])
+        cell.searches = searches[card.cell]
+        cell.failures.extend(f for f in search_failures if f.deck.split(".")[0] == card.cell)
+        cell.constraints = constraint_tables(card, cell.searches, kit, corner)
         if any(len(entry.tables) != 2 * len(entry.arc.cases) for entry in cell.arcs):
             if not cell.failures:
                 cell.failures.append(Failure(card.cell, "", None, "an arc has no table"))
+        wanted = {(constraint, edge) for constraint in card.constraints if not constraint.left_out
+                  for edge in constraint.probes}
+        if constraints and wanted - set(cell.constraints) and not cell.failures:
+            cell.failures.append(Failure(card.cell, "", None, "a constraint has no table"))
         cells.append(cell)
     return cells

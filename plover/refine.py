@@ -6,6 +6,7 @@ from plover.deck import NOMINAL
 from plover.measure import cell_grid, characterise
 
 ROUNDS = 6
+REFINE_CONSTRAINT_NS = 0.0015      # half of the 3 ps bound on constraints
 GRID_MARK = "# GRID, written by plover refine"
 
 
@@ -53,8 +54,8 @@ def splits(misses, slews, loads, slew_mids, load_mids):
 def refine(card, kit, runner, corner=NOMINAL, rounds=ROUNDS, log=print):
     slews, loads = cell_grid(card, kit, corner)
     for round_number in range(1, rounds + 1):
-        card.grid[corner.name] = {"slew": list(slews), "load": list(loads)}
-        (cell,) = characterise([card], kit, runner, corner)
+        card.grid.setdefault(corner.name, {}).update(slew=list(slews), load=list(loads))
+        (cell,) = characterise([card], kit, runner, corner, constraints=False)
         if not cell.ok:
             raise RefineError(f"{card.cell}: {cell.failures[0]}")
         tables = {(entry.arc.name, kind): table
@@ -86,11 +87,95 @@ def refine(card, kit, runner, corner=NOMINAL, rounds=ROUNDS, log=print):
     raise RefineError(f"{card.cell}: grid still misses after {rounds} rounds")
 
 
-def record_grid(card, corner, slews, loads):
+def grid_block(corner_name, grid):
+    lines = [f"[grid.{corner_name}]"]
+    lines += [f"{axis} = [{', '.join(f'{value:g}' for value in grid[axis])}]"
+              for axis in ("slew", "load") if axis in grid]
+    for name, table in sorted(grid.items()):
+        if isinstance(table, dict):
+            lines += ["", f"[grid.{corner_name}.{name}]"]
+            lines += [f"{axis} = [{', '.join(f'{value:g}' for value in table[axis])}]"
+                      for axis in ("constrained", "related")]
+    return "\n".join(lines) + "\n"
+
+
+def record_grid(card, corner, slews=None, loads=None, tables=None):
+    """Writes the card's grid block for the corner. Delay axes and constraint tables not given
+    keep their recorded values. tables: grid name -> (constrained, related)."""
+    grid = dict(card.grid.get(corner.name, {}))
+    if slews is not None:
+        grid["slew"], grid["load"] = list(slews), list(loads)
+    for name, (constrained, related) in (tables or {}).items():
+        grid[name] = {"constrained": list(constrained), "related": list(related)}
+    card.grid[corner.name] = grid
     text = card.path.read_text()
     text = text.split(GRID_MARK)[0].rstrip("\n")
-    text = re.sub(r"\n\[grid\.[^\]]+\][^\[]*$", "", text)
-    block = (f"\n\n{GRID_MARK}\n[grid.{corner.name}]\n"
-             f"slew = [{', '.join(f'{x:g}' for x in slews)}]\n"
-             f"load = [{', '.join(f'{y:g}' for y in loads)}]\n")
-    card.path.write_text(text + block)
+    card.path.write_text(text + f"\n\n{GRID_MARK}\n" + grid_block(corner.name, grid))
+
+
+# CONSTRAINT GRIDS
+def line_probes(index_1, index_2):
+    """Midpoints of every interval of each axis, on the first, middle and last line of the
+    other axis, with the grid points of those lines."""
+    lines_1 = sorted({index_1[0], index_1[len(index_1) // 2], index_1[-1]})
+    lines_2 = sorted({index_2[0], index_2[len(index_2) // 2], index_2[-1]})
+    middles_1 = [midpoint(a, b, 6) for a, b in zip(index_1, index_1[1:])]
+    middles_2 = [midpoint(a, b, 6) for a, b in zip(index_2, index_2[1:])]
+    probes = [(x, y) for x in lines_1 for y in middles_2]
+    probes += [(x, y) for y in lines_2 for x in middles_1]
+    grid = {(x, y) for x in lines_1 for y in index_2} | {(x, y) for y in lines_2 for x in index_1}
+    return probes, sorted(grid), middles_1, middles_2
+
+
+def refine_constraints(card, kit, runner, corner=NOMINAL, rounds=ROUNDS, log=print):
+    """Adds constrained and related slews to each constraint table until linear interpolation
+    lies within REFINE_CONSTRAINT_NS of a direct search at the midpoint of every interval of
+    each axis, on the first, middle and last line of the other axis. Returns grid name ->
+    (constrained, related)."""
+    from plover.constraints import constraint_grid, plan_searches, run_searches
+
+    grids = {(constraint, edge): constraint_grid(card, constraint, edge, kit, corner)
+             for constraint in card.constraints if not constraint.left_out
+             for edge in constraint.probes}
+    known = {}
+    for round_number in range(1, rounds + 1):
+        wanted = {}
+        for key, (index_1, index_2) in grids.items():
+            probes, grid, _, _ = line_probes(index_1, index_2)
+            wanted[key] = [point for point in grid + probes if (key, point) not in known]
+        searches = plan_searches(card, kit, wanted, corner)
+        failures = run_searches(kit, runner, searches, corner)
+        if failures:
+            raise RefineError(f"{card.cell}: {failures[0].message}")
+        for search in searches:
+            known[((search.constraint, search.edge), search.point)] = search.value
+
+        missed = 0
+        for key, (index_1, index_2) in list(grids.items()):
+            probes, _, middles_1, middles_2 = line_probes(index_1, index_2)
+            misses = set()
+            worst = 0.0
+            for x, y in probes:
+                if x in middles_1:
+                    i = middles_1.index(x)
+                    ends = [(index_1[i], y), (index_1[i + 1], y)]
+                else:
+                    j = middles_2.index(y)
+                    ends = [(x, index_2[j]), (x, index_2[j + 1])]
+                error = abs((known[(key, ends[0])] + known[(key, ends[1])]) / 2
+                            - known[(key, (x, y))])
+                worst = max(worst, error)
+                if error > REFINE_CONSTRAINT_NS:
+                    misses.add((x, y))
+            constraint, edge = key
+            log(f"{card.cell} {constraint.grid_name(edge)} round {round_number}: "
+                f"{len(index_1)} by {len(index_2)}, {len(misses)} of {len(probes)} midpoints "
+                f"miss, worst {worst * 1000:.2f} ps")
+            if misses:
+                missed += 1
+                grids[key] = (
+                    tuple(sorted(set(index_1) | {x for x, _ in misses if x in middles_1})),
+                    tuple(sorted(set(index_2) | {y for _, y in misses if y in middles_2})))
+        if not missed:
+            return {constraint.grid_name(edge): grid for (constraint, edge), grid in grids.items()}
+    raise RefineError(f"{card.cell}: a constraint grid still misses after {rounds} rounds")

@@ -110,15 +110,20 @@ def test_failing_cell_leaves_committed_files_alone(capsys, tmp_path, failing_ngs
 
     err = capsys.readouterr().err.splitlines()
     failures = [line for line in err if line.startswith("FAIL sg13g2_dfrbp_1 deck ")]
+    card = cards.find_card("sg13g2_dfrbp_1")
     assert "point 0 (slew 0.0186 ns, load 0.001 pF): Error: timestep too small" in failures[0]
     # 70 grid points for capture_one, capture_zero and each of the four clear side states,
-    # and three capacitance states for each of the three inputs
-    assert len(failures) == 7 * 10 * (1 + 1 + 4) + 3 * 3
+    # three capacitance states for each of the three inputs, and one search for every point of
+    # the six constraint tables
+    constraint_points = len(card.grid["typ_1p20V_25C"].get("constrained", [0] * 4)) * \
+        len(card.grid["typ_1p20V_25C"].get("related", [0] * 4))
+    assert len(failures) == 7 * 10 * (1 + 1 + 4) + 3 * 3 + 6 * constraint_points
     assert err[-1].startswith("plover characterise: sg13g2_dfrbp_1 failed;")
 
     proposal = tmp_path / "build" / "reports" / "plover_ci_typ_1p20V_25C.pending.txt"
     (row,) = proposal.read_text().splitlines()
-    assert row.startswith("ci:liberty:sg13g2_dfrbp_1/typ/present  left out: 429 failed points")
+    assert row.startswith(f"ci:liberty:sg13g2_dfrbp_1/typ/present  left out: {len(failures)} "
+                          f"failed points")
     assert not any((tmp_path / "build" / "cache").iterdir())
 
 

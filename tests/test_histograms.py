@@ -115,3 +115,21 @@ def test_side_state_that_sets_the_value_in_either_order(slews):
     assert states[0] == (pytest.approx(37.0), " ".join(f"{pin}={level}"
                                                        for pin, level in sorted(slowest.items())))
     assert [value for value, _ in states] == pytest.approx(sorted(slews, reverse=True))
+
+
+def test_constraints_are_compared_in_ps_and_may_cross_zero(tmp_path):
+    from plover.report.histograms import largest
+
+    frame = load(write(tmp_path, "c,CLK-Q,rising_edge,cell_rise,0 0,110,100\n"
+                                 "c,CLK-D,setup_rising,rise_constraint,0 0,-8,-2\n"
+                                 "c,CLK-D,hold_rising,fall_constraint,0 0,-20,-31.5\n"))
+    text = table(frame)
+    assert "| setup | 1 | -6.00 ps | 6.00 ps | 6.00 ps |" in text
+    assert "| hold | 1 | +11.50 ps | 11.50 ps | 11.50 ps |" in text
+    assert "| all delays and transitions | 1 | +10.00 % |" in text
+    assert list(largest(frame, 5)["timing_type"]) == ["rising_edge"]
+
+
+def test_constraint_class_with_a_delay_table_fails(tmp_path):
+    with pytest.raises(ReportError):
+        load(write(tmp_path, "c,CLK-D,setup_rising,cell_rise,0 0,100,110\n"))

@@ -14,6 +14,8 @@ from plover.table import Table
 
 SLEWS = (0.0186, 0.2, 2.5074)
 LOADS = (0.001, 0.05, 0.3)
+CONSTRAINED = (0.0186, 0.3, 2.5074)
+RELATED = (0.0186, 2.5074)
 
 
 def fake_cell(card):
@@ -30,6 +32,12 @@ def fake_cell(card):
     for pin in card.inputs:
         cell.capacitance[pin] = {"rise": 0.0021, "fall": 0.0019, "rise_range": (0.002, 0.0022),
                                  "fall_range": (0.0018, 0.002)}
+    for number, constraint in enumerate(card.constraints):
+        for edge in constraint.probes:
+            # constrained slew down the rows, related slew across
+            values = [[number + 0.1 * i - 0.01 * j + (0.5 if edge == "fall" else 0)
+                       for j in range(2)] for i in range(3)]
+            cell.constraints[(constraint, edge)] = Table(CONSTRAINED, RELATED, values)
     return cell
 
 
@@ -89,3 +97,19 @@ def test_capacitance_is_written_in_pf(written):
     pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
     assert float(pins["D"]["rise_capacitance"]) == pytest.approx(0.0021)
     assert float(pins["D"]["capacitance"]) == pytest.approx(0.002)
+
+
+def test_constraints_sit_on_the_constrained_pin_in_index_order(written):
+    path, card = written
+    text = path.read_text()
+    tables = library_tables(path, constraints=True)["sg13g2_dfrbp_1"]
+    setup = tables[("CLK-D setup_rising", "fall_constraint")]
+    assert setup.index_1 == CONSTRAINED and setup.index_2 == RELATED
+    assert setup.values[2][0] == pytest.approx(0.7)
+    assert setup.values[0][1] == pytest.approx(0.49)
+    assert ("CLK-RESET_B removal_rising", "rise_constraint") in tables
+    assert ("CLK-RESET_B removal_rising", "fall_constraint") not in tables
+    template = re.search(r"lu_table_template \((constraint_3x2_\d+)\) \{\s*"
+                         r"variable_1 : constrained_pin_transition;\s*"
+                         r"variable_2 : related_pin_transition;", text)
+    assert template and f"rise_constraint ({template.group(1)})" in text

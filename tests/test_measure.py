@@ -75,6 +75,11 @@ class StandInRunner:
             values = []
             failures = []
             for index, point in enumerate(deck.points):
+                if "constraint" in deck.meta:
+                    from tests.test_constraint_driver import outcome_values
+
+                    values.append(outcome_values(deck.meta["probe"], point["probe"][2] >= 0.05))
+                    continue
                 if "case" not in deck.meta:
                     first = -2.4e-15 if deck.meta["edges"][0] == "rise" else 2.4e-15
                     values.append({"window": 2e-9, "i0_before": 0.0, "q1_half": first,
@@ -119,6 +124,9 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell():
     assert capture.values[-1][-1] == pytest.approx(0.1 + slews[-1] * 0.1 + loads[-1])
     assert tables[("CLK-Q", "rise_transition")].values[0][0] == pytest.approx(0.04)
     assert cell.capacitance["D"]["rise"] == pytest.approx(2.0e-3)
+    setup = [table for (constraint, edge), table in cell.constraints.items()
+             if constraint.timing_type == "setup_rising" and edge == "rise"][0]
+    assert 0.05 <= setup.values[0][0] < 0.0505
 
     (cell,) = characterise([card], kit, StandInRunner(fail_case="clear"))
     assert not cell.ok

@@ -145,8 +145,12 @@ def table_from_liberty(group):
     return Table(index_1, index_2, values)
 
 
-def library_tables(path):
-    """cell -> {(arc name, kind): Table} for every delay and transition table of a library."""
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+
+
+def library_tables(path, constraints=False):
+    """cell -> {(arc name, kind): Table} for every delay and transition table of a library, or
+    with constraints, {(arc name and timing_type, kind): Table} for every constraint table."""
     from liberty.parser import parse_liberty
 
     try:
@@ -155,6 +159,7 @@ def library_tables(path):
         raise TableError(f"{path}: {error}") from None
     except Exception as error:
         raise TableError(f"{path}: cannot parse: {str(error).splitlines()[0]}") from None
+    kinds = CONSTRAINT_KINDS if constraints else TABLE_KINDS
     found = {}
     for cell in library.get_groups("cell"):
         tables = found.setdefault(str(cell.args[0]).strip('"'), {})
@@ -162,9 +167,12 @@ def library_tables(path):
             pin_name = str(pin.args[0]).strip('"')
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
-                for kind in TABLE_KINDS:
+                name = f"{related}-{pin_name}"
+                if constraints:
+                    name += " " + str(timing["timing_type"]).strip('"')
+                for kind in kinds:
                     for group in timing.get_groups(kind):
-                        tables[(f"{related}-{pin_name}", kind)] = table_from_liberty(group)
+                        tables[(name, kind)] = table_from_liberty(group)
     return found
 
 

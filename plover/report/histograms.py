@@ -8,6 +8,8 @@ from plover.provenance import run_line
 
 CLASSES = {"rising_edge": "clock to output", "falling_edge": "clock to output",
            "clear": "asynchronous", "preset": "asynchronous"}
+CONSTRAINT_CLASSES = {"setup_rising": "setup", "hold_rising": "hold",
+                      "recovery_rising": "recovery", "removal_rising": "removal"}
 
 
 class ReportError(Exception):
@@ -15,6 +17,10 @@ class ReportError(Exception):
 
 
 def arc_class(row):
+    if row["timing_type"] in CONSTRAINT_CLASSES:
+        if not row["table"].endswith("_constraint"):
+            raise ReportError(f"{row['timing_type']} with a {row['table']} table")
+        return CONSTRAINT_CLASSES[row["timing_type"]]
     kind = CLASSES.get(row["timing_type"])
     if kind is None:
         raise ReportError(f"no arc class for timing_type {row['timing_type']}")
@@ -22,6 +28,8 @@ def arc_class(row):
     return f"{kind} {figure}"
 
 
+# Constraints cross zero, so their error is a difference in ps; delays and slews are compared
+# as a share of the kit's value.
 def load(path):
     try:
         frame = pd.read_csv(path)
@@ -32,31 +40,47 @@ def load(path):
         raise ReportError(f"{path}: columns {sorted(needed - set(frame.columns))} missing")
     if frame.empty:
         raise ReportError(f"{path}: no rows")
-    frame = frame.astype({"own_ps": float, "kit_ps": float})
-    if (frame["kit_ps"] <= 0).any() or frame[["own_ps", "kit_ps"]].isna().any().any():
-        raise ReportError(f"{path}: a kit value is missing or not positive")
-    frame["error_pct"] = (frame["own_ps"] - frame["kit_ps"]) / frame["kit_ps"] * 100
+    try:
+        frame = frame.astype({"own_ps": float, "kit_ps": float})
+    except ValueError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if frame[["own_ps", "kit_ps"]].isna().any().any():
+        raise ReportError(f"{path}: a value is missing")
     frame["class"] = frame.apply(arc_class, axis=1)
+    frame["constraint"] = frame["timing_type"].isin(list(CONSTRAINT_CLASSES))
+    if (frame.loc[~frame["constraint"], "kit_ps"] <= 0).any():
+        raise ReportError(f"{path}: a kit delay or transition is not positive")
+    frame["error_ps"] = frame["own_ps"] - frame["kit_ps"]
+    frame["error_pct"] = (frame["error_ps"] / frame["kit_ps"] * 100).where(~frame["constraint"])
     return frame
 
 
 def table(frame):
+    arcs = frame[~frame["constraint"]]
     rows = ["| Arc class | Entries | Median error | Median absolute error | Largest absolute error |",
             "|---|---|---|---|---|"]
-    for name, group in sorted(frame.groupby("class")):
+    for name, group in sorted(arcs.groupby("class")):
         rows.append(f"| {name} | {len(group)} | {group['error_pct'].median():+.2f} % | "
                     f"{group['error_pct'].abs().median():.2f} % | "
                     f"{group['error_pct'].abs().max():.2f} % |")
-    rows.append(f"| all | {len(frame)} | {frame['error_pct'].median():+.2f} % | "
-                f"{frame['error_pct'].abs().median():.2f} % | "
-                f"{frame['error_pct'].abs().max():.2f} % |")
+    if len(arcs):
+        rows.append(f"| all delays and transitions | {len(arcs)} | "
+                    f"{arcs['error_pct'].median():+.2f} % | "
+                    f"{arcs['error_pct'].abs().median():.2f} % | "
+                    f"{arcs['error_pct'].abs().max():.2f} % |")
+    for name, group in sorted(frame[frame["constraint"]].groupby("class")):
+        rows.append(f"| {name} | {len(group)} | {group['error_ps'].median():+.2f} ps | "
+                    f"{group['error_ps'].abs().median():.2f} ps | "
+                    f"{group['error_ps'].abs().max():.2f} ps |")
     return "\n".join(rows)
 
 
 # LARGEST ERRORS
 def largest(frame, count):
-    order = frame["error_pct"].abs().sort_values(ascending=False, kind="stable").index
-    return frame.loc[order[:count]]
+    """The delay and transition entries with the largest share of error."""
+    arcs = frame[~frame["constraint"]]
+    order = arcs["error_pct"].abs().sort_values(ascending=False, kind="stable").index
+    return arcs.loc[order[:count]]
 
 
 def state_name(levels):
@@ -132,9 +156,11 @@ def plot(frame, path):
     classes = sorted(frame["class"].unique())
     figure, axes = plt.subplots(1, len(classes), figsize=(3.2 * len(classes), 2.8), sharey=True)
     for axis, name in zip(list(axes) if len(classes) > 1 else [axes], classes):
-        axis.hist(frame.loc[frame["class"] == name, "error_pct"], bins=30)
+        group = frame[frame["class"] == name]
+        constraint = bool(group["constraint"].iloc[0])
+        axis.hist(group["error_ps" if constraint else "error_pct"], bins=30)
         axis.set_title(name, fontsize=9)
-        axis.set_xlabel("error against kit (%)")
+        axis.set_xlabel("error against kit (ps)" if constraint else "error against kit (%)")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -176,7 +202,8 @@ def main(argv=None):
     text = (f"# Error against the kit's typical tables\n\n"
             f"Generated by plover.report.histograms from {run_line(args.run)}. The error is "
             f"(ours - kit) / kit for every delay and transition entry that signoff compared "
-            f"(plain netlists).\n\n{table(frame)}\n\n![histograms]({Path(args.plot).name})\n\n"
+            f"(plain netlists), and ours - kit in ps for every constraint entry, because "
+            f"constraints cross zero.\n\n{table(frame)}\n\n![histograms]({Path(args.plot).name})\n\n"
             f"## Largest errors\n\n"
             f"Every side state that the arc allows was simulated again at the entry's slew and load, "
             f"and the table holds the slowest. The last column lists each state's value from "

@@ -1,0 +1,202 @@
+import csv
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from plover.constraints import PROBES_PER_DECK, far_offset
+from plover.criteria import NEEDS_REFERENCE, CriterionError, judge
+from plover.checks.unseen import offgrid_points
+from plover.deck import NOMINAL, constraint_deck, kit_levels
+from plover.table import TableError
+
+BOUND_NS = 0.003                   # constraint against a direct run: 3 ps
+SWEEP_STEP_NS = 0.0005
+SWEEP_STEPS = 8                    # each side of the table value, so the sweep spans 4 ps
+
+
+class ConstraintCheckError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    cell: str
+    constraint: str
+    edge: str
+    constrained: float             # slews, ns
+    related: float
+    table: float                   # interpolated, ns
+    direct: float | None           # lowest offset of the sweep from which every probe passes
+    note: str = ""
+
+    @property
+    def error(self):
+        return None if self.direct is None else abs(self.direct - self.table)
+
+    @property
+    def passed(self):
+        return self.error is not None and self.error <= BOUND_NS
+
+
+def sweep(center):
+    return [round(center + k * SWEEP_STEP_NS, 7) for k in range(-SWEEP_STEPS, SWEEP_STEPS + 1)]
+
+
+def direct_limit(outcomes):
+    """outcomes: (offset, passed) pairs. The lowest offset from which every higher one passes,
+    and a note. None when the sweep does not hold the change from failing to passing."""
+    ordered = sorted(outcomes)
+    if not ordered:
+        raise ConstraintCheckError("no probe in the sweep")
+    if all(passed for _, passed in ordered):
+        return None, f"passes at every offset from {ordered[0][0]:.4f} ns"
+    if not any(passed for _, passed in ordered):
+        return None, f"fails at every offset up to {ordered[-1][0]:.4f} ns"
+    if not ordered[-1][1]:
+        return None, f"fails at the top of the sweep, {ordered[-1][0]:.4f} ns"
+    limit = ordered[-1][0]
+    for offset, passed in reversed(ordered):
+        if not passed:
+            break
+        limit = offset
+    below = [offset for offset, passed in ordered if passed and offset < limit]
+    note = f"also passes at {below[0]:.4f} ns below a failing probe" if below else ""
+    return limit, note
+
+
+def unseen_points(index_1, index_2, every=False):
+    """One third and two thirds along the intervals of both axes, crossed within each grid
+    cell: in every cell, or in the cells of the diagonal and the last cell of both axes. None of
+    these is a grid point or a refinement probe."""
+    cells = list(itertools.product(range(len(index_1) - 1), range(len(index_2) - 1)))
+    if not every:
+        cells = [(i, i) for i in range(min(len(index_1), len(index_2)) - 1)]
+        cells.append((len(index_1) - 2, len(index_2) - 2))
+    points = set()
+    for i, j in cells:
+        box_1 = index_1[i:i + 2]
+        box_2 = index_2[j:j + 2]
+        points.update(offgrid_points(box_1, box_2))
+    return sorted(points)
+
+
+def corner_points(index_1, index_2):
+    return sorted({(x, y) for x in (index_1[0], index_1[-1]) for y in (index_2[0], index_2[-1])})
+
+
+def check_cell(card, tables, kit, runner, where, corner=NOMINAL):
+    """tables: (constraint name, "rise_constraint" or "fall_constraint") -> Table.
+    where(table) gives the points to run. Returns rows and failures."""
+    swing = kit_levels(kit.header()).swing
+    failures = []
+    jobs = []
+    for constraint in card.constraints:
+        if constraint.left_out:
+            continue
+        for edge in constraint.probes:
+            key = (constraint.name, f"{edge}_constraint")
+            if key not in tables:
+                failures.append(f"{card.cell} {constraint.name} {edge}: no table in the library")
+                continue
+            table = tables[key]
+            for point in where(table.index_1, table.index_2):
+                try:
+                    value = table.lookup(*point)
+                except TableError as error:
+                    failures.append(f"{card.cell} {constraint.name} {edge}: {error}")
+                    continue
+                offsets = sweep(value)
+                if NEEDS_REFERENCE[constraint.criterion]:
+                    offsets.append(far_offset(card, offsets[-1], point[0], swing))
+                jobs.append((constraint, edge, point, value, offsets))
+
+    planned = []
+    for constraint, edge, point, value, offsets in jobs:
+        probes = [point + (offset,) for offset in offsets]
+        for start in range(0, len(probes), PROBES_PER_DECK):
+            planned.append(constraint_deck(card, constraint, edge,
+                                           probes[start:start + PROBES_PER_DECK], kit, corner))
+    values = {}
+    for result in runner.run(planned):
+        for index, probe in enumerate(result.deck.points):
+            values[(result.deck.meta["constraint"], result.deck.meta["edge"], probe["probe"])] = \
+                (result, index)
+
+    rows = []
+    for constraint, edge, point, value, offsets in jobs:
+        probe = card.probes[constraint.probes[edge]]
+        found = {}
+        for offset in offsets:
+            result, index = values[(constraint, edge, point + (offset,))]
+            if result.values[index] is None:
+                problems = [f for f in result.failures if f.point in (None, index)]
+                message = problems[0].message if problems else "no values"
+                failures.append(f"{card.cell} {constraint.name} {edge} at {point}: probe "
+                                f"{offset:.4f} ns failed ({result.key}): {message}")
+                break
+            found[offset] = result.values[index]
+        else:
+            try:
+                rows.append(judge_sweep(card, constraint, edge, point, value, offsets, found,
+                                        probe, corner.vdd))
+            except CriterionError as error:
+                failures.append(f"{card.cell} {constraint.name} {edge} at {point}: {error}")
+    return rows, failures
+
+
+def judge_sweep(card, constraint, edge, point, value, offsets, found, probe, vdd):
+    reference = None
+    swept = offsets
+    if NEEDS_REFERENCE[constraint.criterion]:
+        swept = offsets[:-1]
+        reference = judge(constraint.criterion, found[offsets[-1]], probe, vdd, None).delay
+        if reference is None:
+            return Row(card.cell, constraint.name, edge, *point, value, None,
+                       "reference probe does not switch")
+    outcomes = [(offset, judge(constraint.criterion, found[offset], probe, vdd,
+                               reference).passed) for offset in swept]
+    limit, note = direct_limit(outcomes)
+    return Row(card.cell, constraint.name, edge, *point, value, limit, note)
+
+
+def worst(rows):
+    """The row with the largest error; a row with no direct value counts as the worst."""
+    chosen = None
+    for row in rows:
+        if chosen is None:
+            chosen = row
+        elif row.error is None:
+            if chosen.error is not None:
+                chosen = row
+        elif chosen.error is not None and row.error > chosen.error:
+            chosen = row
+    return chosen
+
+
+def write_report(path, rows):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "constraint", "edge", "constrained_ns", "related_ns", "table_ns",
+                         "direct_ns", "error_ns", "bound_ns", "note"])
+        for row in rows:
+            writer.writerow([row.cell, row.constraint, row.edge, f"{row.constrained:g}",
+                             f"{row.related:g}", f"{row.table:.6g}",
+                             "" if row.direct is None else f"{row.direct:.6g}",
+                             "" if row.error is None else f"{row.error:.6g}", BOUND_NS, row.note])
+
+
+def summary(rows, title, run):
+    lines = [f"# {title}", "", run, "",
+             "| Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | "
+             "Result |", "|---|---|---|---|---|---|---|"]
+    by_table = {}
+    for row in rows:
+        by_table.setdefault((row.cell, row.constraint, row.edge), []).append(row)
+    for (cell, constraint, edge), table_rows in sorted(by_table.items()):
+        row = worst(table_rows)
+        error = "no direct value" if row.error is None else f"{row.error * 1000:.2f} ps"
+        result = "pass" if all(item.passed for item in table_rows) else "miss"
+        lines.append(f"| {cell} | {constraint} | {edge} | {len(table_rows)} | {error} | "
+                     f"{row.constrained:g} ns, {row.related:g} ns | {result} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,61 @@
+from dataclasses import dataclass
+
+PUSHOUT = 0.10                     # edge: delay at most 10 % above the reference
+QUIET = 0.10                       # quiet: within 10 % of the swing of its rail
+
+
+class CriterionError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Outcome:
+    passed: bool
+    delay: float | None            # output delay from the related edge, s, where there is one
+    detail: str
+
+
+def rail_of(expect):
+    return {"rise": 1, "fall": 0, "0": 0, "1": 1}[expect]
+
+
+def switched(values, expect, vdd):
+    """The output ends within the quiet share of the rail it must reach."""
+    return abs(values["out_end"] - rail_of(expect) * vdd) <= QUIET * vdd
+
+
+def edge(values, probe, vdd, reference):
+    """The output reaches its new rail, no later than the reference delay plus the pushout."""
+    if not switched(values, probe.expect, vdd):
+        return Outcome(False, None, f"{probe.output} ends at {values['out_end']:.3f} V")
+    if "tout" not in values:
+        raise CriterionError(f"{probe.output} ends on its new rail with no crossing printed")
+    delay = values["tout"] - values["tc"]
+    if reference is None:
+        return Outcome(True, delay, "reference")
+    limit = reference * (1 + PUSHOUT)
+    if delay > limit:
+        return Outcome(False, delay, f"delay {delay * 1e12:.2f} ps above {limit * 1e12:.2f} ps")
+    return Outcome(True, delay, f"delay {delay * 1e12:.2f} ps")
+
+
+def quiet(values, probe, vdd, reference=None):
+    """The output stays near its rail for the whole window, and the storage node ends at its own."""
+    rail = rail_of(probe.expect) * vdd
+    away = max(abs(values["out_max"] - rail), abs(values["out_min"] - rail))
+    if away > QUIET * vdd:
+        return Outcome(False, None, f"{probe.output} moves {away:.3f} V from its rail")
+    node, level = probe.storage
+    if abs(values["node_end"] - level * vdd) > QUIET * vdd:
+        return Outcome(False, None, f"{node} ends at {values['node_end']:.3f} V")
+    return Outcome(True, None, "quiet")
+
+
+CRITERIA = {"edge": edge, "quiet": quiet}
+NEEDS_REFERENCE = {"edge": True, "quiet": False}
+
+
+def judge(criterion, values, probe, vdd, reference=None):
+    if criterion not in CRITERIA:
+        raise CriterionError(f"unknown criterion {criterion}")
+    return CRITERIA[criterion](values, probe, vdd, reference)

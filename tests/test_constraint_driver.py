@@ -1,0 +1,100 @@
+import pytest
+
+from plover.cards import find_card
+from plover.constraints import constraint_tables, plan_searches, run_searches, table_points
+from plover.kit import Kit
+from plover.refine import REFINE_CONSTRAINT_NS, refine_constraints
+from plover.runner import DeckResult, Failure
+
+
+def limit(constraint, edge, constrained, related):
+    """A made-up constraint surface in ns, curved along the constrained slew only."""
+    base = {"setup_rising": 0.1, "hold_rising": -0.05, "recovery_rising": 0.12,
+            "removal_rising": -0.1}[constraint.timing_type]
+    return base + 0.2 * constrained - 0.03 * constrained ** 2 - 0.05 * related \
+        + (0.01 if edge == "fall" else 0.0)
+
+
+class SurfaceRunner:
+    """Answers constraint probes from the made-up surface, as a settled flop would."""
+
+    def __init__(self, broken=None):
+        self.broken = broken
+        self.probes = 0
+
+    def run(self, decks):
+        results = []
+        for deck in decks:
+            constraint, edge, probe = deck.meta["constraint"], deck.meta["edge"], deck.meta["probe"]
+            values = []
+            failures = []
+            for index, point in enumerate(deck.points):
+                self.probes += 1
+                constrained, related, offset = point["probe"]
+                if self.broken == (constraint.timing_type, edge):
+                    values.append(None)
+                    failures.append(Failure(deck.name, "key", index, "Error: made up"))
+                    continue
+                passed = offset >= limit(constraint, edge, constrained, related) - 1e-12
+                values.append(outcome_values(probe, passed))
+            results.append(DeckResult(deck, "key", False, values, failures))
+        return results
+
+
+def outcome_values(probe, passed):
+    vdd = 1.2
+    if probe.expect in ("0", "1"):
+        level = int(probe.expect) * vdd
+        moved = level if passed else vdd - level
+        return {"tc": 1e-9, "out_end": moved, "out_max": max(level, moved),
+                "out_min": min(level, moved), "node_end": moved}
+    rail = vdd if probe.expect == "rise" else 0.0
+    end = rail if passed else vdd - rail
+    values = {"tc": 1e-9, "out_end": end, "out_max": vdd, "out_min": 0.0, "node_end": end}
+    if passed:
+        values["tout"] = 1.2e-9
+    return values
+
+
+@pytest.fixture(scope="module")
+def card():
+    return find_card("sg13g2_dfrbp_1")
+
+
+def test_every_table_point_ends_within_the_resolution_above_its_limit(card):
+    kit = Kit()
+    wanted = table_points(card, kit)
+    searches = plan_searches(card, kit, wanted)
+    assert run_searches(kit, SurfaceRunner(), searches) == []
+    tables = constraint_tables(card, searches, kit)
+    assert len(tables) == 6
+    for (constraint, edge), table in tables.items():
+        for i, x in enumerate(table.index_1):
+            for j, y in enumerate(table.index_2):
+                value = limit(constraint, edge, x, y)
+                assert value <= table.values[i][j] < value + 0.0005
+
+
+def test_a_failed_probe_fails_its_searches_and_drops_the_table(card):
+    kit = Kit()
+    searches = plan_searches(card, kit, table_points(card, kit))
+    failures = run_searches(kit, SurfaceRunner(broken=("hold_rising", "fall")), searches)
+    assert failures and all("hold_rising fall" in failure.message for failure in failures)
+    assert "Error: made up" in failures[0].message
+    tables = constraint_tables(card, searches, kit)
+    assert len(tables) == 5
+    assert not any(c.timing_type == "hold_rising" and e == "fall" for c, e in tables)
+
+
+def test_refinement_splits_only_the_curved_axis(card, tmp_path):
+    from dataclasses import replace
+
+    kit = Kit()
+    card = replace(card, grid={})
+    grids = refine_constraints(card, kit, SurfaceRunner(), log=lambda line: None)
+    constrained, related = grids["setup_rising_D_rise"]
+    assert related == tuple(kit.header().templates["CONSTRAINT_4x4"].indices[1])
+    assert len(constrained) > 4
+    # the midpoint error of a quadratic is 0.03 h^2 / 4; every interval left meets the bound
+    assert all(0.03 * (b - a) ** 2 / 4 <= REFINE_CONSTRAINT_NS + 0.0005
+               for a, b in zip(constrained, constrained[1:]))

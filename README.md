@@ -40,7 +40,8 @@ matplotlib, liberty-parser, scikit-learn and pytest.
 |---|---|
 | `plover characterise` | renders the decks of each cell card, runs ngspice, fits the tables and writes one library |
 | `plover unseen` | runs ngspice at points the grid never saw and compares them with the library's bilinear interpolation |
-| `plover refine` | adds grid points until interpolation at every interval midpoint is within half the accuracy bound, and records the grid in the cell card |
+| `plover constraints` | runs a linear sweep of offsets at constraint points and compares the limit with the library's interpolation |
+| `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache |
 
 A cell card (`cells/*.toml`) names the pins, the `ff` group, the arcs with their `timing_type`,
@@ -84,15 +85,45 @@ capacitance is that charge over the supply voltage. `rise_capacitance` and `fall
 are the largest over the states, the `_range` groups span every state, and `capacitance` is the
 mean of rise and fall, as the kit writes it for most of its pins.
 
+## Constraints
+
+Setup, hold, recovery and removal are found by bisection on the offset between the constrained
+edge and the related clock edge, for each table point on its own. Each constraint in a card names
+a probe (init steps that leave the flop opposite to the value that the clock edge must leave)
+and one of two pass criteria.
+
+| Criterion | A probe passes when | Used for |
+|---|---|---|
+| `edge` | the output ends within 10 % of its new rail, and its 50 % crossing comes no more than 10 % later after the clock than in a reference probe whose constrained edge ends a whole window before the clock | setup and hold of D, recovery of RESET_B |
+| `quiet` | the output stays within 10 % of the swing of its rail for the whole window, and the storage node (the slave node `net5`) ends within 10 % of its rail | removal of RESET_B |
+
+A search first simulates the reference and both ends of its bracket, which is the range of the
+kit's table for that constraint widened by 0.1 ns. The high end must pass and the low end fail.
+A bracket whose ends agree is doubled towards its failing side at most four times, and a bracket
+the other way round is a failed point. Bisection stops when the bracket is narrower than 0.5 ps
+and may take at most 16 steps. The passing end is written. Every search of a run moves in
+lockstep, so each round of the bisection is one set of decks over all points. Offsets follow
+Liberty, so a setup or recovery offset is the time by which the constrained edge leads the
+clock and a hold or removal offset the time by which it follows.
+
+Probes use 0.5 ns init steps, a 1 fF load on every output and a window of 0.5 ns after the
+clock ramp. They run with `trtol=1`, because the default step control left a hold limit at
+2.5 ns data slew 5 ps away from a run with a 2 ps step, and `trtol=1` brings it within 1 ps.
+
+Each constraint table has its own grid, recorded in the cell card. It starts from the kit's
+4 by 4 index values, and `make refine` halves every interval whose midpoint misses linear
+interpolation by more than 1.5 ps. The midpoints are probed on the first, middle and last line
+of the other axis.
+
 ## Make targets
 
 | Target | Work |
 |---|---|
-| `make` | the nominal library of both cells at tt, 1.20 V, 25 C, its unseen-point gate and `signoff run signoff/nominal.toml` |
+| `make` | the nominal library of both cells at tt, 1.20 V, 25 C, its unseen-point and constraint gates and `signoff run signoff/nominal.toml` |
 | `make test` | pytest |
-| `make ci-sample` | the CI sample (sg13g2_dfrbp_1 alone), built afresh into `build/lib/ci/` |
+| `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with its setup tables only), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
-| `make refine` | grid refinement, written into the cell cards |
+| `make refine` | delay and constraint grid refinement, written into the cell cards |
 | `make bench` | ngspice transients, their CPU time and the wall time of characterising sg13g2_dfrbp_1 |
 
 `JOBS` sets the number of ngspice workers (default: the machine's cores). `.ci/run` installs what
@@ -103,8 +134,8 @@ sign-off configurations whole.
 
 | File | Cells | Content |
 |---|---|---|
-| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbpq_1 | NLDM delay and transition, pin capacitance |
-| `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample, paired with a fresh build by `signoff`'s `rebuilt` check |
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbpq_1 | NLDM delay and transition, pin capacitance, setup, hold, recovery and removal |
+| `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc, pin capacitance and the setup tables), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
 fingerprint of the cell cards, deck templates and measurement, fitting and writing code. A test
