@@ -56,7 +56,7 @@ lib/ci/$(CI_LIBRARY).lib: ci-sample
 refine: $(VENV)/installed
 	$(PY) -m plover refine --cells $(CELLS) --log reports/grid_$(LIBRARY).txt --jobs $(JOBS)
 	$(PY) -m plover refine --tables constraint --cells $(CELLS) \
-		--log reports/constraint_grid_$(LIBRARY).txt --jobs $(JOBS)
+		--log build/reports/constraint_grid_$(LIBRARY).txt --jobs $(JOBS)
 
 bench: $(VENV)/installed
 	$(PY) -m plover bench --cell sg13g2_dfrbp_1 --report reports/bench_sg13g2_dfrbp_1.txt \

@@ -345,8 +345,10 @@ belongs to a later step and the row is still open.
        runs at one third and two thirds of the diagonal cells, points that
        no refinement or characterisation run simulates. The CI sample keeps
        every arc of sg13g2_dfrbp_1 but only its setup tables.
-     - reports/constraint_grid_plover_typ_1p20V_25C.txt; constraint gate in
-       CI and in ``make``
+     - ``plover refine --tables constraint``, run once for each cell from
+       the kit's grid, gave the figures here (sg13g2_dfrbpq_1 ended at 11 by
+       10 to 13 by 13, 818 points); ``make refine`` writes the log of a new
+       run to build/reports/. Constraint gate in CI and in ``make``
    * - C3
      - medium
      - With the default step control and a 10 ps maximum step, the hold

@@ -14,10 +14,6 @@ PROBES_PER_DECK = 6
 TEMPLATE = "CONSTRAINT_4x4"
 
 
-class SearchError(Exception):
-    pass
-
-
 @dataclass
 class Search:
     """Bisection on the offset of one constraint point. The high end of the bracket must pass."""
@@ -59,29 +55,29 @@ class Search:
     def fail(self, message):
         self.failure = message
 
-    def advance(self, judge):
-        """Moves the bracket once the last round's values are recorded. judge(search, values,
+    def advance(self, judged):
+        """Moves the bracket once the last round's values are recorded. judged(search, values,
         reference) gives an Outcome."""
         if self.done or self.pending():
             return
         if not self.started:
             self.started = True
             if self.far is not None:
-                reference = judge(self, self.values[self.far], None)
+                reference = judged(self, self.values[self.far], None)
                 if reference.delay is None:
                     return self.fail(f"reference probe at {self.far:.4f} ns does not switch: "
                                      f"{reference.detail}")
                 self.reference = reference.delay
         if self.middle is not None:
-            if judge(self, self.values[self.middle], self.reference).passed:
+            if judged(self, self.values[self.middle], self.reference).passed:
                 self.high = self.middle
             else:
                 self.low = self.middle
             self.middle = None
             self.steps += 1
 
-        low = judge(self, self.values[self.low], self.reference).passed
-        high = judge(self, self.values[self.high], self.reference).passed
+        low = judged(self, self.values[self.low], self.reference).passed
+        high = judged(self, self.values[self.high], self.reference).passed
         if low and not high:
             return self.fail(f"bracket on the wrong side: {self.low:.4f} ns passes and "
                              f"{self.high:.4f} ns fails")

@@ -71,6 +71,13 @@ def port_nodes(card, ports):
     return " ".join(nodes)
 
 
+def common_values(card, kit, corner, title):
+    """Template values that every deck of a cell at a corner shares."""
+    return {"TITLE": title, "SECTION": corner.section, "NETLIST": kit.netlist,
+            "VDD": number(corner.vdd), "TEMP": number(corner.temp),
+            "PORTS": port_nodes(card, kit.subckt_ports(card.cell)), "CELL": card.cell}
+
+
 # A vector of one value is a scalar in ngspice and cannot be indexed, so every vector
 # carries its last value twice. compose reads "a -b" as a difference, so a negative value is
 # put in parentheses.
@@ -204,18 +211,12 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
     for field_name in fields[1:]:
         meas.append(f'  echo "{field_name}[$&n] = $&{field_name}"')
 
-    values = {
-        "TITLE": f"{card.cell} {case_name} at {corner.name}",
-        "SECTION": corner.section,
-        "NETLIST": kit.netlist,
-        "VDD": number(vdd),
+    values = common_values(card, kit, corner, f"{card.cell} {case_name} at {corner.name}")
+    values.update({
         "SLEW0": number(grid_points[0][0] * 1e-9),
         "LOAD0": number(grid_points[0][1] * 1e-12),
         "SIDE_PARAMS": params,
-        "TEMP": number(corner.temp),
         "SOURCES": sources,
-        "PORTS": port_nodes(card, kit.subckt_ports(card.cell)),
-        "CELL": card.cell,
         "LOADS": load_lines(card),
         "SLEWS": vector(number(p["slew"] * 1e-9) for p in points),
         "LOADS_F": vector(number(p["load"] * 1e-12) for p in points),
@@ -234,7 +235,7 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
         "SWING": number(levels.swing),
         "IN_DIR": case.edge,
         "MEAS": "\n".join(meas),
-    }
+    })
     digest = hashlib.sha256(repr(points).encode()).hexdigest()[:8]
     name = f"{card.cell}.{case_name}.{corner.name}.{digest}"
     cost = sum(tedge + p["slew"] * 1e-9 / levels.swing + SETTLE + p["load"] * 1e-12 * PER_FARAD
@@ -272,15 +273,10 @@ def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
                        (f"{{{number(first + ramp)}+win}}", number(level * vdd))]
         pwl = " ".join(f"{time} {value}" for time, value in points)
         lines.append(f"V{node} {node} 0 PWL({pwl})")
-    values = {
-        "TITLE": f"{card.cell} {pin} capacitance in state {state_index} at {corner.name}",
-        "SECTION": corner.section,
-        "NETLIST": kit.netlist,
-        "VDD": number(vdd),
-        "TEMP": number(corner.temp),
+    values = common_values(card, kit, corner, f"{card.cell} {pin} capacitance in state "
+                                              f"{state_index} at {corner.name}")
+    values.update({
         "SOURCES": "\n".join(lines),
-        "PORTS": port_nodes(card, kit.subckt_ports(card.cell)),
-        "CELL": card.cell,
         "LOADS": load_lines(card).replace("{cload}", "1f"),
         "TSTEP": number(TIME_STEP),
         "TMAX": number(TIME_STEP),
@@ -291,7 +287,7 @@ def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
         "SHARE": number(CAP_SETTLED),
         "RAMP": number(ramp),
         "BEFORE": number(CAP_BEFORE),
-    }
+    })
     name = f"{card.cell}.cap_{pin}_{state_index}.{corner.name}"
     edges = ("rise", "fall") if start_level == 0 else ("fall", "rise")
     meta = {"card": card.cell, "pin": pin, "state": state_index, "vdd": vdd, "edges": edges,
@@ -340,18 +336,13 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL):
     arrived = (f"gt {number(vdd * (1 - QUIET_SHARE))}" if direction == "rise"
                else f"lt {number(vdd * QUIET_SHARE)}")
     storage = f"x1.{probe.storage[0].lower()}" if probe.storage else output
-    values = {
-        "TITLE": f"{card.cell} {constraint.name} {edge} at {corner.name}",
-        "SECTION": corner.section,
-        "NETLIST": kit.netlist,
-        "VDD": number(vdd),
+    values = common_values(card, kit, corner, f"{card.cell} {constraint.name} {edge} at "
+                                              f"{corner.name}")
+    values.update({
         "SLEW0": number(probes[0][0] * 1e-9),
         "READY": number(ready),
         "LOAD": number(card.probing["load_pf"] * 1e-12),
-        "TEMP": number(corner.temp),
         "SOURCES": "\n".join(lines),
-        "PORTS": port_nodes(card, kit.subckt_ports(card.cell)),
-        "CELL": card.cell,
         "LOADS": load_lines(card),
         "CONSTRAINED": vector(number(sd * 1e-9) for sd, _, _ in probes),
         "RELATED": vector(number(sc * 1e-9) for _, sc, _ in probes),
@@ -367,7 +358,7 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL):
         "ARRIVED": arrived,
         "VHALF": number(vdd * levels.delay),
         "OUT_DIR": direction,
-    }
+    })
     digest = hashlib.sha256(repr(probes).encode()).hexdigest()[:8]
     name = f"{card.cell}.{constraint.timing_type}_{constraint.pin}_{edge}.{corner.name}.{digest}"
     cost = sum(ready + (sd + sc) * 1e-9 / levels.swing + abs(off) * 1e-9

@@ -6,6 +6,8 @@ import pytest
 from plover import cards, cli
 from plover import runner as runner_module
 from plover.cli import main, recorded_command
+from plover.constraints import table_points
+from plover.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD = ROOT / "cells" / "sg13g2_dfrbp_1.toml"
@@ -114,10 +116,9 @@ def test_failing_cell_leaves_committed_files_alone(capsys, tmp_path, failing_ngs
     assert "point 0 (slew 0.0186 ns, load 0.001 pF): Error: timestep too small" in failures[0]
     # 70 grid points for capture_one, capture_zero and each of the four clear side states,
     # three capacitance states for each of the three inputs, and one search for every point of
-    # the six constraint tables
-    constraint_points = len(card.grid["typ_1p20V_25C"].get("constrained", [0] * 4)) * \
-        len(card.grid["typ_1p20V_25C"].get("related", [0] * 4))
-    assert len(failures) == 7 * 10 * (1 + 1 + 4) + 3 * 3 + 6 * constraint_points
+    # every constraint table
+    constraint_points = sum(len(points) for points in table_points(card, Kit()).values())
+    assert len(failures) == 7 * 10 * (1 + 1 + 4) + 3 * 3 + constraint_points
     assert err[-1].startswith("plover characterise: sg13g2_dfrbp_1 failed;")
 
     proposal = tmp_path / "build" / "reports" / "plover_ci_typ_1p20V_25C.pending.txt"

@@ -156,6 +156,9 @@ in each cell card, so a rebuild uses the same points.
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | met on every table of both cells | `reports/unseen_plover_typ_1p20V_25C.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.31 % | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells), direct sweep against interpolation | 3 ps | 262 points, worst 1.00 ps | `reports/constraints_plover_typ_1p20V_25C.md` |
+| Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 48 points, worst 0.00 ps | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.87 ps, hold +10.54 ps, recovery +11.44 ps, removal -5.11 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 
 The unseen-point gate runs at one third and two thirds along every interval of both axes,
@@ -163,6 +166,12 @@ crossed in each grid cell, so the last interval of each axis is covered too. Ref
 cell centres and edge midpoints, and characterisation runs the grid points, so none of the gate's
 points was simulated before. The report gives that count per table, and a table with any such
 point fails the gate.
+
+The constraint sweep runs in 0.5 ps steps on each side of the table value, so a written value
+whose limit holds to the bisection's resolution gives exactly 0.00 ps at a grid point. The
+constraint gate's points are, like the unseen-point gate's, neither grid points nor refinement
+probes. The kit's constraint tables come from criteria of their own, so the differences to them
+are reported and not bounded. Their largest, 116.8 ps on hold of a falling D, lies at 2.5 ns data slew and 18.6 ps clock slew.
 
 Open items, including every cell, arc, use case and planted fault not built yet, are listed in
 `signoff/pending`. Design review findings are kept in `doc/design_review.rst`.
