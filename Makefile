@@ -7,7 +7,7 @@ CELLS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 CI_CELLS := sg13g2_dfrbp_1
 LIBRARY := plover_typ_1p20V_25C
 CI_LIBRARY := plover_ci_typ_1p20V_25C
-CI_CONSTRAINTS := setup_rising
+CI_CONSTRAINTS := setup_rising:rise
 
 .PHONY: all nominal test ci-sample refine bench clean
 

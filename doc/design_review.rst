@@ -344,7 +344,9 @@ belongs to a later step and the row is still open.
        the remaining lines stand as a row in ``signoff/pending``. The gate
        runs at one third and two thirds of the diagonal cells, points that
        no refinement or characterisation run simulates. The CI sample keeps
-       every arc of sg13g2_dfrbp_1 but only its setup tables.
+       every arc of sg13g2_dfrbp_1 but only one constraint table, setup of
+       a rising D. Both setup tables took 4763 transients, about 1 CPU-s
+       each with ``JOBS=2``, so about 40 minutes of CI on their own.
      - ``plover refine --tables constraint``, run once for each cell from
        the kit's grid, gave the figures here (sg13g2_dfrbpq_1 ended at 11 by
        10 to 13 by 13, 818 points); ``make refine`` writes the log of a new

@@ -66,16 +66,28 @@ def recorded_command(argv):
 
 # The library and the pending list are never written on a failure. A cell that fails and is
 # not listed as left out stops the run, and the rows it would need go to build/reports/.
-def only_constraints(card, timing_types):
-    """The card with only the constraints of the given timing types."""
+def only_constraints(card, selection):
+    """The card with only the selected constraints, each named TIMING_TYPE or TIMING_TYPE:EDGE
+    for one constrained edge."""
     from dataclasses import replace
 
-    known = {constraint.timing_type for constraint in card.constraints}
-    unknown = sorted(set(timing_types) - known)
+    kept = []
+    found = set()
+    for constraint in card.constraints:
+        edges = set()
+        for word in selection:
+            timing_type, _, edge = word.partition(":")
+            if timing_type == constraint.timing_type and edge in ("", *constraint.probes):
+                edges |= {edge} if edge else set(constraint.probes)
+                found.add(word)
+        if edges:
+            kept.append(replace(constraint, probes={edge: name for edge, name
+                                                    in constraint.probes.items()
+                                                    if edge in edges}))
+    unknown = sorted(set(selection) - found)
     if unknown:
-        raise CardError(f"{card.cell}: no constraint of timing_type {', '.join(unknown)}")
-    return replace(card, constraints=[constraint for constraint in card.constraints
-                                      if constraint.timing_type in timing_types])
+        raise CardError(f"{card.cell}: no constraint {', '.join(unknown)}")
+    return replace(card, constraints=kept)
 
 
 def command_characterise(args):
@@ -367,7 +379,7 @@ def main(argv=None):
     build.add_argument("--config", default="nominal", help="signoff configuration of the library")
     build.add_argument("--pending", default="signoff/pending",
                        help="pending list, read for cells already left out")
-    build.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE",
+    build.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE[:EDGE]",
                        help="characterise only these constraints (default: every one)")
     build.set_defaults(handler=command_characterise)
 
@@ -385,7 +397,7 @@ def main(argv=None):
     limits.add_argument("--points", choices=("all", "diagonal", "corners"), required=True)
     limits.add_argument("--report", required=True)
     limits.add_argument("--summary", help="markdown table of the worst error per table")
-    limits.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE",
+    limits.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE[:EDGE]",
                         help="check only these constraints (default: every one in the card)")
     limits.set_defaults(handler=command_constraints)
 

@@ -142,3 +142,24 @@ def test_cell_listed_as_left_out_is_left_out_without_failing(capsys, tmp_path, f
     out.unlink()
     assert characterise_ci(tmp_path, out, pending) == 1
     assert not out.exists()
+
+
+@pytest.mark.parametrize("selection, kept", [
+    (["setup_rising"], {("setup_rising", "rise"), ("setup_rising", "fall")}),
+    (["setup_rising:rise"], {("setup_rising", "rise")}),
+    (["setup_rising:rise", "removal_rising"], {("setup_rising", "rise"),
+                                               ("removal_rising", "rise")}),
+])
+def test_constraint_selection(selection, kept):
+    from plover.cli import only_constraints
+
+    card = only_constraints(cards.find_card("sg13g2_dfrbp_1"), selection)
+    assert {(c.timing_type, edge) for c in card.constraints for edge in c.probes} == kept
+
+
+@pytest.mark.parametrize("selection", [["setup_falling"], ["removal_rising:fall"], ["setup"]])
+def test_unknown_constraint_selection_fails(selection):
+    from plover.cli import only_constraints
+
+    with pytest.raises(cards.CardError):
+        only_constraints(cards.find_card("sg13g2_dfrbp_1"), selection)

@@ -121,7 +121,7 @@ of the other axis.
 |---|---|
 | `make` | the nominal library of both cells at tt, 1.20 V, 25 C, its unseen-point and constraint gates and `signoff run signoff/nominal.toml` |
 | `make test` | pytest |
-| `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with its setup tables only), built afresh into `build/lib/ci/` |
+| `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
 | `make refine` | delay and constraint grid refinement, written into the cell cards |
 | `make bench` | ngspice transients, their CPU time and the wall time of characterising sg13g2_dfrbp_1 |
@@ -135,7 +135,7 @@ sign-off configurations whole.
 | File | Cells | Content |
 |---|---|---|
 | `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbpq_1 | NLDM delay and transition, pin capacitance, setup, hold, recovery and removal |
-| `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc, pin capacitance and the setup tables), paired with a fresh build by `signoff`'s `rebuilt` check |
+| `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc, pin capacitance and the setup table of a rising D), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
 fingerprint of the cell cards, deck templates and measurement, fitting and writing code. A test
