@@ -1,12 +1,16 @@
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 CARD_DIR = Path(__file__).resolve().parent.parent / "cells"
 DIRECTIONS = ("input", "output")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 SUPPLY_PORTS = ("VDD", "VSS")
+NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")
+SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_out",
+                "test_scan_out_inverted", "test_scan_enable", "test_scan_enable_inverted",
+                "test_scan_clock", "test_scan_clock_a", "test_scan_clock_b", "test_clock")
 
 
 class CardError(Exception):
@@ -24,10 +28,17 @@ class Arc:
     sdf_cond: str | None = None
     left_out: str | None = None    # reason and measured error of an arc kept out of the library
     currents_left_out: str | None = None   # the same for the arc's CCS vectors alone
+    repeated: bool = False         # another arc of the card has the same related pin and pin
 
     @property
     def name(self):
-        return f"{self.related_pin}-{self.pin}"
+        return arc_name(self.related_pin, self.pin, self.when if self.repeated else None)
+
+
+# An arc that the card writes more than once for one related pin and pin is told apart by its
+# when, in the form that signoff's reference CSV uses.
+def arc_name(related_pin, pin, when=None):
+    return f"{related_pin}-{pin}" + (f"@{when}" if when else "")
 
 
 @dataclass(frozen=True)
@@ -50,7 +61,7 @@ class Constraint:
     related_pin: str
     timing_type: str               # setup_rising, hold_rising, recovery_rising, removal_rising
     criterion: str                 # edge or quiet
-    probes: dict                   # constrained edge ("rise", "fall") -> probe name
+    probes: dict                   # constrained edge -> probe name, or a tuple of several
     left_out: str | None = None
 
     @property
@@ -72,6 +83,11 @@ class Constraint:
 
     def grid_name(self, edge):
         return f"{self.timing_type}_{self.pin}_{edge}"
+
+    def probe_names(self, edge):
+        """Every probe of one constrained edge; the table holds the greatest of their limits."""
+        names = self.probes[edge]
+        return (names,) if isinstance(names, str) else tuple(names)
 
 
 @dataclass(frozen=True)
@@ -99,6 +115,7 @@ class Card:
     grid: dict = field(default_factory=dict)
     path: Path | None = None
     receiver: dict = field(default_factory=dict)   # input pin -> edge -> states
+    test_ff: dict | None = None    # ff group of the test_cell, for a scan cell
 
     @property
     def inputs(self):
@@ -145,6 +162,13 @@ def check_pins(pins, path):
             raise CardError(f"{path}: pin {name} needs a direction of input or output")
         if pin["direction"] == "output" and not isinstance(pin.get("function"), str):
             raise CardError(f"{path}: output pin {name} has no function")
+        if "nextstate_type" in pin and (pin["direction"] != "input"
+                                        or pin["nextstate_type"] not in NEXTSTATE_TYPES):
+            raise CardError(f"{path}: pin {name} nextstate_type {pin['nextstate_type']!r} is not "
+                            f"one of {', '.join(NEXTSTATE_TYPES)} on an input")
+        if "signal_type" in pin and pin["signal_type"] not in SIGNAL_TYPES:
+            raise CardError(f"{path}: pin {name} signal_type {pin['signal_type']!r} is not one "
+                            f"of {', '.join(SIGNAL_TYPES)}")
 
 
 def check_axis(values, where):
@@ -256,6 +280,7 @@ def build_card(data, path):
         arcs.append(Arc(entry["pin"], entry["related_pin"], entry["timing_type"],
                         entry["timing_sense"], edges, entry.get("when"), entry.get("sdf_cond"),
                         entry.get("left_out"), entry.get("currents_left_out")))
+    arcs = distinct_arcs(arcs, path)
 
     capacitance = {}
     for pin, states in data["capacitance"].items():
@@ -278,10 +303,42 @@ def build_card(data, path):
     constraints, probes, probing = build_constraints(data, path, inputs, pins)
     receiver = build_receiver(data["receiver"], path, inputs)
     card = Card(cell, pins, data.get("ff", {}), arcs, cases, step_ns, edge_ps, capacitance,
-                constraints, probes, probing, grid, path, receiver=receiver)
+                constraints, probes, probing, grid, path, receiver=receiver,
+                test_ff=test_cell(data, pins, path))
     for case_name in cases:
         card.outputs_of(case_name)
     return card
+
+
+def distinct_arcs(arcs, path):
+    """Marks arcs that share a related pin and pin, which must then differ in their when."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc.related_pin, arc.pin), []).append(arc)
+    marked = []
+    for arc in arcs:
+        siblings = groups[(arc.related_pin, arc.pin)]
+        if len(siblings) == 1:
+            marked.append(arc)
+            continue
+        whens = [sibling.when for sibling in siblings]
+        if arc.when is None or whens.count(arc.when) > 1:
+            raise CardError(f"{path}: arc {arc.related_pin}-{arc.pin} is written {len(siblings)} "
+                            f"times, so each needs a when of its own")
+        marked.append(replace(arc, repeated=True))
+    return marked
+
+
+def test_cell(data, pins, path):
+    """The ff of the card's test_cell, or None where no pin has a signal_type."""
+    if not any("signal_type" in pin for pin in pins.values()):
+        if "test_cell" in data:
+            raise CardError(f"{path}: [test_cell] without a pin that has a signal_type")
+        return None
+    section = data["test_cell"]
+    if not isinstance(section, dict) or not isinstance(section.get("next_state"), str):
+        raise CardError(f"{path}: [test_cell] needs the next_state of the cell outside scan")
+    return dict(data.get("ff", {}), next_state=section["next_state"])
 
 
 def init_states(states, inputs, where):
@@ -322,8 +379,17 @@ def build_receiver(section, path, inputs):
     return receiver
 
 
-CRITERIA = ("edge", "quiet")
+CRITERIA = ("edge", "quiet", "release")
 PROBING_KEYS = {"step_ns": float, "window_ns": float, "load_pf": float}
+
+
+# An edge probe must see its output switch, a quiet probe must see it stay, with a storage node,
+# and a release probe may do either but needs a storage node.
+def suits(criterion, probe):
+    stays = probe.expect in ("0", "1")
+    if criterion == "edge":
+        return not stays
+    return probe.storage is not None and (stays or criterion == "release")
 
 
 def build_constraints(data, path, inputs, pins):
@@ -356,10 +422,19 @@ def build_constraints(data, path, inputs, pins):
         where = f"{path}: constraint {entry['related_pin']}-{entry['pin']} {entry['timing_type']}"
         if entry["pin"] not in inputs or entry["related_pin"] not in inputs:
             raise CardError(f"{where}: both pins must be inputs")
+        edges = {}
+        for edge in ("rise", "fall"):
+            if edge not in entry:
+                continue
+            names = entry[edge]
+            if isinstance(names, list):
+                if not names or not all(isinstance(name, str) for name in names) \
+                        or len(set(names)) != len(names):
+                    raise CardError(f"{where}: {edge} needs distinct probe names")
+                names = names[0] if len(names) == 1 else tuple(names)
+            edges[edge] = names
         constraint = Constraint(entry["pin"], entry["related_pin"], entry["timing_type"],
-                                entry["criterion"],
-                                {edge: entry[edge] for edge in ("rise", "fall") if edge in entry},
-                                entry.get("left_out"))
+                                entry["criterion"], edges, entry.get("left_out"))
         if constraint.kind not in BEFORE_TYPES + AFTER_TYPES or not (
                 entry["timing_type"].endswith(("_rising", "_falling"))):
             raise CardError(f"{where}: unknown timing_type")
@@ -367,12 +442,11 @@ def build_constraints(data, path, inputs, pins):
             raise CardError(f"{where}: unknown criterion '{constraint.criterion}'")
         if not constraint.probes:
             raise CardError(f"{where}: no probe")
-        for probe_name in constraint.probes.values():
+        for probe_name in [name for edge in constraint.probes
+                           for name in constraint.probe_names(edge)]:
             if probe_name not in probes:
                 raise CardError(f"{where}: unknown probe {probe_name}")
-            probe = probes[probe_name]
-            quiet = constraint.criterion == "quiet"
-            if quiet != (probe.expect in ("0", "1")) or (quiet and probe.storage is None):
+            if not suits(constraint.criterion, probes[probe_name]):
                 raise CardError(f"{where}: probe {probe_name} does not suit the "
                                 f"{constraint.criterion} criterion")
         constraints.append(constraint)

@@ -113,15 +113,15 @@ def probe_decks(kit, wanted, corner):
     """wanted: (search, offset) pairs. One deck per constraint edge and chunk of probes."""
     groups = {}
     for search, offset in wanted:
-        key = (search.card.cell, search.constraint, search.edge)
+        key = (search.card.cell, search.constraint, search.edge, search.probe.name)
         groups.setdefault(key, []).append((search, offset))
     decks = []
-    for (_, constraint, edge), pairs in groups.items():
+    for (_, constraint, edge, probe_name), pairs in groups.items():
         card = pairs[0][0].card
         for start in range(0, len(pairs), PROBES_PER_DECK):
             chunk = pairs[start:start + PROBES_PER_DECK]
             probes = [search.point + (offset,) for search, offset in chunk]
-            deck = constraint_deck(card, constraint, edge, probes, kit, corner)
+            deck = constraint_deck(card, constraint, edge, probes, kit, corner, probe_name)
             decks.append((deck, chunk))
     return decks
 
@@ -199,25 +199,38 @@ def plan_searches(card, kit, wanted, corner=NOMINAL):
     for (constraint, edge), points in wanted.items():
         low, high = start_bracket(card, constraint, edge, kit)
         low, high = round(low, 6), round(high, 6)
-        probe = card.probes[constraint.probes[edge]]
-        for point in points:
-            far = None
-            if NEEDS_REFERENCE[constraint.criterion]:
-                far = far_offset(card, high, point[0], swing)
-            searches.append(Search(card, constraint, probe, edge, point, low, high, far))
+        for probe_name in constraint.probe_names(edge):
+            probe = card.probes[probe_name]
+            for point in points:
+                far = None
+                if NEEDS_REFERENCE[constraint.criterion]:
+                    far = far_offset(card, high, point[0], swing)
+                searches.append(Search(card, constraint, probe, edge, point, low, high, far))
     return searches
+
+
+def greatest(limits):
+    """The written limit of one point from the limits of each probe, or None when one is
+    missing. The greatest offset is the one every probe passes at."""
+    if not limits or any(limit is None for limit in limits):
+        return None
+    return max(limits)
 
 
 def constraint_tables(card, searches, kit, corner=NOMINAL):
     """(constraint, edge) -> Table of the written values, for every table whose searches all
-    ended with a value."""
+    ended with a value. Where an edge has several probes, each point holds the greatest."""
     found = {}
     for search in searches:
-        found.setdefault((search.constraint, search.edge), {})[search.point] = search.value
+        by_point = found.setdefault((search.constraint, search.edge), {})
+        by_point.setdefault(search.point, {})[search.probe.name] = search.value
     tables = {}
     for key, by_point in found.items():
+        constraint, edge = key
+        names = constraint.probe_names(edge)
         index_1, index_2 = constraint_grid(card, *key, kit, corner)
-        values = [[by_point.get((x, y)) for y in index_2] for x in index_1]
+        values = [[greatest([by_point.get((x, y), {}).get(name) for name in names])
+                   for y in index_2] for x in index_1]
         if any(value is None for row in values for value in row):
             continue
         tables[key] = Table(index_1, index_2, values)

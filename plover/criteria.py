@@ -51,8 +51,24 @@ def quiet(values, probe, vdd, reference=None):
     return Outcome(True, None, "quiet")
 
 
-CRITERIA = {"edge": edge, "quiet": quiet}
-NEEDS_REFERENCE = {"edge": True, "quiet": False}
+# Clear and preset released close together: the input released last decides the state. The probe
+# names the output level that this order must leave. Where the output has to move (fall or rise,
+# the input released first lets it go), only its final level and the storage node are judged,
+# because its edge belongs to the constrained input and has no delay from the related one. Where
+# it already stands there (0 or 1), it must also stay within 10 % of the swing of that rail.
+def release(values, probe, vdd, reference=None):
+    if probe.expect in ("0", "1"):
+        return quiet(values, probe, vdd)
+    if not switched(values, probe.expect, vdd):
+        return Outcome(False, None, f"{probe.output} ends at {values['out_end']:.3f} V")
+    node, level = probe.storage
+    if abs(values["node_end"] - level * vdd) > QUIET * vdd:
+        return Outcome(False, None, f"{node} ends at {values['node_end']:.3f} V")
+    return Outcome(True, None, "released")
+
+
+CRITERIA = {"edge": edge, "quiet": quiet, "release": release}
+NEEDS_REFERENCE = {"edge": True, "quiet": False, "release": False}
 
 
 def judge(criterion, values, probe, vdd, reference=None):

@@ -305,12 +305,22 @@ def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
 
 
 # CONSTRAINT DECKS
-def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL):
-    """probes: list of (constrained slew ns, related slew ns, offset ns), one transient each."""
+def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_name=None):
+    """probes: list of (constrained slew ns, related slew ns, offset ns), one transient each.
+    probe_name picks one of several probes of the edge."""
     vdd = corner.vdd
     levels = kit_levels(kit.header())
     swing = number(levels.swing)
-    probe = card.probes[constraint.probes[edge]]
+    names = constraint.probe_names(edge)
+    if probe_name is None and len(names) > 1:
+        raise CardError(f"{card.cell}: {constraint.name} {edge} has probes {', '.join(names)}, "
+                        f"name one")
+    if probe_name is not None and probe_name not in names:
+        raise CardError(f"{card.cell}: {constraint.name} {edge} has no probe {probe_name}")
+    probe = card.probes[probe_name or names[0]]
+    # A title and deck name that carry the probe only where the edge has several keep the
+    # decks of single-probe constraints, and so their cache entries, as they were.
+    which = f" {probe.name}" if len(names) > 1 else ""
     step = card.probing["step_ns"] * 1e-9
     ready = len(probe.init) * step
 
@@ -342,7 +352,7 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL):
     arrived = (f"gt {number(vdd * (1 - QUIET_SHARE))}" if direction == "rise"
                else f"lt {number(vdd * QUIET_SHARE)}")
     storage = f"x1.{probe.storage[0].lower()}" if probe.storage else output
-    values = common_values(card, kit, corner, f"{card.cell} {constraint.name} {edge} at "
+    values = common_values(card, kit, corner, f"{card.cell} {constraint.name} {edge}{which} at "
                                               f"{corner.name}")
     values.update({
         "SLEW0": number(probes[0][0] * 1e-9),
@@ -366,7 +376,8 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL):
         "OUT_DIR": direction,
     })
     digest = hashlib.sha256(repr(probes).encode()).hexdigest()[:8]
-    name = f"{card.cell}.{constraint.timing_type}_{constraint.pin}_{edge}.{corner.name}.{digest}"
+    name = (f"{card.cell}.{constraint.timing_type}_{constraint.pin}_{edge}"
+            f"{which.replace(' ', '.')}.{corner.name}.{digest}")
     cost = sum(ready + (sd + sc) * 1e-9 / levels.swing + abs(off) * 1e-9
                + card.probing["window_ns"] * 1e-9 for sd, sc, off in probes)
     meta = {"card": card.cell, "constraint": constraint, "edge": edge, "probe": probe,

@@ -198,19 +198,15 @@ class Writer:
             self.attribute("pg_type", kind)
             self.attribute("voltage_name", name)
             self.close()
-        ff = card.ff
-        self.group("ff", ",".join(ff["state"]))
-        for key in ("clear", "preset", "clocked_on", "next_state", "clear_preset_var1",
-                    "clear_preset_var2"):
-            if key in ff:
-                self.attribute(key, ff[key], quote=True)
-        self.close()
+        self.write_ff(card.ff)
 
         for pin in card.inputs:
             self.group("pin", pin)
             self.attribute("direction", "input")
             if card.pins[pin].get("clock"):
                 self.attribute("clock", "true")
+            if "nextstate_type" in card.pins[pin]:
+                self.attribute("nextstate_type", card.pins[pin]["nextstate_type"])
             self.attribute("related_ground_pin", "VSS")
             self.attribute("related_power_pin", "VDD")
             cap = cell.capacitance[pin]
@@ -250,6 +246,31 @@ class Writer:
                         self.write_currents(edge, entry.currents[edge])
                 self.close()
             self.close()
+        if card.test_ff is not None:
+            self.write_test_cell(card)
+        self.close()
+
+    def write_ff(self, ff):
+        self.group("ff", ",".join(ff["state"]))
+        for key in ("clear", "preset", "clocked_on", "next_state", "clear_preset_var1",
+                    "clear_preset_var2"):
+            if key in ff:
+                self.attribute(key, ff[key], quote=True)
+        self.close()
+
+    # The scan pins' signal_type belongs to the test_cell, whose ff holds the function outside
+    # scan.
+    def write_test_cell(self, card):
+        self.group("test_cell")
+        for pin in card.inputs + card.outputs:
+            self.group("pin", pin)
+            self.attribute("direction", card.pins[pin]["direction"])
+            if pin in card.outputs:
+                self.attribute("function", card.pins[pin]["function"], quote=True)
+            if "signal_type" in card.pins[pin]:
+                self.attribute("signal_type", card.pins[pin]["signal_type"])
+            self.close()
+        self.write_ff(card.test_ff)
         self.close()
 
 

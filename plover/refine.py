@@ -150,7 +150,8 @@ def refine_constraints(card, kit, runner, corner=NOMINAL, rounds=ROUNDS, log=pri
         if failures:
             raise RefineError(f"{card.cell}: {failures[0].message}")
         for search in searches:
-            known[((search.constraint, search.edge), search.point)] = search.value
+            key = ((search.constraint, search.edge), search.point)
+            known[key] = max(known.get(key, search.value), search.value)
 
         missed = 0
         for key, (index_1, index_2) in list(grids.items()):

@@ -7,7 +7,7 @@ import numpy as np
 
 from plover.ccs import CcsError, Vector, edge_points, read_wave, unit_scale, wave_path
 from plover.checks.unseen import DELAY_FLOOR_NS, DELAY_SHARE, allowed, direct_runs, \
-    offgrid_points
+    offgrid_points, timing_names
 from plover.deck import NOMINAL, Deck, kit_levels, number, render, spice_name
 from plover.measure import case_decks, cell_grid
 from plover.table import TableError, bracket
@@ -151,8 +151,8 @@ def library_vectors(path):
         arcs = found.setdefault(str(cell.args[0]).strip('"'), {})
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
-            for timing in pin.get_groups("timing"):
-                name = f"{str(timing['related_pin']).strip(chr(34))}-{pin_name}"
+            timings = pin.get_groups("timing")
+            for timing, name in zip(timings, timing_names(pin_name, timings)):
                 for edge in ("rise", "fall"):
                     for current in timing.get_groups(f"output_current_{edge}"):
                         vectors = arcs.setdefault((name, edge), {})

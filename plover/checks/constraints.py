@@ -108,40 +108,71 @@ def check_cell(card, tables, kit, runner, where, corner=NOMINAL):
                 offsets = sweep(value)
                 if NEEDS_REFERENCE[constraint.criterion]:
                     offsets.append(far_offset(card, offsets[-1], point[0], swing))
-                jobs.append((constraint, edge, point, value, offsets))
+                for probe_name in constraint.probe_names(edge):
+                    jobs.append((constraint, edge, probe_name, point, value, offsets))
 
     planned = []
-    for constraint, edge, point, value, offsets in jobs:
+    for constraint, edge, probe_name, point, value, offsets in jobs:
         probes = [point + (offset,) for offset in offsets]
         for start in range(0, len(probes), PROBES_PER_DECK):
             planned.append(constraint_deck(card, constraint, edge,
-                                           probes[start:start + PROBES_PER_DECK], kit, corner))
+                                           probes[start:start + PROBES_PER_DECK], kit, corner,
+                                           probe_name))
     values = {}
     for result in runner.run(planned):
+        meta = result.deck.meta
         for index, probe in enumerate(result.deck.points):
-            values[(result.deck.meta["constraint"], result.deck.meta["edge"], probe["probe"])] = \
+            values[(meta["constraint"], meta["edge"], meta["probe"].name, probe["probe"])] = \
                 (result, index)
 
-    rows = []
-    for constraint, edge, point, value, offsets in jobs:
-        probe = card.probes[constraint.probes[edge]]
+    judged = {}
+    for constraint, edge, probe_name, point, value, offsets in jobs:
+        key = (constraint, edge, point)
         found = {}
         for offset in offsets:
-            result, index = values[(constraint, edge, point + (offset,))]
+            result, index = values[(constraint, edge, probe_name, point + (offset,))]
             if result.values[index] is None:
                 problems = [f for f in result.failures if f.point in (None, index)]
                 message = problems[0].message if problems else "no values"
                 failures.append(f"{card.cell} {constraint.name} {edge} at {point}: probe "
                                 f"{offset:.4f} ns failed ({result.key}): {message}")
+                judged[key] = None
                 break
             found[offset] = result.values[index]
         else:
             try:
-                rows.append(judge_sweep(card, constraint, edge, point, value, offsets, found,
-                                        probe, corner.vdd))
+                row = judge_sweep(card, constraint, edge, point, value, offsets, found,
+                                  card.probes[probe_name], corner.vdd)
             except CriterionError as error:
                 failures.append(f"{card.cell} {constraint.name} {edge} at {point}: {error}")
+                judged[key] = None
+                continue
+            if judged.get(key, []) is not None:
+                judged.setdefault(key, []).append((probe_name, row))
+    rows = [combined(found) for found in judged.values() if found is not None]
     return rows, failures
+
+
+def combined(found):
+    """One row from the sweeps of every probe of a point: the greatest direct limit, since the
+    table holds the greatest. A probe that passes over its whole sweep has its limit below it,
+    and so does not decide the point while another probe has a limit inside the sweep."""
+    if len(found) == 1:
+        return found[0][1]
+    below = [(name, row) for name, row in found
+             if row.direct is None and row.note.startswith("passes at every offset")]
+    decided = [(name, row) for name, row in found if row.direct is not None]
+    undecided = [(name, row) for name, row in found
+                 if row.direct is None and (name, row) not in below]
+    first = found[0][1]
+    if undecided or not decided:
+        name, row = (undecided or found)[0]
+        note = f"{name}: {row.note}" if undecided else "every probe passes over the whole sweep"
+        return Row(first.cell, first.constraint, first.edge, first.constrained, first.related,
+                   first.table, None, note)
+    name, row = max(decided, key=lambda item: item[1].direct)
+    return Row(row.cell, row.constraint, row.edge, row.constrained, row.related, row.table,
+               row.direct, f"{name}" + (f", {row.note}" if row.note else ""))
 
 
 def judge_sweep(card, constraint, edge, point, value, offsets, found, probe, vdd):

@@ -148,6 +148,20 @@ def table_from_liberty(group):
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 
+def text(value):
+    return "" if value is None else str(value).strip('"')
+
+
+def timing_names(pin_name, timings):
+    """The arc name of each timing group of one pin, as the cards name them: RELATED-PIN, with
+    @WHEN where the pin has several groups of that related pin."""
+    from plover.cards import arc_name
+
+    related = [text(timing["related_pin"]) for timing in timings]
+    return [arc_name(name, pin_name, text(timing["when"]) if related.count(name) > 1 else None)
+            for name, timing in zip(related, timings)]
+
+
 def library_tables(path, constraints=False):
     """cell -> {(arc name, kind): Table} for every delay and transition table of a library, or
     with constraints, {(arc name and timing_type, kind): Table} for every constraint table."""
@@ -165,11 +179,10 @@ def library_tables(path, constraints=False):
         tables = found.setdefault(str(cell.args[0]).strip('"'), {})
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
-            for timing in pin.get_groups("timing"):
-                related = str(timing["related_pin"]).strip('"')
-                name = f"{related}-{pin_name}"
+            timings = pin.get_groups("timing")
+            for timing, name in zip(timings, timing_names(pin_name, timings)):
                 if constraints:
-                    name += " " + str(timing["timing_type"]).strip('"')
+                    name = name.split("@")[0] + " " + text(timing["timing_type"])
                 for kind in kinds:
                     for group in timing.get_groups(kind):
                         tables[(name, kind)] = table_from_liberty(group)

@@ -87,12 +87,20 @@ def state_name(levels):
     return " ".join(f"{pin}={level}" for pin, level in sorted(levels.items())) or "one state"
 
 
+# signoff names an arc RELATED-PIN@WHEN wherever it has a when. The cards keep the when in the
+# name only where it tells two arcs apart.
+def matching_name(card, label):
+    if any(arc.name == label for arc in card.arcs):
+        return label
+    return label.split("@")[0]
+
+
 def arc_point(card, tables, row):
     """The arc, its case, its edge and its (slew, load) point for one row of signoff's CSV.
 
     The CSV indexes our own table, so the point is read from the library's indices.
     """
-    name = row["arc"].split("@")[0]
+    name = matching_name(card, row["arc"])
     kind = row["table"]
     arcs = [arc for arc in card.arcs if arc.name == name]
     edge = kind.split("_")[-1] if kind.startswith("cell_") else kind.split("_")[0]
