@@ -57,6 +57,9 @@ def quiet(values, probe, vdd, reference=None):
 # because its edge belongs to the constrained input and has no delay from the related one. Where
 # it already stands there (0 or 1), it must also stay within 10 % of the swing of that rail.
 def release(values, probe, vdd, reference=None):
+    missing = [key for key in ("out_end", "out_max", "out_min", "node_end") if key not in values]
+    if missing or probe.storage is None:
+        raise CriterionError(f"release probe {probe.name} lacks {', '.join(missing) or 'storage'}")
     if probe.expect in ("0", "1"):
         return quiet(values, probe, vdd)
     if not switched(values, probe.expect, vdd):

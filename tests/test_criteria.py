@@ -1,7 +1,7 @@
 import pytest
 
 from plover.cards import Probe
-from plover.criteria import CriterionError, edge, judge, quiet
+from plover.criteria import CriterionError, edge, judge, quiet, release
 
 VDD = 1.2
 RISE = Probe("one", (), "Q", "rise")
@@ -61,3 +61,48 @@ def test_storage_node_at_the_wrong_rail_fails():
 def test_unknown_criterion_fails():
     with pytest.raises(CriterionError):
         judge("pushout", rising(150e-12), RISE, VDD, 200e-12)
+
+
+# RELEASE
+# SET_B released first must leave Q low; RESET_B released first must leave Q high throughout.
+SET_FIRST = Probe("set_first", (), "Q", "fall", ("pre_q", 0))
+RESET_FIRST = Probe("reset_first", (), "Q", "1", ("pre_q", 1))
+
+
+def released(end, node, high=VDD, low=0.0):
+    return {"tc": 1e-9, "out_end": end, "out_max": high, "out_min": low, "node_end": node}
+
+
+def test_release_setup_end_level_just_past_its_limit_both_ways():
+    assert release(released(0.1 * VDD - 0.001, 0.0), SET_FIRST, VDD).passed
+    assert not release(released(0.1 * VDD + 0.001, 0.0), SET_FIRST, VDD).passed
+    assert release(released(0.0, 0.1 * VDD - 0.001), SET_FIRST, VDD).passed
+    outcome = release(released(0.0, 0.1 * VDD + 0.001), SET_FIRST, VDD)
+    assert not outcome.passed and "pre_q" in outcome.detail
+
+
+# The output falls on the SET_B edge, before the related edge, so its excursion is not judged.
+def test_release_setup_ignores_the_fall_itself():
+    assert release(released(0.0, 0.0, high=VDD, low=0.0), SET_FIRST, VDD).passed
+
+
+def test_release_hold_excursion_just_past_its_limit_both_ways():
+    assert release(released(VDD, VDD, low=0.9 * VDD + 0.001), RESET_FIRST, VDD).passed
+    assert not release(released(VDD, VDD, low=0.9 * VDD - 0.001), RESET_FIRST, VDD).passed
+    assert not release(released(VDD, 0.9 * VDD - 0.001, low=VDD), RESET_FIRST, VDD).passed
+
+
+# The wrong order's outcome fails each probe: the state of the input released last.
+def test_release_each_order_fails_the_other_probe():
+    assert not release(released(VDD, VDD, low=VDD), SET_FIRST, VDD).passed
+    assert not release(released(0.0, 0.0, low=0.0), RESET_FIRST, VDD).passed
+
+
+def test_release_with_a_missing_value_or_storage_node_fails():
+    values = released(0.0, 0.0)
+    del values["node_end"]
+    with pytest.raises(CriterionError):
+        release(values, SET_FIRST, VDD)
+    with pytest.raises(CriterionError):
+        release(released(0.0, 0.0), Probe("bare", (), "Q", "fall"), VDD)
+    assert judge("release", released(0.0, 0.0), SET_FIRST, VDD).passed

@@ -133,3 +133,32 @@ def test_constraints_are_compared_in_ps_and_may_cross_zero(tmp_path):
 def test_constraint_class_with_a_delay_table_fails(tmp_path):
     with pytest.raises(ReportError):
         load(write(tmp_path, "c,CLK-D,setup_rising,cell_rise,0 0,100,110\n"))
+
+
+def test_non_sequential_checks_have_classes_of_their_own(tmp_path):
+    frame = load(write(tmp_path, "c,RESET_B-SET_B,non_seq_setup_rising,rise_constraint,0 0,90,98\n"
+                                 "c,RESET_B-SET_B,non_seq_hold_rising,rise_constraint,0 0,-60,-78\n"))
+    assert list(frame["class"]) == ["non-sequential setup", "non-sequential hold"]
+    assert list(frame["error_ps"]) == pytest.approx([-8.0, 18.0])
+    assert "| non-sequential hold | 1 | +18.00 ps |" in table(frame)
+
+
+# signoff names each arc with its when; the scan flop's clock arcs keep it to tell them apart.
+def test_arc_written_for_two_whens_is_placed_by_its_own_when():
+    from plover.cards import find_card
+    from plover.report.histograms import arc_point
+    from plover.table import Table
+
+    card = find_card("sg13g2_sdfbbp_1")
+    grid = Table((0.1, 0.2), (0.001, 0.004), [[1, 2], [3, 4]])
+    tables = {("CLK-Q@RESET_B&SET_B&SCE", "cell_fall"): grid,
+              ("CLK-Q@RESET_B&SET_B&!SCE", "cell_fall"): grid}
+    row = {"cell": "sg13g2_sdfbbp_1", "arc": "CLK-Q@RESET_B&SET_B&SCE", "table": "cell_fall",
+           "index": "0 1"}
+    arc, case, edge, point = arc_point(card, tables, row)
+    assert (case, edge, point) == ("capture_scan_zero", "fall", (0.1, 0.004))
+    row["arc"] = "CLK-Q@RESET_B&SET_B&!SCE"
+    assert arc_point(card, tables, row)[1] == "capture_d_zero"
+    row["arc"] = "CLK-Q"
+    with pytest.raises(ReportError):
+        arc_point(card, tables, row)

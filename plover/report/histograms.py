@@ -9,7 +9,9 @@ from plover.provenance import run_line
 CLASSES = {"rising_edge": "clock to output", "falling_edge": "clock to output",
            "clear": "asynchronous", "preset": "asynchronous"}
 CONSTRAINT_CLASSES = {"setup_rising": "setup", "hold_rising": "hold",
-                      "recovery_rising": "recovery", "removal_rising": "removal"}
+                      "recovery_rising": "recovery", "removal_rising": "removal",
+                      "non_seq_setup_rising": "non-sequential setup",
+                      "non_seq_hold_rising": "non-sequential hold"}
 
 
 class ReportError(Exception):

@@ -1,0 +1,115 @@
+import pytest
+
+from plover.cards import CardError, find_card
+from plover.checks.constraints import Row, combined
+from plover.cli import only_constraints
+from plover.constraints import constraint_tables, greatest, plan_searches, run_searches, \
+    table_points
+from plover.deck import constraint_deck
+from plover.kit import Kit
+from plover.runner import DeckResult, Failure
+from tests.test_constraint_driver import outcome_values
+
+# Made-up SCE limits in ns: the D-high probe leads on the rising edge, the D-low probe on the
+# falling one, so the greater is picked from each order.
+OFFSETS = {"sce_setup_rise_d1": 0.08, "sce_setup_rise_d0": 0.05,
+           "sce_setup_fall_d1": 0.04, "sce_setup_fall_d0": 0.07}
+
+
+def limit(probe_name, constrained, related):
+    return OFFSETS[probe_name] + 0.1 * constrained - 0.02 * related
+
+
+class ProbeRunner:
+    def __init__(self, broken=None):
+        self.broken = broken
+
+    def run(self, decks):
+        results = []
+        for deck in decks:
+            probe = deck.meta["probe"]
+            values, failures = [], []
+            for index, point in enumerate(deck.points):
+                constrained, related, offset = point["probe"]
+                if probe.name == self.broken:
+                    values.append(None)
+                    failures.append(Failure(deck.name, "key", index, "Error: made up"))
+                    continue
+                passed = offset >= limit(probe.name, constrained, related) - 1e-12
+                values.append(outcome_values(probe, passed))
+            results.append(DeckResult(deck, "key", False, values, failures))
+        return results
+
+
+@pytest.fixture(scope="module")
+def card():
+    return only_constraints(find_card("sg13g2_sdfbbp_1"), ["setup_rising"])
+
+
+def searched(card, runner):
+    kit = Kit()
+    wanted = {key: points for key, points in table_points(card, kit).items()
+              if key[0].pin == "SCE"}
+    searches = plan_searches(card, kit, wanted)
+    failures = run_searches(kit, runner, searches)
+    return searches, failures, constraint_tables(card, searches, kit)
+
+
+def test_scan_enable_setup_holds_the_greater_probe_in_both_directions(card):
+    searches, failures, tables = searched(card, ProbeRunner())
+    assert not failures
+    assert {search.probe.name for search in searches} == set(OFFSETS)
+    assert len(tables) == 2
+    for (constraint, edge), table in tables.items():
+        names = constraint.probe_names(edge)
+        for i, x in enumerate(table.index_1):
+            for j, y in enumerate(table.index_2):
+                value = max(limit(name, x, y) for name in names)
+                assert value <= table.values[i][j] < value + 0.0005
+
+
+def test_one_failed_probe_drops_the_table_of_its_edge(card):
+    _, failures, tables = searched(card, ProbeRunner(broken="sce_setup_fall_d0"))
+    assert failures and all("setup_rising fall" in failure.message for failure in failures)
+    assert [edge for _, edge in tables] == ["rise"]
+
+
+def test_greatest_in_both_orders_and_none_for_a_missing_limit():
+    assert greatest([0.05, 0.08]) == greatest([0.08, 0.05]) == 0.08
+    assert greatest([0.05, None]) is None and greatest([]) is None
+
+
+def test_deck_of_a_multi_probe_edge_names_its_probe(card):
+    constraint = [c for c in card.constraints if c.pin == "SCE"][0]
+    with pytest.raises(CardError, match="name one"):
+        constraint_deck(card, constraint, "rise", [(0.0186, 0.0186, 0.1)], Kit())
+    with pytest.raises(CardError, match="no probe"):
+        constraint_deck(card, constraint, "rise", [(0.0186, 0.0186, 0.1)], Kit(),
+                        probe_name="sce_setup_fall_d1")
+    deck = constraint_deck(card, constraint, "rise", [(0.0186, 0.0186, 0.1)], Kit(),
+                           probe_name="sce_setup_rise_d0")
+    assert ".sce_setup_rise_d0." in deck.name and deck.meta["probe"].name == "sce_setup_rise_d0"
+
+
+# DIRECT CHECK OF A MULTI-PROBE POINT
+def row(direct, note=""):
+    return Row("c", "CLK-SCE setup_rising", "rise", 0.1, 0.1, 0.08, direct, note)
+
+
+def test_check_takes_the_greater_direct_limit_in_both_orders():
+    first = [("d1", row(0.0795)), ("d0", row(0.0505))]
+    assert combined(first).direct == combined(first[::-1]).direct == 0.0795
+    assert combined(first).note.startswith("d1")
+
+
+def test_probe_passing_over_its_sweep_lies_below_and_does_not_decide():
+    found = [("d0", row(None, "passes at every offset from 0.0760 ns")), ("d1", row(0.0801))]
+    assert combined(found).direct == 0.0801
+    assert combined(found[::-1]).direct == 0.0801
+
+
+def test_a_probe_that_fails_over_its_sweep_leaves_the_point_without_a_value():
+    found = [("d0", row(None, "fails at every offset up to 0.0840 ns")), ("d1", row(0.0801))]
+    assert combined(found).direct is None and "d0" in combined(found).note
+    both = [("d0", row(None, "passes at every offset from 0.0760 ns"))] * 2
+    assert combined(both).direct is None
