@@ -263,3 +263,59 @@ def test_ccs_library_timed_as_nldm_fails(tmp_path):
     assert sta.ccs_problems([used, ignored], library) and sta.ccs_problems([ignored, used], library)
     assert sta.ccs_problems([used], library) == []
     assert sta.ccs_problems([ignored], nldm_only(tmp_path)) == []
+
+
+# SCAN FLOP: CLOCK ARCS FOR TWO WHENS, EACH WITH SIDE STATES
+class DelayRunner:
+    """Gives each (case, side) its own driver delay in ps."""
+
+    def __init__(self, delays):
+        self.delays = delays
+
+    def run(self, decks):
+        from plover.runner import DeckResult
+
+        results = []
+        for deck in decks:
+            meta = deck.meta
+            delay = self.delays[(meta["case"], meta["side"])] * 1e-12
+            rise = meta["edge"] == "rise"
+            values = []
+            for _ in deck.points:
+                low, high = (delay - 10e-12, delay + 10e-12)
+                values.append({"tin": 0.0, "tmid_drv": delay, "tmid_far": delay + 1e-12,
+                               "tlow_drv": low if rise else high, "thigh_drv": high if rise else low,
+                               "tlow_far": low if rise else high,
+                               "thigh_far": high if rise else low,
+                               "vend_drv": 1.2 if rise else 0.0, "vend_far": 1.2 if rise else 0.0})
+            results.append(DeckResult(deck, "key", False, values, []))
+        return results
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_scan_flop_keeps_the_slowest_when_and_side_in_either_order(order):
+    card = find_card("sg13g2_sdfbbp_1")
+    cases = ["capture_d_one", "capture_scan_one"]
+    delays = {(case, side): 200.0 + number for number, (case, side) in
+              enumerate((case, side) for case in cases for side in (0, 1))}
+    delays.update({(case, side): 190.0 for case in ("capture_d_zero", "capture_scan_zero")
+                   for side in (0, 1)})
+    slowest = (cases[order], 1 - order)
+    delays[slowest] = 260.0
+    figures, problems = sta.spice_runs(card, Kit(), DelayRunner(delays), [LUMPED])
+    assert not problems
+    assert figures[("rise", LUMPED.name)].driver_delay == pytest.approx(0.26)
+    assert figures[("fall", LUMPED.name)].driver_delay == pytest.approx(0.19)
+
+
+def test_case_with_side_states_needs_one_of_them():
+    card = find_card("sg13g2_sdfbbp_1")
+    with pytest.raises(sta.StaError, match="not one rising"):
+        sta.rc_deck(card, "capture_d_one", [LUMPED], Kit())
+    with pytest.raises(sta.StaError, match="no side state 2"):
+        sta.rc_deck(card, "capture_d_one", [LUMPED], Kit(), side=2)
+    deck = sta.rc_deck(card, "capture_d_one", [LUMPED], Kit(), side=1)
+    assert "_side1." in deck.name and deck.meta["side"] == 1
+    # the side state SCD=1 is the last init step, 3 ns before the clock edge at 9 ns
+    assert "Vscd scd 0 PWL(0 0 6e-09 0 6.02e-09 1.2)" in deck.text
+    assert deck.meta["case"] == "capture_d_one"

@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from plover.checks.unseen import library_tables
@@ -276,10 +276,22 @@ def run_sta(folder, card, library, model, calculator, output=OUTPUT):
 
 # NGSPICE ON THE SAME NETWORK
 def clock_cases(card, output=OUTPUT):
-    """Output edge -> case name of the clock-to-output arc."""
+    """Output edge -> case names of every clock-to-output arc, one arc for each when."""
+    found = {}
     for arc in card.arcs:
         if arc.pin == output and arc.related_pin == CLOCK and arc.timing_type == "rising_edge":
-            return dict(arc.cases)
+            for edge, case_name in arc.cases.items():
+                found.setdefault(edge, []).append(case_name)
+    if not found:
+        raise StaError(f"{card.cell}: no rising_edge arc from {CLOCK} to {output}")
+    return found
+
+
+def clock_table_name(card, output=OUTPUT):
+    """Library name of the first clock-to-output arc, whose slew axis the check needs."""
+    for arc in card.arcs:
+        if arc.pin == output and arc.related_pin == CLOCK and arc.timing_type == "rising_edge":
+            return arc.name
     raise StaError(f"{card.cell}: no rising_edge arc from {CLOCK} to {output}")
 
 
@@ -295,12 +307,18 @@ def wire_line(models, driver):
 
 
 def rc_deck(card, case_name, models, kit, slew_ns=CLOCK_SLEW_NS, corner=NOMINAL, output=OUTPUT,
-            side_load_ff=0.0):
+            side_load_ff=0.0, side=None):
     """Deck of one clock case with Q into each pi model in turn. The cell's other outputs stay
-    open, as in the netlist that OpenSTA times, unless side_load_ff loads them."""
+    open, as in the netlist that OpenSTA times, unless side_load_ff loads them. A case with
+    side states needs one of them, which is applied as a last init step, where the arc deck
+    applies it too."""
     case = card.cases[case_name]
-    if case.edge_pin != CLOCK or case.edge != "rise" or case.sides:
+    if case.edge_pin != CLOCK or case.edge != "rise" or (case.sides and side is None):
         raise StaError(f"{card.cell}: case {case_name} is not one rising {CLOCK} edge")
+    if side is not None:
+        if not 0 <= side < len(case.sides):
+            raise StaError(f"{card.cell}: case {case_name} has no side state {side}")
+        case = replace(case, init=case.init + (case.sides[side],), sides=())
     edge = card.outputs_of(case_name)[output]
     levels = kit_levels(kit.header())
     vdd = corner.vdd
@@ -343,10 +361,11 @@ def rc_deck(card, case_name, models, kit, slew_ns=CLOCK_SLEW_NS, corner=NOMINAL,
     })
     points = [{"model": model, "slew": slew_ns} for model in models]
     digest = hashlib.sha256(repr(points).encode()).hexdigest()[:8]
-    name = f"{card.cell}.rcnet_{case_name}.{corner.name}.{digest}"
+    which = "" if side is None else f"_side{side}"
+    name = f"{card.cell}.rcnet_{case_name}{which}.{corner.name}.{digest}"
     cost = sum(tedge + slew_ns * 1e-9 / levels.swing + SETTLE
                + model.total_pf * 1e-12 * PER_FARAD for model in models)
-    meta = {"card": card.cell, "case": case_name, "edge": edge, "vdd": vdd,
+    meta = {"card": card.cell, "case": case_name, "side": side, "edge": edge, "vdd": vdd,
             "derate": levels.derate, "cost": cost}
     fields = ("tin", "tmid_drv", "tlow_drv", "thigh_drv", "tmid_far", "tlow_far", "thigh_far",
               "vend_drv", "vend_far")
@@ -383,25 +402,41 @@ def spice_figures(values, edge, vdd, derate):
 
 def spice_runs(card, kit, runner, models, slew_ns=CLOCK_SLEW_NS, corner=NOMINAL,
                output=OUTPUT, side_load_ff=0.0):
-    """(edge, model name) -> SpiceFigures, and a list of problems."""
+    """(edge, model name) -> SpiceFigures, and a list of problems. Where the clock arc is
+    written for several when conditions or has side states, every one is run and the figures
+    with the slowest driver delay are kept, as OpenSTA takes the slowest arc and the tables hold
+    the slowest state."""
     cases = clock_cases(card, output)
-    decks = [rc_deck(card, cases[edge], models, kit, slew_ns, corner, output, side_load_ff)
-             for edge in ("rise", "fall")]
-    figures = {}
+    decks = []
+    for edge in ("rise", "fall"):
+        for case_name in cases.get(edge, []):
+            sides = range(len(card.cases[case_name].sides)) or [None]
+            decks += [rc_deck(card, case_name, models, kit, slew_ns, corner, output,
+                              side_load_ff, side) for side in sides]
+    found = {}
     problems = []
     for result in runner.run(decks):
         meta = result.deck.meta
         for failure in result.failures:
             problems.append(f"{card.cell} deck {failure.deck}: {failure.message}")
         for point, values in zip(result.deck.points, result.values):
+            key = (meta["edge"], point["model"].name)
             if values is None:
+                found[key] = None
                 continue
             try:
-                figures[(meta["edge"], point["model"].name)] = spice_figures(
-                    values, meta["edge"], meta["vdd"], meta["derate"])
+                figures = spice_figures(values, meta["edge"], meta["vdd"], meta["derate"])
             except StaError as error:
                 problems.append(f"{card.cell} {point['model'].name} {meta['edge']}: {error}")
-    return figures, problems
+                found[key] = None
+                continue
+            if found.get(key, ()) is not None:
+                found.setdefault(key, []).append(figures)
+    return {key: slowest_run(runs) for key, runs in found.items() if runs}, problems
+
+
+def slowest_run(runs):
+    return max(runs, key=lambda figures: figures.driver_delay)
 
 
 # COMPARISON
@@ -568,8 +603,8 @@ def check_cell(card, library, kit, runner, folder, models=PI_MODELS, calculators
     rows = []
     problems = []
     try:
-        slews = library_tables(library)[card.cell][(f"{CLOCK}-{OUTPUT}", "cell_rise")].index_1
-    except (KeyError, TableError) as error:
+        slews = library_tables(library)[card.cell][(clock_table_name(card), "cell_rise")].index_1
+    except (KeyError, TableError, StaError) as error:
         return [], [f"{card.cell}: no {CLOCK} to {OUTPUT} delay table in {library}: {error}"]
     if CLOCK_SLEW_NS not in slews:
         return [], [f"{card.cell}: clock slew {CLOCK_SLEW_NS} ns is not a slew index of "
