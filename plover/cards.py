@@ -59,8 +59,8 @@ AFTER_TYPES = ("hold", "removal", "non_seq_hold")
 class Constraint:
     pin: str                       # constrained pin
     related_pin: str
-    timing_type: str               # setup_rising, hold_rising, recovery_rising, removal_rising
-    criterion: str                 # edge or quiet
+    timing_type: str               # setup_rising, ..., non_seq_hold_rising
+    criterion: str                 # edge, quiet or release
     probes: dict                   # constrained edge -> probe name, or a tuple of several
     left_out: str | None = None
 
