@@ -278,11 +278,22 @@ def test_vectors_read_back(tmp_path):
     units, found = library_vectors(fake_library(tmp_path / "test.lib"))
     assert units == UNITS
     vectors = found["sg13g2_dfrbp_1"]
+    # the preset arc with CLK low is left out, so its twin is the only RESET_B group of Q_N and
+    # is read under the plain name (test_lone_group_of_a_split_arc_keeps_its_card_name)
     assert sorted(vectors) == sorted([("CLK-Q", "rise"), ("CLK-Q", "fall"), ("CLK-Q_N", "rise"),
-                                      ("CLK-Q_N", "fall"), ("RESET_B-Q", "fall")])
+                                      ("CLK-Q_N", "fall"), ("RESET_B-Q@!CLK", "fall"),
+                                      ("RESET_B-Q@CLK", "fall"), ("RESET_B-Q_N", "rise")])
     fall = vectors[("CLK-Q", "fall")]
     assert len(fall) == 9 and all(vector.charge() < 0 for vector in fall.values())
     assert all(vector.charge() > 0 for vector in vectors[("CLK-Q", "rise")].values())
+
+
+@pytest.mark.xfail(strict=True, reason="a reader names a group @WHEN only where the library holds "
+                   "several groups of that related pin, so when its twin is left out the "
+                   "remaining group loses the name the card gives it (Design review, row D4)")
+def test_lone_group_of_a_split_arc_keeps_its_card_name(tmp_path):
+    _, found = library_vectors(fake_library(tmp_path / "test.lib"))
+    assert ("RESET_B-Q_N@CLK", "rise") in found["sg13g2_dfrbp_1"]
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -13,10 +13,17 @@ from tests.test_measure import StandInRunner
 UNITS = Units(1e-9, 1e-6, 1e-12)
 
 
+def left_out_preset(card):
+    """The card with the current vectors of its preset arc under CLK low left out."""
+    assert card.arcs[3].name == "RESET_B-Q_N@!CLK"
+    card.arcs[3] = replace(card.arcs[3], currents_left_out="test")
+    return card
+
+
 @pytest.fixture(scope="module")
 def stand_in(tmp_path_factory):
     kit = Kit()
-    card = find_card("sg13g2_dfrbp_1")
+    card = left_out_preset(find_card("sg13g2_dfrbp_1"))
     runner = StandInRunner(tmp_path_factory.mktemp("waves"))
     (cell,) = characterise([card], kit, runner)
     assert cell.ok
@@ -29,10 +36,10 @@ def test_every_vector_is_compared_with_its_load_charge(stand_in):
     kit, card, runner, vectors = stand_in
     rows, problems = charge_rows(card, vectors, UNITS, kit, runner)
     assert problems == []
-    # the preset arc's vectors are left out by the card, so five arc edges remain
-    assert [arc.name for arc in card.arcs if arc.currents_left_out] == ["RESET_B-Q_N"]
-    assert len(rows) == 5 * 70
-    assert "RESET_B-Q_N" not in {row.arc for row in rows}
+    # one preset arc's vectors are left out, so seven arc edges remain
+    assert [arc.name for arc in card.arcs if arc.currents_left_out] == ["RESET_B-Q_N@!CLK"]
+    assert len(rows) == 7 * 70
+    assert "RESET_B-Q_N@!CLK" not in {row.arc for row in rows}
     assert all(row.passed for row in rows)
     assert {row.edge for row in rows if row.expected > 0} == {"rise"}
 
@@ -58,10 +65,10 @@ def test_missing_vector_or_raw_run_fails(stand_in, monkeypatch):
     missing[("CLK-Q", "rise")] = dict(missing[("CLK-Q", "rise")])
     point = sorted(missing[("CLK-Q", "rise")])[0]
     del missing[("CLK-Q", "rise")][point]
-    del missing[("RESET_B-Q", "fall")]
+    del missing[("RESET_B-Q@CLK", "fall")]
     _, problems = charge_rows(card, missing, UNITS, kit, runner)
     assert any("CLK-Q rise" in problem and "no vector" in problem for problem in problems)
-    assert any("RESET_B-Q: no output_current_fall" in problem for problem in problems)
+    assert any("RESET_B-Q@CLK: no output_current_fall" in problem for problem in problems)
 
     original = runner.run
 
@@ -85,15 +92,16 @@ def test_command_fails_on_a_missing_library(tmp_path, capsys):
 
 def test_left_out_vectors_stay_out_of_the_written_library(tmp_path):
     kit = Kit()
-    card = find_card("sg13g2_dfrbp_1")
+    card = left_out_preset(find_card("sg13g2_dfrbp_1"))
     folder = tmp_path / "waves"
     folder.mkdir()
     (cell,) = characterise([card], kit, StandInRunner(folder))
-    assert cell.arcs[3].arc.name == "RESET_B-Q_N" and cell.arcs[3].currents
+    assert cell.arcs[3].arc.name == "RESET_B-Q_N@!CLK" and cell.arcs[3].currents
     path = tmp_path / "stand_in.lib"
     write_library(path, [cell], kit, cell.corner, "stand_in", "test")
     _, libraries = library_vectors(path)
     written = set(libraries["sg13g2_dfrbp_1"])
-    assert ("RESET_B-Q_N", "rise") not in written
-    assert {("CLK-Q", "rise"), ("CLK-Q", "fall"), ("RESET_B-Q", "fall")} <= written
+    assert ("RESET_B-Q_N@!CLK", "rise") not in written
+    assert {("CLK-Q", "rise"), ("CLK-Q", "fall"), ("RESET_B-Q@!CLK", "fall"),
+            ("RESET_B-Q_N@CLK", "rise")} <= written
     assert "cell_rise" in path.read_text().split('related_pin : "RESET_B"')[-1]

@@ -57,7 +57,7 @@ def test_largest_keeps_the_order_of_size_and_sign(tmp_path):
     assert list(largest(frame, 2)["index"]) == ["0 1", "0 2"]
 
 
-def reference_row(arc="RESET_B-Q_N", kind="rise_transition", index="1 0"):
+def reference_row(arc="RESET_B-Q_N@!CLK", kind="rise_transition", index="1 0"):
     return {"cell": "sg13g2_dfrbp_1", "arc": arc, "table": kind, "index": index}
 
 
@@ -67,10 +67,11 @@ def test_index_is_placed_on_our_own_table():
     from plover.table import Table
 
     card = find_card("sg13g2_dfrbp_1")
-    tables = {("RESET_B-Q_N", "rise_transition"): Table((0.1, 0.2), (0.001, 0.004, 0.009),
-                                                        [[1, 2, 3], [4, 5, 6]])}
+    tables = {("RESET_B-Q_N@!CLK", "rise_transition"): Table((0.1, 0.2), (0.001, 0.004, 0.009),
+                                                              [[1, 2, 3], [4, 5, 6]])}
     arc, case, edge, point = arc_point(card, tables, reference_row(index="1 2"))
-    assert (arc.name, case, edge, point) == ("RESET_B-Q_N", "clear", "rise", (0.2, 0.009))
+    assert (arc.name, case, edge, point) == ("RESET_B-Q_N@!CLK", "clear_clk_low", "rise",
+                                             (0.2, 0.009))
     for row in (reference_row(index="2 0"), reference_row(index="x"),
                 reference_row(arc="CLK-QQ"), reference_row(kind="cell_fall")):
         with pytest.raises(ReportError):
@@ -98,7 +99,7 @@ class SideRunner:
         return results
 
 
-@pytest.mark.parametrize("slews", [(37.0, 26.0, 26.5, 26.8), (26.0, 26.5, 26.8, 37.0)])
+@pytest.mark.parametrize("slews", [(37.0, 26.0), (26.0, 37.0)])
 def test_side_state_that_sets_the_value_in_either_order(slews):
     import pandas as pd
 
@@ -108,9 +109,10 @@ def test_side_state_that_sets_the_value_in_either_order(slews):
 
     card = find_card("sg13g2_dfrbp_1")
     rows = pd.DataFrame([reference_row()])
-    places = [(card, card.arcs[3], "clear", "rise", (0.0966, 0.001))]
+    (arc,) = [arc for arc in card.arcs if arc.name == "RESET_B-Q_N@!CLK"]
+    places = [(card, arc, "clear_clk_low", "rise", (0.0966, 0.001))]
     (states,) = side_states(rows, places, Kit(), SideRunner(slews))
-    sides = card.cases["clear"].sides
+    sides = card.cases["clear_clk_low"].sides
     slowest = sides[slews.index(max(slews))]
     assert states[0] == (pytest.approx(37.0), " ".join(f"{pin}={level}"
                                                        for pin, level in sorted(slowest.items())))

@@ -90,9 +90,14 @@ def test_when_sdf_cond_and_left_out_arc(written):
     text = path.read_text()
     assert text.count('when : "RESET_B";') == 2
     assert text.count("sdf_cond : \"RESET_B == 1'b1\";") == 2
-    assert card.arcs[3].name == "RESET_B-Q_N"
-    assert ("RESET_B-Q_N", "cell_rise") not in library_tables(path)["sg13g2_dfrbp_1"]
-    assert len(re.findall(r"timing_type : preset;", text)) == 0
+    assert card.arcs[3].name == "RESET_B-Q_N@!CLK"
+    tables = library_tables(path)["sg13g2_dfrbp_1"]
+    assert ("RESET_B-Q_N@!CLK", "cell_rise") not in tables
+    # its twin is now the only RESET_B group of Q_N and is read under the plain name (row D4)
+    assert ("RESET_B-Q_N", "cell_rise") in tables
+    # only the preset arc with CLK high is written
+    assert len(re.findall(r"timing_type : preset;", text)) == 1
+    assert text.count('when : "!CLK";') == 1 and text.count('when : "CLK";') == 2
 
 
 def test_capacitance_is_written_in_pf(written):

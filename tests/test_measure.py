@@ -146,9 +146,9 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell(tm
     tables = {(entry.arc.name, kind): table for entry in cell.arcs
               for kind, table in entry.tables.items()}
     slews, loads = cell.grid
-    # the clear case has four side states; side 3 is the slowest by 3 ps
-    clear = tables[("RESET_B-Q", "cell_fall")]
-    assert clear.values[0][0] == pytest.approx(0.1 + slews[0] * 0.1 + loads[0] + 0.003)
+    # the clear case with CLK high has two side states; side 1 is the slower by 1 ps
+    clear = tables[("RESET_B-Q@CLK", "cell_fall")]
+    assert clear.values[0][0] == pytest.approx(0.1 + slews[0] * 0.1 + loads[0] + 0.001)
     capture = tables[("CLK-Q", "cell_rise")]
     assert capture.values[-1][-1] == pytest.approx(0.1 + slews[-1] * 0.1 + loads[-1])
     assert tables[("CLK-Q", "rise_transition")].values[0][0] == pytest.approx(0.04)
@@ -160,20 +160,22 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell(tm
              if constraint.timing_type == "setup_rising" and edge == "rise"][0]
     assert 0.05 <= setup.values[0][0] < 0.0505
 
-    # the clear vector ends where side 3 covers 99.5 %, within 0.4 ps of sampling error and
-    # 1 ps from any other side state
+    # the clear vector ends where side 1 covers 99.5 %, within 0.4 ps of sampling error and
+    # 1 ps from the other side state
     assert all(set(entry.currents) == set(entry.arc.cases) for entry in cell.arcs)
-    vector = [entry for entry in cell.arcs if entry.arc.name == "RESET_B-Q"][0] \
+    vector = [entry for entry in cell.arcs if entry.arc.name == "RESET_B-Q@CLK"][0] \
         .currents["fall"][(slews[0], loads[0])]
-    tedge = [deck for deck in cell.results if deck.deck.meta.get("case") == "clear"][0].deck.meta["tedge"]
-    slowest_delay = 1e-10 + slews[0] * 1e-10 + loads[0] * 1e-9 + 3e-12
+    tedge = [deck for deck in cell.results
+             if deck.deck.meta.get("case") == "clear_clk_high"][0].deck.meta["tedge"]
+    slowest_delay = 1e-10 + slews[0] * 1e-10 + loads[0] * 1e-9 + 1e-12
     assert vector.times[-1] == pytest.approx((tedge + slowest_delay - 3e-11 + 0.995 * 6e-11) * 1e9,
                                              abs=4e-4)
 
-    (cell,) = characterise([card], kit, StandInRunner(tmp_path, fail_case="clear"))
+    (cell,) = characterise([card], kit, StandInRunner(tmp_path, fail_case="clear_clk_high"))
     assert not cell.ok
     assert any("timestep" in failure.message for failure in cell.failures)
-    assert not any(entry.tables for entry in cell.arcs if entry.arc.related_pin == "RESET_B")
+    assert [entry.arc.name for entry in cell.arcs if not entry.tables] == ["RESET_B-Q@CLK",
+                                                                           "RESET_B-Q_N@CLK"]
 
 
 def test_capacitance_takes_the_largest_state_in_either_order():

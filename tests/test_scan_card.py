@@ -37,7 +37,7 @@ def test_arcs_written_twice_carry_their_when(card):
     assert len(set(names)) == len(names)
     assert f"CLK-Q@{WHEN_D}" in names and f"CLK-Q@{WHEN_SCAN}" in names
     # a single arc with a when keeps the plain name, as sg13g2_dfrbp_1's CLK arcs do
-    assert "RESET_B-Q" in names and "SET_B-Q_N" in names
+    assert "RESET_B-Q@SET_B&CLK" in names and "SET_B-Q_N@!CLK" in names
     assert [arc.name for arc in find_card("sg13g2_dfrbp_1").arcs][:2] == ["CLK-Q", "CLK-Q_N"]
 
 
@@ -59,8 +59,8 @@ def test_library_readers_tell_the_two_clock_arcs_apart(tmp_path, card):
     # fake_cell puts 0.1 times the arc's place into the first corner of every table, 0.5 more
     # on a falling edge
     for name, kind, extra in ((f"CLK-Q@{WHEN_D}", "cell_rise", 0), (f"CLK-Q@{WHEN_SCAN}",
-                              "cell_rise", 0), ("RESET_B-Q", "cell_fall", 0.5),
-                              ("SET_B-Q", "cell_rise", 0)):
+                              "cell_rise", 0), ("RESET_B-Q@SET_B&!CLK", "cell_fall", 0.5),
+                              ("SET_B-Q@CLK", "cell_rise", 0)):
         assert tables[(name, kind)].values[0][0] == pytest.approx(0.1 * arcs[name] + extra), name
     constraints = library_tables(path, constraints=True)["sg13g2_sdfbbp_1"]
     assert ("RESET_B-SET_B non_seq_setup_rising", "rise_constraint") in constraints
@@ -71,7 +71,7 @@ def test_library_readers_tell_the_two_clock_arcs_apart(tmp_path, card):
 
 def test_signoff_names_map_onto_card_arcs(card):
     assert matching_name(card, f"CLK-Q_N@{WHEN_SCAN}") == f"CLK-Q_N@{WHEN_SCAN}"
-    assert matching_name(card, "RESET_B-Q@SET_B") == "RESET_B-Q"
+    assert matching_name(card, "RESET_B-Q@SET_B&CLK") == "RESET_B-Q@SET_B&CLK"
     assert matching_name(find_card("sg13g2_dfrbp_1"), "CLK-Q@RESET_B") == "CLK-Q"
 
 
