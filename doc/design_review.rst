@@ -16,7 +16,8 @@ were repaired in the measurement and job code. Rows C1 to C3 were found
 while the constraint tables were built, rows K1 to K4 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 and N2 with the receiver
-model, and rows Y1 to Y3 with the Yosys mapping check. Where a row says "not built yet", the part that covers it
+model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A3 and D4 while
+sg13g2_sdfbbp_1 was added. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -506,6 +507,55 @@ belongs to a later step and the row is still open.
        cell holds its kind, which fails.
      - tests/test_mapping.py (a register left unmapped while a cell holds
        its kind fails)
+   * - A1
+     - high
+     - sg13g2_sdfbbp_1 writes CLK to Q twice, under ``when`` of
+       ``RESET_B&SET_B&!SCE`` and ``RESET_B&SET_B&SCE``. Arcs were keyed by
+       related pin and pin alone (``CLK-Q``) in the measurement, the CCS
+       and unseen checks and the histograms, so the second group would
+       have overwritten the first in every dictionary.
+     - An arc that the card writes more than once for one related pin and
+       pin is named ``RELATED-PIN@WHEN``, the form of ``signoff``'s
+       reference CSV. A lone arc keeps its plain name, so the names of
+       sg13g2_dfrbp_1's clock arcs did not change. The card loader refuses
+       a repeated arc without a ``when`` of its own.
+     - tests/test_scan_card.py
+   * - A2
+     - high
+     - The setup and hold of SCE depend on which of D and SCD the clock
+       must capture: a rising SCE hands the flop from D to SCD, and the
+       limit differs with D high and SCD low against the reverse. One
+       probe per edge would write the limit of one data pattern only.
+     - A constraint edge may name several probes. Each is searched, the
+       greatest limit is written, and a failed probe leaves the point
+       without a value, which fails the cell. SCE has two probes on each
+       edge of each check (D and SCD unequal, both ways round).
+     - tests/test_scan_constraints.py (the greater probe in both orders,
+       one failed probe drops the table)
+   * - A3
+     - medium
+     - The non-sequential checks of SET_B against RESET_B have no clock
+       edge to time an output from, so neither the edge criterion nor the
+       quiet criterion decides them. With both inputs asserted Q stands
+       high (preset wins), and the input released last decides the state.
+     - A ``release`` criterion: for non_seq_setup_rising, SET_B released
+       first must leave Q low and the storage node at its rail; for
+       non_seq_hold_rising, RESET_B released first must leave Q within
+       10 % of the high rail throughout. The order that each probe
+       passes is confirmed by a separate run (tests/cases/sdfbbp_1_function.sp).
+     - tests/test_criteria.py (each limit just past in both directions);
+       tests/test_non_seq_simulation.py (a bisection deck written apart
+       from the templates)
+   * - D4
+     - low
+     - A library reader names a timing group ``RELATED-PIN@WHEN`` only
+       where the pin holds several groups of that related pin. If one of
+       two split groups is left out of the library, the other is read
+       under the plain name, and a check keyed by the card's name finds no
+       table for it and fails.
+     - None yet; no arc of the written library is left out this way. The
+       failure is loud, not silent.
+     - tests/test_ccs.py (strict xfail)
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time
