@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1
+CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1
 CI_CELLS := sg13g2_dfrbp_1
 LIBRARY := plover_typ_1p20V_25C
 CI_LIBRARY := plover_ci_typ_1p20V_25C

@@ -16,7 +16,7 @@ were repaired in the measurement and job code. Rows C1 to C3 were found
 while the constraint tables were built, rows K1 to K4 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 and N2 with the receiver
-model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A3 and D4 while
+model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A6, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
@@ -367,6 +367,17 @@ belongs to a later step and the row is still open.
        the 2 ps run, for 22 % more CPU time.
      - constraint gate and grid-point check in CI, which run at this
        setting; the comparison itself is not repeated by a test
+   * - C4
+     - low
+     - ``plover constraints`` on the nominal library failed with "no
+       constraint table" for sg13g2_sdfbbp_1, whose card leaves every
+       constraint out, so the whole constraint check of the library failed
+       on a cell that is meant to have no table yet.
+     - A cell whose card leaves every constraint out is named as left out
+       with its reason and not checked; if its library holds constraint
+       tables for it, that fails. A cell with any constraint kept and no
+       table still fails, and a run that compares no point fails.
+     - tests/test_cli.py (the three cases)
    * - K1
      - medium
      - A netlist that leaves Q_N of sg13g2_dfrbp_1 unconnected makes Q
@@ -432,15 +443,14 @@ belongs to a later step and the row is still open.
        0.6408 ns and reaches the clear arc too: playback missed at 3 of 108
        points on RESET_B to Q (worst 2.60 ps, 6.35 %) and at 11 of 108 on
        RESET_B to Q_N (worst 8.03 ps, 28.27 %).
-     - The arc's current vectors are left out of the library and listed in
-       ``signoff/pending`` with that error; its NLDM tables stay. Both
-       asynchronous arcs of sg13g2_dfrbp_2 lose their vectors the same way. Timing
-       groups split by the level of CLK (``when``), each with its own
-       slowest state, would let the vectors back in. ``signoff`` reads
-       such a split: on a copy of the CI sample with the preset group
-       written twice, under ``when`` of ``!CLK`` and ``CLK``, it simulated
-       each condition in its own side states (items
-       ``RESET_B-Q_N@!CLK`` and ``RESET_B-Q_N@CLK``).
+     - Clear and preset groups are written once for each level of CLK
+       (``when`` of ``!CLK`` and ``CLK``), each with its own slowest side
+       state, and their current vectors are back in the library. In the
+       playback check of the nominal library at source fingerprint
+       e001eb26d11f834f every such group passed; the worst slew errors were
+       1.19 ps (2.88 %) on RESET_B to Q_N of sg13g2_dfrbp_1 with CLK low
+       and 1.20 ps (2.81 %) on the same arc of sg13g2_dfrbp_2. Before the
+       split the vectors were left out and listed in ``signoff/pending``.
      - ``plover ccs --check playback`` in CI and in ``make``
    * - K4
      - medium
@@ -499,14 +509,17 @@ belongs to a later step and the row is still open.
        committed library)
    * - Y3
      - high
-     - Expected for sg13g2_sdfbbp_1, not yet run on its library: on a test
-       copy with a set-and-reset scan flop whose ``next_state`` is
-       ``(SCE*SCD)+(!SCE*D)``, ``dfflibmap`` ignores the cell, and the
-       set-and-reset register stays unmapped with the same error.
-     - None in Yosys. The check reports the register as unmapped although a
-       cell holds its kind, which fails.
+     - On the nominal library with sg13g2_sdfbbp_1 (``plover map``,
+       reports/mapping_plover_typ_1p20V_25C.md), ``dfflibmap`` does not use
+       the scan flop, whose ``next_state`` ``(SCE*SCD)+(!SCE*D)`` is not a
+       single pin: the set-and-reset register stays a ``$_DFFSR_PPP_`` and
+       Yosys stops its legalisation with "dffs with async set and reset are
+       not supported".
+     - None in Yosys, and the design is unchanged. The check reports the
+       register as unmapped although a cell holds its kind, and the Yosys
+       error; both stand in ``signoff/pending`` with that message.
      - tests/test_mapping.py (a register left unmapped while a cell holds
-       its kind fails)
+       its kind fails; strict xfail for the scan flop)
    * - A1
      - high
      - sg13g2_sdfbbp_1 writes CLK to Q twice, under ``when`` of
@@ -546,6 +559,53 @@ belongs to a later step and the row is still open.
      - tests/test_criteria.py (each limit just past in both directions);
        tests/test_non_seq_simulation.py (a bisection deck written apart
        from the templates)
+   * - A4
+     - medium
+     - With RESET_B held low, a rising SET_B moves Q from high to low and
+       Q_N from low to high: preset is released into clear
+       (tests/cases/sdfbbp_1_function.sp, sample "SET_B released first").
+       No timing group of sg13g2_sdfbbp_1 times this edge, and the kit's
+       library has none either, so a path through it is untimed.
+     - None yet. A ``clear`` group from SET_B to Q and a ``preset`` group
+       to Q_N under ``when`` of ``!RESET_B`` would time it; it stands in
+       ``signoff/pending``.
+     - not built yet
+   * - A5
+     - high
+     - The constraint grids of sg13g2_sdfbbp_1, seeded from the refined
+       grids of sg13g2_dfrbp_1, do not hold linear interpolation within
+       half the 3 ps bound: in the first round of ``plover refine --tables
+       constraint`` on 2026-12-20 the midpoints missed by up to 5.21 ps,
+       and after the second round five tables still missed (worst
+       2.04 ps). That run was cut off in its third round when its machine
+       was shut down, and its log went with it.
+     - None yet. Each of the twelve constraints is marked ``left_out`` in
+       the card, so none is simulated or written, and ``signoff/pending``
+       lists them until refinement finishes and the constraint gate passes
+       on them.
+     - not built yet
+   * - A6
+     - high
+     - The preset arcs of sg13g2_sdfbbp_1 were written once for each level
+       of CLK, with RESET_B released and held low among the side states,
+       and the slower state written. With RESET_B held low the outputs
+       move more slowly: in a run of the card's preset deck at 135.3 ps
+       and 31.2 fF (2026-12-20) the Q_N fall transition was 112.4 ps with
+       RESET_B low against 106.5 ps with it high. ``signoff run`` on a
+       library of that cell alone simulated only states with RESET_B high
+       and failed the item ``slew/SET_B-Q_N@CLK/fall/between``: table
+       112.3 ps, ngspice 106.6 ps (+5.3 %, allowed 5.33 ps).
+     - Preset is written once for each level of RESET_B and of CLK
+       (``when`` of ``RESET_B&!CLK``, ``!RESET_B&!CLK``, ``RESET_B&CLK``
+       and ``!RESET_B&CLK``), each from the two levels of D, so each
+       group holds the slowest state of its own condition. ``signoff``
+       1.6c then passed every arc item of that cell, but it notes the four
+       groups with RESET_B held low as "not simulated, since no allowed
+       input sequence shows them", so only our unseen-point gate compares
+       them with direct runs; ``signoff/pending`` holds that as a tool row.
+     - ``signoff run signoff/nominal.toml`` (arcs check); ``plover
+       unseen`` for the groups with RESET_B held low;
+       tests/test_scan_card.py
    * - D4
      - low
      - A library reader names a timing group ``RELATED-PIN@WHEN`` only

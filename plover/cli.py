@@ -196,13 +196,23 @@ def command_constraints(args):
              "diagonal": check.unseen_points, "corners": check.corner_points}[args.points]
     rows = []
     problems = []
+    left_out = []
     for name in args.cells:
-        if not libraries.get(name):
-            problems.append(f"{name}: no constraint table in {args.library}")
-            continue
         card = find_card(name, kit=kit)
         if args.constraints is not None:
             card = only_constraints(card, args.constraints)
+        # A cell whose card leaves every constraint out has none to check, and its library
+        # must then hold none; a cell with any constraint kept and no table fails.
+        if card.constraints and all(constraint.left_out for constraint in card.constraints):
+            if libraries.get(name):
+                problems.append(f"{name}: its card leaves every constraint out, but "
+                                f"{args.library} holds constraint tables for it")
+            else:
+                left_out.append(card)
+            continue
+        if not libraries.get(name):
+            problems.append(f"{name}: no constraint table in {args.library}")
+            continue
         found, failures = check.check_cell(card, libraries[name], kit, runner, where)
         rows += found
         problems += failures
@@ -212,6 +222,9 @@ def command_constraints(args):
                f"offsets in {check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side "
                f"of the interpolated table value, with the criterion that the table was searched "
                f"with. Generated file.")
+        if left_out:
+            run += (f" Not checked, because their cards leave every constraint out: "
+                    f"{', '.join(card.cell for card in left_out)}.")
         Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
         Path(args.summary).write_text(check.summary(rows, f"Constraints of "
                                                     f"{Path(args.library).name} against direct "
@@ -223,6 +236,9 @@ def command_constraints(args):
         error = "no direct value" if row.error is None else f"{row.error * 1e3:.2f} ps"
         print(f"  MISS {row.cell} {row.constraint} {row.edge} at {row.constrained:g} ns, "
               f"{row.related:g} ns: table {row.table * 1e3:.2f} ps, {error} {row.note}")
+    for card in left_out:
+        print(f"  LEFT OUT {card.cell}: every constraint is left out in its card "
+              f"({card.constraints[0].left_out})")
     for problem in problems:
         print(f"  FAIL {problem}")
     return 1 if misses or problems or not rows else 0

@@ -169,3 +169,53 @@ def test_unknown_constraint_selection_fails(selection):
 
     with pytest.raises(cards.CardError):
         only_constraints(cards.find_card("sg13g2_dfrbp_1"), selection)
+
+
+# CONSTRAINT CHECK OF A CELL WHOSE CARD LEAVES ITS CONSTRAINTS OUT
+# lib/ci holds one constraint table of sg13g2_dfrbp_1 and none of sg13g2_sdfbbp_1. No case below
+# reaches a simulation.
+
+
+def check_constraints(tmp_path, cells):
+    return main(["constraints", "--library", str(CI_LIBRARY), "--cells", *cells, "--points",
+                 "corners", "--report", str(tmp_path / "c.csv"), "--build",
+                 str(tmp_path / "build"), "--jobs", "1"])
+
+
+def with_left_out(monkeypatch, cell, keep=()):
+    """find_card gives CELL with every constraint left out but those of the timing types in
+    keep."""
+    from dataclasses import replace
+
+    real = cards.find_card
+
+    def find_card(name, kit=None):
+        card = real(name, kit=kit)
+        if name != cell:
+            return card
+        return replace(card, constraints=[
+            replace(c, left_out=None if c.timing_type in keep else "test")
+            for c in card.constraints])
+    monkeypatch.setattr(cli, "find_card", find_card)
+
+
+def test_cell_with_every_constraint_left_out_is_named_and_nothing_passes(capsys, tmp_path):
+    # the committed card of sg13g2_sdfbbp_1 leaves every constraint out
+    assert check_constraints(tmp_path, ["sg13g2_sdfbbp_1"]) == 1
+    out = capsys.readouterr().out
+    assert "LEFT OUT sg13g2_sdfbbp_1" in out and "FAIL" not in out
+    assert "0 compared" in out
+
+
+def test_one_kept_constraint_without_a_table_fails(capsys, monkeypatch, tmp_path):
+    with_left_out(monkeypatch, "sg13g2_sdfbbp_1", keep=("setup_rising",))
+    assert check_constraints(tmp_path, ["sg13g2_sdfbbp_1"]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL sg13g2_sdfbbp_1: no constraint table" in out and "LEFT OUT" not in out
+
+
+def test_tables_of_a_cell_that_leaves_every_constraint_out_fail(capsys, monkeypatch, tmp_path):
+    with_left_out(monkeypatch, "sg13g2_dfrbp_1")
+    assert check_constraints(tmp_path, ["sg13g2_dfrbp_1"]) == 1
+    out = capsys.readouterr().out
+    assert "its card leaves every constraint out, but" in out and "LEFT OUT" not in out

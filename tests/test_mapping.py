@@ -65,9 +65,20 @@ def test_every_register_with_a_cell_maps_onto_every_committed_library(tmp_path, 
         assert registers[name].unmapped == {}
         assert sum(registers[name].mapped.values()) == 4
         assert set(registers[name].mapped) <= set(registers[name].holders)
-    assert registers["set_reset_q"].holders == []
+    # only sg13g2_sdfbbp_1 has clear and preset, and dfflibmap leaves it unused (row Y3)
+    scan_flop = ["sg13g2_sdfbbp_1"] if "sg13g2_sdfbbp_1" in library.read_text() else []
+    assert registers["set_reset_q"].holders == scan_flop
     assert registers["set_reset_q"].unmapped == {"$_DFFSR_PPP_": 4}
     assert [found for found in outcome.findings if found.register != "set_reset_q"] == []
+
+
+@pytest.mark.xfail(strict=True, reason="Yosys 0.69 dfflibmap does not use a flop whose "
+                   "next_state is not a single pin, so the set-and-reset register stays "
+                   "unmapped although sg13g2_sdfbbp_1 holds it (Design review, row Y3)")
+def test_set_and_reset_register_maps_onto_the_scan_flop(tmp_path):
+    outcome = mapping.check_library(ROOT / "lib" / "plover_typ_1p20V_25C.lib", tmp_path)
+    (register,) = [register for register in outcome.registers if register.name == "set_reset_q"]
+    assert register.mapped == {"sg13g2_sdfbbp_1": 4}
 
 
 # The areas are read from the file here, apart from the parser of the check.

@@ -1,4 +1,5 @@
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -26,9 +27,13 @@ def edited(tmp_path, old, new):
     return load_card(path)
 
 
+# The card leaves every constraint out of this release until its grid is refined
+# (signoff/pending); these tests write made-up tables, so the copy takes them back in.
 @pytest.fixture(scope="module")
 def card():
-    return find_card("sg13g2_sdfbbp_1", kit=Kit())
+    card = find_card("sg13g2_sdfbbp_1", kit=Kit())
+    return replace(card, constraints=[replace(constraint, left_out=None)
+                                      for constraint in card.constraints])
 
 
 # ARC IDENTITY
@@ -37,7 +42,7 @@ def test_arcs_written_twice_carry_their_when(card):
     assert len(set(names)) == len(names)
     assert f"CLK-Q@{WHEN_D}" in names and f"CLK-Q@{WHEN_SCAN}" in names
     # a single arc with a when keeps the plain name, as sg13g2_dfrbp_1's CLK arcs do
-    assert "RESET_B-Q@SET_B&CLK" in names and "SET_B-Q_N@!CLK" in names
+    assert "RESET_B-Q@SET_B&CLK" in names and "SET_B-Q_N@!RESET_B&!CLK" in names
     assert [arc.name for arc in find_card("sg13g2_dfrbp_1").arcs][:2] == ["CLK-Q", "CLK-Q_N"]
 
 
@@ -60,7 +65,7 @@ def test_library_readers_tell_the_two_clock_arcs_apart(tmp_path, card):
     # on a falling edge
     for name, kind, extra in ((f"CLK-Q@{WHEN_D}", "cell_rise", 0), (f"CLK-Q@{WHEN_SCAN}",
                               "cell_rise", 0), ("RESET_B-Q@SET_B&!CLK", "cell_fall", 0.5),
-                              ("SET_B-Q@CLK", "cell_rise", 0)):
+                              ("SET_B-Q@!RESET_B&CLK", "cell_rise", 0)):
         assert tables[(name, kind)].values[0][0] == pytest.approx(0.1 * arcs[name] + extra), name
     constraints = library_tables(path, constraints=True)["sg13g2_sdfbbp_1"]
     assert ("RESET_B-SET_B non_seq_setup_rising", "rise_constraint") in constraints
@@ -131,3 +136,13 @@ def test_probe_lists_must_name_known_distinct_probes(tmp_path):
     with pytest.raises(CardError, match="does not suit"):
         edited(tmp_path, 'output = "Q=1"\nstorage = "pre_q=1"\n\n[probe.set_first]',
                'output = "Q=1"\n\n[probe.set_first]')
+
+
+# A constraint left out of the library stands in signoff/pending, and the row goes with the last
+# of them.
+def test_constraints_left_out_are_listed_as_pending():
+    card = find_card("sg13g2_sdfbbp_1", kit=Kit())
+    left_out = [constraint for constraint in card.constraints if constraint.left_out]
+    pending = (Path(__file__).resolve().parent.parent / "signoff" / "pending").read_text()
+    listed = any(line.startswith("plover:constraints:sdfbbp_1 ") for line in pending.splitlines())
+    assert listed == bool(left_out)

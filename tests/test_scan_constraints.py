@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from plover.cards import CardError, find_card
@@ -41,9 +43,16 @@ class ProbeRunner:
         return results
 
 
+# The card leaves every constraint out of this release until its grid is refined
+# (signoff/pending); these searches run on made-up limits, so the copy takes them back in.
+def with_constraints(card):
+    return replace(card, constraints=[replace(constraint, left_out=None)
+                                      for constraint in card.constraints])
+
+
 @pytest.fixture(scope="module")
 def card():
-    return only_constraints(find_card("sg13g2_sdfbbp_1"), ["setup_rising"])
+    return only_constraints(with_constraints(find_card("sg13g2_sdfbbp_1")), ["setup_rising"])
 
 
 def searched(card, runner):

@@ -8,7 +8,9 @@ reference that `signoff` compares our tables with.
 
 The libraries feed a defect-aware timing study: per-supply libraries, Monte Carlo and
 resistive-open variants, and an OpenSTA Fmax(Vdd) study that selects a small set of supply
-voltages. This release holds the first part of it, the nominal library of three flip-flops with NLDM and CCS models.
+voltages. This release holds the first part of it, the nominal library of four flip-flops with
+NLDM and CCS models: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and the scan flop with
+asynchronous set and reset sg13g2_sdfbbp_1, whose constraint tables are not written yet.
 
 ## Set-up
 
@@ -49,7 +51,9 @@ matplotlib, liberty-parser, scikit-learn and pytest.
 | `plover bench` | times one cell's characterisation from an empty cache |
 
 A cell card (`cells/*.toml`) names the pins, the `ff` group, the arcs with their `timing_type`,
-`timing_sense` and `when`, and the stimulus cases. A card is checked when it loads. Its `cell`
+`timing_sense` and `when`, and the stimulus cases. An arc that the card writes more than once for
+one related pin and pin, under different `when` conditions, is named `RELATED-PIN@WHEN` in
+reports, as in `signoff`'s reference CSV; a lone arc keeps the plain name. A card is checked when it loads. Its `cell`
 must match its file name, its pins must be exactly the signal ports of the kit's subcircuit, and
 its times and grid must be positive numbers. A case is a list of input steps that puts the cell
 in its starting state, optional side states, and the measured edge. An arc is simulated in every side
@@ -93,7 +97,11 @@ keeps its charge. `reference_time` is the input's 50 % crossing on the same time
 `index_3`. Rising outputs carry positive current. Where an arc has side states, the vector
 comes from the state with the slowest delay at that point. An arc whose vectors miss the
 playback check keeps its NLDM tables but loses its vectors (the card's `currents_left_out`
-names the error), and `signoff/pending` lists it.
+names the error), and `signoff/pending` lists it. Clear and preset groups are written once for
+each level of CLK, because with one group for both the slowest side state changed from CLK low
+to CLK high inside the grid and one waveform per point did not interpolate. The preset groups of
+sg13g2_sdfbbp_1 are also written once for each level of RESET_B, because its outputs move
+more slowly when preset is asserted with clear held.
 
 Input capacitance is measured in every state that the card lists for the pin. A state is a short
 list of init steps, after which the pin ramps away from its level (96.6 ps from 20 % to 80 %) and
@@ -114,19 +122,27 @@ over that voltage step, capacitance 2 the same between 50 % and 80 %, and the la
 states is written. The receiver slew axis starts from the delay slews and is refined like the
 other grids, so every card records 14 slews. sg13g2_dfrbp_2 started from the refined grids
 of sg13g2_dfrbp_1, whose netlist has the same topology with other device sizes, and
-refinement added one data slew to its setup table of a rising D.
+refinement added one data slew to its setup table of a rising D. sg13g2_sdfbbp_1 uses the
+same grids; a receiver refinement of it on 2026-12-20, whose log was lost with its machine,
+added no slew, and its delay and constraint grids are not refined yet.
 
 ## Constraints
 
-Setup, hold, recovery and removal are found by bisection on the offset between the constrained
-edge and the related clock edge, for each table point on its own. Each constraint in a card names
-a probe (init steps that leave the flop opposite to the value that the clock edge must leave)
-and one of two pass criteria.
+Setup, hold, recovery, removal and the non-sequential checks are found by bisection on the
+offset between the constrained edge and the related edge, for each table point on its own. Each
+constraint in a card names a probe (init steps that leave the flop opposite to the value that the
+clock edge must leave) and one of three pass criteria. An edge may name several probes: SCE is
+probed with D and SCD unequal both ways round, each probe is searched, and the greatest limit is
+written. D is probed with SCE low and SCD with SCE high. The twelve constraints of
+sg13g2_sdfbbp_1 stand in its card, each marked `left_out`, and are neither simulated nor
+written until their grids are refined; `plover constraints` names the cell as left out, and
+`signoff/pending` holds the row.
 
 | Criterion | A probe passes when | Used for |
 |---|---|---|
-| `edge` | the output ends within 10 % of its new rail, and its 50 % crossing comes no more than 10 % later after the clock than in a reference probe whose constrained edge ends a whole window before the clock | setup and hold of D, recovery of RESET_B |
-| `quiet` | the output stays within 10 % of the swing of its rail for the whole window, and the storage node (the slave node `net5`) ends within 10 % of its rail | removal of RESET_B |
+| `edge` | the output ends within 10 % of its new rail, and its 50 % crossing comes no more than 10 % later after the clock than in a reference probe whose constrained edge ends a whole window before the clock | setup and hold of D, SCD and SCE, recovery of RESET_B and SET_B |
+| `quiet` | the output stays within 10 % of the swing of its rail for the whole window, and the storage node (the slave node the card names: `net5` in the sg13g2_dfrbp cells, `pre_q` in sg13g2_sdfbbp_1) ends within 10 % of its rail | removal of RESET_B and SET_B |
+| `release` | both asynchronous inputs start asserted and the one released last decides the state: for non_seq_setup_rising, SET_B released first leaves Q low and the storage node at its rail; for non_seq_hold_rising, RESET_B released first leaves Q within 10 % of the high rail throughout | the non-sequential checks of SET_B against RESET_B (sg13g2_sdfbbp_1) |
 
 A search first simulates the reference and both ends of its bracket, which is the range of the
 kit's table for that constraint widened by 0.1 ns. The high end must pass and the low end fail.
@@ -151,16 +167,20 @@ of the other axis.
 designs/map_check.v holds four 4-bit registers: one with an asynchronous reset, one with
 asynchronous set and reset, one with a clock enable and a plain one. `plover map` reads the `ff`
 groups of a library to decide which of these kinds a cell can hold, maps the design without abc
-and checks that every register of such a kind landed on a cell. No cell built so far has both
-clear and preset, so the set-and-reset register stays a `$_DFFSR_PPP_`, which is reported and
-allowed. Yosys warns about that register on every library, and the warning stands in
+and checks that every register of such a kind landed on a cell. Only sg13g2_sdfbbp_1 has both clear
+and preset, and Yosys's `dfflibmap` does not use it, because its `next_state`
+(`(SCE*SCD)+(!SCE*D)`) is not a single pin. So on the nominal library the set-and-reset register
+stays a `$_DFFSR_PPP_` and Yosys stops its legalisation with "dffs with async set and reset are
+not supported"; both findings stand in `signoff/pending` with that message, and the design is
+unchanged. On the CI sample no cell holds that kind, and the register is reported and allowed.
+Yosys also warns about that register on every library, and the warning stands in
 `signoff/pending`.
 
 ## Make targets
 
 | Target | Work |
 |---|---|
-| `make` | the nominal library of its three cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml` with the planted faults |
+| `make` | the nominal library of its four cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml` with the planted faults |
 | `make test` | pytest |
 | `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
@@ -175,7 +195,7 @@ sign-off configurations whole.
 
 | File | Cells | Content |
 |---|---|---|
-| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance, setup, hold, recovery and removal |
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance; setup, hold, recovery and removal of the three sg13g2_dfrbp cells (sg13g2_sdfbbp_1 has no constraint table yet) |
 | `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc with its CCS vectors, pin and receiver capacitance and the setup table of a rising D), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
@@ -188,22 +208,24 @@ run and are not compared.
 
 The delay grid starts from the kit's 7 by 7 index values. `make refine` ran ngspice at every
 cell centre and edge midpoint and added load points until bilinear interpolation came within
-2.5 % or 1 ps everywhere (sg13g2_dfrbp_1 and sg13g2_dfrbp_2 7 by 10, sg13g2_dfrbpq_1 7 by 9). The grid is recorded
+2.5 % or 1 ps everywhere (sg13g2_dfrbp_1 and sg13g2_dfrbp_2 7 by 10, sg13g2_dfrbpq_1 7 by 9).
+sg13g2_sdfbbp_1 keeps the 7 by 10 grid of sg13g2_dfrbp_1, which its refinement has not passed
+since the preset groups were split by RESET_B; `signoff/pending` holds the row. The grid is recorded
 in each cell card, so a rebuild uses the same points.
 
 ## Accuracy
 
 | Figure | Bound | Result | Run |
 |---|---|---|---|
-| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | met on every table of the three cells | `reports/unseen_plover_typ_1p20V_25C.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.94 % (median absolute error over 2058 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells), direct sweep against interpolation | 3 ps | 396 points, worst 1.00 ps | `reports/constraints_plover_typ_1p20V_25C.md` |
-| Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points, worst 0.00 ps | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
+| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells), direct sweep against interpolation | 3 ps | 396 points on the three sg13g2_dfrbp cells, worst 1.00 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
+| Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.00 ps | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
 | Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.81 ps, hold +10.31 ps, recovery +10.91 ps, removal -5.13 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 819 vectors, worst 0.86 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 1260 points, worst 5.64 ps (1.30 %) on a delay, 1.16 ps on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
-| Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 936 points, worst 0.97 % | `reports/receiver_plover_typ_1p20V_25C.md` |
-| OpenSTA `ccs_ceff` far-node delay on pi-model nets against ngspice on the same network | 10 % | 18 nets and edges, worst -6.75 % | `reports/sta_plover_typ_1p20V_25C.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.86 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 5.64 ps (1.30 %) on a delay, 2.93 ps (4.28 %) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
+| Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.09 % | `reports/receiver_plover_typ_1p20V_25C.md` |
+| OpenSTA `ccs_ceff` far-node delay on pi-model nets against ngspice on the same network | 10 % | 24 nets and edges, worst -6.75 % | `reports/sta_plover_typ_1p20V_25C.md` |
 | OpenSTA `prima` far-node delay on the same nets (reported, not gated) | none | -6.84 % to -36.99 % | `reports/sta_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 

@@ -1,6 +1,6 @@
 # Yosys mapping of map_check
 
-Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint 873961856117d530. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
+Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint e001eb26d11f834f. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
 
 ## plover_typ_1p20V_25C.lib
 
@@ -8,10 +8,10 @@ Cell area after mapping (Yosys stat): 587.8656.
 
 | Register | Kind | Bits | Cells that can hold it | Result |
 |---|---|---|---|---|
-| enable_q | enable | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | 4 bits onto sg13g2_dfrbpq_1 |
-| plain_q | plain | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | 4 bits onto sg13g2_dfrbpq_1 |
-| reset_q | async reset | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 | 4 bits onto sg13g2_dfrbpq_1 |
-| set_reset_q | set and reset | 4 | none | 4 bits left as $_DFFSR_PPP_ (no cell of the library holds a register of kind set and reset) |
+| enable_q | enable | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 4 bits onto sg13g2_dfrbpq_1 |
+| plain_q | plain | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 4 bits onto sg13g2_dfrbpq_1 |
+| reset_q | async reset | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 4 bits onto sg13g2_dfrbpq_1 |
+| set_reset_q | set and reset | 4 | sg13g2_sdfbbp_1 | 4 bits left as $_DFFSR_PPP_ |
 
 ## plover_ci_typ_1p20V_25C.lib
 
@@ -26,7 +26,9 @@ Cell area after mapping (Yosys stat): 631.4112.
 
 ## Findings
 
+- OPEN plover_typ_1p20V_25C.lib set_reset_q/error: Yosys: FF map_check.$auto$ff.cc:337:slice$119 (type $_DFFSR_PPP_) cannot be legalized: dffs with async set and reset are not supported
 - OPEN plover_typ_1p20V_25C.lib set_reset_q/warning: Yosys warning: Complex async reset for dff `\set_reset_q'.
+- OPEN plover_typ_1p20V_25C.lib set_reset_q/unmapped: $_DFFSR_PPP_ left unmapped, although sg13g2_sdfbbp_1 can hold a register of kind set and reset
 - OPEN plover_ci_typ_1p20V_25C.lib set_reset_q/warning: Yosys warning: Complex async reset for dff `\set_reset_q'.
 
 Verdict: OPEN.

@@ -1,6 +1,6 @@
 # Receiver capacitance of plover_typ_1p20V_25C.lib against ramp runs
 
-Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 --report build/reports/receiver_plover_typ_1p20V_25C.csv --summary reports/receiver_plover_typ_1p20V_25C.md` at source fingerprint 873961856117d530. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
+Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/receiver_plover_typ_1p20V_25C.csv --summary reports/receiver_plover_typ_1p20V_25C.md` at source fingerprint e001eb26d11f834f. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
 
 | Cell | Pin | Table | Points | Worst error | At slew | Bound | Result |
 |---|---|---|---|---|---|---|---|
@@ -40,3 +40,27 @@ Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_d
 | sg13g2_dfrbpq_1 | RESET_B | receiver_capacitance1_rise | 26 | 0.0148 fF (0.34 %) | 0.7445 ns | 0.1305 fF | pass |
 | sg13g2_dfrbpq_1 | RESET_B | receiver_capacitance2_fall | 26 | 0.0451 fF (0.69 %) | 0.7445 ns | 0.1969 fF | pass |
 | sg13g2_dfrbpq_1 | RESET_B | receiver_capacitance2_rise | 26 | 0.0389 fF (0.89 %) | 0.0251 ns | 0.1315 fF | pass |
+| sg13g2_sdfbbp_1 | CLK | receiver_capacitance1_fall | 26 | 0.0080 fF (0.25 %) | 1.6778 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | CLK | receiver_capacitance1_rise | 26 | 0.0088 fF (0.32 %) | 0.0511 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | CLK | receiver_capacitance2_fall | 26 | 0.0319 fF (0.79 %) | 0.1224 ns | 0.1209 fF | pass |
+| sg13g2_sdfbbp_1 | CLK | receiver_capacitance2_rise | 26 | 0.0273 fF (0.65 %) | 0.1224 ns | 0.1263 fF | pass |
+| sg13g2_sdfbbp_1 | D | receiver_capacitance1_fall | 26 | 0.0056 fF (0.38 %) | 0.0316 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | D | receiver_capacitance1_rise | 26 | 0.0061 fF (0.41 %) | 0.0251 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | D | receiver_capacitance2_fall | 26 | 0.0357 fF (1.06 %) | 1.6778 ns | 0.1013 fF | pass |
+| sg13g2_sdfbbp_1 | D | receiver_capacitance2_rise | 26 | 0.0278 fF (0.87 %) | 0.3035 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | RESET_B | receiver_capacitance1_fall | 26 | 0.0039 fF (0.22 %) | 1.6778 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | RESET_B | receiver_capacitance1_rise | 26 | 0.0043 fF (0.24 %) | 1.6778 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | RESET_B | receiver_capacitance2_fall | 26 | 0.0320 fF (0.95 %) | 0.8482 ns | 0.1011 fF | pass |
+| sg13g2_sdfbbp_1 | RESET_B | receiver_capacitance2_rise | 26 | 0.0158 fF (0.70 %) | 0.1224 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | SCD | receiver_capacitance1_fall | 26 | 0.0094 fF (0.48 %) | 0.7445 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | SCD | receiver_capacitance1_rise | 26 | 0.0089 fF (0.45 %) | 0.7445 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | SCD | receiver_capacitance2_fall | 26 | 0.0233 fF (1.06 %) | 0.0706 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | SCD | receiver_capacitance2_rise | 26 | 0.0161 fF (0.78 %) | 0.0446 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | SCE | receiver_capacitance1_fall | 26 | 0.0126 fF (0.32 %) | 1.6778 ns | 0.1190 fF | pass |
+| sg13g2_sdfbbp_1 | SCE | receiver_capacitance1_rise | 26 | 0.0086 fF (0.28 %) | 0.0251 ns | 0.1000 fF | pass |
+| sg13g2_sdfbbp_1 | SCE | receiver_capacitance2_fall | 26 | 0.0372 fF (0.83 %) | 0.0706 ns | 0.1349 fF | pass |
+| sg13g2_sdfbbp_1 | SCE | receiver_capacitance2_rise | 26 | 0.0534 fF (1.09 %) | 0.1482 ns | 0.1469 fF | pass |
+| sg13g2_sdfbbp_1 | SET_B | receiver_capacitance1_fall | 26 | 0.0114 fF (0.22 %) | 1.6778 ns | 0.1555 fF | pass |
+| sg13g2_sdfbbp_1 | SET_B | receiver_capacitance1_rise | 26 | 0.0275 fF (0.48 %) | 0.7445 ns | 0.1709 fF | pass |
+| sg13g2_sdfbbp_1 | SET_B | receiver_capacitance2_fall | 26 | 0.0367 fF (0.42 %) | 0.8482 ns | 0.2634 fF | pass |
+| sg13g2_sdfbbp_1 | SET_B | receiver_capacitance2_rise | 26 | 0.0637 fF (0.99 %) | 0.0706 ns | 0.1927 fF | pass |

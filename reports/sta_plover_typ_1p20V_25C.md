@@ -1,4 +1,4 @@
-Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 --report build/reports/sta_plover_typ_1p20V_25C.csv --summary reports/sta_plover_typ_1p20V_25C.md` at source fingerprint 873961856117d530, with the OpenSTA delay calculators ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
+Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/sta_plover_typ_1p20V_25C.csv --summary reports/sta_plover_typ_1p20V_25C.md` at source fingerprint e001eb26d11f834f, with the OpenSTA delay calculators ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
 
 # OpenSTA against ngspice on pi-model nets of plover_typ_1p20V_25C.lib
 
@@ -48,7 +48,19 @@ Each net is driven from Q of one flop clocked with a 96.6 ps transition. Delays 
 | sg13g2_dfrbpq_1 | heavy | fall | ccs_ceff | 429.4 / 434.5 | -1.17 % | 491.6 / 547.2 | -10.16 % | 589.9 / 591.9 | -0.34 % | 616.8 / 594.4 | +3.77 % | pass |
 | sg13g2_dfrbpq_1 | heavy | rise | prima | 492.3 / 539.3 | -8.73 % | 771.8 / 767.3 | +0.59 % | 650.3 / 698.1 | -6.84 % | 790.1 / 792.7 | -0.34 % | pass |
 | sg13g2_dfrbpq_1 | heavy | fall | prima | 391.5 / 434.5 | -9.89 % | 542.3 / 547.2 | -0.89 % | 548.3 / 591.9 | -7.36 % | 588.4 / 594.4 | -1.01 % | pass |
+| sg13g2_sdfbbp_1 | short | rise | ccs_ceff | 368.1 / 380.3 | -3.20 % | 110.9 / 114.2 | -2.91 % | 379.5 / 390.5 | -2.81 % | 117.9 / 114.8 | +2.73 % | pass |
+| sg13g2_sdfbbp_1 | short | fall | ccs_ceff | 313.9 / 321.1 | -2.26 % | 80.8 / 86.7 | -6.76 % | 324.6 / 331.3 | -2.01 % | 89.1 / 87.6 | +1.70 % | pass |
+| sg13g2_sdfbbp_1 | short | rise | prima | 295.5 / 380.3 | -22.29 % | 113.8 / 114.2 | -0.35 % | 305.7 / 390.5 | -21.72 % | 114.3 / 114.8 | -0.46 % | over, not gated |
+| sg13g2_sdfbbp_1 | short | fall | prima | 254.6 / 321.1 | -20.71 % | 85.1 / 86.7 | -1.82 % | 264.7 / 331.3 | -20.09 % | 86.0 / 87.6 | -1.82 % | over, not gated |
+| sg13g2_sdfbbp_1 | long | rise | ccs_ceff | 393.8 / 392.7 | +0.28 % | 214.0 / 246.3 | -13.12 % | 492.9 / 505.2 | -2.44 % | 332.9 / 309.6 | +7.52 % | pass |
+| sg13g2_sdfbbp_1 | long | fall | ccs_ceff | 331.6 / 316.2 | +4.86 % | 127.7 / 161.9 | -21.13 % | 413.3 / 424.3 | -2.58 % | 264.7 / 241.7 | +9.53 % | pass |
+| sg13g2_sdfbbp_1 | long | rise | prima | 309.9 / 392.7 | -21.10 % | 249.0 / 246.3 | +1.11 % | 421.7 / 505.2 | -16.54 % | 308.7 / 309.6 | -0.30 % | over, not gated |
+| sg13g2_sdfbbp_1 | long | fall | prima | 250.2 / 316.2 | -20.86 % | 159.4 / 161.9 | -1.55 % | 358.3 / 424.3 | -15.55 % | 240.1 / 241.7 | -0.65 % | over, not gated |
+| sg13g2_sdfbbp_1 | heavy | rise | ccs_ceff | 666.7 / 676.5 | -1.45 % | 735.0 / 767.8 | -4.27 % | 840.9 / 835.3 | +0.68 % | 819.7 / 793.2 | +3.35 % | pass |
+| sg13g2_sdfbbp_1 | heavy | fall | ccs_ceff | 517.7 / 528.9 | -2.12 % | 490.1 / 547.7 | -10.53 % | 677.7 / 686.3 | -1.25 % | 618.2 / 595.1 | +3.88 % | pass |
+| sg13g2_sdfbbp_1 | heavy | rise | prima | 601.4 / 676.5 | -11.11 % | 771.6 / 767.8 | +0.50 % | 759.4 / 835.3 | -9.08 % | 790.2 / 793.2 | -0.37 % | pass |
+| sg13g2_sdfbbp_1 | heavy | fall | prima | 468.3 / 528.9 | -11.45 % | 542.6 / 547.7 | -0.93 % | 625.1 / 686.3 | -8.91 % | 588.9 / 595.1 | -1.04 % | pass |
 
-0 of 36 rows give exactly the figures of OpenSTA's dmp_ceff_elmore calculator (NLDM with effective capacitance), run on the same files.
+0 of 48 rows give exactly the figures of OpenSTA's dmp_ceff_elmore calculator (NLDM with effective capacitance), run on the same files.
 
 Worst far-node delay error: -36.99 % (sg13g2_dfrbp_2, short, rise, prima).

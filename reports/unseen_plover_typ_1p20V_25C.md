@@ -1,6 +1,6 @@
 # Unseen points of plover_typ_1p20V_25C.lib
 
-Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at source fingerprint 873961856117d530. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
+Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at source fingerprint e001eb26d11f834f. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
 
 | Cell | Arc | Table | Points | Simulated before | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -12,10 +12,14 @@ Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfr
 | sg13g2_dfrbp_1 | CLK-Q_N | cell_rise | 108 | 0 | 5.07 ps (1.31 %) | 1.6778 ns, 0.0028667 pF | 19.41 ps | pass |
 | sg13g2_dfrbp_1 | CLK-Q_N | fall_transition | 108 | 0 | 0.38 ps (1.02 %) | 0.537 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_dfrbp_1 | CLK-Q_N | rise_transition | 108 | 0 | 0.33 ps (1.13 %) | 0.0706 ns, 0.0019333 pF | 2.00 ps | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q | cell_fall | 108 | 0 | 8.18 ps (1.27 %) | 1.6778 ns, 0.0028667 pF | 32.09 ps | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q | fall_transition | 108 | 0 | 0.27 ps (0.63 %) | 0.4332 ns, 0.0103333 pF | 2.10 ps | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q_N | cell_rise | 108 | 0 | 8.57 ps (1.40 %) | 1.6778 ns, 0.0028667 pF | 30.54 ps | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q_N | rise_transition | 108 | 0 | 0.50 ps (1.21 %) | 0.2776 ns, 0.0019333 pF | 2.07 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q@!CLK | cell_fall | 108 | 0 | 4.81 ps (0.90 %) | 1.6778 ns, 0.0028667 pF | 26.70 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q@!CLK | fall_transition | 108 | 0 | 0.27 ps (0.63 %) | 0.4332 ns, 0.0103333 pF | 2.10 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q@CLK | cell_fall | 108 | 0 | 8.18 ps (1.27 %) | 1.6778 ns, 0.0028667 pF | 32.09 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q@CLK | fall_transition | 108 | 0 | 0.33 ps (0.95 %) | 0.537 ns, 0.0084667 pF | 2.00 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N@!CLK | cell_rise | 108 | 0 | 5.60 ps (1.12 %) | 1.6778 ns, 0.0028667 pF | 24.96 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N@!CLK | rise_transition | 108 | 0 | 0.50 ps (1.21 %) | 0.2776 ns, 0.0019333 pF | 2.07 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N@CLK | cell_rise | 108 | 0 | 8.57 ps (1.40 %) | 1.6778 ns, 0.0028667 pF | 30.54 ps | pass |
+| sg13g2_dfrbp_1 | RESET_B-Q_N@CLK | rise_transition | 108 | 0 | 0.30 ps (0.83 %) | 1.6778 ns, 0.0028667 pF | 2.00 ps | pass |
 | sg13g2_dfrbp_2 | CLK-Q | cell_fall | 108 | 0 | 4.78 ps (1.07 %) | 1.6778 ns, 0.0028667 pF | 22.32 ps | pass |
 | sg13g2_dfrbp_2 | CLK-Q | cell_rise | 108 | 0 | 5.00 ps (0.99 %) | 1.6778 ns, 0.0028667 pF | 25.14 ps | pass |
 | sg13g2_dfrbp_2 | CLK-Q | fall_transition | 108 | 0 | 0.36 ps (0.57 %) | 0.4332 ns, 0.0338 pF | 3.10 ps | pass |
@@ -24,13 +28,57 @@ Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfr
 | sg13g2_dfrbp_2 | CLK-Q_N | cell_rise | 108 | 0 | 4.89 ps (1.26 %) | 1.6778 ns, 0.0028667 pF | 19.36 ps | pass |
 | sg13g2_dfrbp_2 | CLK-Q_N | fall_transition | 108 | 0 | 0.31 ps (0.90 %) | 0.537 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_dfrbp_2 | CLK-Q_N | rise_transition | 108 | 0 | 0.28 ps (1.06 %) | 0.2776 ns, 0.0019333 pF | 2.00 ps | pass |
-| sg13g2_dfrbp_2 | RESET_B-Q | cell_fall | 108 | 0 | 8.22 ps (1.23 %) | 1.6778 ns, 0.0028667 pF | 33.52 ps | pass |
-| sg13g2_dfrbp_2 | RESET_B-Q | fall_transition | 108 | 0 | 0.40 ps (0.98 %) | 0.537 ns, 0.0159333 pF | 2.04 ps | pass |
-| sg13g2_dfrbp_2 | RESET_B-Q_N | cell_rise | 108 | 0 | 8.30 ps (1.36 %) | 1.6778 ns, 0.0028667 pF | 30.55 ps | pass |
-| sg13g2_dfrbp_2 | RESET_B-Q_N | rise_transition | 108 | 0 | 0.34 ps (0.88 %) | 0.0706 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q@!CLK | cell_fall | 108 | 0 | 5.07 ps (0.87 %) | 1.6778 ns, 0.0028667 pF | 28.98 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q@!CLK | fall_transition | 108 | 0 | 0.40 ps (0.98 %) | 0.537 ns, 0.0159333 pF | 2.04 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q@CLK | cell_fall | 108 | 0 | 8.22 ps (1.23 %) | 1.6778 ns, 0.0028667 pF | 33.52 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q@CLK | fall_transition | 108 | 0 | 0.19 ps (0.81 %) | 0.2776 ns, 0.0047333 pF | 2.00 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q_N@!CLK | cell_rise | 108 | 0 | 5.27 ps (1.04 %) | 1.6778 ns, 0.0028667 pF | 25.22 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q_N@!CLK | rise_transition | 108 | 0 | 0.34 ps (0.88 %) | 0.0706 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q_N@CLK | cell_rise | 108 | 0 | 8.30 ps (1.36 %) | 1.6778 ns, 0.0028667 pF | 30.55 ps | pass |
+| sg13g2_dfrbp_2 | RESET_B-Q_N@CLK | rise_transition | 108 | 0 | 0.33 ps (0.59 %) | 2.0926 ns, 0.0159333 pF | 2.84 ps | pass |
 | sg13g2_dfrbpq_1 | CLK-Q | cell_fall | 96 | 0 | 5.07 ps (1.25 %) | 1.6778 ns, 0.0047333 pF | 20.30 ps | pass |
 | sg13g2_dfrbpq_1 | CLK-Q | cell_rise | 96 | 0 | 5.59 ps (1.29 %) | 1.6778 ns, 0.0047333 pF | 21.74 ps | pass |
 | sg13g2_dfrbpq_1 | CLK-Q | fall_transition | 96 | 0 | 0.17 ps (0.41 %) | 0.4332 ns, 0.0103333 pF | 2.01 ps | pass |
 | sg13g2_dfrbpq_1 | CLK-Q | rise_transition | 96 | 0 | 0.44 ps (1.87 %) | 1.0556 ns, 0.0028667 pF | 2.00 ps | pass |
 | sg13g2_dfrbpq_1 | RESET_B-Q | cell_fall | 96 | 0 | 8.58 ps (1.37 %) | 1.6778 ns, 0.0047333 pF | 31.31 ps | pass |
 | sg13g2_dfrbpq_1 | RESET_B-Q | fall_transition | 96 | 0 | 0.23 ps (0.57 %) | 0.4332 ns, 0.0103333 pF | 2.05 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&!SCE | cell_fall | 108 | 0 | 4.97 ps (0.98 %) | 1.6778 ns, 0.0028667 pF | 25.44 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&!SCE | cell_rise | 108 | 0 | 4.47 ps (0.84 %) | 1.6778 ns, 0.0028667 pF | 26.74 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&!SCE | fall_transition | 108 | 0 | 0.38 ps (0.91 %) | 0.0446 ns, 0.0103333 pF | 2.08 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&!SCE | rise_transition | 108 | 0 | 0.39 ps (0.86 %) | 2.0926 ns, 0.0084667 pF | 2.26 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&SCE | cell_fall | 108 | 0 | 4.91 ps (0.97 %) | 1.6778 ns, 0.0028667 pF | 25.44 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&SCE | cell_rise | 108 | 0 | 4.47 ps (0.84 %) | 1.6778 ns, 0.0028667 pF | 26.74 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&SCE | fall_transition | 108 | 0 | 0.18 ps (0.61 %) | 0.4332 ns, 0.0056667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&SCE | rise_transition | 108 | 0 | 0.32 ps (0.71 %) | 2.0926 ns, 0.0084667 pF | 2.26 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&!SCE | cell_fall | 108 | 0 | 5.14 ps (1.04 %) | 1.6778 ns, 0.0028667 pF | 24.65 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&!SCE | cell_rise | 108 | 0 | 5.39 ps (1.14 %) | 1.6778 ns, 0.0028667 pF | 23.58 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&!SCE | fall_transition | 108 | 0 | 0.41 ps (1.19 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&!SCE | rise_transition | 108 | 0 | 0.26 ps (0.87 %) | 0.1482 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&SCE | cell_fall | 108 | 0 | 5.14 ps (1.04 %) | 1.6778 ns, 0.0028667 pF | 24.65 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&SCE | cell_rise | 108 | 0 | 5.34 ps (1.13 %) | 1.6778 ns, 0.0028667 pF | 23.58 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&SCE | fall_transition | 108 | 0 | 0.37 ps (1.07 %) | 1.0556 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&SCE | rise_transition | 108 | 0 | 0.22 ps (0.76 %) | 0.2776 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&!CLK | cell_fall | 108 | 0 | 5.94 ps (1.21 %) | 1.6778 ns, 0.0028667 pF | 24.61 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&!CLK | fall_transition | 108 | 0 | 0.40 ps (0.95 %) | 0.4332 ns, 0.0103333 pF | 2.09 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&CLK | cell_fall | 108 | 0 | 5.88 ps (1.19 %) | 1.6778 ns, 0.0028667 pF | 24.64 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&CLK | fall_transition | 108 | 0 | 0.27 ps (0.63 %) | 0.4332 ns, 0.0103333 pF | 2.10 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&!CLK | cell_rise | 108 | 0 | 6.50 ps (1.44 %) | 1.6778 ns, 0.0028667 pF | 22.60 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&!CLK | rise_transition | 108 | 0 | 0.28 ps (0.91 %) | 0.2776 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | cell_rise | 108 | 0 | 6.61 ps (1.46 %) | 1.6778 ns, 0.0028667 pF | 22.62 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | rise_transition | 108 | 0 | 0.32 ps (1.06 %) | 0.0706 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | cell_rise | 108 | 0 | 6.37 ps (1.40 %) | 1.6778 ns, 0.0028667 pF | 22.75 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise_transition | 108 | 0 | 0.94 ps (2.66 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | cell_rise | 108 | 0 | 6.61 ps (1.40 %) | 1.6778 ns, 0.0028667 pF | 23.55 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | rise_transition | 108 | 0 | 0.86 ps (2.37 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | cell_rise | 108 | 0 | 6.31 ps (1.42 %) | 1.6778 ns, 0.0028667 pF | 22.22 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | rise_transition | 108 | 0 | 1.00 ps (2.89 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | cell_rise | 108 | 0 | 7.12 ps (1.61 %) | 1.6778 ns, 0.0028667 pF | 22.07 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | rise_transition | 108 | 0 | 0.40 ps (1.64 %) | 1.0556 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | cell_fall | 108 | 0 | 5.42 ps (1.79 %) | 0.8482 ns, 0.0028667 pF | 15.12 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall_transition | 108 | 0 | 1.41 ps (1.92 %) | 1.6778 ns, 0.0028667 pF | 3.66 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | cell_fall | 108 | 0 | 9.20 ps (1.83 %) | 1.6778 ns, 0.0196667 pF | 25.18 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall_transition | 108 | 0 | 1.88 ps (2.29 %) | 1.6778 ns, 0.0028667 pF | 4.10 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | cell_fall | 108 | 0 | 9.29 ps (1.96 %) | 1.6778 ns, 0.0196667 pF | 23.73 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | fall_transition | 108 | 0 | 2.60 ps (2.62 %) | 1.6778 ns, 0.0103333 pF | 4.96 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&CLK | cell_fall | 108 | 0 | 8.18 ps (2.08 %) | 1.6778 ns, 0.0028667 pF | 19.61 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&CLK | fall_transition | 108 | 0 | 2.52 ps (3.68 %) | 1.6778 ns, 0.0028667 pF | 3.43 ps | pass |
