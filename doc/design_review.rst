@@ -16,7 +16,7 @@ were repaired in the measurement and job code. Rows C1 to C3 were found
 while the constraint tables were built, rows K1 to K4 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 and N2 with the receiver
-model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A6, C4 and D4 while
+model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A7, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
@@ -606,6 +606,24 @@ belongs to a later step and the row is still open.
      - ``signoff run signoff/nominal.toml`` (arcs check); ``plover
        unseen`` for the groups with RESET_B held low;
        tests/test_scan_card.py
+   * - A7
+     - medium
+     - With RESET_B held low, the Q_N fall transition of the preset of
+       sg13g2_sdfbbp_1 depends on how the flop came to be cleared. In a
+       deck written apart from the templates (tests/cases/sdfbbp_1_preset.sp,
+       CLK high, 0.174 ns, 39 fF), an instance whose RESET_B is low from
+       the start gives 137.6 ps, while the library, whose case releases
+       RESET_B and asserts it again one step before SET_B falls, holds
+       134.1 ps (2.6 % faster). A copy of that deck that releases RESET_B
+       and asserts it again, with CLK rising, 1 ns before SET_B falls gave
+       134.0 ps (run on 2026-12-20, the copy is not kept). The other seven
+       figures of both preset groups agree within 1 %.
+     - None yet. The written table is not the slowest history that its
+       ``when`` allows; the miss is inside the 5 % accuracy bound and
+       stands in ``signoff/pending``. A case that holds RESET_B low from
+       the start would fix it.
+     - tests/test_second_simulation.py (strict xfail for that figure;
+       the other seven figures pass at 2 %)
    * - D4
      - low
      - A library reader names a timing group ``RELATED-PIN@WHEN`` only

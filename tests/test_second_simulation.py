@@ -46,3 +46,48 @@ def test_capacitance_against_a_separate_full_window_deck(pin_charge, pin, source
         expected = max(direct[f"{source}_{edge}"] for source in sources) * 1e12
         written = pin_attribute("sg13g2_dfrbp_1", pin, f"{edge}_capacitance")
         assert written == pytest.approx(expected, rel=0.03), edge
+
+
+# PRESET OF sg13g2_sdfbbp_1 WITH CLK HIGH
+# signoff does not simulate the groups with RESET_B held low, so a deck written apart from the
+# templates times both groups at one grid point. Instance XH keeps RESET_B low from the start;
+# XR releases it before SET_B falls.
+PRESET_POINT = (0.174, 0.039)
+
+
+@pytest.fixture(scope="module")
+def preset(tmp_path_factory):
+    return run_case("sdfbbp_1_preset.sp", tmp_path_factory.mktemp("preset"))
+
+
+def preset_table(arc, kind):
+    return library_tables(NOMINAL_LIBRARY)["sg13g2_sdfbbp_1"][(arc, kind)].lookup(*PRESET_POINT)
+
+
+@pytest.mark.parametrize("arc, kind, figure", [
+    ("SET_B-Q@RESET_B&CLK", "cell_rise", "released_q_delay"),
+    ("SET_B-Q@RESET_B&CLK", "rise_transition", "released_q_slew"),
+    ("SET_B-Q_N@RESET_B&CLK", "cell_fall", "released_qn_delay"),
+    ("SET_B-Q_N@RESET_B&CLK", "fall_transition", "released_qn_slew"),
+    ("SET_B-Q@!RESET_B&CLK", "cell_rise", "held_q_delay"),
+    ("SET_B-Q@!RESET_B&CLK", "rise_transition", "held_q_slew"),
+    ("SET_B-Q_N@!RESET_B&CLK", "cell_fall", "held_qn_delay"),
+])
+def test_preset_against_a_separate_deck(preset, arc, kind, figure):
+    assert preset_table(arc, kind) == pytest.approx(preset[figure] * 1e9, rel=0.02, abs=0.002)
+
+
+# The Q_N figures of the two groups differ by more than twice the tolerance, so a group written
+# from the other's runs fails above.
+def test_preset_groups_differ_by_more_than_the_tolerance(preset):
+    for figure in ("qn_delay", "qn_slew"):
+        held, released = preset[f"held_{figure}"], preset[f"released_{figure}"]
+        assert held - released > 2 * 0.02 * released, figure
+
+
+@pytest.mark.xfail(strict=True, reason="the Q_N fall transition with RESET_B held low depends "
+                   "on how the flop came to be cleared; with RESET_B low from the start it is "
+                   "about 2.6 % slower than the card's sequence gives (Design review, row A7)")
+def test_held_preset_qn_slew_against_a_separate_deck(preset):
+    assert preset_table("SET_B-Q_N@!RESET_B&CLK", "fall_transition") == pytest.approx(
+        preset["held_qn_slew"] * 1e9, rel=0.02, abs=0.002)
