@@ -20,7 +20,8 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # NOMINAL LIBRARY
-nominal: $(VENV)/installed
+# The planted faults of signoff/nominal.toml rebuild and check the CI sample, so it comes first.
+nominal: $(VENV)/installed ci-sample
 	$(PY) -m plover characterise --cells $(CELLS) --library $(LIBRARY) \
 		--out lib/$(LIBRARY).lib --jobs $(JOBS)
 	$(PY) -m plover unseen --library lib/$(LIBRARY).lib --cells $(CELLS) \
@@ -32,7 +33,7 @@ nominal: $(VENV)/installed
 	$(PY) -m plover ccs --library lib/$(LIBRARY).lib --cells $(CELLS) --check playback \
 		--report build/reports/ccs_playback_$(LIBRARY).csv \
 		--summary reports/ccs_playback_$(LIBRARY).md --jobs $(JOBS)
-	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points diagonal \
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points sample \
 		--report build/reports/constraints_$(LIBRARY).csv \
 		--summary reports/constraints_$(LIBRARY).md --jobs $(JOBS)
 	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points corners \

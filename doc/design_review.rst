@@ -12,8 +12,10 @@ second review that read the plan and the specification without simulation.
 Rows P1 to P4 were found while the nominal library was built, by the runs
 named in each row. Rows M1 to M8 came from runs made when the nominal
 library was looked at again and from a clean-clone run with bad inputs, and
-were repaired in the measurement and job code. Rows C1 to C3 were found
-while the constraint tables were built, rows K1 to K4 while the CCS
+were repaired in the measurement and job code, row M9 from a constraint
+probe run with a finer time step, and row M10 from ``make`` on a new machine. Rows C1 to C3 were found
+while the constraint tables were built, C5 and C6 when the constraint gate was
+checked against a bisection written apart from the templates, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 and N2 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A7, C4 and D4 while
@@ -70,7 +72,7 @@ belongs to a later step and the row is still open.
      - Constraint grids gain points until every midpoint is within 1.5 ps
        (about 6 by 6). The check runs at midpoints in both axes and in the
        last interval.
-     - constraint gate in CI (``plover constraints --points diagonal``)
+     - constraint gate in CI (``plover constraints --points sample``)
        and reports/constraints_plover_typ_1p20V_25C.md; row C2
    * - R4
      - high
@@ -326,6 +328,27 @@ belongs to a later step and the row is still open.
      - One progress line per deck on standard error, package data declared,
        and reports named by their command and the source fingerprint.
      - tests/test_runner.py, tests/test_packaging.py, tests/test_reports.py
+   * - M9
+     - high
+     - A constraint probe of sg13g2_dfrbp_1 run with a 1 ps maximum step
+       stopped with "Timestep too small" and "tran simulation(s) aborted"
+       at 3.62 ns. Neither line holds the word "error", so the runner took
+       the values that the loop printed from the cut waveform, and the
+       search judged the reference probe as one that does not switch. None
+       of the 1531 cached runs of the production decks holds such a line.
+     - A line that reports an aborted transient fails the whole deck,
+       because standard error does not keep its place among the printed
+       points.
+     - tests/test_runner.py (both lines, before and after the points)
+   * - M10
+     - medium
+     - ``make`` on a machine whose build folder held no CI sample reached
+       ``signoff run signoff/nominal.toml`` and failed every planted fault
+       with "the command fails without the fault": the faults check
+       build/lib/ci/plover_ci_typ_1p20V_25C.lib, which only ``.ci/run``
+       had built before.
+     - ``make`` builds the CI sample first.
+     - ``make`` from a build folder without the CI sample, 2026-12-21
    * - C1
      - high
      - ngspice's ``compose`` reads ``values -5e-10 -5e-10`` as one
@@ -347,8 +370,9 @@ belongs to a later step and the row is still open.
      - Each constraint table has its own grid. Refinement probes interval
        midpoints on the first, middle and last line of the other axis, and
        the remaining lines stand as a row in ``signoff/pending``. The gate
-       runs at one third and two thirds of the diagonal cells, points that
-       no refinement or characterisation run simulates. The CI sample keeps
+       runs at one third and two thirds of the diagonal cells (and, since
+       row C5, of the four corner cells), points that no refinement or
+       characterisation run simulates. The CI sample keeps
        every arc of sg13g2_dfrbp_1 but only one constraint table, setup of
        a rising D. Both setup tables took 4763 transients, about 1 CPU-s
        each with ``JOBS=2``, so about 40 minutes of CI on their own.
@@ -378,6 +402,40 @@ belongs to a later step and the row is still open.
        tables for it, that fails. A cell with any constraint kept and no
        table still fails, and a run that compares no point fails.
      - tests/test_cli.py (the three cases)
+   * - C5
+     - medium
+     - The constraint gate ran in the cells of the diagonal and the last
+       cell only. A bisection written apart from the templates found hold
+       of a rising D 2.50 ps (sg13g2_dfrbp_1) and 2.75 ps (sg13g2_dfrbp_2)
+       above its limit with D's slew in its last interval and CLK's in its
+       first, a cell the gate never looked at, against a 3 ps bound.
+     - The gate (``--points sample``) runs in the diagonal cells and in the
+       four corner cells of every table, in ``make`` and in CI.
+     - tests/test_constraint_check.py (the off-diagonal corner cells are in
+       the sample); ``plover constraints --points sample``
+   * - C6
+     - low
+     - The same bisection found setup of a rising D 1.25 to 1.5 ps below
+       its limit at slow data slews, the library holding less setup than a
+       direct run. The reference probe is not the cause: moving the data
+       edge two and four windows further from the clock changes its delay
+       by at most 0.1 ps. Setup and recovery are concave in the constrained
+       slew at every grid point of those tables of sg13g2_dfrbp_1 and
+       sg13g2_dfrbp_2 (hold and removal convex), so linear interpolation
+       between grid points lies on one side of the limit, by up to the
+       1.5 ps that refinement allows at a midpoint. A 1 ps maximum step
+       moved six setup limits by at most 0.48 ps against the 10 ps step,
+       but one hold limit (rising D at 2.5074 ns data and 0.5164 ns clock
+       slew) by 2.06 ps, -312.83 ps against -310.77 ps (runs of
+       2026-12-21, scripts not kept).
+     - None; both are inside the 3 ps bound, and the gate's sample now
+       holds the cells where the bias is largest. In ``make`` at source
+       fingerprint 3bc6068ca904fcc1 the gate found setup of a rising D in
+       the corner cell of slow data and fast clock slew 1.00 ps below its
+       direct sweep on all three sg13g2_dfrbp cells. The hold limit's step
+       dependence adds to row C3.
+     - tests/test_constraint_decks.py (reference delay against a farther
+       data edge); constraint gate
    * - K1
      - medium
      - A netlist that leaves Q_N of sg13g2_dfrbp_1 unconnected makes Q
@@ -453,19 +511,52 @@ belongs to a later step and the row is still open.
        split the vectors were left out and listed in ``signoff/pending``.
      - ``plover ccs --check playback`` in CI and in ``make``
    * - K4
-     - medium
-     - With CCS vectors in the library, OpenSTA's ``prima`` calculator times
-       the pi-model nets 6.8 % to 27.5 % early in far-node delay (worst
-       sg13g2_dfrbp_1, 5 fF, 500 ohm, 20 fF, rise: 209.3 ps against 288.6 ps
-       in ngspice), while its slews agree within 1.3 % and ``ccs_ceff`` on
-       the same vectors stays within 3.5 %. On sg13g2_dfrbp_2, prima is
-       16.8 % to 37.0 % early and ``ccs_ceff`` within 6.8 %. Moving every ``reference_time``
-       by 100 ps moves both calculators' delays by exactly 100 ps, so both
-       read the time reference alike.
-     - ``plover sta`` gates the far-node delay of ``ccs_ceff``, which the
-       issue names first, and reports ``prima`` without a bound. The miss
-       stands in ``signoff/pending`` until its cause is found.
-     - tests/test_sta.py (only ``ccs_ceff`` gated); reports/sta_*.md
+     - high
+     - With CCS vectors in the library, OpenSTA's ``prima`` calculator timed
+       the pi-model nets 6.8 % to 37.0 % early in far-node delay (worst
+       sg13g2_dfrbp_2, 5 fF, 500 ohm, 20 fF, rise: 189.4 ps against
+       300.5 ps in ngspice), while its slews agreed within a few per cent
+       and ``ccs_ceff`` on the same vectors stayed within 6.8 %. 2669 of the
+       2709 vectors began with a feed-through dip, a current against their
+       edge. prima looks the current up by output voltage and integrates
+       each vector from 0 V at its first point, so with a dip that voltage
+       axis ran negative and back, and the edge started at full current at
+       the start of the dip, early by the dip's length.
+     - Each vector now starts where the output has left its rail by 0.5 %
+       of the swing after any dip, and a vector with any current against
+       its edge is a failed point. ``plover sta`` gates the far-node delay
+       of both ``ccs_ceff`` and ``prima`` at 10 %, and reports
+       ``dmp_ceff_elmore`` on the same nets, which reads only the NLDM
+       tables, beside them.
+       In ``make`` at source fingerprint 3bc6068ca904fcc1 prima's far-node
+       delay came within -4.70 % to -0.13 % and ccs_ceff's within -5.85 %
+       to +1.19 % on all 24 nets and edges. The cut moved the worst playback
+       slew from 2.93 ps (4.28 %) to 3.36 ps (4.90 %, 0.98 of its bound) on
+       SET_B to Q_N fall of sg13g2_sdfbbp_1 with CLK high, at 1.6778 ns and
+       2.87 fF, and the worst playback delay to 7.49 ps (1.91 %) on the same
+       arc; the charge check's worst is 1.34 %.
+     - tests/test_ccs.py (a waveform with a dip gives a vector whose
+       integrated voltage moves one way); tests/test_sta.py (the prima gate
+       fails on a copy of sg13g2_dfrbpq_1 as committed at 802dff1, both
+       calculators gated); ``plover sta`` in CI and in ``make``
+   * - K5
+     - low
+     - ``ccs_ceff`` gives driver slews up to 21.7 % short and far slews up
+       to 24.7 % long on the pi-model nets, while its far-node delay is
+       within 6 %. On the same nets and the same vectors ``prima`` gives
+       driver slews within -8.6 % to +1.9 % and far slews within -3.9 % to
+       +0.5 %, and ``dmp_ceff_elmore``, which reads only the NLDM tables,
+       gives -19.5 % to +1.7 % and -8.2 % to +6.4 %. On the long net's fall
+       (5 fF, 2000 ohm, 50 fF) of sg13g2_dfrbp_1 the driver slew is -18.1 %
+       in ccs_ceff, +1.4 % in dmp_ceff_elmore and -0.6 % in prima. The
+       slews therefore do not follow from our vectors, which prima plays
+       back closely, but from ccs_ceff's own reduction of them; only the
+       rise of sg13g2_dfrbp_2 on the long net (-21.7 % and -19.5 %) is
+       shared with the effective-capacitance reduction of the NLDM path.
+     - None; slews are reported by ``plover sta`` and not gated, and the
+       far-node delay of both calculators is.
+     - reports/sta_plover_typ_1p20V_25C.md (``make`` at source
+       fingerprint 3bc6068ca904fcc1)
    * - N1
      - medium
      - Receiver capacitance 2 missed linear interpolation between the

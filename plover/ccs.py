@@ -10,7 +10,6 @@ from plover.runner import Failure
 MOVE_SHARE = 0.005                 # the cut starts once the output has moved by this much
 COVERED_SHARE = 0.995              # and ends once it has covered this much of the swing
 START_SHARE = 0.05                 # an edge may start this far from its rail, not farther
-FEED_SHARE = 0.001                 # a dip beyond the starting rail smaller than this is noise
 MAX_POINTS = 30                    # time points per vector
 UNIT_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
@@ -94,10 +93,10 @@ def crossing(time, values, index, level):
 def cut(time, voltage, current, edge, vdd, after):
     """Times and currents of one output edge, from 0.5 % to 99.5 % of the swing.
 
-    The edge runs from the last instant before the 99.5 % crossing at which the output is
-    still within 0.5 % of its starting rail. A feed-through dip beyond that rail just before
-    it is kept whole: the cut then starts where the output left the rail, walking back from
-    the deepest point while the output is beyond the rail and the current opposes the edge.
+    The edge starts at the last instant before the 99.5 % crossing at which the output is
+    still within 0.5 % of its starting rail, so a feed-through dip beyond that rail is left
+    out. OpenSTA's prima integrates each vector from 0 V at its first point into a voltage
+    axis that must run one way, and a dip made that axis run backwards (Design review, row K4).
     """
     sense = 1.0 if edge == "rise" else -1.0
     time = np.asarray(time, dtype=float)
@@ -123,18 +122,6 @@ def cut(time, voltage, current, edge, vdd, after):
     start = crossing(time, progress, index, base + MOVE_SHARE)
     start_current = np.interp(start, time, current)
 
-    deepest = first - 1 + int(np.argmin(progress[first - 1:index]))
-    if progress[deepest] < -FEED_SHARE:
-        back = deepest
-        while back >= first and progress[back - 1] < 0 and sense * current[back - 1] < 0:
-            back -= 1
-        if progress[back - 1] >= 0:
-            start = crossing(time, progress, back, 0.0)
-            start_current = np.interp(start, time, current)
-        else:
-            start, start_current = time[back - 1], current[back - 1]
-        index = back
-
     end = crossing(time, progress, end_index, COVERED_SHARE)
     end_current = np.interp(end, time, current)
     inner = slice(index, end_index)
@@ -143,6 +130,13 @@ def cut(time, voltage, current, edge, vdd, after):
     if np.any(np.diff(times) <= 0):
         raise CcsError("cut waveform has repeated times")
     return times, currents
+
+
+def against_edge(times, currents, edge):
+    """Time of the first current that opposes the edge or is zero, or None."""
+    sense = 1.0 if edge == "rise" else -1.0
+    wrong = np.nonzero(sense * np.asarray(currents, dtype=float) <= 0)[0]
+    return None if not len(wrong) else float(np.asarray(times)[wrong[0]])
 
 
 # SIMPLIFICATION
@@ -203,6 +197,10 @@ def fit_vector(path, pin, edge, vdd, slew, load, tin, tedge, current_unit):
         raise CcsError(f"{path}: waveform has no {name}")
     times, currents = cut(wave["time"], wave[name], load_current(wave, pin), edge, vdd, tedge)
     times, currents = simplify(times, currents)
+    opposed = against_edge(times, currents, edge)
+    if opposed is not None:
+        raise CcsError(f"{path}: current at {opposed * 1e9:.4f} ns does not carry the {edge} "
+                       f"edge's sign")
     return Vector(slew, load, tin * 1e9, times * 1e9, currents / current_unit)
 
 

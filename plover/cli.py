@@ -193,7 +193,7 @@ def command_constraints(args):
         print(f"plover constraints: {error}", file=sys.stderr)
         return 1
     where = {"all": partial(check.unseen_points, every=True),
-             "diagonal": check.unseen_points, "corners": check.corner_points}[args.points]
+             "sample": check.unseen_points, "corners": check.corner_points}[args.points]
     rows = []
     problems = []
     left_out = []
@@ -560,7 +560,9 @@ def main(argv=None):
     limits = commands.add_parser("constraints", help="constraint tables against direct sweeps")
     limits.add_argument("--library", required=True)
     limits.add_argument("--cells", nargs="+", required=True)
-    limits.add_argument("--points", choices=("all", "diagonal", "corners"), required=True)
+    limits.add_argument("--points", choices=("all", "sample", "corners"), required=True,
+                        help="off the grid in every cell (all), in the diagonal and the four "
+                             "corner cells (sample), or at the four grid corners (corners)")
     limits.add_argument("--report", required=True)
     limits.add_argument("--summary", help="markdown table of the worst error per table")
     limits.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE[:EDGE]",

@@ -17,6 +17,10 @@ RETRIES = 1                        # reruns of a process that exits non-zero
 POINT_LINE = re.compile(r"^point = (\d+)\s*$")
 VALUE_LINE = re.compile(r"^(\w+)\[(\d+)\] = (.*)$")
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+# ngspice reports an aborted transient on standard error with no "error" in the line, and the
+# loop then prints values from the cut waveform. Standard error is not kept in order with the
+# printed points, so such a line fails the whole deck.
+ABORT_LINE = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 ENTRY_FILES = ("deck.sp", "output.txt")
 CHECKSUM_FILE = "sha256"
 
@@ -135,6 +139,9 @@ def parse_output(deck, output, key):
                 continue
             values[index][name] = value
             continue
+        if ABORT_LINE.search(line):
+            fail(None, line.strip())
+            continue
         if ERROR_LINE.search(line) and not any(pattern.search(line) for pattern in expected):
             fail(current, line.strip())
 
@@ -142,6 +149,8 @@ def parse_output(deck, output, key):
         missing = [name for name in deck.fields if name not in values[index]]
         if missing and index not in failed:
             fail(index, f"no value for {', '.join(missing)}")
+    if any(failure.point is None for failure in failures):
+        return [None] * count, failures
     return [None if index in failed else values[index] for index in range(count)], failures
 
 

@@ -3,7 +3,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from plover.ccs import (COVERED_SHARE, MAX_POINTS, MOVE_SHARE, CcsError, Vector, cut,
+from plover.ccs import (COVERED_SHARE, MAX_POINTS, MOVE_SHARE, CcsError, Vector, against_edge,
+                        cut,
                         slowest_state, simplify, unit_scale, vector_charge)
 from plover.checks.ccs import (LEVELS, ChargeRow, PlaybackRow, Units, charge_ratio,
                                crossing_times, interpolate_times, library_vectors,
@@ -81,18 +82,34 @@ def test_cut_start_away_from_the_rail():
             assert np.interp(times[0], time, voltage) == pytest.approx(VDD * (start + MOVE_SHARE))
 
 
-def test_cut_keeps_a_feed_through_dip():
-    # the output dips 2 % of the swing below its rail before it rises
-    shares = [0.0] * 5 + [-0.01, -0.02, -0.01, 0.0, 0.003, 0.2, 0.6, 1.0, 1.0]
+def test_cut_starts_after_a_feed_through_dip():
+    # the output dips 2 % of the swing below its rail before it rises, sampled every 1 ps
+    coarse = [0.0] * 5 + [-0.01, -0.02, -0.01, 0.0, 0.003, 0.2, 0.6, 1.0, 1.0]
+    shares = np.interp(np.arange(0, len(coarse) - 1 + 1e-9, 0.1), np.arange(len(coarse)), coarse)
     for edge in ("rise", "fall"):
         time, voltage, current = ramp(shares, edge)
         times, currents = cut(time, voltage, current, edge, VDD, 1e-9)
-        assert times[0] == pytest.approx(time[4])
         sense = 1 if edge == "rise" else -1
-        assert min(sense * currents) < 0
-        charge = np.trapezoid(currents, times)
+        assert times[0] > time[90]
+        assert sense * (np.interp(times[0], time, voltage) - voltage[0]) == \
+            pytest.approx(VDD * MOVE_SHARE)
+        assert sense * currents[0] > 0 and against_edge(times, currents, edge) is None
+
+        # the voltage that OpenSTA integrates from the first point runs one way only
+        rebuilt = np.concatenate(([0.0], np.cumsum(np.diff(times) * (currents[1:] + currents[:-1])
+                                                   / 2))) / 0.01e-12
+        assert np.all(sense * np.diff(rebuilt) > 0)
         change = np.interp(times[-1], time, voltage) - np.interp(times[0], time, voltage)
-        assert charge == pytest.approx(0.01e-12 * change, rel=0.05)
+        assert rebuilt[-1] == pytest.approx(change, rel=0.02)
+
+
+def test_current_against_the_edge_is_found():
+    times = np.array([1.0, 2.0, 3.0, 4.0])
+    assert against_edge(times, [1.0, 2.0, 1.0, 0.5], "rise") is None
+    assert against_edge(times, [-1.0, -2.0, -1.0, -0.5], "fall") is None
+    assert against_edge(times, [1.0, 2.0, -0.001, 0.5], "rise") == 3.0
+    assert against_edge(times, [-1.0, 0.0, -1.0, -0.5], "fall") == 2.0
+    assert against_edge(times, [1.0, 2.0, 1.0, 0.5], "fall") == 1.0
 
 
 def test_small_wobble_is_not_a_dip():

@@ -72,14 +72,14 @@ def test_bad_card_ends_in_one_line(capsys, monkeypatch, tmp_path, old, new, name
 
 
 # FAILING CELLS
-# Every point of every deck prints an error, as a deck that does not converge would.
+# Every point of every deck prints an error, as a deck whose output never crosses would.
 FAILING = """#!/bin/sh
 if [ "$1" = "--version" ]; then echo "** ngspice-45 : failing stand-in"; exit 0; fi
 count=$(sed -n 's/^while n < \\([0-9]*\\)$/\\1/p' deck.sp)
 n=0
 while [ "$n" -lt "$count" ]; do
   echo "point = $n"
-  echo "Error: timestep too small; trouble with node x1.net1"
+  echo "Error: measure  tmid_q  when(WHEN) : out of interval"
   n=$((n + 1))
 done
 """
@@ -113,7 +113,7 @@ def test_failing_cell_leaves_committed_files_alone(capsys, tmp_path, failing_ngs
     err = capsys.readouterr().err.splitlines()
     failures = [line for line in err if line.startswith("FAIL sg13g2_dfrbp_1 deck ")]
     card = cards.find_card("sg13g2_dfrbp_1")
-    assert "point 0 (slew 0.0186 ns, load 0.001 pF): Error: timestep too small" in failures[0]
+    assert "point 0 (slew 0.0186 ns, load 0.001 pF): Error: measure  tmid_q" in failures[0]
     # 70 grid points for capture_one, capture_zero and each of the four clear side states,
     # three capacitance states for each of the three inputs, and one search for every point of
     # every constraint table, and the recorded receiver slews of every receiver state

@@ -59,13 +59,20 @@ def test_gate_points_are_off_the_grid_and_off_the_refinement_probes():
 
     index = (0.0186, 0.51636, 1.263, 2.5074)
     wide = (0.0186, 0.1, 0.51636, 1.263, 2.5074)
-    diagonal = unseen_points(index, index)
-    assert len(diagonal) == 3 * 2
+    sample = unseen_points(index, index)
+    assert len(sample) == 5 * 2
     last = (round(1.263 + (2.5074 - 1.263) / 3, 6), round(1.263 + (2.5074 - 1.263) * 2 / 3, 7))
-    assert last in diagonal
+    assert last in sample
+    # the corner cells off the diagonal, constrained slew last and related slew first and the
+    # other way round
+    low_related = (round(1.263 + (2.5074 - 1.263) * 2 / 3, 6),
+                   round(0.0186 + (0.51636 - 0.0186) / 3, 7))
+    low_constrained = (round(0.0186 + (0.51636 - 0.0186) / 3, 6),
+                       round(1.263 + (2.5074 - 1.263) * 2 / 3, 7))
+    assert low_related in sample and low_constrained in sample
     assert len(unseen_points(index, index, every=True)) == 9 * 2
     # the last cell is added where the axes differ in length
-    assert len(unseen_points(wide, index)) == 4 * 2
+    assert len(unseen_points(wide, index)) == 6 * 2
     for grid in ((index, index), (wide, index)):
         assert not set(unseen_points(*grid, every=True)) & earlier_points(*grid)
     assert corner_points(index, index) == [(0.0186, 0.0186), (0.0186, 2.5074), (2.5074, 0.0186),

@@ -37,13 +37,38 @@ def test_expected_failing_probe_is_an_outcome(deck):
 
 
 def test_unexpected_error_still_fails_its_point(deck):
-    text = "\n".join(probe_lines(0, False) + ["Error: timestep too small"]
+    text = "\n".join(probe_lines(0, False) + ["Error: no such vector out_max"]
                      + probe_lines(1, True)) + "\n"
     values, failures = parse_output(deck, text, "key")
     assert values[0] is None and values[1] is not None
-    assert "timestep too small" in failures[0].message
+    assert "no such vector" in failures[0].message
 
 
 def test_each_probe_places_its_edges_after_the_init_steps(deck):
     assert "Vd d 0 PWL(0 0 {tc-off-0.5*sd/0.6} 0 {tc-off+0.5*sd/0.6} 1.2)" in deck.text
     assert "Vclk clk 0 PWL(0 0 {tc-0.5*sc/0.6} 0 {tc+0.5*sc/0.6} 1.2)" in deck.text
+
+
+# The reference probe must give the delay of an edge far from the clock. At the slowest data
+# slew and the fastest clock, moving the data edge two and four windows further away changes
+# the reference delay by at most 0.1 ps.
+def test_reference_delay_does_not_move_with_a_farther_data_edge(tmp_path):
+    from plover.constraints import far_offset, start_bracket
+    from plover.criteria import judge
+    from plover.deck import kit_levels
+    from plover.runner import Runner
+
+    kit = Kit()
+    card = find_card("sg13g2_dfrbp_1")
+    setup = [c for c in card.constraints if c.timing_type == "setup_rising"][0]
+    _, high = start_bracket(card, setup, "rise", kit)
+    base = far_offset(card, high, 2.5074, kit_levels(kit.header()).swing)
+    window = card.probing["window_ns"]
+    probes = [(2.5074, 0.0186, round(base + k * window, 6)) for k in (0, 2, 4)]
+    far = constraint_deck(card, setup, "rise", probes, kit)
+    (result,) = Runner(kit, tmp_path, jobs=1).run([far])
+    assert result.ok
+    delays = [judge("edge", values, card.probes["setup_one"], 1.2).delay
+              for values in result.values]
+    assert min(delays) > 150e-12
+    assert max(delays) - min(delays) <= 0.1e-12

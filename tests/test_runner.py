@@ -37,6 +37,23 @@ def test_error_line_fails_its_point_only():
     assert "out of interval" in failures[0].message
 
 
+# Recorded from a constraint probe of sg13g2_dfrbp_1 run with a 1 ps maximum step: the
+# transient stopped at 3.62 ns, and the loop still printed Q at 0 V.
+@pytest.mark.parametrize("message", [
+    "doAnalyses: TRAN:  Timestep too small; time = 3.6235e-09, timestep = 1.25e-24: trouble "
+    "with node \"vmq_n#branch\"",
+    "tran simulation(s) aborted",
+])
+def test_aborted_transient_fails_the_deck(message):
+    text = lines("point = 0", "delay[0] = 1e-10", "point = 1", "delay[1] = 5.4e-08", message)
+    values, failures = parse_output(deck(2), text, "k")
+    assert values == [None, None]
+    assert [f.point for f in failures] == [None] and message in failures[0].message
+    # where standard error comes first it still fails the deck
+    text = lines(message, "point = 0", "delay[0] = 1e-10", "point = 1", "delay[1] = 5.4e-08")
+    assert parse_output(deck(2), text, "k")[0] == [None, None]
+
+
 def test_expected_error_is_an_outcome():
     text = lines("point = 0", "Error: measure  probe  when(WHEN) : out of interval",
                  "delay[0] = 1e-10")
@@ -217,7 +234,7 @@ def test_entry_that_no_longer_parses_is_simulated_again(tmp_path, kit, monkeypat
 
 def test_failed_simulation_is_never_cached(tmp_path, kit, monkeypatch):
     monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
-        tmp_path, 'echo "point = 0"\necho "Error: timestep too small"\n'
+        tmp_path, 'echo "point = 0"\necho "Error: no such vector tout"\n'
                   'echo "point = 1"\necho "delay[1] = 2.5e-10"\n')))
     for count in (1, 2):
         (result,) = Runner(kit, tmp_path / "build", jobs=1).run([deck(2)])

@@ -121,13 +121,29 @@ def test_gate_just_past_ten_percent(share, passed):
     assert row(0.3 * (1 + share), 0.3).passed is passed
 
 
-@pytest.mark.parametrize("calculator, passed", [("ccs_ceff", False), ("prima", True)])
-def test_only_ccs_ceff_is_gated(calculator, passed):
+@pytest.mark.parametrize("calculator, verdict", [("ccs_ceff", "miss"), ("prima", "miss"),
+                                                 (sta.REFERENCE, "reported")])
+def test_both_ccs_calculators_are_gated(calculator, verdict):
     over = sta.Row("cell", "a", "rise", calculator, sta.StaFigures(0.0966, 0.2, 0.1, 0.25, 0.1),
                    sta.SpiceFigures(0.2, 0.1, 0.3, 0.1))
     assert not over.within
-    assert over.passed is passed
-    assert over.verdict == ("over, not gated" if passed else "miss")
+    assert over.passed is (verdict == "reported")
+    assert over.verdict == verdict
+
+
+# The vectors of this copy start at the feed-through dip, and prima read them as starting early
+# by the dip's length (Design review, row K4).
+def test_prima_gate_fails_on_vectors_that_keep_the_dip(tmp_path):
+    library = CASES / "dip_vectors_dfrbpq_1.lib"
+    card = find_card("sg13g2_dfrbpq_1")
+    runner = Runner(Kit(), tmp_path / "build", jobs=2)
+    rows, problems = sta.check_cell(card, library, Kit(), runner, tmp_path / "sta",
+                                    models=[sta.PI_MODELS[0]])
+    assert not problems
+    prima = [row for row in rows if row.calculator == "prima"]
+    assert len(prima) == 2 and not any(row.passed for row in prima)
+    assert all(row.far_error < -0.10 for row in prima)
+    assert all(row.passed for row in rows if row.calculator == "ccs_ceff")
 
 
 def test_worst_in_both_orders():

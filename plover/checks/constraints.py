@@ -66,12 +66,13 @@ def direct_limit(outcomes):
 
 def unseen_points(index_1, index_2, every=False):
     """One third and two thirds along the intervals of both axes, crossed within each grid
-    cell: in every cell, or in the cells of the diagonal and the last cell of both axes. None of
+    cell: in every cell, or in the cells of the diagonal and the four corner cells. None of
     these is a grid point or a refinement probe."""
     cells = list(itertools.product(range(len(index_1) - 1), range(len(index_2) - 1)))
     if not every:
-        cells = [(i, i) for i in range(min(len(index_1), len(index_2)) - 1)]
-        cells.append((len(index_1) - 2, len(index_2) - 2))
+        last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+        cells = [(i, i) for i in range(min(last_1, last_2) + 1)]
+        cells += [(0, last_2), (last_1, 0), (last_1, last_2)]
     points = set()
     for i, j in cells:
         box_1 = index_1[i:i + 2]

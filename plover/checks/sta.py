@@ -24,11 +24,11 @@ CLOCK = "CLK"
 CLOCK_SLEW_NS = 0.0966             # second slew index of the delay tables
 PERIOD_NS = 10.0
 CALCULATORS = ("ccs_ceff", "prima")
-# prima drives the net from a current that it looks up by output voltage, and on these flops it
-# comes out 14 to 28 % early on the lighter nets, so its figures are reported but not gated
-# (Design review, row K4).
-GATED = ("ccs_ceff",)
-REFERENCE = "dmp_ceff_elmore"      # NLDM with effective capacitance, what OpenSTA falls back to
+GATED = CALCULATORS
+# NLDM with effective capacitance, which is what OpenSTA falls back to on a library without
+# output_current vectors. Its rows are reported beside the CCS ones, so that an error shared by
+# every calculator can be told from one that the vectors cause.
+REFERENCE = "dmp_ceff_elmore"
 GATE_SHARE = 0.10                  # far-node delay against ngspice, a whole-path figure
 REPORT_DIGITS = 6
 
@@ -477,9 +477,9 @@ class Row:
 
     @property
     def verdict(self):
-        if self.within:
-            return "pass"
-        return "miss" if self.gated else "over, not gated"
+        if not self.gated:
+            return "reported"
+        return "pass" if self.within else "miss"
 
 
 def error_share(sta, spice):
@@ -539,7 +539,8 @@ def ccs_problems(rows, library):
     if not has_ccs(library):
         return []
     return [f"{row.cell} {row.model} {row.edge} {row.calculator}: the same figures as {REFERENCE}, "
-            f"so the output_current vectors were not used" for row in rows if row.as_nldm]
+            f"so the output_current vectors were not used" for row in rows
+            if row.as_nldm and row.calculator != REFERENCE]
 
 
 def summary(rows, library, run, models=PI_MODELS):
@@ -560,9 +561,10 @@ def summary(rows, library, run, models=PI_MODELS):
         f"Each net is driven from Q of one flop clocked with a {CLOCK_SLEW_NS * 1e3:g} ps "
         f"transition. Delays run from the 50 % crossing of CLK at the flop, slews are 20 % to "
         f"80 %, and errors are OpenSTA less ngspice over ngspice. The far-node delay of "
-        f"{', '.join(GATED)} is gated at {GATE_SHARE * 100:g} %, and the other calculators' "
-        f"figures are reported only. The cell's other outputs are left open in both the netlist and "
-        f"the deck. Figures are OpenSTA / ngspice.",
+        f"{', '.join(GATED)} is gated at {GATE_SHARE * 100:g} %. {REFERENCE} reads only the NLDM "
+        f"tables and is reported, not gated, to show which errors the vectors cause. The cell's "
+        f"other outputs are left open in both the netlist and the deck. Figures are "
+        f"OpenSTA / ngspice.",
         "",
         "| Pi model | C1 | R | C2 |",
         "|---|---|---|---|",
@@ -591,9 +593,9 @@ def summary(rows, library, run, models=PI_MODELS):
     lines += ["", f"{same} of {len(rows)} rows give exactly the figures of OpenSTA's "
                   f"{REFERENCE} calculator (NLDM with effective capacitance), run on the same "
                   f"files."]
-    found = worst(rows)
+    found = worst([row for row in rows if row.gated])
     if found is not None:
-        lines += ["", f"Worst far-node delay error: {found.far_error * 100:+.2f} % "
+        lines += ["", f"Worst gated far-node delay error: {found.far_error * 100:+.2f} % "
                       f"({found.cell}, {found.model}, {found.edge}, {found.calculator})."]
     return "\n".join(lines) + "\n"
 
@@ -621,7 +623,6 @@ def check_cell(card, library, kit, runner, folder, models=PI_MODELS, calculators
                 continue
             if calculator == REFERENCE:
                 reference = paths
-                continue
             for edge in ("rise", "fall"):
                 if (edge, model.name) in spice:
                     rows.append(Row(card.cell, model.name, edge, calculator, paths[edge],
@@ -652,7 +653,7 @@ def command(args, recorded):
         rows += found
         problems += failures
     problems += ccs_problems(rows, library)
-    expected = len(args.cells) * len(PI_MODELS) * len(CALCULATORS) * 2
+    expected = len(args.cells) * len(PI_MODELS) * (len(CALCULATORS) + 1) * 2
     if len(rows) != expected and not problems:
         problems.append(f"{len(rows)} comparisons made, {expected} expected")
 
@@ -663,13 +664,13 @@ def command(args, recorded):
     misses = [row for row in rows if not row.passed]
     print(f"OpenSTA against ngspice: {len(rows)} compared, {len(misses)} gated far-node delays "
           f"outside {GATE_SHARE * 100:g} %, {time.time() - started:.0f} s; report {args.report}")
-    found = worst(rows)
+    found = worst([row for row in rows if row.gated])
     if found is not None:
         print(f"  worst far-node delay error {found.far_error * 100:+.2f} % ({found.cell}, "
               f"{found.model}, {found.edge}, {found.calculator})")
     for row in rows:
         if not row.within:
-            label = "MISS" if row.gated else "OVER (not gated)"
+            label = "MISS" if row.gated else f"OVER ({row.calculator}, not gated)"
             print(f"  {label} {row.cell} {row.model} {row.edge} {row.calculator}: OpenSTA "
                   f"{row.sta.far_delay * 1e3:.1f} ps, ngspice {row.spice.far_delay * 1e3:.1f} ps "
                   f"({row.far_error * 100:+.2f} %)")

@@ -45,7 +45,7 @@ matplotlib, liberty-parser, scikit-learn and pytest.
 | `plover constraints` | runs a linear sweep of offsets at constraint points and compares the limit with the library's interpolation |
 | `plover ccs` | integrates every output_current vector of a library against its load charge (`--check charge`), or plays the interpolated current back into the load in ngspice at points off the grid and compares delay and slew with transistor runs (`--check playback`) |
 | `plover receiver` | drives each input with a ramp at slews off the receiver grid in a separate deck and compares the charge between the input's own threshold crossings with the library's receiver capacitances |
-| `plover sta` | times one flop driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`) and compares the CLK to Q delay and slew at the driver pin and the far node with ngspice on the same RC network |
+| `plover sta` | times one flop driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the CLK to Q delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 % |
 | `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending` or on a register left unmapped although a cell's `ff` group holds its kind |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache |
@@ -91,10 +91,13 @@ Every clock-to-Q and asynchronous timing group carries `output_current_rise` and
 transients. Each arc deck writes the waveform of every point (time, the switching input, and
 each output's voltage and load current), and the cache keeps these files beside the printed
 output, with their checksums. The current through the zero-volt source in front of the load is
-cut from the first 0.5 % of the output's movement (keeping any opposing feed-through just
-before it) to 99.5 %, and reduced to at most 30 points by piecewise-linear simplification that
-keeps its charge. `reference_time` is the input's 50 % crossing on the same time axis as
-`index_3`. Rising outputs carry positive current. Where an arc has side states, the vector
+cut from the last instant at which the output is within 0.5 % of the swing of its starting
+rail to its 99.5 % crossing, and reduced to at most 30 points by piecewise-linear simplification
+that keeps its charge. A feed-through dip against the edge before that instant is left out,
+because OpenSTA's `prima` integrates each vector from 0 V at its first point into a voltage axis
+that must move one way, and a vector with any current against its edge is a failed point.
+`reference_time` is the input's 50 % crossing on the same time axis as `index_3`. Rising outputs
+carry positive current. Where an arc has side states, the vector
 comes from the state with the slowest delay at that point. An arc whose vectors miss the
 playback check keeps its NLDM tables but loses its vectors (the card's `currents_left_out`
 names the error), and `signoff/pending` lists it. Clear and preset groups are written once for
@@ -153,6 +156,12 @@ lockstep, so each round of the bisection is one set of decks over all points. Of
 Liberty, so a setup or recovery offset is the time by which the constrained edge leads the
 clock and a hold or removal offset the time by which it follows.
 
+The reference probe of the `edge` criterion places the constrained edge so that its ramp ends
+a whole window (0.5 ns) plus the top of the starting bracket before the clock's 50 % point, and
+its clock-to-output delay sets the pushout limit of every probe of that point. Moving the
+constrained edge two and four windows further away changes the reference delay by at most
+0.1 ps (tests/test_constraint_decks.py, at 2.5 ns data slew and 18.6 ps clock slew).
+
 Probes use 0.5 ns init steps, a 1 fF load on every output and a window of 0.5 ns after the
 clock ramp. They run with `trtol=1`, because the default step control left a hold limit at
 2.5 ns data slew 5 ps away from a run with a 2 ps step, and `trtol=1` brings it within 1 ps.
@@ -180,7 +189,7 @@ Yosys also warns about that register on every library, and the warning stands in
 
 | Target | Work |
 |---|---|
-| `make` | the nominal library of its four cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml` with the planted faults |
+| `make` | the CI sample, then the nominal library of its four cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml`, whose planted faults rebuild and check the CI sample |
 | `make test` | pytest |
 | `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
@@ -219,14 +228,13 @@ in each cell card, so a rebuild uses the same points.
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells), direct sweep against interpolation | 3 ps | 396 points on the three sg13g2_dfrbp cells, worst 1.00 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.00 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
 | Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.00 ps | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
 | Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.81 ps, hold +10.31 ps, recovery +10.91 ps, removal -5.13 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.86 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 5.64 ps (1.30 %) on a delay, 2.93 ps (4.28 %) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 1.34 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.49 ps (1.91 %, 0.38 of its bound) on a delay and 3.36 ps (4.90 %, 0.98 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.09 % | `reports/receiver_plover_typ_1p20V_25C.md` |
-| OpenSTA `ccs_ceff` far-node delay on pi-model nets against ngspice on the same network | 10 % | 24 nets and edges, worst -6.75 % | `reports/sta_plover_typ_1p20V_25C.md` |
-| OpenSTA `prima` far-node delay on the same nets (reported, not gated) | none | -6.84 % to -36.99 % | `reports/sta_plover_typ_1p20V_25C.md` |
+| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.85 % (`ccs_ceff`) and -4.70 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 
 The unseen-point gate runs at one third and two thirds along every interval of both axes,
