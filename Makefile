@@ -74,9 +74,10 @@ refine: $(VENV)/installed
 	$(PY) -m plover refine --tables receiver --cells $(CELLS) \
 		--log build/reports/receiver_grid_$(LIBRARY).txt --jobs $(JOBS)
 
+# AGAINST names the bench report of another commit, run just before on the same machine.
 bench: $(VENV)/installed
 	$(PY) -m plover bench --cell sg13g2_dfrbp_1 --report reports/bench_sg13g2_dfrbp_1.txt \
-		--jobs $(JOBS)
+		$(if $(AGAINST),--against $(AGAINST)) --jobs $(JOBS)
 
 clean:
 	rm -rf build

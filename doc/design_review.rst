@@ -17,9 +17,10 @@ probe run with a finer time step, and row M10 from ``make`` on a new machine. Ro
 while the constraint tables were built, C5 and C6 when the constraint gate was
 checked against a bisection written apart from the templates, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
-model, rows N1 and N2 with the receiver
+model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A7, C4 and D4 while
-sg13g2_sdfbbp_1 was added. Where a row says "not built yet", the part that covers it
+sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
+characterisation cost, and rows B1 to B4 from the cost work itself. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -579,6 +580,23 @@ belongs to a later step and the row is still open.
      - None yet. Receiver tables inside the timing groups are not written,
        and the item stands in ``signoff/pending``.
      - tests/test_receiver_check.py (strict xfail)
+   * - N3
+     - low
+     - The receiver capacitance 2 of a falling SCD of sg13g2_sdfbbp_1 in its
+       second state (SET_B, SCE, RESET_B, SCD and CLK high) grows with the
+       length of the init steps before the ramp: at 0.21285 ns slew it is
+       2.3327 fF with 1 ns steps, 2.3464 fF with 2 ns, 2.3543 fF with the
+       card's 3 ns, 2.3670 fF with 6 ns and 2.3800 fF with 12 ns, and has
+       not settled there. Its first state moves by at most 0.23 % between
+       1 ns and 3 ns. Some node in that state is held only weakly and
+       drifts while CLK is high (runs of 2026-12-21, script not kept).
+     - None. Receiver decks and the ramp check take the 1 ns init steps of
+       their 1 fF load since the characterisation cost was cut, which moved
+       this table alone among the receiver and pin capacitances by more
+       than 0.5 %, 2.3543 fF to 2.3327 fF at that slew; no step length
+       gives a settled value, and the drift, 2 % over 1 to 12 ns, is inside
+       the 3 % receiver bound and is not modelled.
+     - ``plover receiver`` (the same steps as the measurement)
    * - Y1
      - medium
      - Yosys 0.69 prints "Complex async reset for dff" for the set-and-reset
@@ -725,6 +743,102 @@ belongs to a later step and the row is still open.
      - None yet; no arc of the written library is left out this way. The
        failure is loud, not silent.
      - tests/test_ccs.py (strict xfail)
+   * - W1
+     - high
+     - Plain regula falsi on a convex pushout keeps its failing end fixed.
+       With clock-to-Q = 180 + 360/(s - 40) ps the 10 % limit is at 60 ps;
+       from a bracket of 50 to 80 ps every step lands on the passing side
+       (70, 65, 62.5 ...), and after 16 steps the bracket is still 10 ps
+       wide, so the cap fires and the point fails. A test with a linear
+       pushout converges in one step and cannot show it.
+     - The secant step is the Illinois variant: the margin of an end that
+       stays put twice in a row is halved, so the failing end moves.
+     - tests/test_search.py (that pushout ends within 0.5 ps inside the
+       cap, from a wide and a narrow bracket)
+   * - W2
+     - high
+     - "Both ends switch" does not mean that the delay margin changes sign.
+       A failing end that gives a runt pulse or an output that switches
+       and flips back has a margin of the wrong sign or none, and a secant
+       step then lands outside the bracket.
+     - A secant step is taken only where both ends switch and their
+       margins have opposite signs, and only when it falls strictly inside
+       the bracket; the search bisects otherwise.
+     - tests/test_search.py (a runt margin and a flip-back, every probe
+       inside the bracket)
+   * - B1
+     - high
+     - Every constraint point was searched by bisection from the kit
+       table's range widened by 0.1 ns, 13.9 transients a point, so the
+       constraints of sg13g2_dfrbp_1 took 95 % of its CPU time and the CI
+       sample alone most of CI's 60 minutes. ``make bench`` at 802dff1 with
+       8 workers on this project's machine: 12401 transients, 10303.7 CPU-s.
+     - Searches run in three waves per table, later waves from a bracket
+       placed by interpolating the limits of earlier waves (6 ps and 0.9 ps
+       each side), with Illinois secant steps on the pushout margin (rows
+       W1, W2). The same bench right after, at source fingerprint
+       d190833521b67487: 6180 transients, 6.55 a constraint point, 5454.5
+       CPU-s, 0.529 of the old. Every constraint of the nominal library
+       stays within 0.47 ps of the committed value. The target of 40 % of
+       the old CPU time is not met; ``signoff/pending`` holds it. In
+       ``make`` at source fingerprint 71bb0172c1ae06e6 the constraint gate
+       found 468 sample points within 1.50 ps of their direct sweeps (setup
+       of a rising D on sg13g2_dfrbp_1 at 2.0926 ns data and 0.0393 ns
+       clock slew, the cell of row C6; 1.00 ps before, one sweep step) and
+       the 72 corners within 0.00 ps.
+     - reports/bench_sg13g2_dfrbp_1.txt; tests/test_search.py (waves,
+       placement, interpolation off the grid and in the last interval)
+   * - B2
+     - medium
+     - Arc decks gave every init step 3 ns at every load, because an output
+       on 300 fF needs that long to settle, so a point on 1 fF simulated up
+       to 9 ns of init under the 10 ps step cap. Receiver decks and the
+       receiver ramp check did the same on their 1 fF load.
+     - An arc point's init steps last 10 ns per pF of its load, from 1 ns
+       to 3 ns, and every output must stand within 0.5 % of its rail when
+       the measured edge starts, or the point fails. Receiver decks and the
+       ramp check take the steps of their load. Between 1 ns and 3 ns steps
+       every delay and transition of the nominal library stayed within
+       0.5 % or 0.5 ps; current vectors of 26 groups moved more, by up to
+       2.1 ps at the 10 % or 90 % charge time against the reference time
+       (worst against its allowance SET_B to Q_N fall of sg13g2_sdfbbp_1
+       with RESET_B held low and CLK high, 2.0 ps at 0.6408 ns and 6.6 fF),
+       because the 10 ps steps fall elsewhere on the edge; on
+       sg13g2_dfrbp_1 they are RESET_B to Q_N rise and RESET_B to Q fall
+       (both CLK levels) and CLK to Q fall, by up to 2.1 ps. One receiver
+       table moved 0.92 % (row N3).
+     - tests/test_cards.py (the step between its limits);
+       tests/test_measure.py and tests/test_ccs_simulation.py (an output
+       that has not settled fails its point); the comparison of the
+       libraries in the run of 2026-12-21
+   * - B3
+     - medium
+     - The searches of a run moved in lockstep, so the pool waited at the
+       end of every round for its slowest deck, and the constraint phase
+       waited for the end of the arc phase (wall time times jobs 1.53 times
+       the ngspice CPU time at 6 jobs on a busy machine).
+     - One pool of workers takes decks as they are given, longest first.
+       Arc, capacitance and receiver decks are given at once and each
+       table's rounds are given as its last round ends, so rounds of
+       different tables overlap. The bench above: 1.03 at 8 jobs (the
+       old code gave 1.02 on the same machine just before).
+     - reports/bench_sg13g2_dfrbp_1.txt; tests/test_runner.py (longest
+       deck first, results in the order given)
+   * - B4
+     - high
+     - With the init steps scaled by the load, each current vector kept the
+       time axis of its own run, whose measured edge starts later on a
+       heavier load. OpenSTA interpolates the vectors of a table on one
+       axis, and ``plover sta`` found both calculators timing every net of
+       every cell 3.1 ns to 7.7 ns early (for example sg13g2_dfrbp_1 on the
+       short net, rise: -3720.5 ps against 288.6 ps in ngspice). The charge
+       and playback checks read each vector against its own run and passed.
+     - Vector times and ``reference_time`` count from the start of the
+       measured edge, so every vector at one slew has the same
+       ``reference_time``.
+     - tests/test_ccs_simulation.py (two loads with different init steps
+       share one axis, against the hand value of half the ramp);
+       ``plover sta`` in CI and in ``make``
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

@@ -116,6 +116,14 @@ class Card:
     path: Path | None = None
     receiver: dict = field(default_factory=dict)   # input pin -> edge -> states
     test_ff: dict | None = None    # ff group of the test_cell, for a scan cell
+    least_step_ns: float | None = None     # arc init steps: at least this long,
+    step_ns_per_pf: float | None = None    # and this long per pF of load, up to step_ns
+
+    def init_step(self, load_pf):
+        """Length of each init step of an arc point in ns."""
+        if self.least_step_ns is None or self.step_ns_per_pf is None:
+            return self.step_ns
+        return min(self.step_ns, max(self.least_step_ns, self.step_ns_per_pf * load_pf))
 
     @property
     def inputs(self):
@@ -298,13 +306,23 @@ def build_card(data, path):
         raise CardError(f"{path}: no capacitance states for {', '.join(missing)}")
     step_ns = positive_number(stimulus["step_ns"], f"{path}: step_ns")
     edge_ps = positive_number(stimulus["edge_ps"], f"{path}: edge_ps")
+    scaled = [key for key in ("least_step_ns", "step_ns_per_pf") if key in stimulus]
+    if len(scaled) == 1:
+        raise CardError(f"{path}: stimulus has {scaled[0]} without the other")
+    least_step = per_pf = None
+    if scaled:
+        least_step = positive_number(stimulus["least_step_ns"], f"{path}: least_step_ns")
+        per_pf = positive_number(stimulus["step_ns_per_pf"], f"{path}: step_ns_per_pf")
+        if least_step > step_ns:
+            raise CardError(f"{path}: least_step_ns is longer than step_ns")
     grid = data.get("grid", {})
     check_grid(grid, path)
     constraints, probes, probing = build_constraints(data, path, inputs, pins)
     receiver = build_receiver(data["receiver"], path, inputs)
     card = Card(cell, pins, data.get("ff", {}), arcs, cases, step_ns, edge_ps, capacitance,
                 constraints, probes, probing, grid, path, receiver=receiver,
-                test_ff=test_cell(data, pins, path))
+                test_ff=test_cell(data, pins, path), least_step_ns=least_step,
+                step_ns_per_pf=per_pf)
     for case_name in cases:
         card.outputs_of(case_name)
     return card

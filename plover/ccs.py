@@ -190,7 +190,12 @@ def slowest_state(candidates):
 
 
 def fit_vector(path, pin, edge, vdd, slew, load, tin, tedge, current_unit):
-    """One vector from one point's waveform file; times in ns, current in current_unit."""
+    """One vector from one point's waveform file; times in ns from the start of the measured
+    edge at tedge, current in current_unit.
+
+    The init steps before the edge are longer on heavier loads, so the times are taken from the
+    edge's start, which puts every vector of a table on one time axis as OpenSTA expects.
+    """
     wave = read_wave(path)
     name = f"v({spice_name(pin)})"
     if name not in wave:
@@ -201,7 +206,7 @@ def fit_vector(path, pin, edge, vdd, slew, load, tin, tedge, current_unit):
     if opposed is not None:
         raise CcsError(f"{path}: current at {opposed * 1e9:.4f} ns does not carry the {edge} "
                        f"edge's sign")
-    return Vector(slew, load, tin * 1e9, times * 1e9, currents / current_unit)
+    return Vector(slew, load, (tin - tedge) * 1e9, (times - tedge) * 1e9, currents / current_unit)
 
 
 def edge_points(card, results, arc, edge, vdd):
@@ -260,7 +265,7 @@ def arc_currents(card, results, slews, loads, vdd, current_unit):
                     try:
                         vectors[(slew, load)] = fit_vector(
                             path, arc.pin, edge, vdd, slew, load, result.values[index]["tin"],
-                            result.deck.meta["tedge"], current_unit)
+                            result.values[index]["tedge"], current_unit)
                     except CcsError as error:
                         failures.append(Failure(result.deck.name, result.key, index,
                                                 f"{where}: {error}"))

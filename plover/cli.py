@@ -422,23 +422,55 @@ def command_refine(args):
     return status
 
 
+class BenchError(Exception):
+    pass
+
+
+def bench_figures(path):
+    """name -> text of the figure lines of a bench report."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror or error}") from None
+    found = {"made by": lines[0] if lines else ""}
+    for line in lines:
+        match = re.match(r"^([A-Za-z][A-Za-z ,-]*?)\s{2,}(\S.*)$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    for name in ("ngspice CPU time", "ngspice transients", "constraint transients"):
+        if name not in found:
+            raise BenchError(f"{path}: no line '{name}'")
+    return found
+
+
+def seconds(text):
+    match = re.match(r"^(\d+(?:\.\d+)?) s$", text)
+    if not match:
+        raise BenchError(f"'{text}' is not a time in seconds")
+    return float(match.group(1))
+
+
 def command_bench(args):
     import os
     import shutil
     import subprocess
 
     kit = Kit(args.kit)
+    against = bench_figures(args.against) if args.against else None
     folder = Path(args.build) / "bench"
     shutil.rmtree(folder, ignore_errors=True)
     card = find_card(args.cell, kit=kit)
     runner = Runner(kit, folder, args.jobs)
 
+    load_before = os.getloadavg()
     started = time.time()
     phases = {}
     (cell,) = characterise([card], kit, runner, NOMINAL, phases=phases)
     write_library(folder / "bench.lib", [cell], kit, NOMINAL, "bench", "plover bench")
     wall = time.time() - started
+    load_after = os.getloadavg()
     stats = runner.stats
+    points = len(cell.searches)
 
     # one deck again as a bare ngspice process, outside the runner
     deck = cell.results[0].deck
@@ -461,18 +493,34 @@ def command_bench(args):
         "",
         f"cell                         {args.cell}",
         f"jobs                         {runner.jobs}",
+        f"load average before          {load_before[0]:.2f} (1 min), {load_before[1]:.2f} (5 min)",
+        f"load average after           {load_after[0]:.2f} (1 min), {load_after[1]:.2f} (5 min)",
         f"decks                        {stats.decks}",
         f"ngspice transients           {stats.transients}",
         f"ngspice CPU time             {stats.cpu_seconds:.1f} s",
         f"CPU time per transient       {stats.cpu_seconds / max(1, stats.transients):.3f} s",
+        f"constraint table points      {points}",
         f"constraint transients        {phases['constraints'][0]}",
+        f"constraint transients a point {phases['constraints'][0] / max(1, points):.2f}",
         f"constraint CPU time          {phases['constraints'][1]:.1f} s",
-        f"constraint wall time         {phases['constraints'][2]:.1f} s",
         f"wall time                    {wall:.1f} s",
         f"wall time x jobs             {wall * runner.jobs:.1f} s",
+        f"wall time x jobs over CPU    {wall * runner.jobs / max(1e-9, stats.cpu_seconds):.2f}",
         f"first deck, ngspice alone    {bare_cpu:.2f} CPU-s",
         f"first deck, in the run       {runner_cpu:.2f} CPU-s (beside {runner.jobs - 1} others)",
     ]
+    if against is not None:
+        old_cpu = seconds(against["ngspice CPU time"])
+        lines += [
+            "",
+            f"Against {args.against}, run before this one on the same machine, whose first line "
+            f"reads: {against['made by']}",
+            "",
+            f"ngspice CPU time there       {old_cpu:.1f} s",
+            f"ngspice transients there     {against['ngspice transients']}",
+            f"constraint transients there  {against['constraint transients']}",
+            f"CPU time here over there     {stats.cpu_seconds / old_cpu:.3f}",
+        ]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
@@ -518,7 +566,7 @@ def guarded(work):
     previous = signal.signal(signal.SIGTERM, terminate)
     try:
         return work()
-    except (KitError, CardError, RunError) as error:
+    except (KitError, CardError, RunError, BenchError) as error:
         print(f"plover: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
@@ -593,6 +641,7 @@ def main(argv=None):
     bench = commands.add_parser("bench", help="time one cell's characterisation from an empty cache")
     bench.add_argument("--cell", default="sg13g2_dfrbp_1")
     bench.add_argument("--report", default="build/reports/bench.txt")
+    bench.add_argument("--against", help="bench report of another commit to compare with")
     bench.set_defaults(handler=command_bench)
 
     timing = commands.add_parser("sta", help="OpenSTA on pi-model nets against ngspice")

@@ -1,7 +1,9 @@
 import itertools
+import queue
+import threading
 from dataclasses import dataclass, field
 
-from plover.criteria import NEEDS_REFERENCE, CriterionError, judge
+from plover.criteria import NEEDS_REFERENCE, PUSHOUT, CriterionError, judge
 from plover.deck import NOMINAL, constraint_deck, kit_levels
 from plover.runner import Failure
 from plover.table import Table
@@ -11,12 +13,21 @@ STEP_CAP = 16                      # bisection steps, reachable from a widened b
 WIDENINGS = 4                      # doublings of a bracket that does not straddle
 KIT_MARGIN_NS = 0.1                # around the kit table's range for the starting bracket
 PROBES_PER_DECK = 6
+LAST_WAVE = 2
+NEIGHBOUR_NS = {1: 0.006, 2: 0.0009}   # half width of a bracket placed in each later wave
+ROUND_CAP = 3 * (2 + 2 * (WIDENINGS + STEP_CAP))   # rounds of one table: three waves, a fallback
 TEMPLATE = "CONSTRAINT_4x4"
 
 
 @dataclass
 class Search:
-    """Bisection on the offset of one constraint point. The high end of the bracket must pass."""
+    """Search for the offset of one constraint point. The high end of the bracket must pass.
+
+    Where both ends give an edge whose delay margin to the pushout limit changes sign, the next
+    probe is a secant step on that margin (the Illinois variant, which also moves an end that
+    stays put). Otherwise, or where the step would not land strictly inside the bracket, it
+    bisects.
+    """
 
     card: object
     constraint: object
@@ -35,6 +46,10 @@ class Search:
     value: float | None = None
     failure: str | None = None
     step_cap: int = STEP_CAP
+    fallback: tuple | None = None  # bracket to start again from when this one fails
+    secants: int = 0
+    weights: list = field(default_factory=lambda: [1.0, 1.0])     # Illinois, low and high
+    kept: int = 0                  # -n: the low end stayed n times in a row, +n: the high end
 
     @property
     def done(self):
@@ -55,6 +70,22 @@ class Search:
     def fail(self, message):
         self.failure = message
 
+    # A bracket placed from neighbouring limits that still does not straddle after every
+    # widening starts again from the first wave's bracket.
+    def fall_back(self, message):
+        if self.fallback is None:
+            return self.fail(message)
+        self.low, self.high = self.fallback
+        self.fallback = None
+        self.middle = None
+        self.widened = 0
+        self.steps = 0
+        self.reset_weights()
+
+    def reset_weights(self):
+        self.weights = [1.0, 1.0]
+        self.kept = 0
+
     def advance(self, judged):
         """Moves the bracket once the last round's values are recorded. judged(search, values,
         reference) gives an Outcome."""
@@ -71,24 +102,27 @@ class Search:
         if self.middle is not None:
             if judged(self, self.values[self.middle], self.reference).passed:
                 self.high = self.middle
+                self.keep(-1)
             else:
                 self.low = self.middle
+                self.keep(+1)
             self.middle = None
             self.steps += 1
 
-        low = judged(self, self.values[self.low], self.reference).passed
-        high = judged(self, self.values[self.high], self.reference).passed
-        if low and not high:
+        low = judged(self, self.values[self.low], self.reference)
+        high = judged(self, self.values[self.high], self.reference)
+        if low.passed and not high.passed:
             return self.fail(f"bracket on the wrong side: {self.low:.4f} ns passes and "
                              f"{self.high:.4f} ns fails")
-        if low == high:
+        if low.passed == high.passed:
             if self.widened == WIDENINGS:
-                state = "passes" if low else "fails"
-                return self.fail(f"every end {state} after {WIDENINGS} widenings "
-                                 f"({self.low:.4f} to {self.high:.4f} ns)")
+                state = "passes" if low.passed else "fails"
+                return self.fall_back(f"every end {state} after {WIDENINGS} widenings "
+                                      f"({self.low:.4f} to {self.high:.4f} ns)")
             self.widened += 1
+            self.reset_weights()
             width = self.high - self.low
-            if low:
+            if low.passed:
                 self.low = round(self.low - width, 9)
             else:
                 self.high = round(self.high + width, 9)
@@ -97,9 +131,43 @@ class Search:
             self.value = self.high
             return
         if self.steps >= self.step_cap:
-            return self.fail(f"bisection did not reach {RESOLUTION_NS * 1e3:g} ps in "
+            return self.fail(f"search did not reach {RESOLUTION_NS * 1e3:g} ps in "
                              f"{self.step_cap} steps ({self.low:.4f} to {self.high:.4f} ns)")
-        self.middle = round((self.low + self.high) / 2, 9)
+        step = self.secant(low, high)
+        if step is None:
+            self.middle = round((self.low + self.high) / 2, 9)
+        else:
+            self.middle = step
+            self.secants += 1
+
+    # An end that stays put twice in a row has its margin halved (Illinois), so that a convex
+    # margin cannot hold the failing end fixed while the passing end creeps towards it.
+    def keep(self, moved):
+        if (moved > 0) == (self.kept > 0) and self.kept:
+            self.kept += 1 if self.kept > 0 else -1
+        else:
+            self.kept = 1 if moved > 0 else -1
+        still = 1 if moved > 0 else 0          # the end that did not move: high after low moved
+        self.weights[1 - still] = 1.0
+        if abs(self.kept) >= 2:
+            self.weights[still] /= 2
+
+    def secant(self, low, high):
+        """A secant step on the delay margin, or None where the margins do not allow one."""
+        if self.reference is None or low.delay is None or high.delay is None:
+            return None
+        limit = self.reference * (1 + PUSHOUT)
+        above = (low.delay - limit) * self.weights[0]
+        below = (high.delay - limit) * self.weights[1]
+        if not (above > 0 >= below) or above == below:
+            return None
+        step = self.high - below * (self.high - self.low) / (below - above)
+        guard = 0.45 * RESOLUTION_NS
+        step = min(max(step, self.low + guard), self.high - guard)
+        step = round(step, 9)
+        if not self.low < step < self.high:
+            return None
+        return step
 
 
 def judge_at(vdd):
@@ -126,18 +194,60 @@ def probe_decks(kit, wanted, corner):
     return decks
 
 
-def run_searches(kit, runner, searches, corner=NOMINAL):
-    """Drives every search in lockstep, one round of decks at a time. Returns a failure for
-    every search that ends without a value."""
+def run_searches(kit, runner, searches, corner=NOMINAL, pool=None):
+    """Drives every search to its end. The searches of one table and probe move in rounds, each
+    wave once the waves before it have ended, and the rounds of different tables overlap in the
+    pool, so that no worker waits for the slowest deck of a round. Returns a failure for every
+    search that ends without a value."""
+    if pool is None:
+        with runner.pool() as pool:
+            return run_searches(kit, runner, searches, corner, pool)
     judged = judge_at(corner.vdd)
     places = {}
-    for _ in range(2 + WIDENINGS + STEP_CAP):
-        wanted = [(search, offset) for search in searches for offset in search.pending()]
-        if not wanted:
-            break
+    waves = Waves(searches)
+    rounds = dict.fromkeys(waves.groups, 0)
+    finished = queue.Queue()
+
+    def advance(searches):
+        for search in searches:
+            try:
+                search.advance(judged)
+            except CriterionError as error:
+                search.fail(str(error))
+
+    # A search whose next probe was simulated before, or whose wave has just begun with every
+    # probe known, moves on without a deck.
+    def launch(key):
+        for _ in range(ROUND_CAP):
+            stalled = [search for search in waves.active(key) if not search.pending()]
+            if not stalled:
+                break
+            advance(stalled)
+        active = waves.active(key)
+        wanted = [(search, offset) for search in active for offset in search.pending()]
+        if not wanted or rounds[key] == ROUND_CAP:
+            return False
+        rounds[key] += 1
         planned = probe_decks(kit, wanted, corner)
-        results = runner.run([deck for deck, _ in planned])
-        for (deck, chunk), result in zip(planned, results):
+        futures = pool.submit([deck for deck, _ in planned])
+        left = [len(futures)]
+        lock = threading.Lock()
+
+        def count(_):
+            with lock:
+                left[0] -= 1
+                if left[0] == 0:
+                    finished.put((key, planned, futures, active))
+        for future in futures:
+            future.add_done_callback(count)
+        return True
+
+    running = sum(launch(key) for key in waves.groups)
+    while running:
+        key, planned, futures, active = finished.get()
+        running -= 1
+        for (deck, chunk), future in zip(planned, futures):
+            result = future.result()
             for index, (search, offset) in enumerate(chunk):
                 places[id(search)] = (deck.name, result.key, index)
                 values = result.values[index]
@@ -147,11 +257,9 @@ def run_searches(kit, runner, searches, corner=NOMINAL):
                     search.fail(f"probe at {offset:.4f} ns failed: {message}")
                     continue
                 search.record(offset, values)
-        for search in searches:
-            try:
-                search.advance(judged)
-            except CriterionError as error:
-                search.fail(str(error))
+        advance(active)
+        running += launch(key)
+
     failures = []
     for search in searches:
         if not search.done:
@@ -161,6 +269,118 @@ def run_searches(kit, runner, searches, corner=NOMINAL):
             failures.append(Failure(deck, key, index, f"{search.constraint.name} {search.edge} "
                                     f"at {search.point}: {search.failure}"))
     return failures
+
+
+# WAVES
+def axis_wave(index, count):
+    """0 for every fourth index and the last, 1 for the other even ones, 2 for the rest."""
+    if index % 4 == 0 or index == count - 1:
+        return 0
+    return 1 if index % 2 == 0 else 2
+
+
+class Waves:
+    """Searches of one table and probe in three waves. The first starts from the bracket it was
+    planned with; a later one starts from a bracket around the interpolation of the limits that
+    the earlier waves found around it, never from a point of the same deck."""
+
+    def __init__(self, searches):
+        self.groups = {}
+        for search in searches:
+            key = (search.card.cell, search.constraint, search.edge, search.probe.name)
+            self.groups.setdefault(key, []).append(search)
+        self.wave = {}
+        for group in self.groups.values():
+            axis_1 = sorted({search.point[0] for search in group})
+            axis_2 = sorted({search.point[1] for search in group})
+            for search in group:
+                self.wave[id(search)] = max(
+                    axis_wave(axis_1.index(search.point[0]), len(axis_1)),
+                    axis_wave(axis_2.index(search.point[1]), len(axis_2)))
+        self.started = set()
+
+    def active(self, key):
+        """The unfinished searches of the earliest wave of one group that is not done."""
+        group = self.groups[key]
+        waiting = [search for search in group if not search.done]
+        if not waiting:
+            return []
+        current = min(self.wave[id(search)] for search in waiting)
+        found = []
+        for search in waiting:
+            if self.wave[id(search)] != current:
+                continue
+            if id(search) not in self.started:
+                self.started.add(id(search))
+                if current > 0:
+                    place(search, group, self.wave)
+            found.append(search)
+        return found
+
+
+def place(search, group, waves):
+    """Narrows the bracket of a search around the limits found by the earlier waves."""
+    wave = waves[id(search)]
+    earlier = [other for other in group if waves[id(other)] < wave]
+    guess = interpolate(search.point, {other.point: other.value for other in earlier},
+                        curved=wave == LAST_WAVE)
+    if guess is None:
+        return
+    width = NEIGHBOUR_NS[wave]
+    search.fallback = (search.low, search.high)
+    search.low = round(guess - width, 6)
+    search.high = round(guess + width, 6)
+
+
+def interpolate(point, known, curved=False):
+    """The limit at point from limits known on a grid around it: along the first axis on each
+    known line of the second, then along the second, linearly or through the three nearest
+    known values. None where a value it needs is unknown or missing."""
+    axis_1 = sorted({x for x, _ in known})
+    axis_2 = sorted({y for _, y in known})
+    columns = nearest(axis_2, point[1], curved)
+    rows = nearest(axis_1, point[0], curved)
+    if columns is None or rows is None:
+        return None
+    along = []
+    for y in columns:
+        values = [known.get((x, y)) for x in rows]
+        if any(value is None for value in values):
+            return None
+        along.append(through(rows, values, point[0]))
+    return through(columns, along, point[1])
+
+
+def nearest(axis, value, curved):
+    """The known values of one axis to interpolate at value: itself, the two around it, or for
+    a curve those and the nearer of their outer neighbours. None outside the axis."""
+    if value in axis:
+        return [value]
+    below = [item for item in axis if item < value]
+    above = [item for item in axis if item > value]
+    if not below or not above:
+        return None
+    chosen = [below[-1], above[0]]
+    if curved and len(below) + len(above) > 2:
+        outer = []
+        if len(below) > 1:
+            outer.append(below[-2])
+        if len(above) > 1:
+            outer.append(above[1])
+        chosen.append(min(outer, key=lambda item: abs(item - value)))
+    return sorted(chosen)
+
+
+def through(axis, values, value):
+    """Lagrange interpolation through one, two or three points."""
+    total = 0.0
+    for i, (x_i, y_i) in enumerate(zip(axis, values)):
+        weight = 1.0
+        for j, x_j in enumerate(axis):
+            if i != j:
+                weight *= (value - x_j) / (x_i - x_j)
+        total += weight * y_i
+    return total
 
 
 # TABLES

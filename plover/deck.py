@@ -12,6 +12,7 @@ TIME_STEP = 10e-12
 SETTLE = 1.0e-9                    # after the measured ramp, unloaded
 PER_FARAD = 1.5e4                  # extra window per farad of load (15 ns per pF)
 SETTLED_SHARE = 0.01               # output within 1 % of its rail at the window's end
+STARTED_SHARE = 0.005              # and within 0.5 % of its rail when the measured edge starts
 QUIET_SHARE = 0.1                  # constraint probes: an output within 10 % of a rail is at it
 CAP_SLEW = 0.0966e-9               # 20-80 % transition of the capacitance ramps
 WAVE_FILE = "wave_{}.txt"          # written by arc.sp for each point
@@ -131,6 +132,14 @@ def kit_levels(header):
 
 
 # STIMULUS
+def step_time(index, step, extra=0.0):
+    """Start of init step index: a number where step is in seconds, or an expression of the
+    deck parameter that step names."""
+    if isinstance(step, str):
+        return f"{{{index}*{step}+{number(extra)}}}" if extra else f"{{{index}*{step}}}"
+    return number(index * step + extra)
+
+
 def init_points(card, steps, pin, vdd, step):
     """PWL points of one input through the init steps, and its level after them."""
     edge = card.edge_ps * 1e-12
@@ -138,33 +147,43 @@ def init_points(card, steps, pin, vdd, step):
     points = [("0", number(level * vdd))]
     for index, levels in enumerate(steps[1:], start=1):
         if pin in levels and levels[pin] != level:
-            points += [(number(index * step), number(level * vdd)),
-                       (number(index * step + edge), number(levels[pin] * vdd))]
+            points += [(step_time(index, step), number(level * vdd)),
+                       (step_time(index, step, edge), number(levels[pin] * vdd))]
             level = levels[pin]
     return points, level
 
 
-def case_sources(card, case, vdd, swing):
-    step = card.step_ns * 1e-9
+def edge_step(case):
+    """Init steps before the measured edge, a side state counting as one."""
+    return len(case.init) + (1 if case.sides else 0)
+
+
+def case_sources(card, case, vdd, swing, step=None):
+    """Sources of a case and the time of its measured edge. With step naming a deck parameter,
+    the times are expressions of it and the edge time is None."""
+    if step is None:
+        step = card.step_ns * 1e-9
     edge = card.edge_ps * 1e-12
     side_pins = sorted({pin for side in case.sides for pin in side})
     steps = list(case.init)
-    side_time = len(steps) * step if case.sides else None
-    tedge = (len(steps) + (1 if case.sides else 0)) * step
+    count = edge_step(case)
+    tedge = None if isinstance(step, str) else count * step
 
     lines = []
     for pin in card.inputs:
         points, level = init_points(card, steps, pin, vdd, step)
         if pin in side_pins:
             name = spice_name(pin)
-            points += [(number(side_time), number(level * vdd)),
-                       (number(side_time + edge), f"{{side_{name}*vdd}}")]
+            points += [(step_time(len(steps), step), number(level * vdd)),
+                       (step_time(len(steps), step, edge), f"{{side_{name}*vdd}}")]
         if pin == case.edge_pin:
             target = 1 if case.edge == "rise" else 0
             if level == target:
                 raise CardError(f"{card.cell}: case {case.name} leaves {pin} at its target level")
-            points += [(number(tedge), number(level * vdd)),
-                       (f"{{{number(tedge)}+slew/{number(swing)}}}", number(target * vdd))]
+            start = step_time(count, step)
+            ramp = (f"{{{count}*{step}+slew/{number(swing)}}}" if isinstance(step, str)
+                    else f"{{{start}+slew/{number(swing)}}}")
+            points += [(start, number(level * vdd)), (ramp, number(target * vdd))]
         pwl = " ".join(f"{time} {value}" for time, value in points)
         lines.append(f"V{spice_name(pin)} {spice_name(pin)} 0 PWL({pwl})")
     return "\n".join(lines), tedge, side_pins
@@ -185,12 +204,13 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
     outputs = card.outputs_of(case_name)
     sides = list(case.sides) or [{}]
     levels = kit_levels(kit.header())
-    sources, tedge, side_pins = case_sources(card, case, corner.vdd, levels.swing)
+    sources, _, side_pins = case_sources(card, case, corner.vdd, levels.swing, "tinit")
 
     chosen = range(len(sides)) if side is None else [side]
     points = []
     for side_index, (slew, load) in itertools.product(chosen, grid_points):
-        points.append({"side": side_index, "slew": slew, "load": load})
+        points.append({"side": side_index, "slew": slew, "load": load,
+                       "tedge": edge_step(case) * card.init_step(load) * 1e-9})
     params, vectors, alters = side_blocks(side_pins, [sides[p["side"]] for p in points])
 
     vdd = corner.vdd
@@ -199,17 +219,19 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
     meas_end = []
     settled = []
     meas = []
-    fields = ["tin"]
+    fields = ["tin", "tedge"]
     waves = []
     for pin, edge in sorted(outputs.items()):
         name = spice_name(pin)
         waves.append(f"v({name}) i(vm{name})")
         meas_end.append(f"    let vend_{name} = v({name})[length(v({name})) - 1]")
         settled.append(f"(vend_{name} gt {high})" if edge == "rise" else f"(vend_{name} lt {low})")
+        meas.append(f"  meas tran vstart_{name} find v({name}) at=$&tedge")
+        fields.append(f"vstart_{name}")
         for label, share in (("tmid", levels.delay), ("tlow", levels.lower),
                              ("thigh", levels.upper)):
             meas.append(f"  meas tran {label}_{name} when v({name})={number(share * vdd)} "
-                        f"{edge}=1 td={number(tedge)}")
+                        f"{edge}=1 td=$&tedge")
             fields.append(f"{label}_{name}")
         fields.append(f"vend_{name}")
     for field_name in fields[1:]:
@@ -219,15 +241,17 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
     values.update({
         "SLEW0": number(grid_points[0][0] * 1e-9),
         "LOAD0": number(grid_points[0][1] * 1e-12),
+        "INIT0": number(points[0]["tedge"] / edge_step(case)),
         "SIDE_PARAMS": params,
         "SOURCES": sources,
         "LOADS": load_lines(card),
         "SLEWS": vector(number(p["slew"] * 1e-9) for p in points),
         "LOADS_F": vector(number(p["load"] * 1e-12) for p in points),
+        "INITS": vector(number(p["tedge"] / edge_step(case)) for p in points),
         "SIDE_VECTORS": vectors,
         "SIDE_ALTER": alters,
         "NPOINTS": len(points),
-        "TEDGE": number(tedge),
+        "EDGE_STEP": edge_step(case),
         "SETTLE": number(SETTLE),
         "PER_FARAD": number(PER_FARAD),
         "TSTEP": number(TIME_STEP),
@@ -243,10 +267,10 @@ def arc_deck(card, case_name, grid_points, kit, corner=NOMINAL, side=None):
     })
     digest = hashlib.sha256(repr(points).encode()).hexdigest()[:8]
     name = f"{card.cell}.{case_name}.{corner.name}.{digest}"
-    cost = sum(tedge + p["slew"] * 1e-9 / levels.swing + SETTLE + p["load"] * 1e-12 * PER_FARAD
-               for p in points)
+    cost = sum(p["tedge"] + p["slew"] * 1e-9 / levels.swing + SETTLE
+               + p["load"] * 1e-12 * PER_FARAD for p in points)
     meta = {"card": card.cell, "case": case_name, "outputs": outputs, "sides": sides,
-            "vdd": vdd, "tedge": tedge, "derate": levels.derate, "cost": cost}
+            "vdd": vdd, "derate": levels.derate, "cost": cost}
     return Deck(name, render("arc.sp", values), points, tuple(fields), meta=meta,
                 point_files=WAVE_FILE)
 

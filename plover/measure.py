@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from plover.deck import CAP_SETTLED, NOMINAL, SETTLED_SHARE, arc_deck, pincap_deck, spice_name
+from plover.deck import (CAP_SETTLED, NOMINAL, SETTLED_SHARE, STARTED_SHARE, arc_deck, pincap_deck,
+                         spice_name)
 from plover.runner import Failure
 from plover.table import Table
 
@@ -50,6 +51,10 @@ def edge_figures(values, pin, edge, vdd, derate=1.0):
     name = spice_name(pin)
     final = values[f"vend_{name}"]
     target = vdd if edge == "rise" else 0.0
+    start = values.get(f"vstart_{name}")
+    if start is not None and abs(start - (vdd - target)) > STARTED_SHARE * vdd:
+        return None, (f"{pin} stands at {start:.4g} V when the measured edge starts, not "
+                      f"settled at its rail")
     if abs(final - target) > SETTLED_SHARE * vdd:
         return None, f"{pin} ends at {final:.4g} V, not at its {edge} rail"
     delay = values[f"tmid_{name}"] - values["tin"]
@@ -205,21 +210,25 @@ def characterise(cards, kit, runner, corner=NOMINAL, constraints=True, phases=No
                                    corner)
         plans[card.cell] = (slews, loads, arcs, caps, receivers)
         decks += arcs + caps + receivers
-    finished = dict(zip((deck.name for deck in decks), runner.run(decks)))
-    if phases is not None:
-        arcs_done = (runner.stats.transients, runner.stats.cpu_seconds, time.time())
 
+    # Arc, capacitance and receiver decks share the pool with the constraint searches, so no
+    # worker waits at the end of one kind of work.
     searches = {}
     for card in cards:
         wanted = table_points(card, kit, corner) if constraints else {}
         searches[card.cell] = plan_searches(card, kit, wanted, corner)
-    search_failures = run_searches(kit, runner, [s for found in searches.values() for s in found],
-                                   corner)
+    started = time.time()
+    with runner.pool() as pool:
+        futures = pool.submit(decks)
+        search_failures = run_searches(kit, runner, [s for found in searches.values()
+                                                     for s in found], corner, pool)
+        finished = {deck.name: future.result() for deck, future in zip(decks, futures)}
     if phases is not None:
-        phases["arcs and capacitance"] = arcs_done[:2]
-        phases["constraints"] = (runner.stats.transients - arcs_done[0],
-                                 runner.stats.cpu_seconds - arcs_done[1],
-                                 time.time() - arcs_done[2])
+        transients = sum(result.transients for result in finished.values() if not result.cached)
+        cpu = sum(result.cpu_seconds for result in finished.values())
+        phases["arcs and capacitance"] = (transients, cpu)
+        phases["constraints"] = (runner.stats.transients - transients,
+                                 runner.stats.cpu_seconds - cpu, time.time() - started)
 
     cells = []
     for card in cards:

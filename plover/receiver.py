@@ -45,16 +45,17 @@ def crossing_times(start, slew, levels, edge):
     return tuple(start + share * ramp for share in crossing_shares(levels, edge))
 
 
-def state_start(card, state):
-    return len(state) * card.step_ns * 1e-9
+def state_start(card, state, load):
+    """Start of the measured ramp after the init steps of a state, s; load in pF."""
+    return len(state) * card.init_step(load) * 1e-9
 
 
 # DECK
-def ramp_sources(card, pin, edge, state, vdd, levels):
+def ramp_sources(card, pin, edge, state, vdd, levels, load):
     """PWL sources of every input for one state. The measured pin ramps at start, with corners
     at each threshold so that the simulator puts a time point exactly on them."""
-    step = card.step_ns * 1e-9
-    start = state_start(card, state)
+    step = card.init_step(load) * 1e-9
+    start = state_start(card, state, load)
     target = 1 if edge == "rise" else 0
     lines = []
     for name in card.inputs:
@@ -77,7 +78,7 @@ def receiver_deck(card, pin, edge, state_index, slews, load, kit, corner=NOMINAL
     """One input edge in one state at every slew (ns); outputs carry load (pF)."""
     state = card.receiver[pin][edge][state_index]
     levels = kit_levels(kit.header())
-    start = state_start(card, state)
+    start = state_start(card, state, load)
     first, middle, last = crossing_shares(levels, edge)
     values = common_values(card, kit, corner, f"{card.cell} {pin} {edge} receiver capacitance "
                                               f"in state {state_index} at {corner.name}")
@@ -85,7 +86,7 @@ def receiver_deck(card, pin, edge, state_index, slews, load, kit, corner=NOMINAL
         values["NETLIST"] = netlist
     values.update({
         "SLEW0": number(slews[0] * 1e-9),
-        "SOURCES": ramp_sources(card, pin, edge, state, corner.vdd, levels),
+        "SOURCES": ramp_sources(card, pin, edge, state, corner.vdd, levels, load),
         "LOADS": load_lines(card).replace("{cload}", number(load * 1e-12)),
         "SLEWS": vector(number(slew * 1e-9) for slew in slews),
         "NPOINTS": len(slews),

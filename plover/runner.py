@@ -1,4 +1,6 @@
 import hashlib
+import heapq
+import itertools
 import math
 import os
 import re
@@ -8,7 +10,8 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -370,20 +373,78 @@ class Runner:
     # ngspice processes are killed, finished entries stay in the cache, and the worker folders
     # of this process are removed.
     def run(self, decks):
+        with self.pool() as pool:
+            futures = pool.submit(decks)
+            return [future.result() for future in futures]
+
+    @contextmanager
+    def pool(self):
+        """A pool of workers to which decks can be given while others run."""
         self.cache.mkdir(parents=True, exist_ok=True)
         self.stopping = False
         self.done = 0
-        self.total = len(decks)
+        self.total = 0
         self.started = time.time()
         self.before = (self.stats.cached, self.stats.cpu_seconds)
-        order = sorted(range(len(decks)), key=lambda index: -deck_cost(decks[index]))
-        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        pool = Pool(self)
         try:
-            futures = {index: pool.submit(self.run_one, decks[index]) for index in order}
-            return [futures[index].result() for index in range(len(decks))]
+            yield pool
         except BaseException:
             self.stop()
             raise
         finally:
-            pool.shutdown(wait=True, cancel_futures=True)
+            pool.close()
             self.remove_folders()
+
+
+class Pool:
+    """Worker threads that take the queued deck with the longest simulated time first."""
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.queue = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.closed = False
+        self.threads = [threading.Thread(target=self.work, daemon=True)
+                        for _ in range(runner.jobs)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, decks):
+        """Futures of DeckResult, in the order of the decks given."""
+        futures = [Future() for _ in decks]
+        with self.condition:
+            if self.closed:
+                raise RunError("the pool is closed")
+            for deck, future in zip(decks, futures):
+                heapq.heappush(self.queue, (-deck_cost(deck), next(self.order), deck, future))
+            with self.runner.stats.lock:
+                self.runner.total += len(decks)
+            self.condition.notify_all()
+        return futures
+
+    def work(self):
+        while True:
+            with self.condition:
+                while not self.queue and not self.closed:
+                    self.condition.wait()
+                if not self.queue:
+                    return
+                _, _, deck, future = heapq.heappop(self.queue)
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(self.runner.run_one(deck))
+            except BaseException as error:
+                future.set_exception(error)
+
+    def close(self):
+        with self.condition:
+            self.closed = True
+            for _, _, _, future in self.queue:
+                future.cancel()
+            self.queue.clear()
+            self.condition.notify_all()
+        for thread in self.threads:
+            thread.join()

@@ -153,6 +153,38 @@ def test_stimulus_steps_in_time(tmp_path):
     assert "{3e-09+slew/0.6} 1.2" in lines["Vclk"]
 
 
+SCALED = GOOD.replace("step_ns = 1.5\n", "step_ns = 3.0\nleast_step_ns = 1.0\nstep_ns_per_pf = 10.0\n")
+
+
+@pytest.mark.parametrize("load, step", [(0.001, 1.0), (0.0999, 1.0), (0.1001, 1.001),
+                                        (0.18, 1.8), (0.2999, 2.999), (0.3001, 3.0), (0.5, 3.0)])
+def test_arc_init_step_scales_with_the_load_between_its_limits(tmp_path, load, step):
+    assert card_from(tmp_path, SCALED).init_step(load) == pytest.approx(step)
+    assert card_from(tmp_path, GOOD).init_step(load) == 1.5
+
+
+@pytest.mark.parametrize("old, new", [
+    ("least_step_ns = 1.0\n", ""),
+    ("step_ns_per_pf = 10.0\n", ""),
+    ("least_step_ns = 1.0", "least_step_ns = 3.5"),
+    ("least_step_ns = 1.0", "least_step_ns = 0"),
+    ("step_ns_per_pf = 10.0", 'step_ns_per_pf = "ten"'),
+])
+def test_broken_init_step_scaling_fails(tmp_path, old, new):
+    assert old in SCALED
+    with pytest.raises(CardError):
+        card_from(tmp_path, SCALED.replace(old, new))
+
+
+def test_scaled_steps_are_expressions_of_the_deck_parameter(tmp_path):
+    card = card_from(tmp_path, SCALED)
+    text, tedge, _ = case_sources(card, card.cases["one"], 1.2, 0.6, "tinit")
+    lines = dict(line.split(" ", 1) for line in text.splitlines())
+    assert tedge is None
+    assert lines["Vreset_b"] == "reset_b 0 PWL(0 0 {1*tinit} 0 {1*tinit+2e-11} 1.2)"
+    assert lines["Vclk"] == "clk 0 PWL(0 0 {2*tinit} 0 {2*tinit+slew/0.6} 1.2)"
+
+
 def test_levels_come_from_the_kit_header():
     from dataclasses import replace
 

@@ -29,15 +29,15 @@ def runs(tmp_path_factory):
     return kit, runner, results, currents["CLK-Q"]
 
 
-# The cut runs from the rail (a feed-through dip comes first here) or from 0.5 % of the swing to
-# 99.5 %, so the load takes 0.99 to 0.995 of C times VDD.
+# The cut runs from 0.5 % of the swing, after any feed-through dip, to 99.5 %, so the load takes
+# 0.99 of C times VDD.
 def test_clock_to_q_rise_charge_by_hand(runs):
     _, _, _, vectors = runs
     vector = vectors["rise"][(SLEW, LOAD)]
     charge = vector.charge() * UNITS.current * UNITS.time
-    assert charge == pytest.approx(LOAD * 1e-12 * VDD * 0.9925, rel=0.005)
+    assert charge == pytest.approx(LOAD * 1e-12 * VDD * 0.99, rel=0.003)
     fall = vectors["fall"][(SLEW, LOAD)].charge() * UNITS.current * UNITS.time
-    assert fall == pytest.approx(-LOAD * 1e-12 * VDD * 0.9925, rel=0.005)
+    assert fall == pytest.approx(-LOAD * 1e-12 * VDD * 0.99, rel=0.003)
 
 
 def test_rising_output_current_is_positive_in_the_raw_waveform(runs):
@@ -80,8 +80,25 @@ def test_output_is_at_its_rail_when_the_measured_edge_starts(tmp_path):
     deck = arc_deck(card, "capture_zero", [(SLEW, 0.3)], kit)
     (result,) = runner.run([deck])
     wave = read_wave(wave_path(result, 0))
-    level = np.interp(deck.meta["tedge"], wave["time"], wave["v(q)"])
+    level = np.interp(deck.points[0]["tedge"], wave["time"], wave["v(q)"])
     assert abs(level - VDD) <= 0.005 * VDD
+
+
+# Init steps far too short for 300 fF leave Q short of its rail when the measured edge comes;
+# the point then fails and no delay or slew is taken from it.
+def test_output_that_has_not_settled_fails_the_point(tmp_path):
+    from dataclasses import replace
+
+    from plover.measure import edge_figures
+
+    kit = Kit()
+    card = replace(find_card("sg13g2_dfrbp_1", kit=kit), least_step_ns=1.0, step_ns_per_pf=0.1)
+    runner = Runner(kit, tmp_path, jobs=1, progress=io.StringIO())
+    (result,) = runner.run([arc_deck(card, "capture_zero", [(SLEW, 0.3)], kit)])
+    assert result.ok
+    figures, problem = edge_figures(result.values[0], "Q", "fall", VDD)
+    assert figures is None and "not settled" in problem
+    assert result.values[0]["vstart_q"] < 0.9 * VDD
 
 
 # Slews on the smallest load against the same deck with a 1 ps step. With ngspice's default step
@@ -107,3 +124,20 @@ def test_small_load_slew_against_a_fine_step(tmp_path):
             edge_figures(result.values[0], pin, edge, VDD)[0] for result in results]
         assert slew == pytest.approx(fine_slew, abs=0.0006), pin
         assert delay == pytest.approx(fine_delay, abs=0.0006), pin
+
+
+# Init steps are longer on a heavier load, so the vectors of one table come from runs whose
+# measured edge starts at different times. Their times count from that start, so every vector
+# at one slew has the same reference_time, the input's 50 % point of a ramp of slew / 0.6.
+# OpenSTA read vectors on the runs' own time axes as edges up to 7.7 ns early.
+def test_vectors_of_one_table_share_one_time_axis(tmp_path):
+    kit = Kit()
+    card = find_card("sg13g2_dfrbp_1", kit=kit)
+    runner = Runner(kit, tmp_path, jobs=2, progress=io.StringIO())
+    loads = (0.001, 0.3)
+    assert card.init_step(loads[0]) != card.init_step(loads[1])
+    results = runner.run([arc_deck(card, "capture_one", [(SLEW, load) for load in loads], kit)])
+    currents, failures = arc_currents(card, results, (SLEW,), loads, VDD, UNITS.current)
+    assert failures == []
+    references = [currents["CLK-Q"]["rise"][(SLEW, load)].reference_time for load in loads]
+    assert references == pytest.approx([0.5 * SLEW / 0.6] * 2, abs=1e-5)

@@ -219,3 +219,24 @@ def test_tables_of_a_cell_that_leaves_every_constraint_out_fail(capsys, monkeypa
     assert check_constraints(tmp_path, ["sg13g2_dfrbp_1"]) == 1
     out = capsys.readouterr().out
     assert "its card leaves every constraint out, but" in out and "LEFT OUT" not in out
+
+
+# BENCH REPORT OF ANOTHER COMMIT
+def test_bench_figures_are_read_back_and_a_garbled_report_fails(tmp_path):
+    from plover.cli import BenchError, bench_figures, seconds
+
+    report = tmp_path / "bench.txt"
+    report.write_text("Made by `plover bench`. Generated file.\n\n"
+                      "ngspice transients           12219\n"
+                      "ngspice CPU time             5935.2 s\n"
+                      "constraint transients        11790\n")
+    found = bench_figures(report)
+    assert seconds(found["ngspice CPU time"]) == 5935.2
+    assert found["constraint transients"] == "11790"
+    report.write_text(report.read_text().replace("ngspice CPU time", "ngspice CPU"))
+    with pytest.raises(BenchError, match="no line 'ngspice CPU time'"):
+        bench_figures(report)
+    with pytest.raises(BenchError):
+        seconds("5935.2 min")
+    with pytest.raises(BenchError):
+        bench_figures(tmp_path / "none.txt")

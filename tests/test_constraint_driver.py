@@ -5,6 +5,7 @@ from plover.constraints import constraint_tables, plan_searches, run_searches, t
 from plover.kit import Kit
 from plover.refine import REFINE_CONSTRAINT_NS, refine_constraints
 from plover.runner import DeckResult, Failure
+from tests.standins import InlinePool
 
 
 def limit(constraint, edge, constrained, related):
@@ -15,7 +16,7 @@ def limit(constraint, edge, constrained, related):
         + (0.01 if edge == "fall" else 0.0)
 
 
-class SurfaceRunner:
+class SurfaceRunner(InlinePool):
     """Answers constraint probes from the made-up surface, as a settled flop would."""
 
     def __init__(self, broken=None):
@@ -98,3 +99,37 @@ def test_refinement_splits_only_the_curved_axis(card, tmp_path):
     # the midpoint error of a quadratic is 0.03 h^2 / 4; every interval left meets the bound
     assert all(0.03 * (b - a) ** 2 / 4 <= REFINE_CONSTRAINT_NS + 0.0005
                for a, b in zip(constrained, constrained[1:]))
+
+
+# Printed output that the runner cannot read fails the probe, and with it the search of that
+# point, never the table's other points.
+class GarbledRunner(SurfaceRunner):
+    def run(self, decks):
+        from plover.runner import parse_output
+
+        results = super().run(decks)
+        garbled = []
+        for result in results:
+            deck = result.deck
+            lines = []
+            for index, values in enumerate(result.values):
+                lines.append(f"point = {index}")
+                for name, value in values.items():
+                    text = "garbled" if name == "out_end" and deck.points[index]["probe"][:2] \
+                        == (0.0186, 0.0186) else f"{value!r}"
+                    lines.append(f"{name}[{index}] = {text}")
+            values, failures = parse_output(deck, "\n".join(lines) + "\n", "key")
+            garbled.append(DeckResult(deck, "key", False, values, failures))
+        return garbled
+
+
+def test_garbled_search_output_fails_the_point(card):
+    kit = Kit()
+    setup = [c for c in card.constraints if c.timing_type == "setup_rising"][0]
+    points = [(0.0186, 0.0186), (0.0186, 0.04971), (0.14304, 0.0186)]
+    searches = plan_searches(card, kit, {(setup, "rise"): points})
+    failures = run_searches(kit, GarbledRunner(), searches)
+    assert [failure.message.split(":")[0] for failure in failures] == \
+        ["CLK-D setup_rising rise at (0.0186, 0.0186)"]
+    assert "out_end is 'garbled'" in failures[0].message
+    assert all(search.value is not None for search in searches if search.point != points[0])

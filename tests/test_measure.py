@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from plover.measure import edge_figures, slowest, split_points
+from tests.standins import InlinePool
 
 VDD = 1.2
 
@@ -41,6 +42,17 @@ def test_settling_limit_both_sides():
     assert edge_figures(values(0.0099 * VDD, tlow=1.3e-9, thigh=1.1e-9), "Q", "fall", VDD)[1] is None
 
 
+# An output must stand within 0.5 % of the swing of its rail when the measured edge starts.
+def test_unsettled_start_fails_the_point():
+    for share, settled in ((0.0049, True), (0.0051, False)):
+        rise = dict(values(VDD), vstart_q=share * VDD)
+        assert (edge_figures(rise, "Q", "rise", VDD)[1] is None) is settled
+        fall = dict(values(0.0, tlow=1.35e-9, thigh=1.15e-9), vstart_q=(1 - share) * VDD)
+        assert (edge_figures(fall, "Q", "fall", VDD)[1] is None) is settled
+    problem = edge_figures(dict(values(VDD), vstart_q=0.1), "Q", "rise", VDD)[1]
+    assert "not settled" in problem
+
+
 def test_missing_figure_fails():
     data = values(VDD)
     del data["tmid_q"]
@@ -64,7 +76,7 @@ def test_slew_is_scaled_by_the_library_derate():
 # CHARACTERISATION WITH A STAND-IN RUNNER
 def ramp_wave(path, deck, point, delay):
     """Waveform file of a point whose outputs ramp through 60 ps around the delay."""
-    tedge = deck.meta["tedge"]
+    tedge = point["tedge"]
     time = np.concatenate(([0.0], np.linspace(tedge, tedge + delay + 1e-10, 201)))
     columns = {"time": time, "v(in)": np.zeros_like(time)}
     for pin, edge in sorted(deck.meta["outputs"].items()):
@@ -76,7 +88,7 @@ def ramp_wave(path, deck, point, delay):
                comments="")
 
 
-class StandInRunner:
+class StandInRunner(InlinePool):
     """Makes up point values from each point's slew, load and side state."""
 
     def __init__(self, folder, fail_case=None):
@@ -117,7 +129,7 @@ class StandInRunner:
                     continue
                 delay = 1e-10 + point["slew"] * 1e-10 + point["load"] * 1e-9 \
                     + point["side"] * 1e-12
-                entry = {"tin": 0.0}
+                entry = {"tin": 0.0, "tedge": point["tedge"]}
                 for pin, edge in deck.meta["outputs"].items():
                     name = pin.lower()
                     entry[f"tmid_{name}"] = delay
@@ -161,15 +173,16 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell(tm
     assert 0.05 <= setup.values[0][0] < 0.0505
 
     # the clear vector ends where side 1 covers 99.5 %, within 0.4 ps of sampling error and
-    # 1 ps from the other side state
+    # 1 ps from the other side state, on a time axis that starts with the measured edge
     assert all(set(entry.currents) == set(entry.arc.cases) for entry in cell.arcs)
     vector = [entry for entry in cell.arcs if entry.arc.name == "RESET_B-Q@CLK"][0] \
         .currents["fall"][(slews[0], loads[0])]
-    tedge = [deck for deck in cell.results
-             if deck.deck.meta.get("case") == "clear_clk_high"][0].deck.meta["tedge"]
+    tedge = [result.deck.points[0]["tedge"] for result in cell.results
+             if result.deck.meta.get("case") == "clear_clk_high"][0]
     slowest_delay = 1e-10 + slews[0] * 1e-10 + loads[0] * 1e-9 + 1e-12
-    assert vector.times[-1] == pytest.approx((tedge + slowest_delay - 3e-11 + 0.995 * 6e-11) * 1e9,
+    assert vector.times[-1] == pytest.approx((slowest_delay - 3e-11 + 0.995 * 6e-11) * 1e9,
                                              abs=4e-4)
+    assert vector.reference_time == pytest.approx(-tedge * 1e9)
 
     (cell,) = characterise([card], kit, StandInRunner(tmp_path, fail_case="clear_clk_high"))
     assert not cell.ok

@@ -71,9 +71,9 @@ def test_ideal_capacitor_comes_back_as_5_ff(kit, capacitor_runs):
 
 def test_deck_thresholds_match_the_hand_calculation(kit, card, capacitor_runs):
     levels = kit_levels(kit.header())
-    # D state 0 has two init steps of 3 ns for a rise and four for a fall
-    assert card.step_ns == 3.0
-    starts = {"rise": 6e-9, "fall": 12e-9}
+    # D state 0 has two init steps for a rise and four for a fall, 1 ns each on 1 fF
+    assert card.init_step(0.001) == 1.0
+    starts = {"rise": 2e-9, "fall": 4e-9}
     for result in capacitor_runs:
         start = starts[result.deck.meta["edge"]]
         for point, values in zip(result.deck.points, result.values):
@@ -85,7 +85,7 @@ def test_deck_thresholds_match_the_hand_calculation(kit, card, capacitor_runs):
 
 # SECOND SIMULATION
 # CLK rise capacitance 1 from the receiver deck against the same charge integrated in the
-# capture_one arc deck, which starts CLK at the same time in the same state.
+# capture_one arc deck, which starts CLK from the same state after shorter init steps.
 def test_clock_capacitance_against_the_arc_deck(kit, card, tmp_path):
     slew, load = 0.3294, 0.001
     runner = Runner(kit, tmp_path, 2)
@@ -94,7 +94,7 @@ def test_clock_capacitance_against_the_arc_deck(kit, card, tmp_path):
     ours = receiver_deck(card, "CLK", "rise", 0, (slew,), load, kit)
     arc = arc_deck(card, "capture_one", [(slew, load)], kit)
     assert card.receiver["CLK"]["rise"][0] == card.cases["capture_one"].init
-    t1, t2, _ = crossing_times(arc.meta["tedge"], slew * 1e-9, levels, "rise")
+    t1, t2, _ = crossing_times(arc.points[0]["tedge"], slew * 1e-9, levels, "rise")
     anchor = re.search(r"^  meas tran tin .*$", arc.text, flags=re.MULTILINE).group(0)
     added = (f"{anchor}\n  meas tran qclk integ i(Vclk) from={t1!r} to={t2!r}\n"
              f'  echo "qclk[$&n] = $&qclk"')

@@ -10,6 +10,7 @@ from plover.constraints import constraint_tables, greatest, plan_searches, run_s
 from plover.deck import constraint_deck
 from plover.kit import Kit
 from plover.runner import DeckResult, Failure
+from tests.standins import InlinePool
 from tests.test_constraint_driver import outcome_values
 
 # Made-up SCE limits in ns: the D-high probe leads on the rising edge, the D-low probe on the
@@ -22,7 +23,7 @@ def limit(probe_name, constrained, related):
     return OFFSETS[probe_name] + 0.1 * constrained - 0.02 * related
 
 
-class ProbeRunner:
+class ProbeRunner(InlinePool):
     def __init__(self, broken=None):
         self.broken = broken
 

@@ -167,8 +167,9 @@ def library_vectors(path):
 
 
 # CHARGE
-def expected_charge(path, pin, vector, units):
-    """Load charge over the vector's span from the raw waveform, in pC.
+def expected_charge(path, pin, vector, units, offset=0.0):
+    """Load charge over the vector's span from the raw waveform, in pC. offset (s) is the time
+    on the waveform's axis at which the vector's time axis starts.
 
     The load is a capacitor behind the zero-volt source whose current the vector holds, so the
     charge it took is its capacitance times the change of the output voltage over the span.
@@ -178,7 +179,8 @@ def expected_charge(path, pin, vector, units):
     name = f"v({spice_name(pin)})"
     if name not in wave:
         raise CcsError(f"{path}: waveform has no {name}")
-    start, end = vector.times[0] * units.time, vector.times[-1] * units.time
+    start = vector.times[0] * units.time + offset
+    end = vector.times[-1] * units.time + offset
     if start < wave["time"][0] or end > wave["time"][-1]:
         raise CcsError(f"{path}: vector lies outside the simulated window")
     change = np.interp(end, wave["time"], wave[name]) - np.interp(start, wave["time"], wave[name])
@@ -216,8 +218,10 @@ def charge_rows(card, vectors, units, kit, runner, corner=NOMINAL):
                 if path is None:
                     problems.append(f"{where}: the raw run of the vector is missing")
                     continue
+                _, result, index = chosen[(slew, load)]
                 try:
-                    expected = expected_charge(path, arc.pin, vector, units)
+                    expected = expected_charge(path, arc.pin, vector, units,
+                                               result.values[index]["tedge"])
                 except CcsError as error:
                     problems.append(f"{where}: {error}")
                     continue

@@ -137,8 +137,8 @@ def ramp_deck(card, pin, edge, state_index, slews, load, kit, corner=NOMINAL):
     state = card.receiver[pin][edge][state_index]
     levels = kit_levels(kit.header())
     vdd = corner.vdd
-    step = card.step_ns * 1e-9
-    start = state_start(card, state)
+    step = card.init_step(load) * 1e-9
+    start = state_start(card, state, load)
     target = 1 if edge == "rise" else 0
     lines = []
     for name in card.inputs:

@@ -1,7 +1,7 @@
 * @TITLE@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
-.param vdd=@VDD@ slew=@SLEW0@ cload=@LOAD0@ @SIDE_PARAMS@
+.param vdd=@VDD@ slew=@SLEW0@ cload=@LOAD0@ tinit=@INIT0@ @SIDE_PARAMS@
 .temp @TEMP@
 * Step control is tightened (trtol=1) because the default left 20-80 % slews on 1 fF about
 * 1.7 ps longer than a run with a 1 ps step.
@@ -24,17 +24,20 @@ set wr_singlescale
 set wr_vecnames
 compose slews values @SLEWS@
 compose loads values @LOADS_F@
+compose inits values @INITS@
 @SIDE_VECTORS@
 let n = 0
 while n < @NPOINTS@
   echo "point = $&n"
   let s = slews[n]
   let c = loads[n]
+  let ti = inits[n]
   alterparam slew = $&s
   alterparam cload = $&c
+  alterparam tinit = $&ti
 @SIDE_ALTER@
   reset
-  let tedge = @TEDGE@
+  let tedge = @EDGE_STEP@*ti
   let tstop = tedge + s/@SWING@ + @SETTLE@ + c*@PER_FARAD@
 
   * The window doubles at most twice while an output has not settled.

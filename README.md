@@ -82,9 +82,12 @@ argument or a bad cell card ends in one line on standard error and a non-zero ex
 
 Inputs are straight ramps whose 20 % to 80 % time is the slew index. Every output carries the
 load of the point. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's header.
-Init steps are 3 ns long, so that an output on 300 fF has reached its rail before the measured
-edge, and arc decks run with `trtol=1`, which brings 20-80 % slews on 1 fF within 0.4 ps of a
-run with a 1 ps step.
+The init steps of an arc point last 10 ns per pF of its load, at least 1 ns and at most 3 ns, so
+that an output on 300 fF has reached its rail before the measured edge while a light load does
+not wait for it. Every output must stand within 0.5 % of the swing of its rail when the measured
+edge starts, or the point fails. Receiver decks and the receiver ramp check take the steps of
+their own load (1 fF), and capacitance decks keep 3 ns. Arc decks run with `trtol=1`, which
+brings 20-80 % slews on 1 fF within 0.4 ps of a run with a 1 ps step.
 
 Every clock-to-Q and asynchronous timing group carries `output_current_rise` and
 `output_current_fall` with one `vector` per grid point of its NLDM tables, from the same
@@ -96,8 +99,9 @@ rail to its 99.5 % crossing, and reduced to at most 30 points by piecewise-linea
 that keeps its charge. A feed-through dip against the edge before that instant is left out,
 because OpenSTA's `prima` integrates each vector from 0 V at its first point into a voltage axis
 that must move one way, and a vector with any current against its edge is a failed point.
-`reference_time` is the input's 50 % crossing on the same time axis as `index_3`. Rising outputs
-carry positive current. Where an arc has side states, the vector
+`reference_time` is the input's 50 % crossing on the same time axis as `index_3`, and both count
+from the start of the measured input ramp, so that every vector of a table shares one time axis
+although heavier loads have longer init steps. Rising outputs carry positive current. Where an arc has side states, the vector
 comes from the state with the slowest delay at that point. An arc whose vectors miss the
 playback check keeps its NLDM tables but loses its vectors (the card's `currents_left_out`
 names the error), and `signoff/pending` lists it. Clear and preset groups are written once for
@@ -147,14 +151,27 @@ written until their grids are refined; `plover constraints` names the cell as le
 | `quiet` | the output stays within 10 % of the swing of its rail for the whole window, and the storage node (the slave node the card names: `net5` in the sg13g2_dfrbp cells, `pre_q` in sg13g2_sdfbbp_1) ends within 10 % of its rail | removal of RESET_B and SET_B |
 | `release` | both asynchronous inputs start asserted and the one released last decides the state: for non_seq_setup_rising, SET_B released first leaves Q low and the storage node at its rail; for non_seq_hold_rising, RESET_B released first leaves Q within 10 % of the high rail throughout | the non-sequential checks of SET_B against RESET_B (sg13g2_sdfbbp_1) |
 
-A search first simulates the reference and both ends of its bracket, which is the range of the
-kit's table for that constraint widened by 0.1 ns. The high end must pass and the low end fail.
-A bracket whose ends agree is doubled towards its failing side at most four times, and a bracket
-the other way round is a failed point. Bisection stops when the bracket is narrower than 0.5 ps
-and may take at most 16 steps. The passing end is written. Every search of a run moves in
-lockstep, so each round of the bisection is one set of decks over all points. Offsets follow
-Liberty, so a setup or recovery offset is the time by which the constrained edge leads the
-clock and a hold or removal offset the time by which it follows.
+The points of each table are searched in three waves. The first takes every fourth slew of
+both axes and the last one, the second every other slew, and the third the rest. A search of
+the first wave starts from the range of the kit's table for that constraint widened by 0.1 ns.
+A search of a later wave starts from a bracket around the limit interpolated from the points
+of the earlier waves around it (linearly in the second wave, through the three nearest values
+of each axis in the third), 6 ps and 0.9 ps each side. A bracket is never placed from a point of
+the same wave, so never from a point of the same deck.
+
+A search first simulates the reference and both ends of its bracket. The high end must pass and
+the low end fail. A bracket whose ends agree is doubled towards its failing side at most four
+times, and a bracket the other way round is a failed point. A placed bracket that still does
+not straddle starts again from the first wave's bracket. The next probe is a secant step on the
+delay less the pushout limit, with the margin of an end that stays put twice in a row halved
+(the Illinois variant of regula falsi), where both ends switch and their margins have opposite
+signs. Otherwise, or where the step would not fall strictly inside the bracket, the search
+bisects. It stops when the bracket is narrower than 0.5 ps and may take at most 16 steps. The
+passing end is written. The searches of one table and probe move in rounds, and the rounds of
+every table share one pool of workers with the arc and capacitance decks, longest deck first,
+so no worker waits for the end of a round. Offsets follow Liberty, so a setup or recovery offset
+is the time by which the constrained edge leads the clock and a hold or removal offset the time
+by which it follows.
 
 The reference probe of the `edge` criterion places the constrained edge so that its ramp ends
 a whole window (0.5 ns) plus the top of the starting bracket before the clock's 50 % point, and
@@ -194,7 +211,7 @@ Yosys also warns about that register on every library, and the warning stands in
 | `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
 | `make refine` | delay and constraint grid refinement, written into the cell cards |
-| `make bench` | ngspice transients, their CPU time and the wall time of characterising sg13g2_dfrbp_1 |
+| `make bench` | ngspice transients, their CPU time, the wall time and the load average of characterising sg13g2_dfrbp_1 from an empty cache; `AGAINST=REPORT` adds the figures of another commit's bench report, run just before on the same machine |
 
 `JOBS` sets the number of ngspice workers (default: the machine's cores). `.ci/run` installs what
 it needs, runs `make test`, builds the CI sample with an empty cache and `JOBS=2`, and runs both
@@ -227,14 +244,14 @@ in each cell card, so a rebuild uses the same points.
 | Figure | Bound | Result | Run |
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.00 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.91 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.50 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
 | Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.00 ps | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
-| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.81 ps, hold +10.31 ps, recovery +10.91 ps, removal -5.13 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 1.34 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.49 ps (1.91 %, 0.38 of its bound) on a delay and 3.36 ps (4.90 %, 0.98 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.67 ps, hold +10.20 ps, recovery +10.77 ps, removal -5.11 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 1.32 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.49 ps (1.91 %, 0.38 of its bound) on a delay and 3.35 ps (4.90 %, 0.98 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.09 % | `reports/receiver_plover_typ_1p20V_25C.md` |
-| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.85 % (`ccs_ceff`) and -4.70 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
+| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.77 % (`ccs_ceff`) and -4.65 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 
 The unseen-point gate runs at one third and two thirds along every interval of both axes,
