@@ -20,7 +20,8 @@ models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A7, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
-characterisation cost, and rows B1 to B4 from the cost work itself. Where a row says "not built yet", the part that covers it
+characterisation cost, and rows B1 to B4 from the cost work itself. Rows L1 to L6 were found when
+the reading of Liberty and the imports of the package were looked at again. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -839,6 +840,74 @@ belongs to a later step and the row is still open.
      - tests/test_ccs_simulation.py (two loads with different init steps
        share one axis, against the hand value of half the ramp);
        ``plover sta`` in CI and in ``make``
+   * - L1
+     - medium
+     - A Liberty file was parsed in five places, each with its own error
+       handling: the kit header and the kit's constraint tables, the CCS,
+       unseen-point and receiver checks with liberty-parser, and the
+       mapping check with its own statement splitter and text slimming,
+       because liberty-parser takes over 20 s on a library with current
+       vectors. A garbled value in a check's library was reported as the
+       first line of the parser's message, with no line of the file.
+     - One reader, ``plover.liberty.reader``, reads every Liberty file into
+       groups that keep their line, once per file in a command, and every
+       complaint is a ``LibertyError`` naming the file and line. Timed once
+       on this machine, it read the nominal library in 0.73 s and the kit's
+       in 0.75 s.
+     - tests/test_liberty_reader.py (every group and attribute of the CI
+       sample against liberty-parser; garbled text, values and units each
+       on their line)
+   * - L2
+     - low
+     - Two parsers of Liberty boolean functions: ``plover.logic.evaluate``,
+       used only by tests, read neither ``^``, the postfix ``'``, the
+       constants nor two operands side by side, all of which the mapping
+       check's parser read.
+     - ``plover.liberty.function`` is the one parser, used by the mapping
+       check and the function tests.
+     - tests/test_function.py
+   * - L3
+     - medium
+     - Import circles: ``measure`` imported ``ccs`` and ``receiver`` inside
+       ``characterise``, while both took helpers from ``measure``; grid
+       refinement took its direct runs from the unseen-point check, which
+       took its probe points from refinement.
+     - Characterisation moved to ``plover.characterise``, which nothing
+       below the command line and refinement imports. Probe points and
+       direct runs live in ``plover.probes``, below both users, and linear
+       interpolation in ``plover.table``. The package is layered as the
+       README's table shows.
+     - tests/test_imports.py, which finds both circles and the three upward
+       imports of ``measure`` on the tree of 03d0c58
+   * - L4
+     - low
+     - The handlers of ``plover unseen``, ``constraints``, ``receiver`` and
+       ``ccs`` repeated one shape, and ``plover unseen`` would pass a run that
+       compared no point, where the others fail it.
+     - One driver in ``cli.py`` reads the library, runs each cell, writes
+       the CSV and summary and prints the worst figures; a check that
+       compares nothing fails.
+     - tests/test_cli.py, tests/test_receiver_check.py,
+       tests/test_constraint_check.py
+   * - L5
+     - medium
+     - No package was pinned, so a new release of any dependency could
+       change what CI does on the next landing with no change here.
+     - ``requirements.lock`` pins every package at one version, ``make``
+       installs from it, and ``make lock`` makes it again.
+     - tests/test_packaging.py (every package that ``plover`` and the tests
+       import is pinned and installed at its pin; a missing or other pin is
+       found)
+   * - L6
+     - low
+     - A planted bug's patch names the file and lines it was written
+       against. Moving ``plover/liberty.py`` left
+       ``swapped_vectors.patch`` pointing at a file that no longer exists,
+       and two other patches applied only with an offset, which signoff
+       reports only when the fault runs.
+     - The patches were written again against the moved files.
+     - tests/test_fault_patches.py (every fault patch applies with no fuzz
+       and no offset)
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from plover.deck import spice_name
+from plover.measure import edge_figures
 from plover.runner import Failure
 
 MOVE_SHARE = 0.005                 # the cut starts once the output has moved by this much
@@ -212,7 +213,6 @@ def fit_vector(path, pin, edge, vdd, slew, load, tin, tedge, current_unit):
 def edge_points(card, results, arc, edge, vdd):
     """(slew, load) -> (delay, result, point index) of the slowest side state, for every point
     where each side state of the arc's case has a clean run."""
-    from plover.measure import edge_figures
 
     case_name = arc.cases[edge]
     found = {}

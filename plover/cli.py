@@ -7,10 +7,12 @@ import time
 from pathlib import Path
 
 from plover.cards import CardError, find_card
+from plover.characterise import characterise
 from plover.deck import NOMINAL
 from plover.kit import Kit, KitError
-from plover.liberty import write_library
-from plover.measure import characterise
+from plover.liberty.reader import LibertyError
+from plover.liberty.tables import library_tables
+from plover.liberty.writer import write_library
 from plover.provenance import run_line
 from plover.runner import RunError, Runner
 from plover.table import TableError
@@ -130,250 +132,334 @@ def command_characterise(args):
     return 0
 
 
-def command_unseen(args):
-    from plover.checks import unseen
+# CHECKS
+# Every check reads the library once, runs each cell, writes its CSV and summary, and prints its
+# worst figures. A check that compares nothing fails.
+class Check:
+    name = ""
+    method = ""
 
+    def __init__(self, args):
+        self.args = args
+        self.notes = []
+
+    def read(self, path):
+        raise NotImplementedError
+
+    def cell(self, name, library, kit, runner):
+        raise NotImplementedError
+
+    def title(self):
+        raise NotImplementedError
+
+    def run_text(self):
+        return (f"Made by {run_line(recorded_command(self.args.words))}. {self.method} "
+                f"Generated file.")
+
+    def missed(self, rows):
+        return [row for row in rows if not row.passed]
+
+    def console(self, rows, misses):
+        raise NotImplementedError
+
+
+def run_check(check):
+    args = check.args
     kit = Kit(args.kit)
-    cards = {name: find_card(name, kit=kit) for name in args.cells}
     runner = Runner(kit, args.build, args.jobs)
     try:
-        libraries = unseen.library_tables(args.library)
-    except unseen.TableError as error:
-        print(f"plover unseen: {error}", file=sys.stderr)
+        library = check.read(args.library)
+    except (LibertyError, TableError) as error:
+        print(f"plover {check.name}: {error}", file=sys.stderr)
         return 1
-    share = unseen.REFINE_SHARE if args.refine else unseen.DELAY_SHARE
-    floor = unseen.REFINE_FLOOR_NS if args.refine else unseen.DELAY_FLOOR_NS
     rows = []
-    seen = {}
     problems = []
     for name in args.cells:
-        if name not in libraries or not libraries[name]:
-            problems.append(f"{name}: no timing table in {args.library}")
-            continue
-        report, failures, earlier = unseen.check_cell(cards[name], libraries[name], kit,
-                                                      runner, NOMINAL, share, floor)
-        rows += report
-        seen.update(earlier)
-        problems += [str(failure) for failure in failures]
-    unseen.write_report(args.report, rows)
+        found, failures = check.cell(name, library, kit, runner)
+        rows += found
+        problems += failures
+    if args.report:
+        check.write_report(args.report, rows)
     if args.summary:
-        run = (f"Made by {run_line(recorded_command(args.words))}. Each point is a direct "
-               f"ngspice run against bilinear interpolation of the written table, at one third "
-               f"and two thirds along every interval of both axes. Simulated before counts the "
-               f"points that characterisation or grid refinement also runs on this grid. "
-               f"Generated file.")
-        title = f"Unseen points of {Path(args.library).name}"
         Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.summary).write_text(unseen.summary(rows, seen, title, run))
-
-    misses = [row for row in rows if row[7] > row[8]]
-    print(f"unseen points: {len(rows)} compared, {len(misses)} outside "
-          f"{share * 100:g} % or {floor * 1000:g} ps; report {args.report}")
-    for key, (row, count) in unseen.worst_by_table(rows).items():
-        state = "MISS" if row[4] > row[5] else "ok"
-        print(f"  {state:4} {key[0]} {key[1]} {key[2]}: worst {row[4] * 1000:.2f} ps "
-              f"({row[4] / abs(row[3]) * 100:.2f} %) at slew {row[0]:g} ns, load {row[1]:g} pF, "
-              f"bound {row[5] * 1000:.2f} ps, {seen[key]} of {count} points simulated before")
+        Path(args.summary).write_text(check.summary(rows, check.title(), check.run_text()))
+    misses = check.missed(rows)
+    for line in check.console(rows, misses):
+        print(line)
     for problem in problems:
         print(f"  FAIL {problem}")
-    return 1 if misses or problems else 0
+    return 1 if misses or problems or not rows else 0
 
 
-def command_constraints(args):
-    from functools import partial
+class UnseenCheck(Check):
+    name = "unseen"
+    method = ("Each point is a direct ngspice run against bilinear interpolation of the written "
+              "table, at one third and two thirds along every interval of both axes. Simulated "
+              "before counts the points that characterisation or grid refinement also runs on "
+              "this grid.")
 
-    from plover.checks import constraints as check
-    from plover.checks.unseen import library_tables
+    def __init__(self, args):
+        from plover import probes
 
-    kit = Kit(args.kit)
-    runner = Runner(kit, args.build, args.jobs)
-    try:
-        libraries = library_tables(args.library, constraints=True)
-    except TableError as error:
-        print(f"plover constraints: {error}", file=sys.stderr)
-        return 1
-    where = {"all": partial(check.unseen_points, every=True),
-             "sample": check.unseen_points, "corners": check.corner_points}[args.points]
-    rows = []
-    problems = []
-    left_out = []
-    for name in args.cells:
+        super().__init__(args)
+        self.share = probes.REFINE_SHARE if args.refine else probes.DELAY_SHARE
+        self.floor = probes.REFINE_FLOOR_NS if args.refine else probes.DELAY_FLOOR_NS
+        self.seen = {}
+
+    def read(self, path):
+        return library_tables(path)
+
+    def cell(self, name, library, kit, runner):
+        from plover.checks import unseen
+
+        if name not in library or not library[name]:
+            return [], [f"{name}: no timing table in {self.args.library}"]
+        report, failures, earlier = unseen.check_cell(find_card(name, kit=kit), library[name],
+                                                      kit, runner, NOMINAL, self.share,
+                                                      self.floor)
+        self.seen.update(earlier)
+        return report, [str(failure) for failure in failures]
+
+    def write_report(self, path, rows):
+        from plover.checks import unseen
+
+        unseen.write_report(path, rows)
+
+    def summary(self, rows, title, run):
+        from plover.checks import unseen
+
+        return unseen.summary(rows, self.seen, title, run)
+
+    def title(self):
+        return f"Unseen points of {Path(self.args.library).name}"
+
+    def missed(self, rows):
+        return [row for row in rows if row[7] > row[8]]
+
+    def console(self, rows, misses):
+        from plover.checks import unseen
+
+        yield (f"unseen points: {len(rows)} compared, {len(misses)} outside "
+               f"{self.share * 100:g} % or {self.floor * 1000:g} ps; report {self.args.report}")
+        for key, (row, count) in unseen.worst_by_table(rows).items():
+            state = "MISS" if row[4] > row[5] else "ok"
+            yield (f"  {state:4} {key[0]} {key[1]} {key[2]}: worst {row[4] * 1000:.2f} ps "
+                   f"({row[4] / abs(row[3]) * 100:.2f} %) at slew {row[0]:g} ns, load "
+                   f"{row[1]:g} pF, bound {row[5] * 1000:.2f} ps, {self.seen[key]} of {count} "
+                   f"points simulated before")
+
+
+class ConstraintCheck(Check):
+    name = "constraints"
+
+    def __init__(self, args):
+        from functools import partial
+
+        from plover.checks import constraints as check
+
+        super().__init__(args)
+        self.check = check
+        self.where = {"all": partial(check.unseen_points, every=True),
+                      "sample": check.unseen_points, "corners": check.corner_points}[args.points]
+        self.method = (f"Each point is a linear sweep of offsets in "
+                       f"{check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side of "
+                       f"the interpolated table value, with the criterion that the table was "
+                       f"searched with.")
+        self.left_out = []
+
+    def read(self, path):
+        return library_tables(path, constraints=True)
+
+    # A cell whose card leaves every constraint out has none to check, and its library must then
+    # hold none. A cell with any constraint kept and no table fails.
+    def cell(self, name, library, kit, runner):
         card = find_card(name, kit=kit)
-        if args.constraints is not None:
-            card = only_constraints(card, args.constraints)
-        # A cell whose card leaves every constraint out has none to check, and its library
-        # must then hold none; a cell with any constraint kept and no table fails.
+        if self.args.constraints is not None:
+            card = only_constraints(card, self.args.constraints)
         if card.constraints and all(constraint.left_out for constraint in card.constraints):
-            if libraries.get(name):
-                problems.append(f"{name}: its card leaves every constraint out, but "
-                                f"{args.library} holds constraint tables for it")
-            else:
-                left_out.append(card)
-            continue
-        if not libraries.get(name):
-            problems.append(f"{name}: no constraint table in {args.library}")
-            continue
-        found, failures = check.check_cell(card, libraries[name], kit, runner, where)
-        rows += found
-        problems += failures
-    check.write_report(args.report, rows)
-    if args.summary:
-        run = (f"Made by {run_line(recorded_command(args.words))}. Each point is a linear sweep of "
-               f"offsets in {check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side "
-               f"of the interpolated table value, with the criterion that the table was searched "
-               f"with. Generated file.")
-        if left_out:
+            if library.get(name):
+                return [], [f"{name}: its card leaves every constraint out, but "
+                            f"{self.args.library} holds constraint tables for it"]
+            self.left_out.append(card)
+            return [], []
+        if not library.get(name):
+            return [], [f"{name}: no constraint table in {self.args.library}"]
+        return self.check.check_cell(card, library[name], kit, runner, self.where)
+
+    def write_report(self, path, rows):
+        self.check.write_report(path, rows)
+
+    def summary(self, rows, title, run):
+        return self.check.summary(rows, title, run)
+
+    def title(self):
+        return f"Constraints of {Path(self.args.library).name} against direct runs ({self.args.points})"
+
+    def run_text(self):
+        run = super().run_text()
+        if self.left_out:
             run += (f" Not checked, because their cards leave every constraint out: "
-                    f"{', '.join(card.cell for card in left_out)}.")
-        Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.summary).write_text(check.summary(rows, f"Constraints of "
-                                                    f"{Path(args.library).name} against direct "
-                                                    f"runs ({args.points})", run))
-    misses = [row for row in rows if not row.passed]
-    print(f"constraint points: {len(rows)} compared, {len(misses)} outside "
-          f"{check.BOUND_NS * 1e3:g} ps; report {args.report}")
-    for row in misses:
-        error = "no direct value" if row.error is None else f"{row.error * 1e3:.2f} ps"
-        print(f"  MISS {row.cell} {row.constraint} {row.edge} at {row.constrained:g} ns, "
-              f"{row.related:g} ns: table {row.table * 1e3:.2f} ps, {error} {row.note}")
-    for card in left_out:
-        print(f"  LEFT OUT {card.cell}: every constraint is left out in its card "
-              f"({card.constraints[0].left_out})")
-    for problem in problems:
-        print(f"  FAIL {problem}")
-    return 1 if misses or problems or not rows else 0
+                    f"{', '.join(card.cell for card in self.left_out)}.")
+        return run
+
+    def console(self, rows, misses):
+        yield (f"constraint points: {len(rows)} compared, {len(misses)} outside "
+               f"{self.check.BOUND_NS * 1e3:g} ps; report {self.args.report}")
+        for row in misses:
+            error = "no direct value" if row.error is None else f"{row.error * 1e3:.2f} ps"
+            yield (f"  MISS {row.cell} {row.constraint} {row.edge} at {row.constrained:g} ns, "
+                   f"{row.related:g} ns: table {row.table * 1e3:.2f} ps, {error} {row.note}")
+        for card in self.left_out:
+            yield (f"  LEFT OUT {card.cell}: every constraint is left out in its card "
+                   f"({card.constraints[0].left_out})")
 
 
-def command_receiver(args):
-    from plover.checks import receiver as check
+class ReceiverCheck(Check):
+    name = "receiver"
+    method = ("Each point is the largest over the card's states of the charge that a separate "
+              "ramp deck draws between the input's own threshold crossings, at one third and two "
+              "thirds along every slew interval, against linear interpolation of the written "
+              "table.")
 
-    kit = Kit(args.kit)
-    cards = [find_card(name, kit=kit) for name in args.cells]
-    runner = Runner(kit, args.build, args.jobs)
-    try:
-        libraries = check.library_receivers(args.library)
-    except check.ReceiverError as error:
-        print(f"plover receiver: {error}", file=sys.stderr)
-        return 1
-    rows = []
-    problems = []
-    for card in cards:
-        if card.cell not in libraries:
-            problems.append(f"{card.cell}: not in {args.library}")
-            continue
-        found, failures = check.check_cell(card, libraries[card.cell], kit, runner)
-        rows += found
-        problems += failures
-    check.write_report(args.report, rows)
-    if args.summary:
-        run = (f"Made by {run_line(recorded_command(args.words))}. Each point is the largest "
-               f"over the card's states of the charge that a separate ramp deck draws between "
-               f"the input's own threshold crossings, at one third and two thirds along every "
-               f"slew interval, against linear interpolation of the written table. "
-               f"Generated file.")
-        Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.summary).write_text(check.summary(rows, f"Receiver capacitance of "
-                                                    f"{Path(args.library).name} against ramp "
-                                                    f"runs", run))
-    misses = [row for row in rows if not row.passed]
-    print(f"receiver points: {len(rows)} compared, {len(misses)} outside "
-          f"{check.SHARE * 100:g} % or {check.FLOOR_FARADS * 1e15:g} fF; report {args.report}")
-    for (cell, pin, table), (row, count) in check.worst_by_table(rows).items():
-        state = "ok" if row.passed else "MISS"
-        print(f"  {state:4} {cell} {pin} {table}: worst {row.error * 1e15:.4f} fF "
-              f"({row.error / row.direct * 100:.2f} %) at slew {row.slew:g} ns over {count} "
-              f"points, bound {row.bound * 1e15:.4f} fF")
-    for row in misses:
-        print(f"  MISS {row.cell} {row.pin} {row.table} at slew {row.slew:g} ns: library "
-              f"{row.written * 1e15:.4f} fF, ramp {row.direct * 1e15:.4f} fF")
-    for problem in problems:
-        print(f"  FAIL {problem}")
-    return 1 if misses or problems or not rows else 0
+    def __init__(self, args):
+        from plover.checks import receiver as check
+
+        super().__init__(args)
+        self.check = check
+
+    def read(self, path):
+        return self.check.library_receivers(path)
+
+    def cell(self, name, library, kit, runner):
+        card = find_card(name, kit=kit)
+        if name not in library:
+            return [], [f"{name}: not in {self.args.library}"]
+        return self.check.check_cell(card, library[name], kit, runner)
+
+    def write_report(self, path, rows):
+        self.check.write_report(path, rows)
+
+    def summary(self, rows, title, run):
+        return self.check.summary(rows, title, run)
+
+    def title(self):
+        return f"Receiver capacitance of {Path(self.args.library).name} against ramp runs"
+
+    def console(self, rows, misses):
+        check = self.check
+        yield (f"receiver points: {len(rows)} compared, {len(misses)} outside "
+               f"{check.SHARE * 100:g} % or {check.FLOOR_FARADS * 1e15:g} fF; report "
+               f"{self.args.report}")
+        for (cell, pin, table), (row, count) in check.worst_by_table(rows).items():
+            state = "ok" if row.passed else "MISS"
+            yield (f"  {state:4} {cell} {pin} {table}: worst {row.error * 1e15:.4f} fF "
+                   f"({row.error / row.direct * 100:.2f} %) at slew {row.slew:g} ns over {count} "
+                   f"points, bound {row.bound * 1e15:.4f} fF")
+        for row in misses:
+            yield (f"  MISS {row.cell} {row.pin} {row.table} at slew {row.slew:g} ns: library "
+                   f"{row.written * 1e15:.4f} fF, ramp {row.direct * 1e15:.4f} fF")
 
 
-def command_ccs(args):
-    from plover.ccs import CcsError
-    from plover.checks import ccs as check
-    from plover.checks.unseen import DELAY_FLOOR_NS, DELAY_SHARE
+class CcsCheck(Check):
+    name = "ccs"
+    methods = {
+        "charge": ("Each vector of the library is integrated over its time points and compared "
+                   "with its load capacitance times the output voltage change over the same span "
+                   "in the raw waveform of the transistor run."),
+        "playback": ("Each point lies one third or two thirds along an interval of both axes of "
+                     "the vector grid. The current at the point is rebuilt from the four "
+                     "neighbouring vectors by bilinear interpolation of the times at which each "
+                     "reaches fixed shares of the swing on its own load, driven as a PWL current "
+                     "into the point's load in ngspice, and its delay and slew are compared with "
+                     "the transistor run at the same point in the side state with the slowest "
+                     "delay, the state that the vectors hold."),
+    }
 
-    kit = Kit(args.kit)
-    runner = Runner(kit, args.build, args.jobs)
-    try:
-        units, libraries = check.library_vectors(args.library)
-    except CcsError as error:
-        print(f"plover ccs: {error}", file=sys.stderr)
-        return 1
-    rows = []
-    problems = []
-    for name in args.cells:
-        if not libraries.get(name):
-            problems.append(f"{name}: not in {args.library} or has no current vector")
-            continue
+    def __init__(self, args):
+        from plover.checks import ccs as check
+
+        super().__init__(args)
+        self.check = check
+        self.method = self.methods[args.check]
+        self.units = None
+
+    def read(self, path):
+        self.units, libraries = self.check.library_vectors(path)
+        return libraries
+
+    # The vectors that a card leaves out are named before the figures.
+    def cell(self, name, library, kit, runner):
+        if not library.get(name):
+            return [], [f"{name}: not in {self.args.library} or has no current vector"]
         card = find_card(name, kit=kit)
         for arc in card.arcs:
             if arc.currents_left_out:
                 print(f"  LEFT OUT {name} {arc.name} current vectors: {arc.currents_left_out}")
-        if args.check == "charge":
-            found, failures = check.charge_rows(card, libraries[name], units, kit, runner)
-        else:
-            found, failures = check.playback_rows(card, libraries[name], units, kit, runner)
-        rows += found
-        problems += failures
+        rows = self.check.charge_rows if self.args.check == "charge" else self.check.playback_rows
+        return rows(card, library[name], self.units, kit, runner)
 
-    if args.check == "charge":
-        ratio, label = check.charge_ratio, "vectors"
-        bound = f"{check.CHARGE_SHARE * 100:g} % of the load charge"
-        misses = [row for row in rows if not row.passed]
-        if args.report:
-            check.write_charge_report(args.report, rows)
-        method = ("Each vector of the library is integrated over its time points and compared "
-                  "with its load capacitance times the output voltage change over the same span "
-                  "in the raw waveform of the transistor run.")
-    else:
-        ratio, label = check.playback_ratio, "points"
-        bound = f"{DELAY_SHARE * 100:g} % or {DELAY_FLOOR_NS * 1000:g} ps of the transistor run"
-        misses = [row for row in rows if not row.passed]
-        if args.report:
-            check.write_playback_report(args.report, rows)
-        method = ("Each point lies one third or two thirds along an interval of both axes of "
-                  "the vector grid. The current at the point is rebuilt from the four "
-                  "neighbouring vectors by bilinear interpolation of the times at which each "
-                  "reaches fixed shares of the swing on its own load, driven as a PWL current "
-                  "into the point's load in ngspice, and its delay and slew are compared with "
-                  "the transistor run at the same point in the side state with the slowest "
-                  "delay, the state that the vectors hold.")
-    if args.summary:
-        run = f"Made by {run_line(recorded_command(args.words))}. {method} Generated file."
-        title = f"CCS {args.check} check of {Path(args.library).name}"
-        Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.summary).write_text(check.summary(rows, args.check, title, run))
+    def write_report(self, path, rows):
+        if self.args.check == "charge":
+            self.check.write_charge_report(path, rows)
+        else:
+            self.check.write_playback_report(path, rows)
 
-    count = len({(row.cell, row.arc, row.edge, row.slew, row.load) for row in rows})
-    print(f"ccs {args.check}: {count} {label} compared, {len(misses)} figures outside {bound}"
-          + (f"; report {args.report}" if args.report else ""))
-    for key, group in check.by_arc(rows).items():
-        row = check.worst(group, ratio)
-        if args.check == "charge":
-            state = "ok" if row.passed else "MISS"
-            print(f"  {state:4} {' '.join(key)}: worst {row.error * 100:.3f} % at slew "
-                  f"{row.slew:g} ns, load {row.load:g} pF ({len(group)} vectors)")
+    def summary(self, rows, title, run):
+        return self.check.summary(rows, self.args.check, title, run)
+
+    def title(self):
+        return f"CCS {self.args.check} check of {Path(self.args.library).name}"
+
+    def console(self, rows, misses):
+        from plover.probes import DELAY_FLOOR_NS, DELAY_SHARE
+
+        check = self.check
+        charge = self.args.check == "charge"
+        if charge:
+            ratio, label = check.charge_ratio, "vectors"
+            bound = f"{check.CHARGE_SHARE * 100:g} % of the load charge"
         else:
+            ratio, label = check.playback_ratio, "points"
+            bound = f"{DELAY_SHARE * 100:g} % or {DELAY_FLOOR_NS * 1000:g} ps of the transistor run"
+        count = len({(row.cell, row.arc, row.edge, row.slew, row.load) for row in rows})
+        yield (f"ccs {self.args.check}: {count} {label} compared, {len(misses)} figures outside "
+               f"{bound}" + (f"; report {self.args.report}" if self.args.report else ""))
+        for key, group in check.by_arc(rows).items():
+            row = check.worst(group, ratio)
             state = "ok" if row.passed else "MISS"
-            print(f"  {state:4} {' '.join(key)}: worst {row.figure} {row.error * 1000:.2f} ps "
-                  f"({row.error / abs(row.direct) * 100:.2f} %) at slew {row.slew:g} ns, load "
-                  f"{row.load:g} pF, bound {row.bound * 1000:.2f} ps")
-    for row in misses:
-        if args.check == "charge":
-            print(f"  MISS {row.cell} {row.arc.split('-')[1]} related {row.arc.split('-')[0]} "
-                  f"{row.edge} slew {row.slew:g} ns load {row.load:g} pF: vector "
-                  f"{row.charge:.5g} pC, load {row.expected:.5g} pC, {row.error * 100:.2f} %")
-        else:
-            print(f"  MISS {row.cell} {row.arc.split('-')[1]} related {row.arc.split('-')[0]} "
-                  f"{row.edge} {row.figure} at slew {row.slew:g} ns load {row.load:g} pF: playback "
-                  f"{row.playback * 1000:.2f} ps, transistor {row.direct * 1000:.2f} ps")
-    for problem in problems:
-        print(f"  FAIL {problem}")
-    return 1 if misses or problems or not rows else 0
+            if charge:
+                yield (f"  {state:4} {' '.join(key)}: worst {row.error * 100:.3f} % at slew "
+                       f"{row.slew:g} ns, load {row.load:g} pF ({len(group)} vectors)")
+            else:
+                yield (f"  {state:4} {' '.join(key)}: worst {row.figure} {row.error * 1000:.2f} ps "
+                       f"({row.error / abs(row.direct) * 100:.2f} %) at slew {row.slew:g} ns, "
+                       f"load {row.load:g} pF, bound {row.bound * 1000:.2f} ps")
+        for row in misses:
+            pin, related = row.arc.split("-")[1], row.arc.split("-")[0]
+            if charge:
+                yield (f"  MISS {row.cell} {pin} related {related} {row.edge} slew {row.slew:g} "
+                       f"ns load {row.load:g} pF: vector {row.charge:.5g} pC, load "
+                       f"{row.expected:.5g} pC, {row.error * 100:.2f} %")
+            else:
+                yield (f"  MISS {row.cell} {pin} related {related} {row.edge} {row.figure} at "
+                       f"slew {row.slew:g} ns load {row.load:g} pF: playback "
+                       f"{row.playback * 1000:.2f} ps, transistor {row.direct * 1000:.2f} ps")
+
+
+def command_unseen(args):
+    return run_check(UnseenCheck(args))
+
+
+def command_constraints(args):
+    return run_check(ConstraintCheck(args))
+
+
+def command_receiver(args):
+    return run_check(ReceiverCheck(args))
+
+
+def command_ccs(args):
+    return run_check(CcsCheck(args))
 
 
 def command_refine(args):

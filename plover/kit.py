@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from plover.liberty.reader import NUMBER, LibertyError, read_library
+
 # KIT LAYOUT
 SUPPORTED_KITS = ("ihp-sg13g2",)
 DEFAULT_KIT = "ihp-sg13g2"
@@ -53,7 +55,6 @@ DEFAULT_ATTRIBUTES = (
 TEMPLATE_KINDS = ("lu_table_template", "power_lut_template", "output_current_template")
 
 # TEXT PATTERNS
-CELL_GROUP = re.compile(r"\s*cell\s*\(")
 OSDI_LINE = re.compile(r"\s*osdi\s+(\S.*?)\s*$", re.IGNORECASE)
 KIT_VARIABLE = re.compile(r"\$(?:\{(PDK_ROOT|PDK)\}|(PDK_ROOT|PDK)\b)")
 
@@ -112,7 +113,6 @@ class Kit:
         self._header: Header | None = None
         self._macro_sizes: dict[str, tuple[float, float] | None] | None = None
         self._subckt_ports: dict[str, list[str]] | None = None
-        self._cell_groups: dict[str, object] = {}
 
     def __repr__(self) -> str:
         return f"Kit({self.name!r}, pdk_root={str(self.pdk_root)!r})"
@@ -184,24 +184,24 @@ class Kit:
     def constraint_table(self, cell: str, pin: str, related_pin: str, timing_type: str,
                          edge: str) -> tuple[tuple, tuple, list]:
         """index_1, index_2 and values (ns) of one of the kit's constraint tables."""
-        if cell not in self._cell_groups:
-            self._cell_groups[cell] = _read_cell(self.liberty, cell)
         where = f"{self.liberty}: {cell} {related_pin}-{pin} {timing_type} {edge}_constraint"
-        for pin_group in self._cell_groups[cell].get_groups("pin"):
-            if str(pin_group.args[0]).strip('"') != pin:
-                continue
-            for timing in pin_group.get_groups("timing"):
-                if (str(timing["related_pin"]).strip('"') != related_pin
-                        or str(timing["timing_type"]).strip('"') != timing_type):
+        try:
+            cell_group = read_library(self.liberty).cell(cell)
+            for pin_group in cell_group.groups_of("pin"):
+                if pin_group.name != pin:
                     continue
-                tables = timing.get_groups(f"{edge}_constraint")
-                if len(tables) != 1:
-                    break
-                group = tables[0]
-                indices = [tuple(float(v) for v in str(group[key][0]).strip('"').split(","))
-                           for key in ("index_1", "index_2")]
-                values = [[float(value) for value in row] for row in group.get_array("values")]
-                return indices[0], indices[1], values
+                for timing in pin_group.groups_of("timing"):
+                    if (timing.text("related_pin") != related_pin
+                            or timing.text("timing_type") != timing_type):
+                        continue
+                    tables = timing.groups_of(f"{edge}_constraint")
+                    if len(tables) != 1:
+                        break
+                    group = tables[0]
+                    values = [list(row) for row in group.rows("values")]
+                    return group.numbers("index_1"), group.numbers("index_2"), values
+        except LibertyError as error:
+            raise KitError(str(error)) from None
         raise KitError(f"{where}: not found")
 
     def constraint_range(self, cell: str, pin: str, related_pin: str, timing_type: str,
@@ -279,78 +279,20 @@ def _read_subckt_ports(netlist: Path) -> dict[str, list[str]]:
 
 def read_header(path: Path) -> Header:
     path = Path(path)
-    text = _header_text(path)
-
-    # liberty-parser pulls in sympy, which costs most of a second, so load it only when a header is read
-    from liberty.parser import parse_liberty
-
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        detail = " ".join(str(error).split()) or type(error).__name__
-        raise KitError(f"{path}: Liberty header does not parse: {detail}") from None
-
-    if library.group_name != "library":
-        raise KitError(f"{path}: no library group in the header (found {library.group_name})")
-    return _HeaderReader(path, library).header()
-
-
-def _header_text(path: Path) -> str:
     if not path.is_file():
         raise KitError(f"{path}: Liberty file not found")
-
-    # Stop at the first cell and close the library group there, because parsing all
-    # 1.7 MB takes far longer.
-    lines = []
     try:
-        with path.open(encoding="utf-8", errors="replace") as stream:
-            for line in stream:
-                if CELL_GROUP.match(line):
-                    lines.append("}\n")
-                    break
-                lines.append(line)
-    except OSError as error:
-        raise KitError(f"{path}: cannot read ({error.strerror or error})") from None
-    return "".join(lines)
+        library = read_library(path)
+        return _HeaderReader(path, library).header()
+    except LibertyError as error:
+        if error.message.startswith("the file's group is"):
+            raise KitError(f"{path}: no library group ({error.message})") from None
+        raise KitError(str(error)) from None
 
 
-def _read_cell(path: Path, cell: str):
-    """One cell group of a Liberty file, parsed on its own."""
-    from liberty.parser import parse_liberty
-
-    # The cell group runs from its opening line until its braces balance.
-    lines = []
-    depth = 0
-    pattern = re.compile(rf"\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)")
-    for line in _read_text(path).splitlines(keepends=True):
-        if not lines and not pattern.match(line):
-            continue
-        lines.append(line)
-        depth += line.count("{") - line.count("}")
-        if depth <= 0 and "{" in "".join(lines):
-            break
-    if not lines:
-        raise KitError(f"{path}: no cell {cell}")
-    text = "".join(lines)
-    try:
-        library = parse_liberty("library (cell) {\n" + text + "\n}\n")
-    except Exception as error:
-        detail = " ".join(str(error).split()) or type(error).__name__
-        raise KitError(f"{path}: cell {cell} does not parse: {detail}") from None
-    groups = library.get_groups("cell")
-    if len(groups) != 1:
-        raise KitError(f"{path}: cell {cell} does not parse as one group")
-    return groups[0]
-
-
-def _plain(value: object) -> object:
-    from liberty.types import EscapedString, WithUnit
-
-    if isinstance(value, EscapedString):
-        return value.value
-    if isinstance(value, WithUnit):
-        return f"{value.value:g}{value.unit}"
-    return value
+def _plain(value) -> object:
+    """A number as a float, anything else as written."""
+    return float(value.text) if NUMBER.fullmatch(value.text) and not value.quoted else value.text
 
 
 class _HeaderReader:
@@ -358,29 +300,28 @@ class _HeaderReader:
         self.path = path
         self.library = library
 
-    def fail(self, message: str) -> KitError:
-        return KitError(f"{self.path}: {message}")
-
     def header(self) -> Header:
         library = self.library
         if not library.args:
-            raise self.fail("library group has no name")
+            raise library.error("library group has no name")
 
         units = {name: self.text(library, name) for name in UNIT_ATTRIBUTES}
-        nominal = {name: self.number(library, name) for name in NOMINAL_ATTRIBUTES}
+        nominal = {name: library.number(name) for name in NOMINAL_ATTRIBUTES}
         conditions = self.operating_conditions()
         default_conditions = self.text(library, "default_operating_conditions")
         if default_conditions not in conditions:
-            raise self.fail(f"default_operating_conditions {default_conditions} names no operating_conditions group")
+            attribute = library.attribute("default_operating_conditions")
+            raise library.error(f"default_operating_conditions {default_conditions} names no "
+                                f"operating_conditions group", attribute.line)
 
         return Header(
-            library_name=str(_plain(library.args[0])),
+            library_name=library.name,
             capacitive_load_unit=self.capacitive_load_unit(),
-            thresholds={name: self.number(library, name) for name in THRESHOLD_ATTRIBUTES},
-            slew_derate_from_library=self.number(library, "slew_derate_from_library"),
+            thresholds={name: library.number(name) for name in THRESHOLD_ATTRIBUTES},
+            slew_derate_from_library=library.number("slew_derate_from_library"),
             operating_conditions=conditions,
             default_operating_conditions=default_conditions,
-            defaults={name: _plain(self.single(library, name)) for name in DEFAULT_ATTRIBUTES},
+            defaults={name: self.single(library, name) for name in DEFAULT_ATTRIBUTES},
             templates=self.templates(),
             **units,
             **nominal,
@@ -388,87 +329,66 @@ class _HeaderReader:
 
     # SCALAR ATTRIBUTES
 
-    def single(self, group, name: str, where: str = "library") -> object:
-        values = group.get_attributes(name)
-        if not values:
-            raise self.fail(f"{where} has no {name}")
-        if len(values) > 1:
-            raise self.fail(f"{where} has {len(values)} {name} attributes")
-        return values[0]
+    def single(self, group, name: str) -> object:
+        attribute = group.attribute(name)
+        if len(attribute.values) != 1:
+            raise group.error(f"{name} is not one value", attribute.line)
+        return _plain(attribute.values[0])
 
-    def number(self, group, name: str, where: str = "library") -> float:
-        value = self.single(group, name, where)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise self.fail(f"{where} {name} is not a number: {value}")
-        return float(value)
-
-    def text(self, group, name: str, where: str = "library") -> str:
-        value = _plain(self.single(group, name, where))
-        if not isinstance(value, str) or not value:
-            raise self.fail(f"{where} {name} is not a name or string: {value}")
+    def text(self, group, name: str) -> str:
+        value = group.text(name)
+        if value is None:
+            raise group.error(f"no {name}")
+        if not value:
+            raise group.error(f"{name} is not a name or string: {value}",
+                              group.attribute(name).line)
         return value
 
     # GROUPS
 
     def capacitive_load_unit(self) -> tuple[float, str]:
-        value = self.single(self.library, "capacitive_load_unit")
-        parts = [_plain(part) for part in value] if isinstance(value, list) else []
-        if len(parts) != 2 or isinstance(parts[0], bool) or not isinstance(parts[0], (int, float)) \
-                or not isinstance(parts[1], str):
-            raise self.fail(f"capacitive_load_unit is not (number, unit): {value}")
+        attribute = self.library.attribute("capacitive_load_unit")
+        parts = [value.text for value in attribute.values]
+        if len(parts) != 2 or not NUMBER.fullmatch(parts[0]) or NUMBER.fullmatch(parts[1]):
+            raise self.library.error(f"capacitive_load_unit is not (number, unit): "
+                                     f"({', '.join(parts)})", attribute.line)
         return float(parts[0]), parts[1]
 
     def operating_conditions(self) -> dict[str, dict[str, float]]:
         conditions = {}
-        for group in self.library.get_groups("operating_conditions"):
+        for group in self.library.groups_of("operating_conditions"):
             if not group.args:
-                raise self.fail("operating_conditions group has no name")
-            name = str(_plain(group.args[0]))
-            where = f"operating_conditions ({name})"
-            conditions[name] = {key: self.number(group, key, where) for key in CONDITION_ATTRIBUTES}
+                raise group.error("operating_conditions group has no name")
+            conditions[group.name] = {key: group.number(key) for key in CONDITION_ATTRIBUTES}
 
         if not conditions:
-            raise self.fail("library has no operating_conditions group")
+            raise self.library.error("library has no operating_conditions group")
         return conditions
 
     def templates(self) -> dict[str, Template]:
         templates = {}
         for kind in TEMPLATE_KINDS:
-            for group in self.library.get_groups(kind):
+            for group in self.library.groups_of(kind):
                 if not group.args:
-                    raise self.fail(f"{kind} group has no name")
-                name = str(_plain(group.args[0]))
-                if name in templates:
-                    raise self.fail(f"template {name} is defined twice")
-                templates[name] = self.template(kind, name, group)
+                    raise group.error(f"{kind} group has no name")
+                if group.name in templates:
+                    raise group.error(f"template {group.name} is defined twice")
+                templates[group.name] = self.template(kind, group.name, group)
 
         if not templates:
-            raise self.fail("library has no lu_table_template or power_lut_template group")
+            raise self.library.error("library has no lu_table_template or power_lut_template "
+                                     "group")
         return templates
 
     def template(self, kind: str, name: str, group) -> Template:
-        where = f"{kind} ({name})"
         variables = []
         while f"variable_{len(variables) + 1}" in group:
-            variables.append(self.text(group, f"variable_{len(variables) + 1}", where))
+            variables.append(self.text(group, f"variable_{len(variables) + 1}"))
 
         indices = []
         while f"index_{len(indices) + 1}" in group:
-            key = f"index_{len(indices) + 1}"
-            value = self.single(group, key, where)
-            parts = value if isinstance(value, list) else [value]
-            try:
-                numbers = tuple(
-                    float(item)
-                    for part in parts
-                    for item in str(_plain(part)).replace(",", " ").split()
-                )
-            except ValueError:
-                raise self.fail(f"{where} {key} is not a list of numbers: {value}") from None
-            if not numbers:
-                raise self.fail(f"{where} {key} is empty")
-            indices.append(numbers)
+            indices.append(group.numbers(f"index_{len(indices) + 1}"))
 
         if not variables:
-            raise self.fail(f"{where} has no variable_1")
+            raise group.error("has no variable_1")
         return Template(kind=kind, variables=tuple(variables), indices=tuple(indices))

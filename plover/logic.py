@@ -1,5 +1,4 @@
 import math
-import re
 
 RAIL_SHARE = 0.1                   # a node within 10 % of the swing of a rail is at that rail
 
@@ -32,26 +31,3 @@ def clear_preset_value(runs, vdd):
     if found[0] == found[1]:
         return "H" if found[0] else "L"
     return "N" if found[0] == 0 else "T"
-
-
-def evaluate(expression, levels):
-    """Value (0 or 1) of a Liberty boolean expression of !, *, +, &, | and parentheses."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!*+&|()]|\S", expression)
-    words = []
-    for token in tokens:
-        if token in ("*", "&"):
-            words.append("and")
-        elif token in ("+", "|"):
-            words.append("or")
-        elif token == "!":
-            words.append("not")
-        elif token in ("(", ")"):
-            words.append(token)
-        elif token in levels:
-            words.append(str(bool(levels[token])))
-        else:
-            raise LogicError(f"'{expression}': cannot read '{token}'")
-    try:
-        return int(bool(eval(" ".join(words), {"__builtins__": {}}, {})))
-    except SyntaxError:
-        raise LogicError(f"'{expression}' is not a boolean expression") from None

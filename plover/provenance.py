@@ -1,4 +1,4 @@
-from plover.liberty import fingerprint
+from plover.liberty.writer import fingerprint
 
 
 # A run is named by what was run and the sources it ran on. No commit or date is written, so a

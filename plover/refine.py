@@ -1,9 +1,11 @@
-import itertools
-import re
-
-from plover.checks.unseen import REFINE_FLOOR_NS, REFINE_SHARE, allowed, direct_figures, direct_runs
+from plover.characterise import characterise
+from plover.constraints import constraint_grid, plan_searches, run_searches
 from plover.deck import NOMINAL
-from plover.measure import cell_grid, characterise
+from plover.measure import cell_grid
+from plover.probes import (REFINE_FLOOR_NS, REFINE_SHARE, allowed, direct_figures, direct_runs,
+                           midpoint, probe_points)
+from plover.receiver import pin_tables, receiver_decks, receiver_slews
+from plover.table import linear
 
 ROUNDS = 6
 REFINE_CONSTRAINT_NS = 0.0015      # half of the 3 ps bound on constraints
@@ -12,20 +14,6 @@ GRID_MARK = "# GRID, written by plover refine"
 
 class RefineError(Exception):
     pass
-
-
-def midpoint(a, b, digits):
-    return round((a + b) / 2, digits)
-
-
-# Cell centres and the midpoints of every cell edge, so that a miss can be pinned on an axis.
-def probe_points(slews, loads):
-    slew_mids = [midpoint(a, b, 6) for a, b in zip(slews, slews[1:])]
-    load_mids = [midpoint(a, b, 7) for a, b in zip(loads, loads[1:])]
-    points = set(itertools.product(slew_mids, load_mids))
-    points |= set(itertools.product(slew_mids, loads))
-    points |= set(itertools.product(slews, load_mids))
-    return sorted(points), slew_mids, load_mids
 
 
 def splits(misses, slews, loads, slew_mids, load_mids):
@@ -134,7 +122,6 @@ def refine_constraints(card, kit, runner, corner=NOMINAL, rounds=ROUNDS, log=pri
     lies within REFINE_CONSTRAINT_NS of a direct search at the midpoint of every interval of
     each axis, on the first, middle and last line of the other axis. Returns grid name ->
     (constrained, related)."""
-    from plover.constraints import constraint_grid, plan_searches, run_searches
 
     grids = {(constraint, edge): constraint_grid(card, constraint, edge, kit, corner)
              for constraint in card.constraints if not constraint.left_out
@@ -192,7 +179,6 @@ REFINE_RECEIVER_FLOOR = 0.05e-15
 def receiver_misses(slews, tables, middles, probed):
     """Intervals whose midpoint misses linear interpolation by more than half the bound, with
     (pin, table, midpoint, error, bound) for each miss. tables and probed: pin -> table -> F."""
-    from plover.checks.receiver import linear
 
     split = set()
     misses = []
@@ -209,7 +195,6 @@ def receiver_misses(slews, tables, middles, probed):
 
 
 def refine_receiver(card, kit, runner, corner=NOMINAL, rounds=ROUNDS, log=print):
-    from plover.receiver import pin_tables, receiver_decks, receiver_slews
 
     slews = receiver_slews(card, kit, corner)
     load = cell_grid(card, kit, corner)[1][0]

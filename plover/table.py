@@ -47,3 +47,10 @@ def bilinear(index_1, index_2, values, x, y):
     v = (y - y0) / (y1 - y0)
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def linear(index, values, x):
+    """Linear interpolation in slew inside the table."""
+    i = bracket(index, x)
+    share = (x - index[i]) / (index[i + 1] - index[i])
+    return (1 - share) * values[i] + share * values[i + 1]

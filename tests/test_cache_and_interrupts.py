@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from plover.checks.unseen import library_tables
+from plover.liberty.tables import library_tables
 from plover.kit import Kit
 from plover.measure import edge_figures
 from plover.runner import Runner

@@ -3,12 +3,12 @@ import subprocess
 import numpy as np
 import pytest
 
-from plover.ccs import (COVERED_SHARE, MAX_POINTS, MOVE_SHARE, CcsError, Vector, against_edge,
-                        cut,
+from plover.ccs import (MAX_POINTS, MOVE_SHARE, CcsError, Vector, against_edge, cut,
                         slowest_state, simplify, unit_scale, vector_charge)
 from plover.checks.ccs import (LEVELS, ChargeRow, PlaybackRow, Units, charge_ratio,
                                crossing_times, interpolate_times, library_vectors,
                                playback_ratio, rebuild_current, worst)
+from plover.liberty.reader import LibertyError
 
 VDD = 1.2
 UNITS = Units(1e-9, 1e-6, 1e-12)   # ns, uA, pF
@@ -272,7 +272,7 @@ def fake_library(path, edit=None):
     from plover.cards import find_card
     from plover.deck import NOMINAL
     from plover.kit import Kit
-    from plover.liberty import write_library
+    from plover.liberty.writer import write_library
     from tests.test_liberty import fake_cell
 
     card = find_card("sg13g2_dfrbp_1")
@@ -314,20 +314,20 @@ def test_lone_group_of_a_split_arc_keeps_its_card_name(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("index_3", "index_x", 1), "index_3"),
-    (lambda text: text.replace("reference_time", "reference_x", 1), "reference_time"),
+    (lambda text: text.replace("index_3", "index_x", 1), "no index_3"),
+    (lambda text: text.replace("reference_time", "reference_x", 1), "no reference_time"),
     (lambda text: text.replace('index_3 ("2.01, ', 'index_3 ("9.01, ', 1), "increase"),
     (lambda text: text.replace('index_1 ("0.0186");', 'index_1 ("0.0186, 0.2");', 1), "one"),
-    (lambda text: text.replace("vector (", "vector ((", 1), "parse"),
+    (lambda text: text.replace("vector (", "vector ((", 1), "inside the brackets"),
 ])
-def test_garbled_vector_fails(tmp_path, edit, message):
+def test_garbled_vector_fails_with_its_line(tmp_path, edit, message):
     path = fake_library(tmp_path / "test.lib", edit)
-    with pytest.raises(CcsError, match=message):
+    with pytest.raises(LibertyError, match=rf"test\.lib:\d+: .*{message}"):
         library_vectors(path)
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(CcsError):
+    with pytest.raises(LibertyError, match="cannot read"):
         library_vectors(tmp_path / "none.lib")
 
 

@@ -6,8 +6,8 @@ from plover.cards import find_card
 from plover.checks.ccs import Units, charge_rows, library_vectors
 from plover.cli import main
 from plover.kit import Kit
-from plover.liberty import write_library
-from plover.measure import characterise
+from plover.liberty.writer import write_library
+from plover.characterise import characterise
 from tests.test_measure import StandInRunner
 
 UNITS = Units(1e-9, 1e-6, 1e-12)

@@ -55,7 +55,7 @@ def test_worst_in_either_order_and_missing_value_first():
 
 
 def test_gate_points_are_off_the_grid_and_off_the_refinement_probes():
-    from plover.checks.unseen import earlier_points
+    from plover.probes import earlier_points
 
     index = (0.0186, 0.51636, 1.263, 2.5074)
     wide = (0.0186, 0.1, 0.51636, 1.263, 2.5074)

@@ -1,6 +1,6 @@
 import pytest
 
-from plover.checks.unseen import library_tables
+from plover.liberty.tables import library_tables
 from plover.kit import Kit
 from plover.table import Table
 from tests.spice import NOMINAL_LIBRARY

@@ -1,7 +1,8 @@
 import pytest
 
 from plover.cards import find_card
-from plover.logic import LogicError, clear_preset_value, evaluate, level
+from plover.liberty.function import FunctionError, evaluate, parse, value
+from plover.logic import LogicError, clear_preset_value, level
 from tests.spice import run_case
 
 VDD = 1.2
@@ -44,14 +45,14 @@ def q_level(run, index):
 def test_next_state_from_the_captures(run, card):
     for index, (what, inputs) in enumerate(SAMPLES):
         if what == "capture":
-            assert q_level(run, index) == evaluate(card.ff["next_state"], inputs), index
+            assert q_level(run, index) == value(card.ff["next_state"], inputs), index
 
 
 def test_clear_and_preset_from_single_assertion(run, card):
     for index, (what, inputs) in enumerate(SAMPLES):
         if what in ("clear", "preset"):
-            assert evaluate(card.ff["clear"], inputs) == (what == "clear")
-            assert evaluate(card.ff["preset"], inputs) == (what == "preset")
+            assert value(card.ff["clear"], inputs) == (what == "clear")
+            assert value(card.ff["preset"], inputs) == (what == "preset")
             assert q_level(run, index) == (what == "preset")
 
 
@@ -93,14 +94,34 @@ def test_missing_or_garbled_runs_fail():
         clear_preset_value({1: VDD}, VDD)
     with pytest.raises(LogicError):
         clear_preset_value({0: float("nan"), 1: VDD}, VDD)
-    with pytest.raises(LogicError):
-        evaluate("(SCE*SCD)+(!SCE*X)", {"SCE": 1, "SCD": 0})
-    with pytest.raises(LogicError):
-        evaluate("SCE*", {"SCE": 1})
+    with pytest.raises(FunctionError):
+        value("(SCE*SCD)+(!SCE*X)", {"SCE": 1, "SCD": 0})
+    with pytest.raises(FunctionError):
+        value("SCE*", {"SCE": 1})
 
 
 def test_expression_operators():
-    assert evaluate("(SCE*SCD)+(!SCE*D)", {"SCE": 1, "SCD": 0, "D": 1}) == 0
-    assert evaluate("(SCE*SCD)+(!SCE*D)", {"SCE": 0, "SCD": 0, "D": 1}) == 1
-    assert evaluate("RESET_B&SET_B&!SCE", {"RESET_B": 1, "SET_B": 1, "SCE": 0}) == 1
-    assert evaluate("A|B", {"A": 0, "B": 0}) == 0
+    assert value("(SCE*SCD)+(!SCE*D)", {"SCE": 1, "SCD": 0, "D": 1}) == 0
+    assert value("(SCE*SCD)+(!SCE*D)", {"SCE": 0, "SCD": 0, "D": 1}) == 1
+    assert value("RESET_B&SET_B&!SCE", {"RESET_B": 1, "SET_B": 1, "SCE": 0}) == 1
+    assert value("A|B", {"A": 0, "B": 0}) == 0
+
+
+def test_or_binds_looser_than_and():
+    tree = parse("A+B*C")
+    assert evaluate(tree, {"A": 0, "B": 1, "C": 0}) == 0
+    assert evaluate(tree, {"A": 1, "B": 0, "C": 0}) == 1
+
+
+def test_side_by_side_postfix_and_exclusive_or():
+    assert value("(SCD SCE)|(D !SCE)", {"SCD": 1, "SCE": 1, "D": 0}) == 1
+    assert value("CLK'", {"CLK": 0}) == 1
+    assert value("D^INV", {"D": 1, "INV": 1}) == 0
+    assert value("D^INV", {"D": 1, "INV": 0}) == 1
+
+
+@pytest.mark.parametrize("function, message", [
+    ("(A+B", "unclosed"), ("A+", "ends early"), ("A)", "does not parse past"), ("*A", "operand")])
+def test_garbled_function_fails(function, message):
+    with pytest.raises(FunctionError, match=message):
+        parse(function)

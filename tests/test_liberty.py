@@ -5,10 +5,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from plover.cards import find_card
-from plover.checks.unseen import library_tables
+from plover.liberty.tables import library_tables
 from plover.deck import NOMINAL
 from plover.kit import Kit
-from plover.liberty import write_library
+from plover.liberty.writer import write_library
 from plover.measure import ArcTables, CellResult
 from plover.receiver import TABLES as RECEIVER_TABLES
 from plover.table import Table

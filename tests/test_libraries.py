@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from plover.cards import all_cards
-from plover.liberty import fingerprint
+from plover.liberty.writer import fingerprint
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))

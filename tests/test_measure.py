@@ -149,7 +149,7 @@ class StandInRunner(InlinePool):
 def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell(tmp_path):
     from plover.cards import find_card
     from plover.kit import Kit
-    from plover.measure import characterise
+    from plover.characterise import characterise
 
     kit = Kit()
     card = find_card("sg13g2_dfrbp_1")

@@ -9,7 +9,7 @@ from plover.cards import find_card
 from plover.checks import receiver as check
 from plover.deck import NOMINAL
 from plover.kit import Kit
-from plover.liberty import write_library
+from plover.liberty.writer import write_library
 from plover.receiver import TABLES
 from plover.runner import DeckResult
 from tests.test_liberty import fake_cell
@@ -171,8 +171,8 @@ def test_check_fails_on_a_missing_table(monkeypatch, tmp_path, library, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("capacitive_load_unit (1,pf);", "", "capacitive_load_unit"),
-    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,xf);", "not understood"),
-    ('values ("0.00', 'values ("0.0x', "cannot read"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,xf);", "is not a scale"),
+    ('values ("0.00', 'values ("0.0x', r"garbled\.lib:\d+: cell \(sg13g2_dfrbp_1\) pin \(\w+\)"),
 ])
 def test_check_fails_on_a_garbled_library(monkeypatch, tmp_path, library, capsys, old, new,
                                           message):
@@ -184,7 +184,7 @@ def test_check_fails_on_a_garbled_library(monkeypatch, tmp_path, library, capsys
     status = cli.main(["receiver", "--library", str(copy), "--cells", CELL,
                        "--report", str(tmp_path / "receiver.csv")])
     assert status == 1
-    assert message in capsys.readouterr().err
+    assert re.search(message, capsys.readouterr().err)
 
 
 def test_check_fails_on_a_missing_library(monkeypatch, tmp_path, capsys):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from plover.liberty import fingerprint
+from plover.liberty.writer import fingerprint
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = sorted((ROOT / "reports").iterdir())

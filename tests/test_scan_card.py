@@ -7,10 +7,10 @@ from liberty.parser import parse_liberty
 
 from plover.cards import CardError, find_card, load_card
 from plover.checks.ccs import library_vectors
-from plover.checks.unseen import library_tables
+from plover.liberty.tables import library_tables
 from plover.deck import NOMINAL
 from plover.kit import Kit
-from plover.liberty import write_library
+from plover.liberty.writer import write_library
 from plover.report.histograms import matching_name
 from tests.test_liberty import fake_cell
 

@@ -1,7 +1,7 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from plover.checks.unseen import library_tables
+from plover.liberty.tables import library_tables
 from tests.spice import NOMINAL_LIBRARY, run_case
 
 

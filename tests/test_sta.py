@@ -4,7 +4,7 @@ import pytest
 
 from plover.cards import find_card
 from plover.checks import sta
-from plover.checks.unseen import library_tables
+from plover.liberty.tables import library_tables
 from plover.kit import Kit
 from plover.runner import Runner
 from tests.spice import CASES, NOMINAL_LIBRARY

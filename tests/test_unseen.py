@@ -1,6 +1,9 @@
 import pytest
 
-from plover.checks.unseen import (allowed, compare, library_tables, offgrid_points, worst)
+from plover.checks.unseen import compare, worst
+from plover.liberty.reader import LibertyError
+from plover.liberty.tables import library_tables
+from plover.probes import allowed, offgrid_points
 from plover.refine import probe_points, splits
 from plover.table import Table, TableError
 
@@ -24,7 +27,7 @@ def test_offgrid_points_lie_off_the_grid_in_both_axes():
 
 def test_no_unseen_point_is_a_refinement_probe_or_grid_point():
     from plover.cards import find_card
-    from plover.checks.unseen import earlier_points
+    from plover.probes import earlier_points
     from plover.kit import Kit
     from plover.measure import cell_grid
 
@@ -81,11 +84,11 @@ def test_compare_refuses_points_outside_the_table():
 
 
 def test_missing_and_garbled_libraries_fail(tmp_path):
-    with pytest.raises(TableError):
+    with pytest.raises(LibertyError, match="cannot read"):
         library_tables(tmp_path / "absent.lib")
     garbled = tmp_path / "garbled.lib"
     garbled.write_text("library (x) { cell (y) { pin (Q) { timing () { cell_rise (t) { ")
-    with pytest.raises(TableError):
+    with pytest.raises(LibertyError, match=r"garbled\.lib:1: cell_rise \(t\) opened on line 1"):
         library_tables(garbled)
 
 
@@ -104,7 +107,7 @@ def test_refinement_splits_only_the_axis_that_misses():
 
 
 def test_refinement_bound_is_half_the_gate():
-    from plover.checks.unseen import REFINE_FLOOR_NS, REFINE_SHARE
+    from plover.probes import REFINE_FLOOR_NS, REFINE_SHARE
 
     assert allowed(0.100, REFINE_SHARE, REFINE_FLOOR_NS) == pytest.approx(0.0025)
     assert allowed(0.030, REFINE_SHARE, REFINE_FLOOR_NS) == pytest.approx(0.001)

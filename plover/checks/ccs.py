@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from plover.ccs import CcsError, Vector, edge_points, read_wave, unit_scale, wave_path
-from plover.checks.unseen import DELAY_FLOOR_NS, DELAY_SHARE, allowed, direct_runs, \
-    offgrid_points, timing_names
 from plover.deck import NOMINAL, Deck, kit_levels, number, render, spice_name
-from plover.measure import case_decks, cell_grid
+from plover.liberty.reader import load_farads, read_library
+from plover.liberty.tables import timing_names
+from plover.measure import case_decks, cell_grid, edge_figures
+from plover.probes import DELAY_FLOOR_NS, DELAY_SHARE, allowed, direct_runs, offgrid_points
 from plover.table import TableError, bracket
 
 CHARGE_SHARE = 0.03                # vector integral against load charge
@@ -95,73 +96,41 @@ class Units:
     capacitance: float             # F per capacitive load unit
 
 
-def numbers(text):
-    return [float(value) for value in str(text).strip('"').replace(",", " ").split()]
-
-
-def load_scale(value):
-    """F per capacitive_load_unit, from its (scale, ff or pf) pair."""
-    try:
-        scale, unit = value
-        return float(scale) * {"ff": 1e-15, "pf": 1e-12}[str(unit).strip().lower()]
-    except (TypeError, ValueError, KeyError):
-        raise CcsError(f"capacitive_load_unit {value} is not a scale and ff or pf") from None
-
-
-def group_values(group, name):
-    found = group[name]
-    if found is None:
-        raise CcsError(f"vector has no {name}")
-    if isinstance(found, list):
-        found = found[0]
-    return numbers(found)
-
-
 def read_vector(group):
-    index_1 = group_values(group, "index_1")
-    index_2 = group_values(group, "index_2")
+    """A Vector from a vector group, with one slew and one load."""
+    index_1 = group.numbers("index_1")
+    index_2 = group.numbers("index_2")
     if len(index_1) != 1 or len(index_2) != 1:
-        raise CcsError(f"vector has {len(index_1)} slews and {len(index_2)} loads, not one each")
-    times = np.array(group_values(group, "index_3"))
-    values = np.array([value for row in group.get_array("values") for value in row], dtype=float)
-    if group["reference_time"] is None:
-        raise CcsError("vector has no reference_time")
-    vector = Vector(index_1[0], index_2[0], float(group["reference_time"]), times, values)
-    vector.charge()
+        raise group.error(f"{len(index_1)} slews and {len(index_2)} loads, not one each")
+    times = np.array(group.numbers("index_3"))
+    values = np.array([value for row in group.rows("values") for value in row], dtype=float)
+    vector = Vector(index_1[0], index_2[0], group.number("reference_time"), times, values)
+    try:
+        vector.charge()
+    except CcsError as error:
+        raise group.error(str(error)) from None
     return vector
 
 
 def library_vectors(path):
     """Units, and cell -> {(arc name, edge): {(slew, load): Vector}} from a written library."""
-    from liberty.parser import parse_liberty
-
+    library = read_library(path)
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise CcsError(f"{path}: {error.strerror or error}") from None
-    except Exception as error:
-        raise CcsError(f"{path}: cannot parse: {str(error).splitlines()[0]}") from None
-    load_unit = library["capacitive_load_unit"]
-    if load_unit is None:
-        raise CcsError(f"{path}: no capacitive_load_unit")
-    units = Units(unit_scale(library["time_unit"], "s"), unit_scale(library["current_unit"], "A"),
-                  load_scale(load_unit))
+        units = Units(unit_scale(library.text("time_unit"), "s"),
+                      unit_scale(library.text("current_unit"), "A"), load_farads(library))
+    except CcsError as error:
+        raise library.error(str(error)) from None
     found = {}
-    for cell in library.get_groups("cell"):
-        arcs = found.setdefault(str(cell.args[0]).strip('"'), {})
-        for pin in cell.get_groups("pin"):
-            pin_name = str(pin.args[0]).strip('"')
-            timings = pin.get_groups("timing")
-            for timing, name in zip(timings, timing_names(pin_name, timings)):
+    for cell in library.groups_of("cell"):
+        arcs = found.setdefault(cell.name, {})
+        for pin in cell.groups_of("pin"):
+            timings = pin.groups_of("timing")
+            for timing, name in zip(timings, timing_names(pin.name, timings)):
                 for edge in ("rise", "fall"):
-                    for current in timing.get_groups(f"output_current_{edge}"):
+                    for current in timing.groups_of(f"output_current_{edge}"):
                         vectors = arcs.setdefault((name, edge), {})
-                        for group in current.get_groups("vector"):
-                            try:
-                                vector = read_vector(group)
-                            except CcsError as error:
-                                raise CcsError(f"{path}: {cell.args[0]} {name} {edge}: "
-                                               f"{error}") from None
+                        for group in current.groups_of("vector"):
+                            vector = read_vector(group)
                             vectors[(vector.slew, vector.load)] = vector
     return units, found
 
@@ -346,7 +315,6 @@ def playback_figures(values, edge, derate):
 def state_figures(card, results, arc, edge, vdd):
     """(slew, load) -> (delay, slew) in ns of the side state with the slowest delay, the state
     whose run a vector holds."""
-    from plover.measure import edge_figures
 
     figures = {}
     for point, (_, result, index) in edge_points(card, results, arc, edge, vdd).items():

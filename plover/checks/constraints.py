@@ -5,7 +5,7 @@ from pathlib import Path
 
 from plover.constraints import PROBES_PER_DECK, far_offset
 from plover.criteria import NEEDS_REFERENCE, CriterionError, judge
-from plover.checks.unseen import offgrid_points
+from plover.probes import offgrid_points
 from plover.deck import NOMINAL, constraint_deck, kit_levels
 from plover.table import TableError
 

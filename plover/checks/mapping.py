@@ -7,6 +7,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from plover.liberty import function, reader
+from plover.liberty.function import evaluate, names_in
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 DESIGN = ROOT / "designs" / "map_check.v"
 TOP = "map_check"
@@ -32,102 +35,11 @@ class MappingError(Exception):
 
 
 # LIBERTY FUNCTIONS
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]\.]*)|([01])|(.))")
-
-
 def parse_function(text):
-    """Liberty function string to a nested tuple: ("pin", name), ("const", v), ("not", e),
-    ("and" | "or" | "xor", left, right)."""
-    tokens = []
-    for match in TOKEN.finditer(text):
-        name, constant, operator = match.groups()
-        if name:
-            tokens.append(("pin", name))
-        elif constant:
-            tokens.append(("const", int(constant)))
-        elif operator and not operator.isspace():
-            tokens.append(("op", operator))
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def either():
-        left = both()
-        while peek() in (("op", "+"), ("op", "|")):
-            take()
-            left = ("or", left, both())
-        return left
-
-    # Two operands side by side are ANDed, as Liberty allows.
-    def both():
-        left = exclusive()
-        while True:
-            following = peek()
-            if following in (("op", "*"), ("op", "&")):
-                take()
-            elif not (following and (following[0] != "op" or following[1] in "(!")):
-                return left
-            left = ("and", left, exclusive())
-
-    def exclusive():
-        left = unary()
-        while peek() == ("op", "^"):
-            take()
-            left = ("xor", left, unary())
-        return left
-
-    def unary():
-        if peek() == ("op", "!"):
-            take()
-            return ("not", unary())
-        token = take() if peek() else None
-        if token is None:
-            raise MappingError(f"function {text!r} ends early")
-        if token == ("op", "("):
-            inner = either()
-            if peek() != ("op", ")"):
-                raise MappingError(f"function {text!r} has an unclosed bracket")
-            take()
-            node = inner
-        elif token[0] in ("pin", "const"):
-            node = token
-        else:
-            raise MappingError(f"function {text!r} has {token[1]!r} where an operand belongs")
-        while peek() == ("op", "'"):
-            take()
-            node = ("not", node)
-        return node
-
-    tree = either()
-    if position != len(tokens):
-        raise MappingError(f"function {text!r} does not parse past {tokens[position][1]!r}")
-    return tree
-
-
-def names_in(tree):
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(names_in(branch) for branch in tree[1:]))
-
-
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+    try:
+        return function.parse(text)
+    except function.FunctionError as error:
+        raise MappingError(str(error)) from None
 
 
 def single_pin(tree, pins, state=()):
@@ -174,117 +86,41 @@ class LibraryView:
     problems: list
 
 
-def statements(text):
-    """('open', head), ('attribute', text) and ('close', None) for every statement of a Liberty
-    file, with comments and line continuations removed."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL).replace("\\\n", " ")
-    buffer = []
-    quoted = False
-    for character in text:
-        if quoted:
-            buffer.append(character)
-            quoted = character != '"'
-        elif character == '"':
-            buffer.append(character)
-            quoted = True
-        elif character == "{":
-            yield "open", "".join(buffer).strip()
-            buffer = []
-        elif character in ";}" or (character == "\n" and ":" in "".join(buffer)):
-            if "".join(buffer).strip():
-                yield "attribute", "".join(buffer).strip()
-            buffer = []
-            if character == "}":
-                yield "close", None
-        else:
-            buffer.append(character)
-    if quoted or "".join(buffer).strip():
-        raise MappingError("Liberty text ends inside a statement")
-
-
-# Only what mapping needs is kept (cell attributes, ff and latch groups, pin directions), because
-# liberty-parser takes over 20 s on a library with current vectors.
-KEPT_GROUPS = {1: {"cell"}, 2: {"ff", "latch", "ff_bank", "pin", "statetable"}}
-
-
-def slim_text(text):
-    lines = []
-    stack = []
-    dropped = 0
-    for kind, body in statements(text):
-        if kind == "open":
-            group = body.split("(")[0].strip()
-            depth = len(stack)
-            keep = not dropped and (depth == 0 or group in KEPT_GROUPS.get(depth, ()))
-            stack.append(keep)
-            if keep:
-                lines.append("  " * depth + body + " {")
-            else:
-                dropped += 1
-        elif kind == "close":
-            if not stack:
-                raise MappingError("Liberty text closes a group that was never opened")
-            if stack.pop():
-                lines.append("  " * len(stack) + "}")
-            else:
-                dropped -= 1
-        elif not dropped and len(stack) != 1:
-            lines.append("  " * len(stack) + body + ";")
-    if stack:
-        raise MappingError("Liberty text ends inside a group")
-    return "\n".join(lines) + "\n"
-
-
-def unquoted(value):
-    return str(value).strip().strip('"')
-
-
 def read_library(path):
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except OSError as error:
-        raise MappingError(f"{path}: cannot read ({error.strerror or error})") from None
-    try:
-        library = parse_liberty(slim_text(text))
-    except MappingError as error:
-        raise MappingError(f"{path}: {error}") from None
-    except Exception as error:
-        raise MappingError(f"{path}: cannot parse: {str(error).splitlines()[0]}") from None
-    if library.group_name != "library":
-        raise MappingError(f"{path}: no library group")
+        library = reader.read_library(path)
+    except reader.LibertyError as error:
+        raise MappingError(str(error)) from None
 
-    view = LibraryView(path, {}, {}, [], [])
-    for cell in library.get_groups("cell"):
-        name = unquoted(cell.args[0])
+    view = LibraryView(Path(path), {}, {}, [], [])
+    for cell in library.groups_of("cell"):
+        name = cell.name
         try:
-            view.areas[name] = float(cell["area"])
-        except (TypeError, ValueError):
+            view.areas[name] = cell.number("area")
+        except reader.LibertyError:
             view.problems.append(f"{name} has no area")
-        pins = {unquoted(pin.args[0]): pin for pin in cell.get_groups("pin")}
-        inputs = [pin for pin, group in pins.items() if unquoted(group["direction"]) == "input"]
+        pins = {pin.name: pin for pin in cell.groups_of("pin")}
+        inputs = [pin for pin, group in pins.items() if group.text("direction") == "input"]
         view.outputs[name] = [pin for pin, group in pins.items()
-                              if unquoted(group["direction"]) == "output"]
-        state = [unquoted(argument) for kind in ("ff", "latch", "ff_bank")
-                 for group in cell.get_groups(kind) for argument in group.args[:2]]
-        state += [name for group in cell.get_groups("statetable")
-                  for name in unquoted(group.args[-1]).split()]
+                              if group.text("direction") == "output"]
+        state = [argument for kind in ("ff", "latch", "ff_bank")
+                 for group in cell.groups_of(kind) for argument in group.args[:2]]
+        state += [name for group in cell.groups_of("statetable")
+                  for name in group.args[-1].split()]
 
         # A clock pin or output function that names no state of its own means that the
         # functional group is missing or broken.
-        clocks = [pin for pin, group in pins.items() if unquoted(group["clock"]) == "true"]
-        functional = any(cell.get_groups(kind)
+        clocks = [pin for pin, group in pins.items() if group.text("clock") == "true"]
+        functional = any(cell.groups_of(kind)
                          for kind in ("ff", "latch", "ff_bank", "statetable"))
         if clocks and not functional:
             view.problems.append(f"{name} has clock pin {clocks[0]} but no ff, latch or "
                                  f"statetable group")
         for pin, group in pins.items():
-            if group["function"] is None:
+            if "function" not in group:
                 continue
             try:
-                tree = parse_function(unquoted(group["function"]))
+                tree = parse_function(group.text("function"))
                 missing = names_in(tree) - set(pins) - set(state)
             except MappingError as error:
                 view.problems.append(f"{name} pin {pin}: {error}")
@@ -293,9 +129,9 @@ def read_library(path):
                 view.problems.append(f"{name} pin {pin} function names "
                                      f"{', '.join(sorted(missing))}, which no pin or state group "
                                      f"of the cell defines")
-        if unquoted(cell["dont_use"]) == "true":
+        if cell.text("dont_use") == "true":
             continue
-        for ff in cell.get_groups("ff"):
+        for ff in cell.groups_of("ff"):
             try:
                 view.flops.append(read_flop(name, view.areas.get(name, 0.0), ff, inputs, state))
             except MappingError as error:
@@ -304,15 +140,15 @@ def read_library(path):
 
 
 def read_flop(cell, area, group, inputs, state):
-    if group["clocked_on_also"] is not None:
+    if "clocked_on_also" in group:
         raise MappingError("clocked_on_also, which no register kind here uses")
     found = {}
     for attribute in ("clocked_on", "next_state"):
-        if group[attribute] is None:
+        if attribute not in group:
             raise MappingError(f"no {attribute}")
-        found[attribute] = single_pin(parse_function(unquoted(group[attribute])), inputs, state)
+        found[attribute] = single_pin(parse_function(group.text(attribute)), inputs, state)
         if found[attribute] is None:
-            raise MappingError(f"{attribute} {unquoted(group[attribute])!r} is not one pin for any "
+            raise MappingError(f"{attribute} {group.text(attribute)!r} is not one pin for any "
                                f"tie-off of the others")
     clock, data = found["clocked_on"], found["next_state"]
     if clock[2]:
@@ -321,8 +157,8 @@ def read_flop(cell, area, group, inputs, state):
         raise MappingError("next_state is the clock pin")
     levels = {}
     for attribute in ("clear", "preset"):
-        if group[attribute] is not None:
-            tree = parse_function(unquoted(group[attribute]))
+        if attribute in group:
+            tree = parse_function(group.text(attribute))
             unknown = names_in(tree) - set(inputs)
             if unknown:
                 raise MappingError(f"{attribute} names {', '.join(sorted(unknown))}, no input pin")

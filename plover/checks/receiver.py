@@ -5,16 +5,16 @@ from pathlib import Path
 
 from plover.deck import (NOMINAL, TIME_STEP, Deck, common_values, init_points, kit_levels,
                          load_lines, number, render, spice_name, vector)
+from plover.liberty.reader import load_farads, read_library
 from plover.measure import cell_grid
 from plover.receiver import TABLES, state_start
-from plover.table import TableError, bracket
+from plover.table import TableError, linear
 
 SHARE = 0.03                       # bound: 3 % or 0.1 fF, the larger
 FLOOR_FARADS = 0.1e-15
 RAMP_STEPS = 50                    # finer than the characterisation decks
 TIME_LIMIT = 5e-12
 TAIL = 20e-12
-UNIT_FARADS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 
 
 class ReceiverError(Exception):
@@ -48,82 +48,46 @@ def allowed(direct):
 
 
 # LIBRARY
-def unit_farads(library):
-    """Farads per capacitive_load_unit of a parsed library."""
-    try:
-        value = library["capacitive_load_unit"]
-        scale, unit = float(value[0]), str(value[1]).strip('"').lower()
-    except (KeyError, IndexError, TypeError, ValueError):
-        raise ReceiverError("library has no readable capacitive_load_unit") from None
-    if unit not in UNIT_FARADS or scale <= 0:
-        raise ReceiverError(f"capacitive_load_unit ({scale:g},{unit}) is not understood")
-    return scale * UNIT_FARADS[unit]
-
-
-def numbers(text, where):
-    try:
-        return tuple(float(word) for word in str(text).strip('"').split(","))
-    except ValueError:
-        raise ReceiverError(f"{where}: cannot read '{text}'") from None
-
-
-def read_table(group, farads, where):
-    if "index_1" not in group or "values" not in group:
-        raise ReceiverError(f"{where}: needs index_1 and values")
-    index = numbers(group["index_1"][0], f"{where} index_1")
-    rows = group["values"]
+def read_table(group, farads):
+    """Slews in ns and values in F of one receiver_capacitance table."""
+    index = group.numbers("index_1")
+    rows = group.rows("values")
     if len(rows) != 1:
-        raise ReceiverError(f"{where}: values must be one row")
-    values = numbers(rows[0], f"{where} values")
+        raise group.error("values must be one row")
+    values = rows[0]
     if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-        raise ReceiverError(f"{where}: index_1 does not rise strictly")
+        raise group.error("index_1 does not rise strictly")
     if len(values) != len(index):
-        raise ReceiverError(f"{where}: {len(values)} values for {len(index)} slews")
+        raise group.error(f"{len(values)} values for {len(index)} slews")
     return index, tuple(value * farads for value in values)
 
 
 def library_receivers(path):
     """cell -> pin -> table -> (slews in ns, values in F), or None for a pin without the group."""
-    from liberty.parser import parse_liberty
-
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise ReceiverError(f"{path}: {error.strerror or error}") from None
-    except Exception as error:
-        raise ReceiverError(f"{path}: cannot parse: {str(error).splitlines()[0]}") from None
-    farads = unit_farads(library)
+    library = read_library(path)
+    farads = load_farads(library)
     found = {}
-    for cell in library.get_groups("cell"):
-        cell_name = str(cell.args[0]).strip('"')
-        pins = found.setdefault(cell_name, {})
-        for pin in cell.get_groups("pin"):
-            pin_name = str(pin.args[0]).strip('"')
-            groups = pin.get_groups("receiver_capacitance")
+    for cell in library.groups_of("cell"):
+        pins = found.setdefault(cell.name, {})
+        for pin in cell.groups_of("pin"):
+            groups = pin.groups_of("receiver_capacitance")
             if len(groups) > 1:
-                raise ReceiverError(f"{cell_name}/{pin_name}: two receiver_capacitance groups")
+                raise groups[1].error("a second receiver_capacitance group")
             if not groups:
-                pins[pin_name] = None
+                pins[pin.name] = None
                 continue
             tables = {}
             for kind in TABLES:
-                found_groups = groups[0].get_groups(kind)
+                found_groups = groups[0].groups_of(kind)
                 if len(found_groups) > 1:
-                    raise ReceiverError(f"{cell_name}/{pin_name}: {kind} is written twice")
+                    raise found_groups[1].error(f"{kind} is written twice")
                 for group in found_groups:
-                    tables[kind] = read_table(group, farads, f"{cell_name}/{pin_name} {kind}")
-            pins[pin_name] = tables
+                    tables[kind] = read_table(group, farads)
+            pins[pin.name] = tables
     return found
 
 
 # INTERPOLATION
-def linear(index, values, x):
-    """Linear interpolation in slew inside the table."""
-    i = bracket(index, x)
-    share = (x - index[i]) / (index[i + 1] - index[i])
-    return (1 - share) * values[i] + share * values[i + 1]
-
-
 def offgrid_slews(index):
     """One third and two thirds along every interval, the last one included."""
     slews = []

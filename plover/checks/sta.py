@@ -8,10 +8,11 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from plover.checks.unseen import library_tables
 from plover.deck import (NOMINAL, PER_FARAD, SETTLE, SETTLED_SHARE, TIME_STEP, Deck,
                          case_sources, common_values, kit_levels, number, render, spice_name,
                          vector)
+from plover.liberty.reader import LibertyError
+from plover.liberty.tables import library_tables
 from plover.table import TableError
 
 STA = "sta"
@@ -606,7 +607,7 @@ def check_cell(card, library, kit, runner, folder, models=PI_MODELS, calculators
     problems = []
     try:
         slews = library_tables(library)[card.cell][(clock_table_name(card), "cell_rise")].index_1
-    except (KeyError, TableError, StaError) as error:
+    except (KeyError, LibertyError, TableError, StaError) as error:
         return [], [f"{card.cell}: no {CLOCK} to {OUTPUT} delay table in {library}: {error}"]
     if CLOCK_SLEW_NS not in slews:
         return [], [f"{card.cell}: clock slew {CLOCK_SLEW_NS} ns is not a slew index of "

@@ -189,7 +189,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     from plover.cards import CardError, find_card
-    from plover.checks.unseen import library_tables
+    from plover.liberty.reader import LibertyError
+    from plover.liberty.tables import library_tables
     from plover.kit import Kit, KitError
     from plover.runner import RunError, Runner
     from plover.table import TableError
@@ -205,7 +206,7 @@ def main(argv=None):
             places.append((card,) + arc_point(card, tables.get(row["cell"], {}), row))
         rows["point"] = [f"{place[-1][0]:g} ns, {place[-1][1]:g} pF" for place in places]
         states = side_states(rows, places, kit, Runner(kit, args.build, args.jobs))
-    except (ReportError, KitError, CardError, RunError, TableError) as error:
+    except (ReportError, KitError, CardError, RunError, LibertyError, TableError) as error:
         print(f"histograms: {error}", file=sys.stderr)
         return 1
     plot(frame, args.plot)

@@ -4,7 +4,7 @@ from pathlib import Path
 from plover.receiver import TABLES as RECEIVER_TABLES
 from plover.receiver import in_library_units
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 RECEIVER_VARIABLE = "input_net_transition"
@@ -16,8 +16,9 @@ CURRENT_GROUPS = {"rise": "output_current_rise", "fall": "output_current_fall"}
 # Sources whose change alters a written library. Checks and the command line are left out.
 FINGERPRINT_SOURCES = ("cells/*.toml", "plover/decks/*", "plover/cards.py", "plover/deck.py",
                        "plover/kit.py", "plover/measure.py", "plover/runner.py", "plover/ccs.py",
-                       "plover/table.py", "plover/liberty.py", "plover/constraints.py",
-                       "plover/criteria.py", "plover/receiver.py")
+                       "plover/table.py", "plover/liberty/writer.py", "plover/liberty/reader.py",
+                       "plover/constraints.py", "plover/criteria.py", "plover/receiver.py",
+                       "plover/characterise.py")
 
 
 def fingerprint(root=ROOT):

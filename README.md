@@ -21,7 +21,11 @@ make          # characterise, check and sign off lib/plover_typ_1p20V_25C.lib
 make test     # run the tests
 ```
 
-Both create the Python environment in `.venv` from `pyproject.toml` on first use.
+Both create the Python environment in `.venv` on first use, with every package at the version
+that `requirements.lock` pins, so a new release of numpy or liberty-parser changes nothing until
+the lock is made again. To move to newer releases, run `make lock`, which installs the bare
+dependencies of `pyproject.toml` into a fresh environment and freezes it. Then remove `.venv`,
+run `make test` and the full `make`, and commit the lock with the figures that moved.
 
 | Tool | Use |
 |---|---|
@@ -34,7 +38,10 @@ Both create the Python environment in `.venv` from `pyproject.toml` on first use
 signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
 
 Every package that the specification names is served and used as named: numpy, scipy, pandas,
-matplotlib, liberty-parser, scikit-learn and pytest.
+matplotlib, liberty-parser, scikit-learn and pytest. liberty-parser serves the tests as a second,
+independent reader of our libraries; the flow reads Liberty with its own reader (below), which
+names the file and line of every problem and reads a library with current vectors in under a
+second.
 
 ## Flow
 
@@ -58,6 +65,31 @@ must match its file name, its pins must be exactly the signal ports of the kit's
 its times and grid must be positive numbers. A case is a list of input steps that puts the cell
 in its starting state, optional side states, and the measured edge. An arc is simulated in every side
 state that its case lists, and the slowest delay and slowest transition are written.
+
+The package is layered, and data flows one way, from the cards and the kit through the decks,
+the runner and the measurement code to Liberty and the checks. A module imports only from its
+own row of the table or a lower one, and a test walks every import of `plover` (inside functions
+too) and fails on a circle or an upward import.
+
+| Row | Modules |
+|---|---|
+| 1 | `liberty.reader` (the one Liberty reader), `liberty.function` (Liberty boolean functions), `logic`, `criteria`, `table` |
+| 2 | `cards`, `kit` |
+| 3 | `deck` |
+| 4 | `runner` |
+| 5 | `measure` (edge figures, grids, case decks, tables of one arc) |
+| 6 | `ccs`, `receiver`, `constraints` |
+| 7 | `characterise` (one pool for every deck and search of a run), `probes` (probe and unseen points and their direct runs, shared by refinement and the unseen-point check) |
+| 8 | `liberty.writer`, `liberty.tables`, `provenance` |
+| 9 | `refine`, `checks.*`, `report.*` |
+| 10 | `cli` |
+
+Every Liberty file, the kit's and ours, is read by `plover.liberty.reader` into groups that keep
+their line, and a library is parsed once per command. Every complaint about a library is a
+`LibertyError` that names the file and line. The checks of `plover unseen`, `constraints`,
+`receiver` and `ccs` share one driver in `cli.py` that reads the library, runs each cell, writes
+the CSV and the summary and prints the worst figures, so a new check brings only its
+measurement and its table. A check that compares nothing fails.
 
 A deck template (`plover/decks/`) is rendered once per group of points. It loads the models and
 the cell once, loops over its points in `.control` with `alterparam` and `reset`, and prints each
@@ -211,6 +243,7 @@ Yosys also warns about that register on every library, and the warning stands in
 | `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
 | `make refine` | delay and constraint grid refinement, written into the cell cards |
+| `make lock` | pins every package again at its newest release, into `requirements.lock` |
 | `make bench` | ngspice transients, their CPU time, the wall time and the load average of characterising sg13g2_dfrbp_1 from an empty cache; `AGAINST=REPORT` adds the figures of another commit's bench report, run just before on the same machine |
 
 `JOBS` sets the number of ngspice workers (default: the machine's cores). `.ci/run` installs what
