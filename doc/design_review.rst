@@ -18,7 +18,7 @@ while the constraint tables were built, C5 and C6 when the constraint gate was
 checked against a bisection written apart from the templates, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
-model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A7, C4 and D4 while
+model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, and rows B1 to B4 from the cost work itself. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again. Where a row says "not built yet", the part that covers it
@@ -734,6 +734,31 @@ belongs to a later step and the row is still open.
        the start would fix it.
      - tests/test_second_simulation.py (strict xfail for that figure;
        the other seven figures pass at 2 %)
+   * - A8
+     - medium
+     - Refinement of the delay grid of sg13g2_sdfbbp_1 cannot finish. In
+       its second round (2026-12-21) the new slew 1.8852 ns gave SET_B to
+       Q_N fall with RESET_B released and CLK low, on 2.4 fF, a current
+       vector that carries +0.03 uA to +0.11 uA against the fall from
+       5.065 ns to 5.081 ns (peak -27.8 uA). Q_N stalls at 0.0062 V, just
+       above the 0.5 % that ends the vector, while Q rises and pushes
+       current back into it, so the point fails as row K4 requires and no
+       grid that holds it can be written.
+     - A vector ends at the last sample before its current turns back once
+       the output has covered 99 % of its swing, which keeps the rule of
+       row K4 for the voltage that OpenSTA integrates. No vector of the
+       library had such a tail: the nominal library characterised again
+       from the cache with this rule was byte-identical apart from its
+       source fingerprint. Refinement then finished in its second round,
+       9 by 13, with 0 of 308 midpoints beyond half the bound (worst 0.72
+       of it). ``make`` on that grid passed every gate, and the worst
+       playback slew of the library fell from 0.98 to 0.62 of its bound,
+       but the library grew to 3.04 MB, which puts ``lib/`` over its
+       3 MB, so the 7 by 10 grid stays and ``signoff/pending`` holds the
+       refined one.
+     - tests/test_ccs.py (the samples of that run end at 5.0589 ns with no
+       current against the fall; a turn just before and just past 99 %);
+       the refinement run of 2026-12-21
    * - D4
      - low
      - A library reader names a timing group ``RELATED-PIN@WHEN`` only

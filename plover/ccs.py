@@ -10,6 +10,7 @@ from plover.runner import Failure
 
 MOVE_SHARE = 0.005                 # the cut starts once the output has moved by this much
 COVERED_SHARE = 0.995              # and ends once it has covered this much of the swing
+TAIL_SHARE = 0.99                  # or where its current turns back after this much
 START_SHARE = 0.05                 # an edge may start this far from its rail, not farther
 MAX_POINTS = 30                    # time points per vector
 UNIT_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -130,6 +131,15 @@ def cut(time, voltage, current, edge, vdd, after):
     currents = np.concatenate(([start_current], current[inner], [end_current]))
     if np.any(np.diff(times) <= 0):
         raise CcsError("cut waveform has repeated times")
+
+    # A neighbouring output that switches as this one reaches its rail can push current back
+    # into it, so the vector ends at the last sample before the current turns back once the
+    # output has covered TAIL_SHARE of its swing (Design review, row A8).
+    turned = np.nonzero(sense * currents <= 0)[0]
+    if len(turned) and turned[0] > 1:
+        last = int(turned[0]) - 1
+        if np.interp(times[last], time, progress) >= TAIL_SHARE:
+            times, currents = times[:last + 1], currents[:last + 1]
     return times, currents
 
 

@@ -3,8 +3,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from plover.ccs import (MAX_POINTS, MOVE_SHARE, CcsError, Vector, against_edge, cut,
-                        slowest_state, simplify, unit_scale, vector_charge)
+from plover.ccs import (MAX_POINTS, MOVE_SHARE, TAIL_SHARE, CcsError, Vector, against_edge,
+                        cut, slowest_state, simplify, unit_scale, vector_charge)
 from plover.checks.ccs import (LEVELS, ChargeRow, PlaybackRow, Units, charge_ratio,
                                crossing_times, interpolate_times, library_vectors,
                                playback_ratio, rebuild_current, worst)
@@ -110,6 +110,54 @@ def test_current_against_the_edge_is_found():
     assert against_edge(times, [1.0, 2.0, -0.001, 0.5], "rise") == 3.0
     assert against_edge(times, [-1.0, 0.0, -1.0, -0.5], "fall") == 2.0
     assert against_edge(times, [1.0, 2.0, 1.0, 0.5], "fall") == 1.0
+
+
+# Q_N of sg13g2_sdfbbp_1 falling on SET_B with RESET_B released and CLK low, at a SET_B slew of
+# 1.8852 ns and 2.4 fF, from grid refinement of 2026-12-21: (ns, V, uA) every sample from 4.805 ns.
+# Q rises just as Q_N reaches the last half percent of its swing and pushes current back into it.
+TAIL_TURNS_BACK = (
+    (4.8050, 1.20488, -0.2806), (4.8150, 1.20326, -0.4736), (4.8250, 1.20070, -0.7264),
+    (4.8350, 1.19692, -1.0546), (4.8450, 1.19154, -1.4834), (4.8550, 1.18405, -2.0495),
+    (4.8650, 1.17377, -2.8022), (4.8750, 1.15977, -3.8090), (4.8850, 1.14076, -5.1602),
+    (4.8950, 1.11511, -6.9542), (4.9029, 1.08906, -8.7158), (4.9086, 1.06622, -10.1699),
+    (4.9144, 1.03993, -11.7022), (4.9210, 1.00499, -13.5037), (4.9301, 0.94915, -15.9382),
+    (4.9382, 0.89233, -18.0074), (4.9471, 0.82147, -20.1827), (4.9564, 0.73949, -22.2796),
+    (4.9664, 0.64264, -24.3054), (4.9721, 0.58379, -25.3297), (4.9765, 0.53700, -26.0368),
+    (4.9804, 0.49404, -26.5987), (4.9843, 0.45087, -27.0734), (4.9880, 0.40807, -27.4421),
+    (4.9916, 0.36670, -27.6787), (4.9951, 0.32695, -27.7568), (4.9990, 0.28150, -27.5842),
+    (5.0028, 0.23876, -27.0165), (5.0084, 0.17795, -25.0384), (5.0135, 0.12908, -21.7098),
+    (5.0185, 0.08923, -17.1966), (5.0244, 0.05435, -11.4723), (5.0306, 0.03087, -6.5062),
+    (5.0341, 0.02261, -4.5344), (5.0374, 0.01710, -3.1380), (5.0411, 0.01288, -2.0226),
+    (5.0452, 0.00993, -1.2151), (5.0499, 0.00796, -0.6568), (5.0542, 0.00693, -0.3510),
+    (5.0589, 0.00635, -0.1427), (5.0649, 0.00615, 0.0330), (5.0701, 0.00626, 0.1134),
+    (5.0754, 0.00646, 0.1116), (5.0812, 0.00656, 0.0167), (5.0875, 0.00637, -0.1347),
+    (5.0953, 0.00569, -0.2808), (5.1041, 0.00465, -0.3245), (5.1141, 0.00349, -0.2762),
+)
+
+
+# The vector ends at the last sample before the tail turns back, and the voltage that OpenSTA
+# integrates from it still runs one way (Design review, row A8).
+def test_a_tail_that_turns_back_before_its_last_half_percent_ends_the_vector():
+    time, voltage, current = (np.array(column) for column in zip(*TAIL_TURNS_BACK))
+    times, currents = cut(time * 1e-9, voltage, current * 1e-6, "fall", VDD, 4.8e-9)
+    assert times[-1] == pytest.approx(5.0589e-9)
+    assert against_edge(times, currents, "fall") is None
+    assert 1 - np.interp(times[-1], time * 1e-9, voltage) / VDD >= TAIL_SHARE
+
+
+@pytest.mark.parametrize("covered, ends_early", [(TAIL_SHARE - 0.0015, False),
+                                                 (TAIL_SHARE + 0.0015, True)])
+def test_a_tail_turning_back_ends_the_vector_only_past_its_share(covered, ends_early):
+    # a 1 ns falling ramp sampled every 1 ps, whose current turns back at one sample
+    time = np.arange(0, 1200) * 1e-12
+    shares = np.clip((time - 50e-12) / 1000e-12, 0, 1)
+    voltage = VDD * (1 - shares)
+    current = -np.gradient(shares, time) * 1e-15 * VDD - 1e-9
+    turn = int(np.searchsorted(shares, covered))
+    current[turn] = 1e-7
+    times, currents = cut(time, voltage, current, "fall", VDD, 40e-12)
+    assert (against_edge(times, currents, "fall") is None) == ends_early
+    assert (times[-1] < time[turn]) == ends_early
 
 
 def test_small_wobble_is_not_a_dip():

@@ -130,7 +130,9 @@ cut from the last instant at which the output is within 0.5 % of the swing of it
 rail to its 99.5 % crossing, and reduced to at most 30 points by piecewise-linear simplification
 that keeps its charge. A feed-through dip against the edge before that instant is left out,
 because OpenSTA's `prima` integrates each vector from 0 V at its first point into a voltage axis
-that must move one way, and a vector with any current against its edge is a failed point.
+that must move one way, and a vector with any current against its edge is a failed point. Where
+another output switches as this one reaches its rail and pushes current back into it after 99 %
+of the swing, the vector ends at the last sample before the current turns back.
 `reference_time` is the input's 50 % crossing on the same time axis as `index_3`, and both count
 from the start of the measured input ramp, so that every vector of a table shares one time axis
 although heavier loads have longer init steps. Rising outputs carry positive current. Where an arc has side states, the vector
