@@ -26,9 +26,12 @@ the cost work aims at.
 
 The CI sample took 1640 transients and 1235 ngspice CPU-s. The same stages on 03d0c58, which runs
 the same decks, took 32 min 32 s on this machine, also with nothing else running, and its CI
-sample took the same 1640 transients in 1435 CPU-s. The speed of this machine thus varies by
-about 14 % between runs, which is more than the 3 min 10 s of margin under 30 minutes. pytest
-and the checks that read a library are faster since the Liberty reader of b656aa0.
+sample took the same 1640 transients in 1435 CPU-s. A run on a clean clone of 3078f48, which
+changes only this record and `signoff/pending`, took 32 min 19 s right after, with nothing else
+of ours running (characterise 602 s, unseen-point gate 481 s, receiver ramp check 257 s). The
+speed of this machine thus varies between runs by more than the 3 min 10 s of margin under 30
+minutes, and the 30-minute aim stays in `signoff/pending`. pytest and the checks that read a
+library are faster since the Liberty reader of b656aa0.
 
 The install stage needed no Debian package on this machine. On a machine without `make` or
 Python's `venv` module it runs `apt-get update` and installs them, which this run did not time.
