@@ -20,7 +20,7 @@ models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
-characterisation cost, and rows B1 to B4 from the cost work itself. Rows L1 to L6 were found when
+characterisation cost, and rows B1 to B6 from the cost work itself. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
@@ -435,7 +435,9 @@ belongs to a later step and the row is still open.
        fingerprint 3bc6068ca904fcc1 the gate found setup of a rising D in
        the corner cell of slow data and fast clock slew 1.00 ps below its
        direct sweep on all three sg13g2_dfrbp cells. The hold limit's step
-       dependence adds to row C3.
+       dependence adds to row C3. With trapezoidal integration (row B5),
+       hold of a rising D at 2.5074 ns data and 0.3297 ns clock slew is
+       1.69 ps below a sweep with a 1 ps step, against 3.25 ps with gear.
      - tests/test_constraint_decks.py (reference delay against a farther
        data edge); constraint gate
    * - K1
@@ -805,13 +807,24 @@ belongs to a later step and the row is still open.
        W1, W2). The same bench right after, at source fingerprint
        d190833521b67487: 6180 transients, 6.55 a constraint point, 5454.5
        CPU-s, 0.529 of the old. Every constraint of the nominal library
-       stays within 0.47 ps of the committed value. The target of 40 % of
-       the old CPU time is not met; ``signoff/pending`` holds it. In
-       ``make`` at source fingerprint 71bb0172c1ae06e6 the constraint gate
-       found 468 sample points within 1.50 ps of their direct sweeps (setup
-       of a rising D on sg13g2_dfrbp_1 at 2.0926 ns data and 0.0393 ns
-       clock slew, the cell of row C6; 1.00 ps before, one sweep step) and
-       the 72 corners within 0.00 ps.
+       stayed within 0.47 ps of the committed value. That missed the
+       target of 40 %, and two more changes met it: one reference probe
+       for all points of a table that share a related slew (row B6), and
+       trapezoidal integration (row B5). ``make bench`` with 8 workers,
+       802dff1 and then source fingerprint 474d78c7c36a39e0 back to back
+       on a quiet machine (load average 0.37 before the second): 12401
+       transients and 9645.8 CPU-s against 5488 transients, 5.74 a
+       constraint point, and 3700.5 CPU-s, 0.384 of the old; wall time
+       times jobs 1.03 times the ngspice CPU time. The pair again at
+       source fingerprint 2675d75b89239d9e, whose shared reference is
+       taken at the greatest slew (row B6), with nothing else of ours
+       running: 12401 transients and 11010.3 CPU-s against 5495
+       transients, 5.75 a constraint point, and 4420.9 CPU-s, 0.402 of
+       the old, with the wall time times jobs again 1.03 times the CPU
+       time. The same decks took 19 % more CPU per transient than in the
+       first pair, and the old ones 14 % more, so this machine's speed
+       moves by more than the margin, and the 40 % target stands open in
+       ``signoff/pending``.
      - reports/bench_sg13g2_dfrbp_1.txt; tests/test_search.py (waves,
        placement, interpolation off the grid and in the last interval)
    * - B2
@@ -865,6 +878,87 @@ belongs to a later step and the row is still open.
      - tests/test_ccs_simulation.py (two loads with different init steps
        share one axis, against the hand value of half the ramp);
        ``plover sta`` in CI and in ``make``
+   * - B5
+     - medium
+     - Every transistor-level deck integrated with gear at a 10 ps step
+       cap. On twelve arc decks of sg13g2_dfrbp_1 drawn from the cache
+       with a fixed seed (run of 2026-12-21), gear left 50 % and 20/80 %
+       crossings up to 1.0 ps from a run with a 1 ps step and each
+       output's charge over the measured edge up to 0.49 % from it; on
+       twenty-four constraint decks, hold probes at 2.5 ns data slew were
+       up to 2.5 ps from it. The trapezoidal rule at the same cap and
+       ``trtol=1`` gave 0.7 ps, 0.01 % and 0.5 ps in 22 % less CPU time,
+       with current waveforms no further from the 1 ps run than gear's.
+     - Arc, constraint, capacitance and receiver decks use
+       ``method=trap``; playback decks and the decks written apart from
+       the templates keep gear. In ``make`` at source fingerprint
+       2675d75b89239d9e, against the library of 9a2e13a, every delay and
+       transition table of sg13g2_dfrbp_1 stayed within 0.5 % or 0.5 ps.
+       Four of its constraint tables moved by more than 0.5 % or 0.5 ps,
+       with the shared reference of row B6 as well: hold of a falling D
+       at 33 points (by up to 1.41 ps at 2.5074 ns data slew, and 1.13 ps
+       at 1.263 ns data and 1.885 ns clock slew), hold of a rising D at 20
+       (up to 1.91 ps at 2.5074 ns data slew), setup of a falling D at 7
+       (up to 0.62 ps) and recovery at one (0.53 ps). Setup of a rising D
+       moved by up to 0.67 ps and removal by up to 0.82 ps, both inside
+       0.5 %.
+       Sweeps in 0.25 ps steps with a 1 ps time step (run of 2026-12-21)
+       put the limit at -303.29 ps for that hold of a rising D (gear
+       -306.54 ps, now -304.63 ps), -290.37 ps for the hold of a falling D
+       at 1.263 ns clock slew (gear -292.37 ps, now -290.96 ps), 452.31 ps
+       for recovery at 1.5741 ns and 80.8 ps (gear 453.17 ps, now 452.51
+       ps) and 451.40 ps for setup of a rising D at 1.8852 ns and 143 ps
+       (gear 451.92 ps, now 451.37 ps). Every new value is nearer the sweep
+       than gear's, and the holds are still 1.34 ps and 0.59 ps below it
+       (row C6). Eight current-vector groups of sg13g2_dfrbp_1 moved their
+       charge by more than 0.5 % or their 10 %, 50 % or 90 % charge time
+       by more than 0.5 % of the edge or 0.5 ps: CLK to Q and to Q_N, rise
+       and fall, RESET_B to Q fall and RESET_B to Q_N rise at both levels
+       of CLK. The largest moves are 2.4 ps (CLK to Q fall at 96.6 ps and
+       39 fF, the 90 % time) and 1.2 % of charge (RESET_B to Q fall with
+       CLK high at 329.4 ps and 1 fF), where gear and the 1 ps run
+       differed. Over the four cells, 5 of 78 delay and transition tables
+       moved by more than 0.5 % or 0.5 ps, the most by 0.72 ps (1.08 %,
+       SET_B to Q rise transition of sg13g2_sdfbbp_1 with RESET_B held low
+       and CLK high, at 2.5074 ns and 12.2 fF), and 10 of 18 constraint
+       tables, the most by 2.04 ps (hold of a rising D on sg13g2_dfrbp_2
+       at 2.5074 ns data slew). The tables were compared with a script
+       kept outside the project; the vector groups in an earlier run of
+       the same decks.
+     - the libraries, reports and gates of ``make`` at the commit of this
+       row; reports/bench_sg13g2_dfrbp_1.txt
+   * - B6
+     - medium
+     - Each point of an ``edge`` table simulated its own reference probe,
+       although the reference does not depend on the constrained slew:
+       about one transient in seven of the constraint searches.
+     - The points of one table and probe that share a related slew share
+       one reference, simulated once at the greatest constrained slew of
+       the table by the first wave that needs it; its failure fails every
+       point that shares it. The reference delay drifts down by about
+       0.03 ps for every ns by which the clock edge comes later (setup of
+       a rising D on sg13g2_dfrbp_1 at 18.6 ps clock slew, run of
+       2026-12-21, clock edges from 2 ns to 8 ns), and the greatest slew
+       puts the clock edge latest, so where the drift runs that way a
+       shared limit is no looser than the point's own. A first version
+       took the least constrained slew, whose clock edge comes about 4 ns
+       earlier: in ``make`` at source fingerprint 474d78c7c36a39e0 the
+       corner check, whose sweep keeps a reference of its own at each
+       point, then found 13 of the 18 tables 0.5 ps (one sweep step)
+       optimistic at 2.5074 ns data and 18.6 ps clock slew, where the
+       pushout is shallowest, and every other corner at 0.00 ps. With the
+       greatest slew, ``make`` at source fingerprint 2675d75b89239d9e
+       found 16 of the 18 tables at 0.00 ps on all four corners; recovery
+       of sg13g2_dfrbp_1 and setup of a rising D of sg13g2_dfrbpq_1 are
+       0.5 ps optimistic at 18.6 ps data and 2.5074 ns clock slew, where
+       the drift of the reference delay was not measured. A written
+       limit is the passing end of its 0.5 ps bracket, so these two
+       corners are one sweep step on the wrong side; they stay inside the
+       3 ps of the constraint gate, and this part of the row is open.
+     - tests/test_constraint_driver.py (one reference per related slew, a
+       garbled reference fails exactly the points that share it);
+       tests/test_constraint_decks.py (the fastest and slowest data edges
+       give the same reference within 0.1 ps)
    * - L1
      - medium
      - A Liberty file was parsed in five places, each with its own error

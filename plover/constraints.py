@@ -37,6 +37,7 @@ class Search:
     low: float                     # offsets, ns
     high: float
     far: float | None = None       # reference offset, far on the passing side
+    far_point: tuple | None = None # slews of a reference probe shared within the table
     reference: float | None = None # output delay of the reference probe, s
     values: dict = field(default_factory=dict)    # offset -> printed values
     middle: float | None = None
@@ -177,6 +178,19 @@ def judge_at(vdd):
 
 
 # DRIVER
+def shared_reference(search, offset):
+    """The key of a reference probe that the searches of one table and related slew share,
+    or None where the probe is the search's own."""
+    if search.started or search.far_point is None or offset != search.far:
+        return None
+    return (search.card.cell, search.constraint, search.edge, search.probe.name,
+            search.far_point, offset)
+
+
+def probe_point(search, offset):
+    return search.far_point if shared_reference(search, offset) else search.point
+
+
 def probe_decks(kit, wanted, corner):
     """wanted: (search, offset) pairs. One deck per constraint edge and chunk of probes."""
     groups = {}
@@ -188,7 +202,7 @@ def probe_decks(kit, wanted, corner):
         card = pairs[0][0].card
         for start in range(0, len(pairs), PROBES_PER_DECK):
             chunk = pairs[start:start + PROBES_PER_DECK]
-            probes = [search.point + (offset,) for search, offset in chunk]
+            probes = [probe_point(search, offset) + (offset,) for search, offset in chunk]
             deck = constraint_deck(card, constraint, edge, probes, kit, corner, probe_name)
             decks.append((deck, chunk))
     return decks
@@ -215,16 +229,43 @@ def run_searches(kit, runner, searches, corner=NOMINAL, pool=None):
             except CriterionError as error:
                 search.fail(str(error))
 
+    # A reference probe is simulated once for every search that shares it; its values, or
+    # its failure, are kept for the searches of later waves.
+    references = {}
+
+    def share(active):
+        for search in active:
+            for offset in search.pending():
+                key = shared_reference(search, offset)
+                if key not in references:
+                    continue
+                values, message = references[key]
+                if values is None:
+                    search.fail(message)
+                else:
+                    search.record(offset, values)
+
     # A search whose next probe was simulated before, or whose wave has just begun with every
     # probe known, moves on without a deck.
     def launch(key):
         for _ in range(ROUND_CAP):
-            stalled = [search for search in waves.active(key) if not search.pending()]
+            active = waves.active(key)
+            share(active)
+            stalled = [search for search in active if not search.done and not search.pending()]
             if not stalled:
                 break
             advance(stalled)
         active = waves.active(key)
-        wanted = [(search, offset) for search in active for offset in search.pending()]
+        wanted = []
+        sharers = {}
+        for search in active:
+            for offset in search.pending():
+                shared = shared_reference(search, offset)
+                if shared is not None:
+                    sharers.setdefault(shared, []).append(search)
+                    if len(sharers[shared]) > 1:
+                        continue
+                wanted.append((search, offset))
         if not wanted or rounds[key] == ROUND_CAP:
             return False
         rounds[key] += 1
@@ -237,26 +278,34 @@ def run_searches(kit, runner, searches, corner=NOMINAL, pool=None):
             with lock:
                 left[0] -= 1
                 if left[0] == 0:
-                    finished.put((key, planned, futures, active))
+                    finished.put((key, planned, futures, active, sharers))
         for future in futures:
             future.add_done_callback(count)
         return True
 
     running = sum(launch(key) for key in waves.groups)
     while running:
-        key, planned, futures, active = finished.get()
+        key, planned, futures, active, sharers = finished.get()
         running -= 1
         for (deck, chunk), future in zip(planned, futures):
             result = future.result()
             for index, (search, offset) in enumerate(chunk):
-                places[id(search)] = (deck.name, result.key, index)
+                shared = shared_reference(search, offset)
+                owners = sharers[shared] if shared is not None else [search]
                 values = result.values[index]
+                message = None
                 if values is None:
                     problems = [f for f in result.failures if f.point in (None, index)]
                     message = problems[0].message if problems else "no values"
-                    search.fail(f"probe at {offset:.4f} ns failed: {message}")
-                    continue
-                search.record(offset, values)
+                    message = f"probe at {offset:.4f} ns failed: {message}"
+                if shared is not None:
+                    references[shared] = (values, message)
+                for owner in owners:
+                    places[id(owner)] = (deck.name, result.key, index)
+                    if values is None:
+                        owner.fail(message)
+                    else:
+                        owner.record(offset, values)
         advance(active)
         running += launch(key)
 
@@ -419,13 +468,21 @@ def plan_searches(card, kit, wanted, corner=NOMINAL):
     for (constraint, edge), points in wanted.items():
         low, high = start_bracket(card, constraint, edge, kit)
         low, high = round(low, 6), round(high, 6)
+        # The reference of every point with one related slew is simulated once, at the greatest
+        # constrained slew, whose related edge comes latest: the reference delay drifts down as
+        # the flop settles, so a shared limit is never looser than a point's own would be.
+        greatest_slew = {}
+        for constrained, related in points:
+            greatest_slew[related] = max(greatest_slew.get(related, constrained), constrained)
         for probe_name in constraint.probe_names(edge):
             probe = card.probes[probe_name]
             for point in points:
-                far = None
+                far = far_point = None
                 if NEEDS_REFERENCE[constraint.criterion]:
-                    far = far_offset(card, high, point[0], swing)
-                searches.append(Search(card, constraint, probe, edge, point, low, high, far))
+                    far_point = (greatest_slew[point[1]], point[1])
+                    far = far_offset(card, high, far_point[0], swing)
+                searches.append(Search(card, constraint, probe, edge, point, low, high, far,
+                                       far_point))
     return searches
 
 

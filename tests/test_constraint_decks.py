@@ -51,8 +51,10 @@ def test_each_probe_places_its_edges_after_the_init_steps(deck):
 
 # The reference probe must give the delay of an edge far from the clock. At the slowest data
 # slew and the fastest clock, moving the data edge two and four windows further away changes
-# the reference delay by at most 0.1 ps.
-def test_reference_delay_does_not_move_with_a_farther_data_edge(tmp_path):
+# the reference delay by at most 0.1 ps, and so does the fastest data edge with its clock edge
+# at the same time, so the points of one clock slew can share one reference. (The delay drifts
+# by about 0.03 ps for each ns by which the clock edge comes later, whatever the data slew.)
+def test_reference_delay_does_not_move_with_a_farther_or_faster_data_edge(tmp_path):
     from plover.constraints import far_offset, start_bracket
     from plover.criteria import judge
     from plover.deck import kit_levels
@@ -65,6 +67,8 @@ def test_reference_delay_does_not_move_with_a_farther_data_edge(tmp_path):
     base = far_offset(card, high, 2.5074, kit_levels(kit.header()).swing)
     window = card.probing["window_ns"]
     probes = [(2.5074, 0.0186, round(base + k * window, 6)) for k in (0, 2, 4)]
+    swing = kit_levels(kit.header()).swing
+    probes.append((0.0186, 0.0186, round(base + 0.5 * (2.5074 - 0.0186) / swing, 6)))
     far = constraint_deck(card, setup, "rise", probes, kit)
     (result,) = Runner(kit, tmp_path, jobs=1).run([far])
     assert result.ok

@@ -104,6 +104,10 @@ def test_refinement_splits_only_the_curved_axis(card, tmp_path):
 # Printed output that the runner cannot read fails the probe, and with it the search of that
 # point, never the table's other points.
 class GarbledRunner(SurfaceRunner):
+    def __init__(self, garbled):
+        super().__init__()
+        self.garbled = garbled          # (constrained slew, related slew, offset) -> bool
+
     def run(self, decks):
         from plover.runner import parse_output
 
@@ -115,8 +119,8 @@ class GarbledRunner(SurfaceRunner):
             for index, values in enumerate(result.values):
                 lines.append(f"point = {index}")
                 for name, value in values.items():
-                    text = "garbled" if name == "out_end" and deck.points[index]["probe"][:2] \
-                        == (0.0186, 0.0186) else f"{value!r}"
+                    text = "garbled" if name == "out_end" and \
+                        self.garbled(deck.points[index]["probe"]) else f"{value!r}"
                     lines.append(f"{name}[{index}] = {text}")
             values, failures = parse_output(deck, "\n".join(lines) + "\n", "key")
             garbled.append(DeckResult(deck, "key", False, values, failures))
@@ -128,8 +132,60 @@ def test_garbled_search_output_fails_the_point(card):
     setup = [c for c in card.constraints if c.timing_type == "setup_rising"][0]
     points = [(0.0186, 0.0186), (0.0186, 0.04971), (0.14304, 0.0186)]
     searches = plan_searches(card, kit, {(setup, "rise"): points})
-    failures = run_searches(kit, GarbledRunner(), searches)
+    far = searches[0].far
+    runner = GarbledRunner(lambda probe: probe[:2] == points[0] and probe[2] != far)
+    failures = run_searches(kit, runner, searches)
     assert [failure.message.split(":")[0] for failure in failures] == \
         ["CLK-D setup_rising rise at (0.0186, 0.0186)"]
     assert "out_end is 'garbled'" in failures[0].message
     assert all(search.value is not None for search in searches if search.point != points[0])
+
+
+def test_garbled_shared_reference_fails_every_point_that_shares_it(card):
+    kit = Kit()
+    setup = [c for c in card.constraints if c.timing_type == "setup_rising"][0]
+    points = [(0.0186, 0.0186), (0.0186, 0.04971), (0.14304, 0.0186)]
+    searches = plan_searches(card, kit, {(setup, "rise"): points})
+    far = searches[0].far
+    runner = GarbledRunner(lambda probe: probe[2] == far and probe[1] == 0.0186)
+    failures = run_searches(kit, runner, searches)
+    assert sorted(failure.message.split(":")[0] for failure in failures) == \
+        ["CLK-D setup_rising rise at (0.0186, 0.0186)",
+         "CLK-D setup_rising rise at (0.14304, 0.0186)"]
+    assert all("out_end is 'garbled'" in failure.message for failure in failures)
+    assert [search.point for search in searches if search.value is not None] == [points[1]]
+
+
+# The reference of each related slew is simulated once per table and probe, at the greatest
+# constrained slew of the table, whichever wave first needs it.
+class CountingRunner(SurfaceRunner):
+    def __init__(self):
+        super().__init__()
+        self.asked = []
+
+    def run(self, decks):
+        for deck in decks:
+            self.asked += [(deck.meta["constraint"].timing_type, deck.meta["edge"],
+                            deck.meta["probe"].name, point["probe"]) for point in deck.points]
+        return super().run(decks)
+
+
+def test_each_related_slew_has_one_reference_probe(card):
+    kit = Kit()
+    wanted = table_points(card, kit)
+    searches = plan_searches(card, kit, wanted)
+    runner = CountingRunner()
+    assert run_searches(kit, runner, searches) == []
+    for (constraint, edge), points in wanted.items():
+        if constraint.criterion != "edge":
+            continue
+        constrained = sorted({x for x, _ in points})
+        related = sorted({y for _, y in points})
+        for name in constraint.probe_names(edge):
+            far = [s.far for s in searches if s.constraint is constraint and s.edge == edge][0]
+            asked = [probe for kind, e, n, probe in runner.asked
+                     if (kind, e, n) == (constraint.timing_type, edge, name) and probe[2] == far]
+            assert sorted(asked) == [(constrained[-1], y, far) for y in related]
+    # every search judged its probes against the one reference of its related slew
+    assert all(search.reference is not None for search in searches
+               if search.constraint.criterion == "edge")

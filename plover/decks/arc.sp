@@ -4,8 +4,9 @@
 .param vdd=@VDD@ slew=@SLEW0@ cload=@LOAD0@ tinit=@INIT0@ @SIDE_PARAMS@
 .temp @TEMP@
 * Step control is tightened (trtol=1) because the default left 20-80 % slews on 1 fF about
-* 1.7 ps longer than a run with a 1 ps step.
-.option method=gear chgtol=1e-16 trtol=1
+* 1.7 ps longer than a run with a 1 ps step. Trapezoidal integration keeps each crossing and
+* each output's charge nearer a 1 ps step than gear does, in less time (Design review, row B5).
+.option method=trap chgtol=1e-16 trtol=1
 
 * SUPPLIES
 VVDD vdd 0 {vdd}

@@ -4,8 +4,8 @@
 .param vdd=@VDD@ sd=@SLEW0@ sc=@SLEW0@ off=0 tc=@READY@ cload=@LOAD@
 .temp @TEMP@
 * trtol=1 takes a hold limit at 2.5 ns data slew to within 1 ps of a 2 ps step, where the
-* default step control leaves it 5 ps off.
-.option method=gear chgtol=1e-16 trtol=1
+* default step control leaves it 5 ps off. Trapezoidal integration as in the arc decks.
+.option method=trap chgtol=1e-16 trtol=1
 
 * SUPPLIES
 VVDD vdd 0 {vdd}

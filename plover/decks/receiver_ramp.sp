@@ -3,7 +3,7 @@
 .include @NETLIST@
 .param vdd=@VDD@ ramp=@RAMP0@
 .temp @TEMP@
-.option method=gear chgtol=1e-16
+.option method=trap chgtol=1e-16
 
 * SUPPLIES
 VVDD vdd 0 {vdd}

@@ -119,7 +119,9 @@ that an output on 300 fF has reached its rail before the measured edge while a l
 not wait for it. Every output must stand within 0.5 % of the swing of its rail when the measured
 edge starts, or the point fails. Receiver decks and the receiver ramp check take the steps of
 their own load (1 fF), and capacitance decks keep 3 ns. Arc decks run with `trtol=1`, which
-brings 20-80 % slews on 1 fF within 0.4 ps of a run with a 1 ps step.
+brings 20-80 % slews on 1 fF within 0.4 ps of a run with a 1 ps step. Arc, constraint,
+capacitance and receiver decks integrate with the trapezoidal rule, which kept crossings and
+edge charges nearer a 1 ps step than gear did, in less time (Design review, row B5).
 
 Every clock-to-Q and asynchronous timing group carries `output_current_rise` and
 `output_current_fall` with one `vector` per grid point of its NLDM tables, from the same
@@ -209,9 +211,15 @@ by which it follows.
 
 The reference probe of the `edge` criterion places the constrained edge so that its ramp ends
 a whole window (0.5 ns) plus the top of the starting bracket before the clock's 50 % point, and
-its clock-to-output delay sets the pushout limit of every probe of that point. Moving the
-constrained edge two and four windows further away changes the reference delay by at most
-0.1 ps (tests/test_constraint_decks.py, at 2.5 ns data slew and 18.6 ps clock slew).
+its clock-to-output delay sets the pushout limit of every probe of that point. The points of
+one table and probe that share a clock slew share one reference, simulated once at the greatest
+constrained slew of the table by the first wave that needs it. Its clock edge comes latest, and
+the reference delay drifts down by about 0.03 ps for each ns by which the clock edge comes later,
+so where it drifts that way (as it did from 2 ns to 8 ns) a shared reference gives no looser a
+limit than a point's own. Moving the constrained edge two and four windows further away, or
+taking the fastest constrained edge with its clock edge at the same time, changes the reference
+delay by at most 0.1 ps (tests/test_constraint_decks.py, at 2.5 ns data slew and 18.6 ps clock
+slew).
 
 Probes use 0.5 ns init steps, a 1 fF load on every output and a window of 0.5 ns after the
 clock ramp. They run with `trtol=1`, because the default step control left a hold limit at
@@ -279,14 +287,14 @@ in each cell card, so a rebuild uses the same points.
 | Figure | Bound | Result | Run |
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.91 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.95 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.50 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
-| Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.00 ps | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
-| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.67 ps, hold +10.20 ps, recovery +10.77 ps, removal -5.11 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 1.32 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.49 ps (1.91 %, 0.38 of its bound) on a delay and 3.35 ps (4.90 %, 0.98 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
-| Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.09 % | `reports/receiver_plover_typ_1p20V_25C.md` |
-| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.77 % (`ccs_ceff`) and -4.65 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
+| Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.50 ps (two tables one sweep step optimistic, Design review, row B6) | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.54 ps, hold +10.64 ps, recovery +10.77 ps, removal -5.11 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.73 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.69 ps (1.96 %, 0.39 of its bound) on a delay and 3.25 ps (4.75 %, 0.95 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
+| Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.18 % | `reports/receiver_plover_typ_1p20V_25C.md` |
+| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
 
 The unseen-point gate runs at one third and two thirds along every interval of both axes,
@@ -295,11 +303,13 @@ cell centres and edge midpoints, and characterisation runs the grid points, so n
 points was simulated before. The report gives that count per table, and a table with any such
 point fails the gate.
 
-The constraint sweep runs in 0.5 ps steps on each side of the table value, so a written value
-whose limit holds to the bisection's resolution gives exactly 0.00 ps at a grid point. The
-constraint gate's points are, like the unseen-point gate's, neither grid points nor refinement
-probes. The kit's constraint tables come from criteria of their own, so the differences to them
-are reported and not bounded. Their largest, 116.8 ps on hold of a falling D, lies at 2.5 ns data slew and 18.6 ps clock slew.
+The constraint sweep runs in 0.5 ps steps on each side of the table value, with a reference
+probe of its own far from the sweep, so a written value whose limit holds to the bisection's
+resolution gives 0.00 ps at a grid point when both references agree (Design review, row B6).
+The constraint gate's points are, like the unseen-point gate's, neither
+grid points nor refinement probes. The kit's constraint tables come from criteria of their own,
+so the differences to them are reported and not bounded. Their largest, 116.4 ps on hold of a
+falling D of sg13g2_dfrbpq_1, lies at 2.5 ns data slew and 18.6 ps clock slew.
 
 Open items, including every cell, arc, use case and planted fault not built yet, are listed in
 `signoff/pending`. Design review findings are kept in `doc/design_review.rst`.
