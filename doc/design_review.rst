@@ -20,7 +20,7 @@ models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
-characterisation cost, and rows B1 to B6 from the cost work itself. Rows L1 to L6 were found when
+characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B6 from the cost work itself. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
@@ -794,6 +794,28 @@ belongs to a later step and the row is still open.
        the bracket; the search bisects otherwise.
      - tests/test_search.py (a runt margin and a flip-back, every probe
        inside the bracket)
+   * - W3
+     - high
+     - ``clockgate -pos CELL EN:CLK:GCLK`` instantiates CELL without
+       looking for it in any library. With the CI sample, which has no
+       clock gate, Yosys 0.69 printed "Converted 8 FFs." and no warning
+       for the clock-enabled bank of designs/map_check.v, and the netlist
+       named a cell that the library lacks. The ``-liberty`` route skips
+       every cell marked ``dont_use``, which the kit's typical library sets
+       on sg13g2_slgcp_1 and sg13g2_lgcp_1, so on that library it converted
+       no flop and printed no "Selected rising edge ICG" line.
+     - Every script of the mapping check reads the library with
+       ``read_liberty -lib`` first and ends with ``hierarchy -check -top``,
+       which stops on the unknown cell ("Module `\\sg13g2_slgcp_1'
+       referenced in module `\\map_check' ... is not part of the
+       design"). The clock-gate cell and its pins come from the library's
+       ``clock_gating_integrated_cell`` and ``clock_gate_*_pin``
+       attributes, and a library without them reports the bank as having
+       no cell and runs neither route.
+     - tests/test_mapping.py (the ``-pos`` route onto the CI sample stops
+       at the hierarchy check and converts 8 flops without it; the CI
+       sample reports no cell; a clock gate of our own is used by both
+       routes; a route that gates nothing is a finding)
    * - B1
      - high
      - Every constraint point was searched by bisection from the kit

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = sorted((ROOT / "lib").rglob("*.lib"))
 CI_LIBRARY = ROOT / "lib" / "ci" / "plover_ci_typ_1p20V_25C.lib"
 PROC_WARNING = "Complex async reset for dff `\\set_reset_q'."
+LATCH_WARNING = "Latch inferred for signal `\\map_check.\\latch_q'"
 
 
 def cell_text(text, cell):
@@ -43,6 +44,66 @@ def with_set_reset_flop(tmp_path, next_state, extra_pins):
     return path
 
 
+def with_cell(tmp_path, name, cell):
+    text = CI_LIBRARY.read_text()
+    closing = text.rindex("}")
+    path = tmp_path / name
+    path.write_text(text[:closing] + cell + text[closing:])
+    return path
+
+
+# A clock gate and a latch of our own, with pins and functional groups but no tables
+CLOCK_GATE = """  cell (test_clock_gate) {
+    area : 20;
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N";
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      clock_gate_clock_pin : true;
+    }
+    pin (GATE) {
+      direction : input;
+      clock_gate_enable_pin : true;
+    }
+    pin (SCE) {
+      direction : input;
+      clock_gate_test_pin : true;
+    }
+    pin (GCLK) {
+      direction : output;
+      clock_gate_out_pin : true;
+      state_function : "CLK * int_GATE";
+    }
+  }
+"""
+LATCH = """  cell (test_latch) {
+    area : 30;
+    latch (IQ,IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+  }
+"""
+
+
 def findings_on(outcome, register):
     return [found.message for found in outcome.findings if found.register == register]
 
@@ -60,16 +121,22 @@ def test_design_maps_onto_every_committed_library_with_no_finding(tmp_path, libr
 def test_every_register_with_a_cell_maps_onto_every_committed_library(tmp_path, library):
     outcome = mapping.check_library(library, tmp_path)
     registers = {register.name: register for register in outcome.registers}
-    assert sorted(registers) == ["enable_q", "plain_q", "reset_q", "set_reset_q"]
-    for name in ("reset_q", "enable_q", "plain_q"):
+    assert sorted(registers) == ["bank_q", "enable_q", "latch_q", "plain_q", "reset_q",
+                                 "set_reset_q"]
+    for name, bits in (("reset_q", 4), ("enable_q", 4), ("plain_q", 4), ("bank_q", 8)):
         assert registers[name].unmapped == {}
-        assert sum(registers[name].mapped.values()) == 4
+        assert sum(registers[name].mapped.values()) == bits
         assert set(registers[name].mapped) <= set(registers[name].holders)
+    # no committed library has a latch or a clock gate yet
+    assert registers["latch_q"].holders == []
+    assert registers["latch_q"].unmapped == {"$_DLATCH_P_": 4}
+    assert "no cell of the library gates a clock" in mapping.register_line(registers["bank_q"])
     # only sg13g2_sdfbbp_1 has clear and preset, and dfflibmap leaves it unused (row Y3)
     scan_flop = ["sg13g2_sdfbbp_1"] if "sg13g2_sdfbbp_1" in library.read_text() else []
     assert registers["set_reset_q"].holders == scan_flop
     assert registers["set_reset_q"].unmapped == {"$_DFFSR_PPP_": 4}
-    assert [found for found in outcome.findings if found.register != "set_reset_q"] == []
+    assert [found.item for found in outcome.findings if found.register != "set_reset_q"] == [
+        "latch_q/warning"]
 
 
 @pytest.mark.xfail(strict=True, reason="Yosys 0.69 dfflibmap does not use a flop whose "
@@ -89,13 +156,13 @@ def test_stat_area_is_the_sum_of_the_mapped_cell_areas(tmp_path, library):
     outcome = mapping.check_library(library, tmp_path)
     expected = sum(count * areas[cell] for register in outcome.registers
                    for cell, count in register.mapped.items())
-    assert sum(sum(register.mapped.values()) for register in outcome.registers) == 12
+    assert sum(sum(register.mapped.values()) for register in outcome.registers) == 20
     assert outcome.area == pytest.approx(expected, rel=1e-9)
 
 
-# 12 flops of sg13g2_dfrbp_1 at 52.6176 each
+# 20 flops of sg13g2_dfrbp_1 at 52.6176 each
 def test_stat_area_of_the_ci_sample_by_hand(tmp_path):
-    assert mapping.check_library(CI_LIBRARY, tmp_path).area == pytest.approx(631.4112, abs=1e-4)
+    assert mapping.check_library(CI_LIBRARY, tmp_path).area == pytest.approx(1052.352, abs=1e-4)
 
 
 # BROKEN LIBRARIES
@@ -124,12 +191,13 @@ def test_register_left_unmapped_while_a_cell_holds_its_kind_fails(tmp_path):
     assert any("left unmapped, although set_reset_flop can hold" in message
                for message in messages)
     assert {found.item for found in outcome.findings} == {
-        "set_reset_q/error", "set_reset_q/unmapped", "set_reset_q/warning"}
+        "set_reset_q/error", "set_reset_q/unmapped", "set_reset_q/warning", "latch_q/warning"}
     assert mapping.verdict([outcome], {"set_reset_q/warning": "listed"})[0] == "FAIL"
 
     # the other registers still map in the second Yosys run
     assert all(sum(registers[name].mapped.values()) == 4
                for name in ("reset_q", "enable_q", "plain_q"))
+    assert sum(registers["bank_q"].mapped.values()) == 8
 
 
 def test_set_reset_flop_with_a_plain_next_state_holds_the_register(tmp_path):
@@ -146,8 +214,8 @@ def test_ff_reading_that_loses_the_clear_is_caught_by_the_yosys_table(tmp_path, 
     monkeypatch.setattr(mapping, "read_flop", lambda *arguments: replace(read(*arguments),
                                                                           clear=False))
     outcome = mapping.check_library(CI_LIBRARY, tmp_path)
-    assert ("dfflibmap matches $_DFF_PN0_ directly to sg13g2_dfrbp_1, but no ff group read here "
-            "holds a register of kind async reset") in [found.message for found in outcome.findings]
+    assert ("dfflibmap matches $_DFF_PN0_ directly to sg13g2_dfrbp_1, but no ff or latch group "
+            "read here holds a register of kind async reset") in [found.message for found in outcome.findings]
 
 
 def test_missing_library_fails(tmp_path):
@@ -244,7 +312,8 @@ def test_function_naming_an_unknown_pin_fails():
 @pytest.mark.parametrize("cell_type, kind", [
     ("$_DFF_P_", "plain"), ("$_DFFE_PP_", "enable"), ("$_DFF_PN0_", "async reset"),
     ("$_DFFE_PN1P_", "async reset"), ("$_DFFSR_PPP_", "set and reset"),
-    ("$_SDFF_PP0_", "sync reset"), ("$_DLATCH_P_", None), ("$_ALDFF_PP_", None)])
+    ("$_SDFF_PP0_", "sync reset"), ("$_DLATCH_P_", "latch"), ("$_DLATCH_PP0_", None),
+    ("$_ALDFF_PP_", None)])
 def test_kind_of_a_flop_type(cell_type, kind):
     assert mapping.kind_of(cell_type) == kind
 
@@ -260,8 +329,12 @@ def test_set_and_reset_needs_both_clear_and_preset():
     assert mapping.holders("async reset", [plain, preset]) == [preset]
     assert mapping.holders("async reset", [plain]) == []
     assert mapping.holders("plain", [plain, both]) == [plain, both]
+    latch = mapping.Latch("latch", 1.0, "GATE", "D", ())
+    assert mapping.holders("latch", [plain, both], [latch]) == [latch]
+    assert mapping.holders("latch", [plain, both]) == []
+    assert mapping.holders("plain", [plain], [latch]) == [plain]
     with pytest.raises(mapping.MappingError, match="no rule"):
-        mapping.holders("latch", [plain])
+        mapping.holders("ring", [plain])
 
 
 # NETLISTS
@@ -338,7 +411,8 @@ def test_command_fails_in_one_line_on_a_missing_library(tmp_path, capsys):
 
 def test_command_is_open_with_the_set_reset_row_and_fails_without(tmp_path, capsys):
     pending = tmp_path / "pending"
-    pending.write_text("plover:timing:yosys_mapping:set_reset_q/warning   proc warning\n")
+    pending.write_text("plover:timing:yosys_mapping:set_reset_q/warning   proc warning\n"
+                       "plover:timing:yosys_mapping:latch_q/warning       latch warning\n")
     arguments = ["map", "--libraries", str(CI_LIBRARY), "--build", str(tmp_path),
                  "--design", str(mapping.DESIGN), "--summary", str(tmp_path / "map.md")]
     assert main(arguments + ["--pending", str(pending)]) == 0
@@ -347,3 +421,111 @@ def test_command_is_open_with_the_set_reset_row_and_fails_without(tmp_path, caps
         tmp_path / "map.md").read_text()
     assert main(arguments + ["--pending", str(tmp_path / "absent")]) == 1
     assert "mapping FAIL" in capsys.readouterr().out
+
+
+# LATCH AND CLOCK GATE
+def test_latch_register_maps_onto_a_latch_cell(tmp_path):
+    outcome = mapping.check_library(with_cell(tmp_path, "latch.lib", LATCH), tmp_path / "run")
+    registers = {register.name: register for register in outcome.registers}
+    assert registers["latch_q"].holders == ["test_latch"]
+    assert registers["latch_q"].mapped == {"test_latch": 4}
+    assert registers["latch_q"].unmapped == {}
+    assert findings_on(outcome, "latch_q") == [message for message in findings_on(
+        outcome, "latch_q") if LATCH_WARNING in message] != []
+
+
+def test_latch_group_without_data_in_is_a_problem(tmp_path):
+    broken = LATCH.replace('      data_in : "D";\n', "")
+    view = mapping.read_library(with_cell(tmp_path, "broken.lib", broken))
+    assert view.latches == []
+    assert "test_latch latch group: no data_in" in view.problems
+
+
+def test_clock_gate_pins_come_from_the_library(tmp_path):
+    view = mapping.read_library(with_cell(tmp_path, "gate.lib", CLOCK_GATE))
+    assert view.clock_gates == [mapping.ClockGate("test_clock_gate", 20.0,
+                                                  "latch_posedge_precontrol", "CLK", "GATE",
+                                                  "GCLK", ("SCE",))]
+    assert view.problems == []
+    assert (mapping.clockgate_command("pos", "gate.lib", view.clock_gates[0])
+            == "clockgate -pos test_clock_gate GATE:CLK:GCLK -tie_lo SCE -min_net_size 8")
+
+
+def test_clock_gate_with_two_enable_pins_is_a_problem(tmp_path):
+    broken = CLOCK_GATE.replace("clock_gate_test_pin", "clock_gate_enable_pin")
+    view = mapping.read_library(with_cell(tmp_path, "broken.lib", broken))
+    assert view.clock_gates == []
+    assert "test_clock_gate clock gate: 2 pins carry clock_gate_enable_pin" in view.problems
+
+
+# The fewest test pins first, then the least area, as clockgate -liberty ranks them; a falling
+# gate never serves the rising clock.
+def test_rising_gate_is_picked_in_both_orders():
+    small = mapping.ClockGate("small", 10.0, "latch_posedge_precontrol", "C", "E", "G", ("T",))
+    large = mapping.ClockGate("large", 30.0, "latch_posedge", "C", "E", "G", ())
+    larger = mapping.ClockGate("larger", 40.0, "latch_posedge_postcontrol", "C", "E", "G",
+                               ("T",))
+    falling = mapping.ClockGate("falling", 1.0, "latch_negedge", "C", "E", "G", ())
+    view = mapping.LibraryView(Path("nokit.lib"), {}, {}, [], [])
+    for gates, expected in (([small, large], large), ([large, small], large),
+                            ([small, larger], small), ([larger, small], small),
+                            ([falling, small], small), ([falling], None)):
+        view.clock_gates = gates
+        assert mapping.rising_gate(view) == expected
+
+
+def test_bank_is_gated_by_both_routes(tmp_path):
+    outcome = mapping.check_library(with_cell(tmp_path, "gate.lib", CLOCK_GATE),
+                                    tmp_path / "run")
+    (bank,) = [register for register in outcome.registers if register.name == "bank_q"]
+    assert bank.enable == "bank_enable"
+    assert bank.gated == {"liberty": 8, "pos": 8}
+    assert bank.mapped == {"sg13g2_dfrbp_1": 8}
+    # enable_q is narrower than a bank and keeps its multiplexer
+    (enable,) = [register for register in outcome.registers if register.name == "enable_q"]
+    assert enable.enable is None and enable.gated == {}
+    assert {found.item for found in outcome.findings} == {"set_reset_q/warning",
+                                                          "latch_q/warning"}
+
+
+def test_route_that_gates_nothing_is_a_finding_and_no_route_fails(tmp_path, monkeypatch):
+    library = with_cell(tmp_path, "gate.lib", CLOCK_GATE)
+    command = mapping.clockgate_command
+    monkeypatch.setattr(mapping, "clockgate_command", lambda route, path, gate: (
+        "clockgate -min_net_size 8" if route == "liberty" else command(route, path, gate)))
+    outcome = mapping.check_library(library, tmp_path / "one")
+    items = {found.item for found in outcome.findings}
+    assert "bank_q/clockgate_liberty" in items and "bank_q/clockgate_pos" not in items
+    assert not any(found.register is None for found in outcome.findings)
+
+    monkeypatch.setattr(mapping, "clockgate_command",
+                        lambda route, path, gate: "clockgate -min_net_size 8")
+    outcome = mapping.check_library(library, tmp_path / "none")
+    assert {"bank_q/clockgate_liberty", "bank_q/clockgate_pos"} <= {
+        found.item for found in outcome.findings}
+    assert any(found.register is None and "no clockgate route" in found.message
+               for found in outcome.findings)
+
+
+# clockgate -pos names its cell without looking for it in the library; only hierarchy -check
+# stops on it (Design review, row W3).
+def test_pos_route_onto_a_library_without_the_cell_stops_at_the_hierarchy_check(tmp_path):
+    gate = mapping.ClockGate("sg13g2_slgcp_1", 0.0, "latch_posedge_precontrol", "CLK", "GATE",
+                             "GCLK", ("SCE",))
+    keep = ["$_DFFSR_PPP_", "$_DLATCH_P_"]
+    script = mapping.script_text(mapping.DESIGN, mapping.TOP, CI_LIBRARY, keep,
+                                 clockgate=mapping.clockgate_command("pos", CI_LIBRARY, gate))
+    run = mapping.run_yosys(tmp_path / "checked", script, "map")
+    assert run.returncode != 0
+    assert "Module `\\sg13g2_slgcp_1' referenced in module `\\map_check'" in run.errors[0]
+    unchecked = script.replace(f"hierarchy -check -top {mapping.TOP}\n", "")
+    assert unchecked != script
+    assert mapping.run_yosys(tmp_path / "unchecked", unchecked, "map").returncode == 0
+    assert "Converted 8 FFs." in (tmp_path / "unchecked" / "map.log").read_text()
+
+
+def test_no_clock_gate_in_the_ci_sample_reports_no_cell(tmp_path):
+    outcome = mapping.check_library(CI_LIBRARY, tmp_path)
+    (bank,) = [register for register in outcome.registers if register.name == "bank_q"]
+    assert bank.gated == {}
+    assert mapping.register_line(bank).endswith("clock gate: no cell of the library gates a clock")

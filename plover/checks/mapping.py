@@ -2,6 +2,7 @@ import itertools
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -16,6 +17,8 @@ TOP = "map_check"
 YOSYS = "yosys"
 PENDING_KEY = "plover:timing:yosys_mapping"
 AREA_SHARE = 1e-4
+BANK_BITS = 8           # clockgate gates only enable sets this wide, so enable_q keeps its mux
+ROUTES = ("liberty", "pos")
 
 # Yosys fine flop types by register kind
 KIND_PATTERNS = (
@@ -24,6 +27,7 @@ KIND_PATTERNS = (
     ("async reset", r"\$_DFFE?_[NP][NP][01][NP]?_"),
     ("set and reset", r"\$_DFFSRE?_[NP]{3,4}_"),
     ("sync reset", r"\$_SDFF(C?E)?_[NP][NP][01][NP]?_"),
+    ("latch", r"\$_DLATCH_[NP]_"),
 )
 FLOP_TYPE = re.compile(r"\$_(DFF|DFFE|DFFSR|DFFSRE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DLATCH|DLATCHSR"
                        r"|SR)_\w*")
@@ -77,6 +81,26 @@ class Flop:
     preset: bool
 
 
+@dataclass(frozen=True)
+class Latch:
+    cell: str
+    area: float
+    enable: str
+    data: str
+    ties: tuple
+
+
+@dataclass(frozen=True)
+class ClockGate:
+    cell: str
+    area: float
+    kind: str
+    clock: str
+    enable: str
+    out: str
+    tests: tuple
+
+
 @dataclass
 class LibraryView:
     path: Path
@@ -84,6 +108,8 @@ class LibraryView:
     outputs: dict
     flops: list
     problems: list
+    latches: list = field(default_factory=list)
+    clock_gates: list = field(default_factory=list)
 
 
 def read_library(path):
@@ -131,11 +157,22 @@ def read_library(path):
                                      f"of the cell defines")
         if cell.text("dont_use") == "true":
             continue
+        area = view.areas.get(name, 0.0)
         for ff in cell.groups_of("ff"):
             try:
-                view.flops.append(read_flop(name, view.areas.get(name, 0.0), ff, inputs, state))
+                view.flops.append(read_flop(name, area, ff, inputs, state))
             except MappingError as error:
                 view.problems.append(f"{name} ff group: {error}")
+        for latch in cell.groups_of("latch"):
+            try:
+                view.latches.append(read_latch(name, area, latch, inputs, state))
+            except MappingError as error:
+                view.problems.append(f"{name} latch group: {error}")
+        if "clock_gating_integrated_cell" in cell:
+            try:
+                view.clock_gates.append(read_clock_gate(name, area, cell, pins))
+            except MappingError as error:
+                view.problems.append(f"{name} clock gate: {error}")
     return view
 
 
@@ -167,6 +204,36 @@ def read_flop(cell, area, group, inputs, state):
                 levels.get("preset", False))
 
 
+def read_latch(cell, area, group, inputs, state):
+    found = {}
+    for attribute in ("enable", "data_in"):
+        if attribute not in group:
+            raise MappingError(f"no {attribute}")
+        found[attribute] = single_pin(parse_function(group.text(attribute)), inputs, state)
+        if found[attribute] is None:
+            raise MappingError(f"{attribute} {group.text(attribute)!r} is not one pin for any "
+                               f"tie-off of the others")
+    enable, data = found["enable"], found["data_in"]
+    if enable[2]:
+        raise MappingError("enable needs other pins tied")
+    if data[0] == enable[0]:
+        raise MappingError("data_in is the enable pin")
+    return Latch(cell, area, enable[0], data[0], data[2])
+
+
+def read_clock_gate(cell, area, group, pins):
+    """The clock gate's kind and the pins that its clock_gate_*_pin attributes name."""
+    kind = group.text("clock_gating_integrated_cell")
+    roles = {role: [pin for pin, pin_group in pins.items()
+                    if pin_group.text(f"clock_gate_{role}_pin") == "true"]
+             for role in ("clock", "enable", "out", "test")}
+    for role in ("clock", "enable", "out"):
+        if len(roles[role]) != 1:
+            raise MappingError(f"{len(roles[role])} pins carry clock_gate_{role}_pin")
+    return ClockGate(cell, area, kind, roles["clock"][0], roles["enable"][0], roles["out"][0],
+                     tuple(roles["test"]))
+
+
 def kind_of(cell_type):
     for kind, pattern in KIND_PATTERNS:
         if re.fullmatch(pattern, cell_type):
@@ -174,9 +241,11 @@ def kind_of(cell_type):
     return None
 
 
-def holders(kind, flops):
-    """The flops that can hold a register of this kind, tying unused pins and adding inverters
-    and a feedback multiplexer as Yosys dfflegalize does."""
+def holders(kind, flops, latches=()):
+    """The flops or latches that can hold a register of this kind, tying unused pins and adding
+    inverters and a feedback multiplexer as Yosys dfflegalize does."""
+    if kind == "latch":
+        return list(latches)
     if kind in ("plain", "enable", "sync reset"):
         return list(flops)
     if kind == "async reset":
@@ -195,11 +264,27 @@ class YosysRun:
     errors: list
 
 
-def script_text(design, top, library, keep_out=(), info=False):
-    lines = [f"read_verilog {design}", f"synth -top {top} -noabc"]
+def clockgate_command(route, library, gate):
+    if route == "liberty":
+        return f"clockgate -liberty {library} -min_net_size {BANK_BITS}"
+    if route == "pos":
+        ties = "".join(f" -tie_lo {pin}" for pin in gate.tests)
+        return (f"clockgate -pos {gate.cell} {gate.enable}:{gate.clock}:{gate.out}{ties} "
+                f"-min_net_size {BANK_BITS}")
+    raise MappingError(f"no clockgate route {route}")
+
+
+# Library cells are read as blackboxes, so hierarchy -check stops on a cell that the library
+# lacks: clockgate -pos names its cell without looking for it (Design review, row W3).
+def script_text(design, top, library, keep_out=(), info=False, clockgate=None):
+    lines = [f"read_liberty -lib {library}", f"read_verilog {design}",
+             f"synth -top {top} -noabc"]
     if info:
-        lines += ["write_json premap.json", f"dfflibmap -info -liberty {library}"]
+        lines += ["write_json premap.json", f"dfflibmap -info -liberty {library}",
+                  f"hierarchy -check -top {top}"]
         return "\n".join(lines) + "\n"
+    if clockgate:
+        lines.append(clockgate)
 
     # dfflegalize inside dfflibmap stops on any flop it cannot legalize, whatever the selection,
     # so a kind that no cell holds is given a placeholder type and named back after mapping.
@@ -209,7 +294,7 @@ def script_text(design, top, library, keep_out=(), info=False):
     for cell_type in keep_out:
         lines.append(f"chtype -set {cell_type} t:$__keep{cell_type}")
     lines += ["opt_clean", f"tee -q -o stat.json stat -json -liberty {library}",
-              "write_json mapped.json"]
+              "write_json mapped.json", f"hierarchy -check -top {top}"]
     return "\n".join(lines) + "\n"
 
 
@@ -230,6 +315,15 @@ def scan_log(text, finished=True):
     if warnings and not summary:
         raise MappingError("Yosys log has warnings but no warning summary")
     return warnings, errors
+
+
+# The design is read from a copy beside the script, so that no Yosys message names the folder
+# that the project was checked out into.
+def local_design(design, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(design, folder / Path(design).name)
+    return Path(design).name
 
 
 def run_yosys(folder, script, name, yosys=YOSYS):
@@ -332,16 +426,41 @@ def drivers_of(module, library_outputs):
     return drivers
 
 
-def flop_behind(bit, module, drivers):
-    """Cell type of the flop that drives a bit, through inverters and buffers."""
+def instance_behind(bit, module, drivers):
+    """(cell type, cell name) of the flop that drives a bit, through inverters and buffers."""
     for _ in range(8):
         if bit not in drivers:
             return None
         cell_type, cell_name = drivers[bit]
         if cell_type not in PASSING_GATES:
-            return cell_type
+            return cell_type, cell_name
         bit = module["cells"][cell_name]["connections"][PASSING_GATES[cell_type][0]][0]
     return None
+
+
+def flop_behind(bit, module, drivers):
+    """Cell type of the flop that drives a bit, through inverters and buffers."""
+    found = instance_behind(bit, module, drivers)
+    return None if found is None else found[0]
+
+
+def gated_bits(bits, module, drivers, clocks, gate, enable):
+    """How many bits come from a flop whose clock is the gate's output, with the gate's enable
+    on the bank's enable net and its test pins tied low."""
+    count = 0
+    for bit in bits:
+        found = instance_behind(bit, module, drivers)
+        if found is None or found[0] not in clocks:
+            continue
+        clock = module["cells"][found[1]]["connections"].get(clocks[found[0]], [None])[0]
+        source = drivers.get(clock)
+        if source is None or source[0] != gate.cell:
+            continue
+        connections = module["cells"][source[1]]["connections"]
+        if (connections.get(gate.out) == [clock] and connections.get(gate.enable) == enable
+                and all(connections.get(pin) == ["0"] for pin in gate.tests)):
+            count += 1
+    return count
 
 
 def owner(message, names):
@@ -359,6 +478,8 @@ class Register:
     holders: list
     mapped: dict = field(default_factory=dict)
     unmapped: dict = field(default_factory=dict)
+    enable: str = None                           # enable net of a bank that clockgate may gate
+    gated: dict = field(default_factory=dict)    # clockgate route -> bits behind the gate
 
     @property
     def result(self):
@@ -407,7 +528,8 @@ def check_library(library, folder, design=DESIGN, top=TOP, yosys=YOSYS):
     folder = Path(folder)
     for name in ("premap.json", "mapped.json", "stat.json"):
         (folder / name).unlink(missing_ok=True)
-    first = run_yosys(folder, script_text(design, top, library, info=True), "read", yosys)
+    source = local_design(design, folder)
+    first = run_yosys(folder, script_text(source, top, library, info=True), "read", yosys)
     if first.returncode != 0:
         for error in first.errors:
             finding(None, f"Yosys: {error}")
@@ -426,25 +548,27 @@ def check_library(library, folder, design=DESIGN, top=TOP, yosys=YOSYS):
             finding(name, f"register of flop types {', '.join(sorted({t for _, t in bits}))}, "
                           f"for which the check has no rule", "kind")
             continue
-        owners = [flop.cell for flop in holders(kinds[0], view.flops)]
+        owners = [holder.cell for holder in holders(kinds[0], view.flops, view.latches)]
         registers[name] = Register(name, kinds[0], len(bits), owners)
         if not owners:
             keep_out |= {cell_type for _, cell_type in bits}
+        if kinds[0] == "enable" and len(bits) >= BANK_BITS:
+            registers[name].enable = enable_net(module, bits)
 
     # Yosys's own matches must agree with the ff groups as read here.
     for cell_type, cell in sorted(matches.items()):
         kind = kind_of(cell_type)
-        if kind and not holders(kind, view.flops) and any(register.kind == kind for register
-                                                          in registers.values()):
-            finding(None, f"dfflibmap matches {cell_type} directly to {cell}, but no ff group "
-                          f"read here holds a register of kind {kind}")
+        if kind and not holders(kind, view.flops, view.latches) and any(
+                register.kind == kind for register in registers.values()):
+            finding(None, f"dfflibmap matches {cell_type} directly to {cell}, but no ff or latch "
+                          f"group read here holds a register of kind {kind}")
 
     # MAPPING, retried without a kind that dfflegalize stops on
     flop_types = {cell_type for bits in found.values() for _, cell_type in bits}
     attempts = 0
     while True:
         attempts += 1
-        second = run_yosys(folder, script_text(design, top, library, sorted(keep_out)), "map",
+        second = run_yosys(folder, script_text(source, top, library, sorted(keep_out)), "map",
                            yosys)
         if second.returncode == 0:
             break
@@ -491,8 +615,8 @@ def check_library(library, folder, design=DESIGN, top=TOP, yosys=YOSYS):
                           f"{', '.join(register.holders)} can hold a register of kind "
                           f"{register.kind}", "unmapped")
         if register.mapped and not register.holders:
-            finding(name, f"mapped onto {', '.join(register.mapped)}, which no ff group read "
-                          f"here holds")
+            finding(name, f"mapped onto {', '.join(register.mapped)}, which no ff or latch group "
+                          f"read here holds")
 
     # STATISTICS
     stat = read_json(folder / "stat.json", "Yosys stat")
@@ -515,7 +639,79 @@ def check_library(library, folder, design=DESIGN, top=TOP, yosys=YOSYS):
                       f"{expected:g}")
     if not any(register.mapped for register in outcome.registers):
         finding(None, "no register was mapped onto a library cell")
+
+    # CLOCK GATING, by both routes of clockgate
+    banks = [register for register in outcome.registers if register.enable]
+    if view.clock_gates and banks:
+        gate_routes(view, banks, outcome, folder, design, top, sorted(keep_out), yosys, finding,
+                    first.warnings + second.warnings)
     return outcome
+
+
+def enable_net(module, bits):
+    """Name of the one net that enables every flop of a register, from the premap netlist."""
+    owned = {bit for bit, _ in bits}
+    enables = {tuple(cell["connections"].get("E", [])) for cell in module["cells"].values()
+               if FLOP_TYPE.fullmatch(cell["type"]) and set(cell["connections"].get("Q", []))
+               & owned}
+    if len(enables) != 1:
+        raise MappingError(f"register of {len(bits)} bits has {len(enables)} enable nets")
+    (enable,) = enables
+    names = [name for name, net in sorted(module["netnames"].items())
+             if tuple(net["bits"]) == enable and not net.get("hide_name")]
+    if not names:
+        raise MappingError(f"the enable of a register of {len(bits)} bits has no public net")
+    return names[0]
+
+
+def rising_gate(view):
+    """The rising-edge clock gate with the fewest test pins and then the least area, as clockgate
+    -liberty ranks them."""
+    rising = [gate for gate in view.clock_gates if gate.kind == "latch_posedge"
+              or gate.kind.startswith("latch_posedge_")]
+    return min(rising, key=lambda gate: (len(gate.tests), gate.area), default=None)
+
+
+def gate_routes(view, banks, outcome, folder, design, top, keep_out, yosys, finding, seen):
+    gate = rising_gate(view)
+    if gate is None:
+        finding(None, "no clock gate of the library is of a latch_posedge kind")
+        return
+    clocks = {flop.cell: flop.clock for flop in view.flops}
+    for route in ROUTES:
+        where = Path(folder) / f"clockgate_{route}"
+        (where / "mapped.json").unlink(missing_ok=True)
+        script = script_text(local_design(design, where), top, view.path, keep_out,
+                             clockgate=clockgate_command(route, view.path, gate))
+        run = run_yosys(where, script, "map", yosys)
+        converted = re.findall(r"^Converted (\d+) FFs\.$", run.log, flags=re.MULTILINE)
+        for message in run.warnings:
+            if message not in seen:
+                seen.append(message)
+                outcome.warnings.append(message)
+                finding(owner(message, [bank.name for bank in banks]),
+                        f"Yosys warning: {message}", "warning")
+        mapped = None
+        if run.returncode == 0:
+            mapped = top_module(read_json(where / "mapped.json", "mapped netlist"), top,
+                                "mapped netlist")
+            drivers = drivers_of(mapped, view.outputs)
+        for bank in banks:
+            if mapped is None:
+                bank.gated[route] = 0
+                problem = f"Yosys: {run.errors[0]}"
+            else:
+                net = mapped["netnames"].get(bank.name, {}).get("bits", [])
+                enable = mapped["netnames"].get(bank.enable, {}).get("bits")
+                bank.gated[route] = gated_bits(net, mapped, drivers, clocks, gate, enable)
+                problem = (f"{bank.gated[route]} of {bank.bits} bits behind {gate.cell} "
+                           f"(Yosys: Converted {converted[-1] if converted else 'no'} FFs)")
+            if bank.gated[route] < bank.bits:
+                finding(bank.name, f"clockgate -{route}: {problem}", f"clockgate_{route}")
+    for bank in banks:
+        if not any(count == bank.bits for count in bank.gated.values()):
+            finding(None, f"{bank.name}: no clockgate route puts {gate.cell} in front of all "
+                          f"{bank.bits} bits")
 
 
 # PENDING ROWS AND REPORT
@@ -557,6 +753,11 @@ def register_line(register):
         note = f" (no cell of the library holds a register of kind {register.kind})"
     else:
         note = ""
+    if register.enable and not register.gated:
+        note += "; clock gate: no cell of the library gates a clock"
+    elif register.enable:
+        note += "; clock gate: " + ", ".join(f"{count} bits by clockgate -{route}"
+                                             for route, count in register.gated.items())
     return register.result + note
 
 

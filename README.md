@@ -53,7 +53,7 @@ second.
 | `plover ccs` | integrates every output_current vector of a library against its load charge (`--check charge`), or plays the interpolated current back into the load in ngspice at points off the grid and compares delay and slew with transistor runs (`--check playback`) |
 | `plover receiver` | drives each input with a ramp at slews off the receiver grid in a separate deck and compares the charge between the input's own threshold crossings with the library's receiver capacitances |
 | `plover sta` | times one flop driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the CLK to Q delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 % |
-| `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending` or on a register left unmapped although a cell's `ff` group holds its kind |
+| `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `clockgate` where the library has a clock gate, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending`, on a register left unmapped although a cell's `ff` or `latch` group holds its kind, or on a clock-enabled bank that no `clockgate` route gates where the library has a clock gate |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache |
 
@@ -232,17 +232,29 @@ of the other axis.
 
 ## Mapping
 
-designs/map_check.v holds four 4-bit registers: one with an asynchronous reset, one with
-asynchronous set and reset, one with a clock enable and a plain one. `plover map` reads the `ff`
-groups of a library to decide which of these kinds a cell can hold, maps the design without abc
-and checks that every register of such a kind landed on a cell. Only sg13g2_sdfbbp_1 has both clear
+designs/map_check.v holds four 4-bit registers (one with an asynchronous reset, one with
+asynchronous set and reset, one with a clock enable and a plain one), a 4-bit latch and an 8-bit
+bank with a clock enable of its own. `plover map` reads the `ff` and `latch` groups of a library
+to decide which of these kinds a cell can hold, maps the design without abc and checks that every
+register of such a kind landed on a cell. Only sg13g2_sdfbbp_1 has both clear
 and preset, and Yosys's `dfflibmap` does not use it, because its `next_state`
 (`(SCE*SCD)+(!SCE*D)`) is not a single pin. So on the nominal library the set-and-reset register
 stays a `$_DFFSR_PPP_` and Yosys stops its legalisation with "dffs with async set and reset are
 not supported"; both findings stand in `signoff/pending` with that message, and the design is
 unchanged. On the CI sample no cell holds that kind, and the register is reported and allowed.
-Yosys also warns about that register on every library, and the warning stands in
+Yosys also warns about that register on every library, and about the latch ("Latch inferred
+for signal"), as it does for every latch that a process infers, and both warnings stand in
 `signoff/pending`.
+
+A library with a cell that carries `clock_gating_integrated_cell` gets two more Yosys runs, one
+per route of `clockgate`, both with `-min_net_size 8` so that only the bank is gated: `-liberty`
+with the library, and `-pos` with the cell and pins that the library's `clock_gate_*_pin`
+attributes name. The bank passes when one route puts the clock gate in front of all eight bits,
+with its enable on the bank's enable and its test pin tied low; a route that does not is a
+finding that must be listed. Every script reads the library with `read_liberty -lib` first and
+ends with `hierarchy -check -top`, because `clockgate -pos` instantiates the cell it is given
+whether the library has it or not (Design review, row W3). A library without a clock gate
+reports the bank as having no cell; neither committed library has one yet.
 
 ## Make targets
 
