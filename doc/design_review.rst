@@ -730,12 +730,16 @@ belongs to a later step and the row is still open.
        and asserts it again, with CLK rising, 1 ns before SET_B falls gave
        134.0 ps (run on 2026-12-20, the copy is not kept). The other seven
        figures of both preset groups agree within 1 %.
-     - None yet. The written table is not the slowest history that its
-       ``when`` allows; the miss is inside the 5 % accuracy bound and
-       stands in ``signoff/pending``. A case that holds RESET_B low from
-       the start would fix it.
-     - tests/test_second_simulation.py (strict xfail for that figure;
-       the other seven figures pass at 2 %)
+     - The cases that hold RESET_B low start with it low and never
+       release it, as the deck written apart from the templates does.
+       ``make`` at source fingerprint 7539c2b16e40c92a wrote 135.4 ps at
+       that point (1.6 % from the deck). The four groups with RESET_B
+       held low moved, the most by 9.8 ps (SET_B to Q_N fall delay with
+       CLK high, 2.5074 ns and 23.4 fF) and 9.7 % (its fall transition at
+       2.5074 ns and 1 fF), and passed the unseen-point gate, whose direct
+       runs use the same cases.
+     - tests/test_second_simulation.py (all eight figures of both preset
+       groups within 2 % of the separate deck)
    * - A8
      - medium
      - Refinement of the delay grid of sg13g2_sdfbbp_1 cannot finish. In

@@ -122,3 +122,44 @@ def test_constraints_sit_on_the_constrained_pin_in_index_order(written):
                          r"variable_1 : constrained_pin_transition;\s*"
                          r"variable_2 : related_pin_transition;", text)
     assert template and f"rise_constraint ({template.group(1)})" in text
+
+
+# CURRENT VECTORS
+def test_vector_times_are_written_to_a_hundredth_of_a_picosecond():
+    from plover.liberty.writer import vector_times
+
+    assert vector_times([0.0, 0.17316163, 0.2, 1.234564]) == "0, 0.17316, 0.2, 1.23456"
+
+
+def test_vector_times_closer_than_the_rounding_keep_more_decimals():
+    from plover.liberty.writer import vector_times
+
+    assert vector_times([0.100001, 0.100004, 0.1001]) == "0.100001, 0.100004, 0.1001"
+
+
+def test_vector_times_that_do_not_increase_fail():
+    from plover.liberty.writer import vector_times
+
+    with pytest.raises(ValueError, match="do not increase"):
+        vector_times([0.2, 0.1])
+    with pytest.raises(ValueError, match="do not increase"):
+        vector_times([0.1, 0.1])
+
+
+def test_vector_values_keep_four_significant_digits():
+    from plover.liberty.writer import vector_values
+
+    assert vector_values([10.3418, 0.758709, -41.4275, 1e-05]) == "10.34, 0.7587, -41.43, 1e-05"
+
+
+def test_rounded_vector_keeps_its_charge():
+    import numpy as np
+
+    from plover.liberty.writer import vector_times, vector_values
+
+    times = np.linspace(0.0, 0.3, 20) + 0.0123456789
+    currents = 40.0 * np.exp(-((times - 0.15) / 0.05) ** 2) + 0.123456
+    written_times = [float(x) for x in vector_times(times).split(", ")]
+    written_values = [float(x) for x in vector_values(currents).split(", ")]
+    exact = np.trapezoid(currents, times)
+    assert abs(np.trapezoid(written_values, written_times) / exact - 1) < 5e-4

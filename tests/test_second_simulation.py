@@ -72,6 +72,7 @@ def preset_table(arc, kind):
     ("SET_B-Q@!RESET_B&CLK", "cell_rise", "held_q_delay"),
     ("SET_B-Q@!RESET_B&CLK", "rise_transition", "held_q_slew"),
     ("SET_B-Q_N@!RESET_B&CLK", "cell_fall", "held_qn_delay"),
+    ("SET_B-Q_N@!RESET_B&CLK", "fall_transition", "held_qn_slew"),
 ])
 def test_preset_against_a_separate_deck(preset, arc, kind, figure):
     assert preset_table(arc, kind) == pytest.approx(preset[figure] * 1e9, rel=0.02, abs=0.002)
@@ -83,11 +84,3 @@ def test_preset_groups_differ_by_more_than_the_tolerance(preset):
     for figure in ("qn_delay", "qn_slew"):
         held, released = preset[f"held_{figure}"], preset[f"released_{figure}"]
         assert held - released > 2 * 0.02 * released, figure
-
-
-@pytest.mark.xfail(strict=True, reason="the Q_N fall transition with RESET_B held low depends "
-                   "on how the flop came to be cleared; with RESET_B low from the start it is "
-                   "about 2.6 % slower than the card's sequence gives (Design review, row A7)")
-def test_held_preset_qn_slew_against_a_separate_deck(preset):
-    assert preset_table("SET_B-Q_N@!RESET_B&CLK", "fall_transition") == pytest.approx(
-        preset["held_qn_slew"] * 1e9, rel=0.02, abs=0.002)

@@ -38,6 +38,29 @@ def row(values):
     return ", ".join(fmt(v) for v in values)
 
 
+CURRENT_DIGITS = 4                 # significant digits of a current vector's values
+TIME_DECIMALS = 5                  # decimals of its times in ns: 0.01 ps
+
+
+def fixed(value, decimals):
+    text = f"{value:.{decimals}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+def vector_times(times):
+    """A vector's times to 0.01 ps, or to the fewest decimals that keep them apart."""
+    for decimals in range(TIME_DECIMALS, 13):
+        texts = [fixed(time, decimals) for time in times]
+        written = [float(text) for text in texts]
+        if all(a < b for a, b in zip(written, written[1:])):
+            return ", ".join(texts)
+    raise ValueError(f"vector times do not increase: {list(times)}")
+
+
+def vector_values(values):
+    return ", ".join(f"{value:.{CURRENT_DIGITS}g}" for value in values)
+
+
 class Writer:
     def __init__(self, header, name, corner, command):
         self.header = header
@@ -172,8 +195,8 @@ class Writer:
             self.attribute("reference_time", f"{vector.reference_time:.8g}")
             self.put(f'index_1 ("{fmt(slew)}");')
             self.put(f'index_2 ("{fmt(load)}");')
-            self.put(f'index_3 ("{", ".join(f"{time:.8g}" for time in vector.times)}");')
-            self.put(f'values ("{row(vector.values)}");')
+            self.put(f'index_3 ("{vector_times(vector.times)}");')
+            self.put(f'values ("{vector_values(vector.values)}");')
             self.close()
         self.close()
 

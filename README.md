@@ -137,7 +137,9 @@ another output switches as this one reaches its rail and pushes current back int
 of the swing, the vector ends at the last sample before the current turns back.
 `reference_time` is the input's 50 % crossing on the same time axis as `index_3`, and both count
 from the start of the measured input ramp, so that every vector of a table shares one time axis
-although heavier loads have longer init steps. Rising outputs carry positive current. Where an arc has side states, the vector
+although heavier loads have longer init steps. `index_3` is written to 0.01 ps (more decimals
+only where two times would meet) and the currents to four significant digits, which keeps the
+library small enough for lib/ to stay under 3 MB. Rising outputs carry positive current. Where an arc has side states, the vector
 comes from the state with the slowest delay at that point. An arc whose vectors miss the
 playback check keeps its NLDM tables but loses its vectors (the card's `currents_left_out`
 names the error), and `signoff/pending` lists it. Clear and preset groups are written once for
@@ -299,11 +301,11 @@ in each cell card, so a rebuild uses the same points.
 | Figure | Bound | Result | Run |
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.95 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.96 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.50 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
 | Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.50 ps (two tables one sweep step optimistic, Design review, row B6) | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
 | Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.54 ps, hold +10.64 ps, recovery +10.77 ps, removal -5.11 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.73 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.72 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
 | CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.69 ps (1.96 %, 0.39 of its bound) on a delay and 3.25 ps (4.75 %, 0.95 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.18 % | `reports/receiver_plover_typ_1p20V_25C.md` |
 | OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |

@@ -1,6 +1,6 @@
 # Constraints of plover_typ_1p20V_25C.lib against direct runs (corners)
 
-Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --points corners --report build/reports/constraint_corners_plover_typ_1p20V_25C.csv --summary reports/constraint_corners_plover_typ_1p20V_25C.md` at source fingerprint 2675d75b89239d9e. Each point is a linear sweep of offsets in 0.5 ps steps, 8 each side of the interpolated table value, with the criterion that the table was searched with. Generated file. Not checked, because their cards leave every constraint out: sg13g2_sdfbbp_1.
+Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --points corners --report build/reports/constraint_corners_plover_typ_1p20V_25C.csv --summary reports/constraint_corners_plover_typ_1p20V_25C.md` at source fingerprint 7539c2b16e40c92a. Each point is a linear sweep of offsets in 0.5 ps steps, 8 each side of the interpolated table value, with the criterion that the table was searched with. Generated file. Not checked, because their cards leave every constraint out: sg13g2_sdfbbp_1.
 
 | Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | Result |
 |---|---|---|---|---|---|---|

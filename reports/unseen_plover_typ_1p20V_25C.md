@@ -1,6 +1,6 @@
 # Unseen points of plover_typ_1p20V_25C.lib
 
-Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at source fingerprint 2675d75b89239d9e. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
+Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at source fingerprint 7539c2b16e40c92a. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
 
 | Cell | Arc | Table | Points | Simulated before | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -66,18 +66,18 @@ Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfr
 | sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&!CLK | rise_transition | 108 | 0 | 0.38 ps (0.99 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | cell_rise | 108 | 0 | 6.57 ps (1.45 %) | 1.6778 ns, 0.0028667 pF | 22.62 ps | pass |
 | sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | rise_transition | 108 | 0 | 0.26 ps (0.67 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | cell_rise | 108 | 0 | 6.34 ps (1.39 %) | 1.6778 ns, 0.0028667 pF | 22.75 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise_transition | 108 | 0 | 1.02 ps (2.89 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | cell_rise | 108 | 0 | 6.58 ps (1.40 %) | 1.6778 ns, 0.0028667 pF | 23.53 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | rise_transition | 108 | 0 | 0.87 ps (2.42 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | cell_rise | 108 | 0 | 6.34 ps (1.39 %) | 1.6778 ns, 0.0028667 pF | 22.76 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise_transition | 108 | 0 | 1.03 ps (2.90 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | cell_rise | 108 | 0 | 6.69 ps (1.40 %) | 1.6778 ns, 0.0028667 pF | 23.84 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | rise_transition | 108 | 0 | 1.21 ps (3.22 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | cell_rise | 108 | 0 | 6.36 ps (1.43 %) | 1.6778 ns, 0.0028667 pF | 22.22 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | rise_transition | 108 | 0 | 1.14 ps (3.28 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | cell_rise | 108 | 0 | 7.13 ps (1.62 %) | 1.6778 ns, 0.0028667 pF | 22.07 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | rise_transition | 108 | 0 | 0.28 ps (1.04 %) | 0.8482 ns, 0.0028667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | cell_fall | 108 | 0 | 5.36 ps (1.77 %) | 0.8482 ns, 0.0028667 pF | 15.12 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall_transition | 108 | 0 | 1.88 ps (1.76 %) | 2.0926 ns, 0.0084667 pF | 5.36 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | cell_fall | 108 | 0 | 9.26 ps (1.84 %) | 1.6778 ns, 0.0196667 pF | 25.16 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall_transition | 108 | 0 | 2.01 ps (2.46 %) | 1.6778 ns, 0.0028667 pF | 4.08 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | cell_fall | 108 | 0 | 5.37 ps (1.78 %) | 0.8482 ns, 0.0028667 pF | 15.12 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall_transition | 108 | 0 | 2.39 ps (1.79 %) | 2.0926 ns, 0.0159333 pF | 6.70 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | cell_fall | 108 | 0 | 9.58 ps (1.88 %) | 1.6778 ns, 0.0196667 pF | 25.54 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall_transition | 108 | 0 | 2.50 ps (2.84 %) | 1.6778 ns, 0.0028667 pF | 4.39 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | cell_fall | 108 | 0 | 9.40 ps (1.98 %) | 1.6778 ns, 0.0196667 pF | 23.74 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | fall_transition | 108 | 0 | 2.82 ps (2.72 %) | 2.0926 ns, 0.0084667 pF | 5.18 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&CLK | cell_fall | 108 | 0 | 8.23 ps (2.10 %) | 1.6778 ns, 0.0028667 pF | 19.62 ps | pass |
