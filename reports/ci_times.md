@@ -1,37 +1,35 @@
 # CI stage times
 
-Stage times printed by `.ci/run` on a clean clone of commit d3eaef2, run with `JOBS=2`, an empty
+Stage times printed by `.ci/run` on a clean clone of commit 644ff80, run with `JOBS=2`, an empty
 `HOME` and an empty ngspice cache on 2026-12-21, on this project's 8-core machine with nothing else
-running (load average 1.13 at the start, 1.81 to 2.00 while it ran, 0.08 one minute after). The
-stages add up to 26 min 50 s of wall time, against the 60 minutes allowed and the 30 minutes that
-the cost work aims at.
+of ours running (load average 0.61 at the start, 0.8 to 2.4 while it ran and 3.84
+at its highest, during signoff nominal). The stages add up to 35 min 46 s of wall time, against
+the 60 minutes allowed and the 30 minutes that the cost work aims at. CI passed.
 
 | Stage | Wall time |
 |---|---|
-| install packages (none missing) | 1 s |
-| Python environment from requirements.lock | 74 s |
-| pytest | 130 s |
-| characterise CI sample (sg13g2_dfrbp_1 with one constraint table) | 639 s |
-| unseen-point gate | 323 s |
-| CCS charge | 3 s |
-| CCS playback (transistor runs from the unseen-point gate) | 34 s |
-| constraint gate (setup of a rising D) | 138 s |
-| constraint grid points | 24 s |
-| receiver ramp check | 156 s |
-| OpenSTA pi-model nets | 5 s |
-| Yosys mapping (three libraries) | 2 s |
-| signoff ci | 18 s |
-| signoff nominal, with the four planted faults | 54 s |
-| kit error histograms (five largest errors simulated again) | 9 s |
+| install packages (none missing) | 0 s |
+| Python environment from requirements.lock | 90 s |
+| pytest | 177 s |
+| characterise CI sample (sg13g2_dfrbp_1 with one constraint table) | 752 s |
+| unseen-point gate | 448 s |
+| CCS charge | 5 s |
+| CCS playback (transistor runs from the unseen-point gate) | 47 s |
+| constraint gate (setup of a rising D) | 189 s |
+| constraint grid points | 33 s |
+| receiver ramp check | 253 s |
+| OpenSTA pi-model nets | 9 s |
+| Yosys mapping (three libraries) | 3 s |
+| signoff ci | 32 s |
+| signoff nominal, with the four planted faults | 93 s |
+| kit error histograms (five largest errors simulated again) | 15 s |
 
-The CI sample took 1640 transients and 1235 ngspice CPU-s. The same stages on 03d0c58, which runs
-the same decks, took 32 min 32 s on this machine, also with nothing else running, and its CI
-sample took the same 1640 transients in 1435 CPU-s. A run on a clean clone of 3078f48, which
-changes only this record and `signoff/pending`, took 32 min 19 s right after, with nothing else
-of ours running (characterise 602 s, unseen-point gate 481 s, receiver ramp check 257 s). The
-speed of this machine thus varies between runs by more than the 3 min 10 s of margin under 30
-minutes, and the 30-minute aim stays in `signoff/pending`. pytest and the checks that read a
-library are faster since the Liberty reader of b656aa0.
+The CI sample took 1499 transients and 1416 ngspice CPU-s, 0.94 CPU-s a transient. On d3eaef2,
+before trapezoidal integration and the shared reference probes, the same stage took 1640
+transients and 1235 CPU-s (0.75 CPU-s a transient) in 639 s, and the whole run 26 min 50 s. The
+`make bench` pair run earlier the same afternoon found this machine's CPU time per transient 14 %
+to 19 % above the morning's for the same decks, so the transient count is the figure that the
+cost work moved here, and the 30-minute aim stays in `signoff/pending`.
 
 The install stage needed no Debian package on this machine. On a machine without `make` or
 Python's `venv` module it runs `apt-get update` and installs them, which this run did not time.
