@@ -437,7 +437,8 @@ belongs to a later step and the row is still open.
        direct sweep on all three sg13g2_dfrbp cells. The hold limit's step
        dependence adds to row C3. With trapezoidal integration (row B5),
        hold of a rising D at 2.5074 ns data and 0.3297 ns clock slew is
-       1.69 ps below a sweep with a 1 ps step, against 3.25 ps with gear.
+       1.34 ps below a sweep with a 1 ps step in ``make`` at source
+       fingerprint 2675d75b89239d9e, against 3.25 ps with gear.
      - tests/test_constraint_decks.py (reference delay against a farther
        data edge); constraint gate
    * - K1
