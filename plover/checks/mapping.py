@@ -176,22 +176,28 @@ def read_library(path):
     return view
 
 
-def read_flop(cell, area, group, inputs, state):
-    if "clocked_on_also" in group:
-        raise MappingError("clocked_on_also, which no register kind here uses")
+def control_and_data(group, control, data, inputs, state):
+    """single_pin of the clock or enable attribute and of the data attribute of an ff or latch
+    group; the control pin must stand alone and differ from the data pin."""
     found = {}
-    for attribute in ("clocked_on", "next_state"):
+    for attribute in (control, data):
         if attribute not in group:
             raise MappingError(f"no {attribute}")
         found[attribute] = single_pin(parse_function(group.text(attribute)), inputs, state)
         if found[attribute] is None:
             raise MappingError(f"{attribute} {group.text(attribute)!r} is not one pin for any "
                                f"tie-off of the others")
-    clock, data = found["clocked_on"], found["next_state"]
-    if clock[2]:
-        raise MappingError("clocked_on needs other pins tied")
-    if data[0] == clock[0]:
-        raise MappingError("next_state is the clock pin")
+    if found[control][2]:
+        raise MappingError(f"{control} needs other pins tied")
+    if found[data][0] == found[control][0]:
+        raise MappingError(f"{data} is the {'clock' if control == 'clocked_on' else control} pin")
+    return found[control], found[data]
+
+
+def read_flop(cell, area, group, inputs, state):
+    if "clocked_on_also" in group:
+        raise MappingError("clocked_on_also, which no register kind here uses")
+    clock, data = control_and_data(group, "clocked_on", "next_state", inputs, state)
     levels = {}
     for attribute in ("clear", "preset"):
         if attribute in group:
@@ -205,19 +211,7 @@ def read_flop(cell, area, group, inputs, state):
 
 
 def read_latch(cell, area, group, inputs, state):
-    found = {}
-    for attribute in ("enable", "data_in"):
-        if attribute not in group:
-            raise MappingError(f"no {attribute}")
-        found[attribute] = single_pin(parse_function(group.text(attribute)), inputs, state)
-        if found[attribute] is None:
-            raise MappingError(f"{attribute} {group.text(attribute)!r} is not one pin for any "
-                               f"tie-off of the others")
-    enable, data = found["enable"], found["data_in"]
-    if enable[2]:
-        raise MappingError("enable needs other pins tied")
-    if data[0] == enable[0]:
-        raise MappingError("data_in is the enable pin")
+    enable, data = control_and_data(group, "enable", "data_in", inputs, state)
     return Latch(cell, area, enable[0], data[0], data[2])
 
 
