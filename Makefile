@@ -50,6 +50,9 @@ nominal: $(VENV)/installed ci-sample
 	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points corners \
 		--report build/reports/constraint_corners_$(LIBRARY).csv \
 		--summary reports/constraint_corners_$(LIBRARY).md --jobs $(JOBS)
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points step \
+		--report build/reports/constraint_step_$(LIBRARY).csv \
+		--summary reports/constraint_step_$(LIBRARY).md --jobs $(JOBS)
 	$(PY) -m plover receiver --library lib/$(LIBRARY).lib --cells $(CELLS) \
 		--report build/reports/receiver_$(LIBRARY).csv --summary reports/receiver_$(LIBRARY).md \
 		--jobs $(JOBS)

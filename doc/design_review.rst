@@ -15,7 +15,8 @@ library was looked at again and from a clean-clone run with bad inputs, and
 were repaired in the measurement and job code, row M9 from a constraint
 probe run with a finer time step, and row M10 from ``make`` on a new machine. Rows C1 to C3 were found
 while the constraint tables were built, C5 and C6 when the constraint gate was
-checked against a bisection written apart from the templates, rows K1 to K5 while the CCS
+checked against a bisection written apart from the templates, C7 when such a
+bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
@@ -438,7 +439,9 @@ belongs to a later step and the row is still open.
        dependence adds to row C3. With trapezoidal integration (row B5),
        hold of a rising D at 2.5074 ns data and 0.3297 ns clock slew is
        1.34 ps below a sweep with a 1 ps step in ``make`` at source
-       fingerprint 2675d75b89239d9e, against 3.25 ps with gear.
+       fingerprint 2675d75b89239d9e, against 3.25 ps with gear. Row C7
+       cuts the probes' step at slow slews, which moved these hold limits
+       by up to 1.8 ps towards the finer runs.
      - tests/test_constraint_decks.py (reference delay against a farther
        data edge); constraint gate
    * - K1
@@ -1054,6 +1057,40 @@ belongs to a later step and the row is still open.
      - The patches were written again against the moved files.
      - tests/test_fault_patches.py (every fault patch applies with no fuzz
        and no offset)
+   * - C7
+     - medium
+     - The constraint gate's direct sweep ran the tables' own deck template
+       with the same 10 ps largest step, so it could not see the step's
+       error in a written limit. A bisection written apart from the
+       templates (its own deck, a finer step, 0.25 ps resolution) found
+       hold of a falling D on sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 2.25 ps
+       above its limit at 2.36 ns data and 2.01 ns clock slew, where the
+       gate had 1.00 ps, and setup of a rising D 0.5 to 1.0 ps below its
+       limit at slow slews. Searches at 0.05 ps resolution (runs of
+       2026-12-21, script kept outside the project) moved hold limits of
+       sg13g2_dfrbpq_1 at 2.5 ns data slew by up to 0.63 ps between a 4 ps
+       and a 0.5 ps step and by up to 0.20 ps between 2 ps and 0.5 ps.
+     - A probe's largest step is 10 ps, cut in proportion to the slower
+       of its two input slews above 0.5 ns (2 ps at 2.5 ns). The gate's
+       sweeps take half of the tables' step at each point, and a gate run
+       at a larger share is refused. ``plover constraints --points step``
+       searches every grid point at the largest slew of either axis with
+       a quarter of the tables' step and 0.1 ps resolution, started
+       around the written value, against a 0.5 ps bound. A first rule,
+       4 ps at 2.5 ns, missed that bound once, by 0.65 ps (hold of a
+       rising D of sg13g2_dfrbpq_1 at 2.5074 ns data and 0.143 ns clock
+       slew). With 2 ps, ``make`` at source fingerprint c488c229a0824eca
+       found the 409 points of the step check within 0.47 ps, the 468
+       points of the gate within 1.50 ps and its 72 corners within
+       0.50 ps. Against the library of c6c547d, 10 of the 18 tables moved
+       by more than 0.5 ps somewhere, hold of a rising D the most, by up
+       to 1.81 ps towards the finer runs.
+     - tests/test_constraint_decks.py (the rule on a fast and a slow pair
+       of slews, each probe's step in its deck);
+       tests/test_constraint_driver.py (the step check just past 0.5 ps
+       both ways, a missing table, the gate refused at the tables' own
+       step and run at half of it); ``plover constraints --points step``
+       in ``make`` and CI
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

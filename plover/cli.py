@@ -8,7 +8,7 @@ from pathlib import Path
 
 from plover.cards import CardError, find_card
 from plover.characterise import characterise
-from plover.deck import NOMINAL
+from plover.deck import NOMINAL, PROBE_STEP, STEP_KNEE_NS
 from plover.kit import Kit, KitError
 from plover.liberty.reader import LibertyError
 from plover.liberty.tables import library_tables
@@ -260,11 +260,22 @@ class ConstraintCheck(Check):
         super().__init__(args)
         self.check = check
         self.where = {"all": partial(check.unseen_points, every=True),
-                      "sample": check.unseen_points, "corners": check.corner_points}[args.points]
-        self.method = (f"Each point is a linear sweep of offsets in "
-                       f"{check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side of "
-                       f"the interpolated table value, with the criterion that the table was "
-                       f"searched with.")
+                      "sample": check.unseen_points, "corners": check.corner_points,
+                      "step": None}[args.points]
+        steps = (f"The tables' probes take a largest time step of {PROBE_STEP * 1e12:g} ps, "
+                 f"cut in proportion to the slower input slew above {STEP_KNEE_NS:g} ns.")
+        if args.points == "step":
+            self.method = (f"Each point is a search with the table's criterion and "
+                           f"{check.STEP_SHARE:g} of the tables' time step, started around the "
+                           f"written value and ended below {check.STEP_RESOLUTION_NS * 1e3:g} ps, "
+                           f"at every grid point of the greatest constrained slew and of the "
+                           f"greatest related slew. {steps}")
+        else:
+            self.method = (f"Each point is a linear sweep of offsets in "
+                           f"{check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side "
+                           f"of the interpolated table value, with the criterion that the table "
+                           f"was searched with and {check.GATE_STEP_SHARE:g} of the tables' time "
+                           f"step. {steps}")
         self.left_out = []
 
     def read(self, path):
@@ -284,6 +295,8 @@ class ConstraintCheck(Check):
             return [], []
         if not library.get(name):
             return [], [f"{name}: no constraint table in {self.args.library}"]
+        if self.where is None:
+            return self.check.step_rows(card, library[name], kit, runner)
         return self.check.check_cell(card, library[name], kit, runner, self.where)
 
     def write_report(self, path, rows):
@@ -303,8 +316,9 @@ class ConstraintCheck(Check):
         return run
 
     def console(self, rows, misses):
+        bound = self.check.STEP_BOUND_NS if self.where is None else self.check.BOUND_NS
         yield (f"constraint points: {len(rows)} compared, {len(misses)} outside "
-               f"{self.check.BOUND_NS * 1e3:g} ps; report {self.args.report}")
+               f"{bound * 1e3:g} ps; report {self.args.report}")
         for row in misses:
             error = "no direct value" if row.error is None else f"{row.error * 1e3:.2f} ps"
             yield (f"  MISS {row.cell} {row.constraint} {row.edge} at {row.constrained:g} ns, "
@@ -556,7 +570,22 @@ def command_bench(args):
     wall = time.time() - started
     load_after = os.getloadavg()
     stats = runner.stats
+    made = (stats.transients, stats.cpu_seconds, stats.decks)
     points = len(cell.searches)
+
+    # The constraint gate and the quarter-step check on the library just written, each with the
+    # transients and CPU time of its own runs.
+    from plover.checks import constraints as check
+
+    tables = library_tables(folder / "bench.lib", constraints=True).get(args.cell, {})
+    checks = {}
+    for name, run in (("constraint gate", lambda: check.check_cell(card, tables, kit, runner,
+                                                                   check.unseen_points)),
+                      ("quarter-step check", lambda: check.step_rows(card, tables, kit, runner))):
+        before = (stats.transients, stats.cpu_seconds)
+        rows, failures = run()
+        checks[name] = (len(rows), stats.transients - before[0], stats.cpu_seconds - before[1],
+                        len(failures) + len([row for row in rows if not row.passed]))
 
     # one deck again as a bare ngspice process, outside the runner
     deck = cell.results[0].deck
@@ -581,10 +610,10 @@ def command_bench(args):
         f"jobs                         {runner.jobs}",
         f"load average before          {load_before[0]:.2f} (1 min), {load_before[1]:.2f} (5 min)",
         f"load average after           {load_after[0]:.2f} (1 min), {load_after[1]:.2f} (5 min)",
-        f"decks                        {stats.decks}",
-        f"ngspice transients           {stats.transients}",
-        f"ngspice CPU time             {stats.cpu_seconds:.1f} s",
-        f"CPU time per transient       {stats.cpu_seconds / max(1, stats.transients):.3f} s",
+        f"decks                        {made[2]}",
+        f"ngspice transients           {made[0]}",
+        f"ngspice CPU time             {made[1]:.1f} s",
+        f"CPU time per transient       {made[1] / max(1, made[0]):.3f} s",
         f"constraint table points      {points}",
         f"constraint transients        {phases['constraints'][0]}",
         f"constraint transients a point {phases['constraints'][0] / max(1, points):.2f}",
@@ -595,6 +624,10 @@ def command_bench(args):
         f"first deck, ngspice alone    {bare_cpu:.2f} CPU-s",
         f"first deck, in the run       {runner_cpu:.2f} CPU-s (beside {runner.jobs - 1} others)",
     ]
+    for name, (count, transients, cpu, missed) in checks.items():
+        lines += [f"{name + ' points':27}  {count} ({missed} missed or failed)",
+                  f"{name + ' transients':27}  {transients}",
+                  f"{name + ' CPU time':27}  {cpu:.1f} s"]
     if against is not None:
         old_cpu = seconds(against["ngspice CPU time"])
         lines += [
@@ -605,7 +638,7 @@ def command_bench(args):
             f"ngspice CPU time there       {old_cpu:.1f} s",
             f"ngspice transients there     {against['ngspice transients']}",
             f"constraint transients there  {against['constraint transients']}",
-            f"CPU time here over there     {stats.cpu_seconds / old_cpu:.3f}",
+            f"CPU time here over there     {made[1] / old_cpu:.3f}",
         ]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -694,9 +727,11 @@ def main(argv=None):
     limits = commands.add_parser("constraints", help="constraint tables against direct sweeps")
     limits.add_argument("--library", required=True)
     limits.add_argument("--cells", nargs="+", required=True)
-    limits.add_argument("--points", choices=("all", "sample", "corners"), required=True,
+    limits.add_argument("--points", choices=("all", "sample", "corners", "step"), required=True,
                         help="off the grid in every cell (all), in the diagonal and the four "
-                             "corner cells (sample), or at the four grid corners (corners)")
+                             "corner cells (sample), at the four grid corners (corners), or a "
+                             "search with a quarter of the tables' time step at the grid points "
+                             "of the largest slew of either axis (step)")
     limits.add_argument("--report", required=True)
     limits.add_argument("--summary", help="markdown table of the worst error per table")
     limits.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE[:EDGE]",

@@ -51,6 +51,8 @@ class Search:
     secants: int = 0
     weights: list = field(default_factory=lambda: [1.0, 1.0])     # Illinois, low and high
     kept: int = 0                  # -n: the low end stayed n times in a row, +n: the high end
+    step_share: float = 1.0        # of the tables' time step
+    resolution: float = RESOLUTION_NS
 
     @property
     def done(self):
@@ -128,11 +130,11 @@ class Search:
             else:
                 self.high = round(self.high + width, 9)
             return
-        if self.high - self.low < RESOLUTION_NS:
+        if self.high - self.low < self.resolution:
             self.value = self.high
             return
         if self.steps >= self.step_cap:
-            return self.fail(f"search did not reach {RESOLUTION_NS * 1e3:g} ps in "
+            return self.fail(f"search did not reach {self.resolution * 1e3:g} ps in "
                              f"{self.step_cap} steps ({self.low:.4f} to {self.high:.4f} ns)")
         step = self.secant(low, high)
         if step is None:
@@ -163,7 +165,7 @@ class Search:
         if not (above > 0 >= below) or above == below:
             return None
         step = self.high - below * (self.high - self.low) / (below - above)
-        guard = 0.45 * RESOLUTION_NS
+        guard = 0.45 * self.resolution
         step = min(max(step, self.low + guard), self.high - guard)
         step = round(step, 9)
         if not self.low < step < self.high:
@@ -184,7 +186,7 @@ def shared_reference(search, offset):
     if search.started or search.far_point is None or offset != search.far:
         return None
     return (search.card.cell, search.constraint, search.edge, search.probe.name,
-            search.far_point, offset)
+            search.step_share, search.far_point, offset)
 
 
 def probe_point(search, offset):
@@ -195,15 +197,17 @@ def probe_decks(kit, wanted, corner):
     """wanted: (search, offset) pairs. One deck per constraint edge and chunk of probes."""
     groups = {}
     for search, offset in wanted:
-        key = (search.card.cell, search.constraint, search.edge, search.probe.name)
+        key = (search.card.cell, search.constraint, search.edge, search.probe.name,
+               search.step_share)
         groups.setdefault(key, []).append((search, offset))
     decks = []
-    for (_, constraint, edge, probe_name), pairs in groups.items():
+    for (_, constraint, edge, probe_name, share), pairs in groups.items():
         card = pairs[0][0].card
         for start in range(0, len(pairs), PROBES_PER_DECK):
             chunk = pairs[start:start + PROBES_PER_DECK]
             probes = [probe_point(search, offset) + (offset,) for search, offset in chunk]
-            deck = constraint_deck(card, constraint, edge, probes, kit, corner, probe_name)
+            deck = constraint_deck(card, constraint, edge, probes, kit, corner, probe_name,
+                                   share)
             decks.append((deck, chunk))
     return decks
 
@@ -336,7 +340,8 @@ class Waves:
     def __init__(self, searches):
         self.groups = {}
         for search in searches:
-            key = (search.card.cell, search.constraint, search.edge, search.probe.name)
+            key = (search.card.cell, search.constraint, search.edge, search.probe.name,
+                   search.step_share)
             self.groups.setdefault(key, []).append(search)
         self.wave = {}
         for group in self.groups.values():

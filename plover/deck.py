@@ -329,9 +329,26 @@ def pincap_deck(card, pin, state_index, kit, corner=NOMINAL):
 
 
 # CONSTRAINT DECKS
-def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_name=None):
+PROBE_STEP = 10e-12                # largest time step of a probe with fast input ramps
+STEP_KNEE_NS = 0.5                 # slower input slew above which the step shrinks
+
+
+# Slow ramps let the step grow to its cap while the latch decides. At 2.5 ns data slew, hold
+# limits of sg13g2_dfrbpq_1 lay up to 0.63 ps from a run with a 0.5 ps step when probed with a
+# 4 ps step, and 0.20 ps with a 2 ps step. Above 0.5 ns the step is therefore cut in proportion
+# to the slower of the two ramps, to 2 ps at 2.5 ns.
+def probe_step(constrained_ns, related_ns, share=1.0):
+    """Largest time step of a constraint probe, in seconds. share below 1 gives the finer step
+    of a reference run."""
+    slower = max(constrained_ns, related_ns)
+    return PROBE_STEP * min(1.0, STEP_KNEE_NS / slower) * share
+
+
+def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_name=None,
+                    step_share=1.0):
     """probes: list of (constrained slew ns, related slew ns, offset ns), one transient each.
-    probe_name picks one of several probes of the edge."""
+    probe_name picks one of several probes of the edge, and step_share scales the time step
+    that the tables use."""
     vdd = corner.vdd
     levels = kit_levels(kit.header())
     swing = number(levels.swing)
@@ -387,25 +404,24 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_n
         "CONSTRAINED": vector(number(sd * 1e-9) for sd, _, _ in probes),
         "RELATED": vector(number(sc * 1e-9) for _, sc, _ in probes),
         "OFFSETS": vector(number(off * 1e-9) for _, _, off in probes),
+        "STEPS": vector(number(probe_step(sd, sc, step_share)) for sd, sc, _ in probes),
         "NPOINTS": len(probes),
         "LEAD_SIGN": constraint.lead_sign,
         "SWING": swing,
         "WINDOW": number(card.probing["window_ns"] * 1e-9),
-        "TSTEP": number(TIME_STEP),
-        "TMAX": number(TIME_STEP),
         "OUTPUT": output,
         "STORAGE": storage,
         "ARRIVED": arrived,
         "VHALF": number(vdd * levels.delay),
         "OUT_DIR": direction,
     })
-    digest = hashlib.sha256(repr(probes).encode()).hexdigest()[:8]
+    digest = hashlib.sha256(repr((probes, step_share)).encode()).hexdigest()[:8]
     name = (f"{card.cell}.{constraint.timing_type}_{constraint.pin}_{edge}"
             f"{which.replace(' ', '.')}.{corner.name}.{digest}")
     cost = sum(ready + (sd + sc) * 1e-9 / levels.swing + abs(off) * 1e-9
                + card.probing["window_ns"] * 1e-9 for sd, sc, off in probes)
     meta = {"card": card.cell, "constraint": constraint, "edge": edge, "probe": probe,
-            "vdd": vdd, "probes": probes, "cost": cost}
+            "vdd": vdd, "probes": probes, "cost": cost, "step_share": step_share}
     return Deck(name, render("constraint.sp", values), [{"probe": p} for p in probes],
                 ("tc", "out_end", "out_max", "out_min", "node_end"),
                 expected_errors=(r"out of interval",), meta=meta)

@@ -25,6 +25,7 @@ ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 # printed points, so such a line fails the whole deck.
 ABORT_LINE = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 ENTRY_FILES = ("deck.sp", "output.txt")
+TALLY = "PLOVER_TALLY"             # file to which each simulated deck adds a line, for CI stages
 CHECKSUM_FILE = "sha256"
 
 
@@ -359,6 +360,9 @@ class Runner:
             if not cached:
                 self.stats.transients += transients
                 self.stats.cpu_seconds += cpu
+                if os.environ.get(TALLY):
+                    with open(os.environ[TALLY], "a") as handle:
+                        handle.write(f"{transients} {cpu:.3f}\n")
             self.done += 1
             self.say(f"deck {self.done} of {self.total} done, "
                      f"{self.stats.cached - self.before[0]} cached, "

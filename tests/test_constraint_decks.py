@@ -76,3 +76,29 @@ def test_reference_delay_does_not_move_with_a_farther_or_faster_data_edge(tmp_pa
               for values in result.values]
     assert min(delays) > 150e-12
     assert max(delays) - min(delays) <= 0.1e-12
+
+
+# TIME STEP
+def test_step_rule_on_a_fast_and_a_slow_pair_of_slews():
+    from plover.deck import PROBE_STEP, probe_step
+
+    assert probe_step(0.0186, 0.0186) == pytest.approx(PROBE_STEP)
+    assert probe_step(0.5, 0.2) == pytest.approx(PROBE_STEP)
+    assert probe_step(0.505, 0.2) == pytest.approx(PROBE_STEP * 0.5 / 0.505)
+    assert probe_step(2.5074, 0.0186) == pytest.approx(PROBE_STEP * 0.5 / 2.5074)
+    assert probe_step(0.0186, 2.5074) == probe_step(2.5074, 0.0186)
+    assert probe_step(2.5074, 2.5074, 0.25) == pytest.approx(PROBE_STEP * 0.5 / 2.5074 / 4)
+
+
+def test_each_probe_runs_with_its_own_step():
+    from plover.deck import number, probe_step
+
+    card = find_card("sg13g2_dfrbp_1")
+    setup = [c for c in card.constraints if c.timing_type == "setup_rising"][0]
+    probes = [(0.0186, 0.0186, 0.1), (2.5074, 0.0186, 0.3)]
+    deck = constraint_deck(card, setup, "rise", probes, Kit(), step_share=0.5)
+    fast, slow = (number(probe_step(sd, sc, 0.5)) for sd, sc, _ in probes)
+    assert fast == "5e-12"
+    assert f"compose steps values {fast} {slow} {slow}" in deck.text
+    assert "tran $&tmax $&tstop 0 $&tmax" in deck.text
+    assert deck.meta["step_share"] == 0.5

@@ -189,3 +189,95 @@ def test_each_related_slew_has_one_reference_probe(card):
     # every search judged its probes against the one reference of its related slew
     assert all(search.reference is not None for search in searches
                if search.constraint.criterion == "edge")
+
+
+# THE QUARTER-STEP CHECK
+# The surface moves by shift (ns) where a probe takes a quarter of the tables' step, as a step
+# error of the tables would move it.
+class ShiftedRunner(SurfaceRunner):
+    def __init__(self, shift):
+        super().__init__()
+        self.shift = shift
+        self.shares = set()
+
+    def run(self, decks):
+        results = []
+        for deck in decks:
+            share = deck.meta["step_share"]
+            self.shares.add(share)
+            shift = self.shift if share < 1 else 0.0
+            values = []
+            for point in deck.points:
+                constrained, related, offset = point["probe"]
+                passed = offset >= limit(deck.meta["constraint"], deck.meta["edge"], constrained,
+                                         related) + shift - 1e-12
+                values.append(outcome_values(deck.meta["probe"], passed))
+            results.append(DeckResult(deck, "key", False, values, []))
+        return results
+
+
+def exact_tables(card, kit):
+    from plover.table import Table
+
+    tables = {}
+    for (constraint, edge), points in table_points(card, kit).items():
+        index_1 = sorted({x for x, _ in points})
+        index_2 = sorted({y for _, y in points})
+        tables[(constraint.name, f"{edge}_constraint")] = Table(
+            index_1, index_2, [[limit(constraint, edge, x, y) for y in index_2] for x in index_1])
+    return tables
+
+
+# The search ends on its passing side within 0.1 ps, which the shifts leave room for.
+@pytest.mark.parametrize("shift, passed", [(0.00039, True), (-0.00044, True), (0.00051, False),
+                                           (-0.00061, False)])
+def test_quarter_step_check_just_past_half_a_picosecond(card, shift, passed):
+    from plover.checks.constraints import STEP_BOUND_NS, STEP_RESOLUTION_NS, step_rows
+    from plover.deck import probe_step
+
+    kit = Kit()
+    runner = ShiftedRunner(shift)
+    rows, failures = step_rows(card, exact_tables(card, kit), kit, runner)
+    assert failures == [] and runner.shares == {0.25}
+    tables = exact_tables(card, kit)
+    assert len(rows) == sum(len(table.index_1) + len(table.index_2) - 1
+                            for table in tables.values())
+    assert all(row.passed == passed for row in rows)
+    assert all(row.bound == STEP_BOUND_NS for row in rows)
+    for row in rows:
+        assert row.error == pytest.approx(abs(shift), abs=STEP_RESOLUTION_NS)
+        assert max(row.constrained, row.related) == 2.5074
+        assert row.direct_step == pytest.approx(probe_step(row.constrained, row.related) / 4)
+
+
+def test_quarter_step_check_without_a_table_fails(card):
+    from plover.checks.constraints import step_rows
+
+    kit = Kit()
+    tables = exact_tables(card, kit)
+    del tables[("CLK-D hold_rising", "fall_constraint")]
+    rows, failures = step_rows(card, tables, kit, ShiftedRunner(0.0))
+    assert failures == ["sg13g2_dfrbp_1 CLK-D hold_rising fall: no table in the library"]
+    assert {(row.constraint, row.edge) for row in rows} == {
+        (name.split(" ", 1)[0] + " " + name.split(" ", 1)[1], kind.split("_")[0])
+        for name, kind in tables}
+
+
+def test_a_gate_that_shares_the_tables_step_is_refused(card):
+    from plover.checks.constraints import ConstraintCheckError, check_cell, corner_points
+
+    for share in (1.0, 0.51):
+        with pytest.raises(ConstraintCheckError, match="would share its error"):
+            check_cell(card, {}, Kit(), SurfaceRunner(), corner_points, step_share=share)
+    rows, failures = check_cell(card, {}, Kit(), SurfaceRunner(), corner_points, step_share=0.5)
+    assert rows == [] and len(failures) == 6
+
+
+def test_the_gate_runs_at_half_the_tables_step(card):
+    from plover.checks.constraints import check_cell, corner_points
+
+    kit = Kit()
+    runner = ShiftedRunner(0.0)
+    rows, failures = check_cell(card, exact_tables(card, kit), kit, runner, corner_points)
+    assert failures == [] and runner.shares == {0.5}
+    assert all(row.direct_step == pytest.approx(row.table_step / 2) for row in rows)

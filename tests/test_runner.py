@@ -331,3 +331,16 @@ def test_waveform_of_an_earlier_deck_is_not_taken(tmp_path, kit, monkeypatch):
     first, second = runner.run([wave_deck("* first\n", 2e-9), wave_deck("* second\n")])
     assert first.ok
     assert [failure.point for failure in second.failures] == [1]
+
+
+def test_each_simulated_deck_adds_its_transients_to_the_tally(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(runner_module, "NGSPICE", str(fake_ngspice(
+        tmp_path, 'echo "Initial Transient Solution"\necho "point = 0"\necho "delay[0] = 1"\n'
+                  'echo "Initial Transient Solution"\n')))
+    tally = tmp_path / "tally"
+    monkeypatch.setenv(runner_module.TALLY, str(tally))
+    runner = Runner(kit, tmp_path / "build", jobs=1)
+    runner.run([deck(1)])
+    runner.run([deck(1)])
+    (line,) = tally.read_text().splitlines()
+    assert line.split()[0] == "2"

@@ -3,15 +3,23 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from plover.constraints import PROBES_PER_DECK, far_offset
+from plover.constraints import (PROBES_PER_DECK, far_offset, greatest, plan_searches,
+                                run_searches)
 from plover.criteria import NEEDS_REFERENCE, CriterionError, judge
 from plover.probes import offgrid_points
-from plover.deck import NOMINAL, constraint_deck, kit_levels
+from plover.deck import NOMINAL, constraint_deck, kit_levels, probe_step
 from plover.table import TableError
 
 BOUND_NS = 0.003                   # constraint against a direct run: 3 ps
 SWEEP_STEP_NS = 0.0005
 SWEEP_STEPS = 8                    # each side of the table value, so the sweep spans 4 ps
+GATE_STEP_SHARE = 0.5              # direct runs take at most half the tables' time step
+
+# STEP CHECK: the written limit against a search with a quarter of the tables' time step
+STEP_SHARE = 0.25
+STEP_BOUND_NS = 0.0005
+STEP_RESOLUTION_NS = 0.0001
+STEP_BRACKET_NS = (0.0006, 0.0001) # below and above the written limit
 
 
 class ConstraintCheckError(Exception):
@@ -28,6 +36,9 @@ class Row:
     table: float                   # interpolated, ns
     direct: float | None           # lowest offset of the sweep from which every probe passes
     note: str = ""
+    bound: float = BOUND_NS
+    table_step: float | None = None    # largest time steps of the tables and the direct runs, s
+    direct_step: float | None = None
 
     @property
     def error(self):
@@ -35,7 +46,7 @@ class Row:
 
     @property
     def passed(self):
-        return self.error is not None and self.error <= BOUND_NS
+        return self.error is not None and self.error <= self.bound
 
 
 def sweep(center):
@@ -85,9 +96,13 @@ def corner_points(index_1, index_2):
     return sorted({(x, y) for x in (index_1[0], index_1[-1]) for y in (index_2[0], index_2[-1])})
 
 
-def check_cell(card, tables, kit, runner, where, corner=NOMINAL):
+def check_cell(card, tables, kit, runner, where, corner=NOMINAL, step_share=GATE_STEP_SHARE):
     """tables: (constraint name, "rise_constraint" or "fall_constraint") -> Table.
-    where(table) gives the points to run. Returns rows and failures."""
+    where(table) gives the points to run, and step_share the direct runs' time step as a share
+    of the tables'. Returns rows and failures."""
+    if not 0 < step_share <= GATE_STEP_SHARE:
+        raise ConstraintCheckError(f"direct runs at {step_share:g} of the tables' time step would "
+                                   f"share its error; at most {GATE_STEP_SHARE:g} is allowed")
     swing = kit_levels(kit.header()).swing
     failures = []
     jobs = []
@@ -118,7 +133,7 @@ def check_cell(card, tables, kit, runner, where, corner=NOMINAL):
         for start in range(0, len(probes), PROBES_PER_DECK):
             planned.append(constraint_deck(card, constraint, edge,
                                            probes[start:start + PROBES_PER_DECK], kit, corner,
-                                           probe_name))
+                                           probe_name, step_share))
     values = {}
     for result in runner.run(planned):
         meta = result.deck.meta
@@ -144,6 +159,8 @@ def check_cell(card, tables, kit, runner, where, corner=NOMINAL):
             try:
                 row = judge_sweep(card, constraint, edge, point, value, offsets, found,
                                   card.probes[probe_name], corner.vdd)
+                row.table_step = probe_step(*point)
+                row.direct_step = probe_step(*point, step_share)
             except CriterionError as error:
                 failures.append(f"{card.cell} {constraint.name} {edge} at {point}: {error}")
                 judged[key] = None
@@ -170,10 +187,11 @@ def combined(found):
         name, row = (undecided or found)[0]
         note = f"{name}: {row.note}" if undecided else "every probe passes over the whole sweep"
         return Row(first.cell, first.constraint, first.edge, first.constrained, first.related,
-                   first.table, None, note)
+                   first.table, None, note, first.bound, first.table_step, first.direct_step)
     name, row = max(decided, key=lambda item: item[1].direct)
     return Row(row.cell, row.constraint, row.edge, row.constrained, row.related, row.table,
-               row.direct, f"{name}" + (f", {row.note}" if row.note else ""))
+               row.direct, f"{name}" + (f", {row.note}" if row.note else ""), row.bound,
+               row.table_step, row.direct_step)
 
 
 def judge_sweep(card, constraint, edge, point, value, offsets, found, probe, vdd):
@@ -189,6 +207,52 @@ def judge_sweep(card, constraint, edge, point, value, offsets, found, probe, vdd
                                reference).passed) for offset in swept]
     limit, note = direct_limit(outcomes)
     return Row(card.cell, constraint.name, edge, *point, value, limit, note)
+
+
+def slow_lines(index_1, index_2):
+    """The grid points of a table at the largest slew of either axis."""
+    return sorted({(index_1[-1], y) for y in index_2} | {(x, index_2[-1]) for x in index_1})
+
+
+def step_rows(card, tables, kit, runner, corner=NOMINAL):
+    """Each written limit at the largest slew of either axis of its table against a search with
+    a quarter of the tables' time step, started around the written value. Returns rows and
+    failures."""
+    failures = []
+    searches = []
+    written = {}
+    for constraint in card.constraints:
+        if constraint.left_out:
+            continue
+        for edge in constraint.probes:
+            key = (constraint.name, f"{edge}_constraint")
+            if key not in tables:
+                failures.append(f"{card.cell} {constraint.name} {edge}: no table in the library")
+                continue
+            table = tables[key]
+            points = slow_lines(table.index_1, table.index_2)
+            for point in points:
+                written[(constraint, edge, point)] = table.lookup(*point)
+            for search in plan_searches(card, kit, {(constraint, edge): points}, corner):
+                value = written[(constraint, edge, search.point)]
+                search.low = round(value - STEP_BRACKET_NS[0], 7)
+                search.high = round(value + STEP_BRACKET_NS[1], 7)
+                search.step_share = STEP_SHARE
+                search.resolution = STEP_RESOLUTION_NS
+                searches.append(search)
+    for failure in run_searches(kit, runner, searches, corner):
+        failures.append(f"{card.cell} {failure.message} ({failure.key})")
+
+    limits = {}
+    for search in searches:
+        limits.setdefault((search.constraint, search.edge, search.point), []).append(search.value)
+    rows = []
+    for (constraint, edge, point), value in written.items():
+        limit = greatest(limits.get((constraint, edge, point), []))
+        note = "" if limit is not None else "the quarter-step search ended without a limit"
+        rows.append(Row(card.cell, constraint.name, edge, *point, value, limit, note,
+                        STEP_BOUND_NS, probe_step(*point), probe_step(*point, STEP_SHARE)))
+    return rows, failures
 
 
 def worst(rows):
@@ -210,18 +274,24 @@ def write_report(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "constraint", "edge", "constrained_ns", "related_ns", "table_ns",
-                         "direct_ns", "error_ns", "bound_ns", "note"])
+                         "direct_ns", "error_ns", "bound_ns", "table_step_ps", "direct_step_ps",
+                         "note"])
         for row in rows:
             writer.writerow([row.cell, row.constraint, row.edge, f"{row.constrained:g}",
                              f"{row.related:g}", f"{row.table:.6g}",
                              "" if row.direct is None else f"{row.direct:.6g}",
-                             "" if row.error is None else f"{row.error:.6g}", BOUND_NS, row.note])
+                             "" if row.error is None else f"{row.error:.6g}", row.bound,
+                             step_text(row.table_step), step_text(row.direct_step), row.note])
+
+
+def step_text(step):
+    return "" if step is None else f"{step * 1e12:.4g}"
 
 
 def summary(rows, title, run):
     lines = [f"# {title}", "", run, "",
              "| Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | "
-             "Result |", "|---|---|---|---|---|---|---|"]
+             "Steps there, table and direct | Result |", "|---|---|---|---|---|---|---|---|"]
     by_table = {}
     for row in rows:
         by_table.setdefault((row.cell, row.constraint, row.edge), []).append(row)
@@ -230,5 +300,7 @@ def summary(rows, title, run):
         error = "no direct value" if row.error is None else f"{row.error * 1000:.2f} ps"
         result = "pass" if all(item.passed for item in table_rows) else "miss"
         lines.append(f"| {cell} | {constraint} | {edge} | {len(table_rows)} | {error} | "
-                     f"{row.constrained:g} ns, {row.related:g} ns | {result} |")
+                     f"{row.constrained:g} ns, {row.related:g} ns | "
+                     f"{step_text(row.table_step)} ps, {step_text(row.direct_step)} ps | "
+                     f"{result} |")
     return "\n".join(lines) + "\n"

@@ -23,12 +23,14 @@ set num_threads=1
 compose constrained values @CONSTRAINED@
 compose related values @RELATED@
 compose offsets values @OFFSETS@
+compose steps values @STEPS@
 let n = 0
 while n < @NPOINTS@
   echo "point = $&n"
   let sd = constrained[n]
   let sc = related[n]
   let off = offsets[n]
+  let tmax = steps[n]
 
   * The related edge is placed so that both ramps start after the init steps.
   let lead = @LEAD_SIGN@*off
@@ -47,7 +49,7 @@ while n < @NPOINTS@
   alterparam off = $&off
   alterparam tc = $&tc
   reset
-  tran @TSTEP@ $&tstop 0 @TMAX@
+  tran $&tmax $&tstop 0 $&tmax
 
   * OUTCOME
   let out_end = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]

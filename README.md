@@ -226,6 +226,14 @@ slew).
 Probes use 0.5 ns init steps, a 1 fF load on every output and a window of 0.5 ns after the
 clock ramp. They run with `trtol=1`, because the default step control left a hold limit at
 2.5 ns data slew 5 ps away from a run with a 2 ps step, and `trtol=1` brings it within 1 ps.
+The largest time step of a probe is 10 ps, cut in proportion to the slower of its two input
+slews above 0.5 ns, to 2 ps at 2.5 ns. Slow ramps let the step grow to its cap while the latch
+decides: at 2.5 ns data slew, hold limits of sg13g2_dfrbpq_1 probed with a 4 ps step lay up to
+0.63 ps from a run with a 0.5 ps step, and with a 2 ps step up to 0.20 ps (searches at 0.05 ps
+resolution on 2026-12-21, with a script kept outside the project). Every check that runs probes
+of its own states the step of both sides. The constraint gate takes half of the tables' step at
+each point and refuses a larger share, so that its reference does not carry the tables' own step
+error, and the step check below takes a quarter.
 
 Each constraint table has its own grid, recorded in the cell card. It starts from the kit's
 4 by 4 index values, and `make refine` halves every interval whose midpoint misses linear
@@ -302,14 +310,35 @@ in each cell card, so a rebuild uses the same points.
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.96 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.50 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
-| Constraints at the four corners of every table, direct sweep against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.50 ps (two tables one sweep step optimistic, Design review, row B6) | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
-| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.54 ps, hold +10.64 ps, recovery +10.77 ps, removal -5.11 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.50 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
+| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.50 ps (one sweep step, on 5 of 18 tables) | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
+| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 409 points on the three sg13g2_dfrbp cells, worst 0.47 ps (table below) | `reports/constraint_step_plover_typ_1p20V_25C.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.48 ps, hold +10.77 ps, recovery +10.78 ps, removal -5.02 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.72 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
 | CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.69 ps (1.96 %, 0.39 of its bound) on a delay and 3.25 ps (4.75 %, 0.95 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.18 % | `reports/receiver_plover_typ_1p20V_25C.md` |
 | OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
+
+The step check searches each point at the largest slew of either axis with a quarter of the
+tables' time step (0.5 ps at 2.5 ns), started 0.6 ps below and 0.1 ps above the written value and
+ended within 0.1 ps. Its worst point on each table of the three sg13g2_dfrbp cells:
+
+| Cell | Setup, D rise | Setup, D fall | Hold, D rise | Hold, D fall | Recovery | Removal |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 0.25 ps | 0.19 ps | 0.18 ps | 0.30 ps | 0.33 ps | 0.40 ps |
+| sg13g2_dfrbp_2 | 0.42 ps | 0.28 ps | 0.24 ps | 0.47 ps | 0.26 ps | 0.42 ps |
+| sg13g2_dfrbpq_1 | 0.41 ps | 0.16 ps | 0.22 ps | 0.21 ps | 0.24 ps | 0.34 ps |
+
+Against the library of c6c547d, whose probes all took a 10 ps step, 10 of the 18 tables moved by
+more than 0.5 ps at one point or more. Hold of a rising D moved the most, at slow data slews and
+towards the finer runs: sg13g2_dfrbp_1 at 29 of 144 points, by up to +1.74 ps (1.5741 ns data,
+0.143 ns clock slew), sg13g2_dfrbp_2 at 26 of 144, up to +1.56 ps (2.5074 ns, 0.2675 ns), and
+sg13g2_dfrbpq_1 at 24 of 120, up to +1.81 ps (1.8852 ns, 0.0808 ns). Hold of a falling D moved at 9,
+5 and 6 points (up to +0.72, +0.69 and +0.67 ps). Setup of a rising D moved at 1, 2 and 2 points
+(up to -0.51, +0.66 and +0.73 ps), and removal of sg13g2_dfrbpq_1 at one point (+0.56 ps). Setup
+of a falling D and recovery moved by less than 0.5 ps on all three cells, and so did removal on
+the other two.
 
 The unseen-point gate runs at one third and two thirds along every interval of both axes,
 crossed in each grid cell, so the last interval of each axis is covered too. Refinement probes

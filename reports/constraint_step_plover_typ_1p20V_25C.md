@@ -1,0 +1,24 @@
+# Constraints of plover_typ_1p20V_25C.lib against direct runs (step)
+
+Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --points step --report build/reports/constraint_step_plover_typ_1p20V_25C.csv --summary reports/constraint_step_plover_typ_1p20V_25C.md` at source fingerprint c488c229a0824eca. Each point is a search with the table's criterion and 0.25 of the tables' time step, started around the written value and ended below 0.1 ps, at every grid point of the greatest constrained slew and of the greatest related slew. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file. Not checked, because their cards leave every constraint out: sg13g2_sdfbbp_1.
+
+| Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | Steps there, table and direct | Result |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK-D hold_rising | fall | 23 | 0.30 ps | 0.20526 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_1 | CLK-D hold_rising | rise | 23 | 0.18 ps | 2.5074 ns, 0.39192 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_1 | CLK-D setup_rising | fall | 24 | 0.19 ps | 1.5741 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_1 | CLK-D setup_rising | rise | 24 | 0.25 ps | 2.5074 ns, 0.0186 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_1 | CLK-RESET_B recovery_rising | rise | 23 | 0.33 ps | 1.5741 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_1 | CLK-RESET_B removal_rising | rise | 20 | 0.40 ps | 0.39192 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_2 | CLK-D hold_rising | fall | 23 | 0.47 ps | 0.20526 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_2 | CLK-D hold_rising | rise | 23 | 0.24 ps | 0.0186 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_2 | CLK-D setup_rising | fall | 24 | 0.28 ps | 0.51636 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_2 | CLK-D setup_rising | rise | 25 | 0.42 ps | 2.5074 ns, 0.39192 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_2 | CLK-RESET_B recovery_rising | rise | 23 | 0.26 ps | 2.5074 ns, 0.08082 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbp_2 | CLK-RESET_B removal_rising | rise | 20 | 0.42 ps | 2.5074 ns, 0.51636 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbpq_1 | CLK-D hold_rising | fall | 21 | 0.21 ps | 2.5074 ns, 0.08082 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbpq_1 | CLK-D hold_rising | rise | 21 | 0.22 ps | 2.5074 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbpq_1 | CLK-D setup_rising | fall | 25 | 0.16 ps | 1.5741 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbpq_1 | CLK-D setup_rising | rise | 24 | 0.41 ps | 2.5074 ns, 0.0186 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbpq_1 | CLK-RESET_B recovery_rising | rise | 23 | 0.24 ps | 2.5074 ns, 0.08082 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_dfrbpq_1 | CLK-RESET_B removal_rising | rise | 20 | 0.34 ps | 1.8852 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
