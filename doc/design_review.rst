@@ -22,7 +22,8 @@ model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
 sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B6 from the cost work itself. Rows L1 to L6 were found when
-the reading of Liberty and the imports of the package were looked at again. Where a row says "not built yet", the part that covers it
+the reading of Liberty and the imports of the package were looked at again, and L7 and L8
+when the reading of Liberty was moved onto liberty-parser. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -1091,6 +1092,38 @@ belongs to a later step and the row is still open.
        both ways, a missing table, the gate refused at the tables' own
        step and run at half of it); ``plover constraints --points step``
        in ``make`` and CI
+   * - L7
+     - low
+     - liberty-parser, which the specification names, served only the
+       tests, while every Liberty file of the flow was read by a tokenizer
+       of our own (324 lines in ``plover/liberty/reader.py``).
+     - ``plover.liberty.reader`` is a layer over liberty-parser with the
+       interface and caching it had. liberty-parser keeps no line for a
+       group or attribute, so a syntax error names the line at which it
+       stopped and a semantic error names the cell, pin and group. The
+       layer takes the backslash and line end out of a continued string,
+       which liberty-parser keeps and the kit's statetables use. Every
+       group, attribute and value of the kit's six libraries and of ours
+       read as before, apart from the names of row L8. The nominal
+       library took 0.57 CPU-s to parse with the tokenizer and 1.42 CPU-s
+       with liberty-parser (least of three reads each, 2026-12-21). Made
+       again from the cache at source fingerprint fcc1d1830f64d076, every
+       library and report of ``make`` and the grid report were
+       byte-identical to those of the tokenizer at c488c229a0824eca apart
+       from the fingerprint.
+     - tests/test_liberty_reader.py (every group and attribute of the CI
+       sample, garbled text with its line, a missing or garbled attribute
+       with its group, the kit's statetable on one line)
+   * - L8
+     - low
+     - liberty-parser 0.0.29 reads an unquoted name that starts with a
+       digit and ends with a letter as a number with a unit, and Python
+       reads ``0_1`` as 1, so the kit's wire loads ``0_1k`` and ``0_5k``
+       in ``wire_load_selection`` come back as ``1.0k`` and ``5.0k``.
+     - None. No part of the flow reads wire loads, and none of our
+       libraries writes such a name.
+     - tests/test_liberty_reader.py (strict xfail on
+       tests/cases/wire_load_names.lib)
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

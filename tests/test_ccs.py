@@ -366,11 +366,16 @@ def test_lone_group_of_a_split_arc_keeps_its_card_name(tmp_path):
     (lambda text: text.replace("reference_time", "reference_x", 1), "no reference_time"),
     (lambda text: text.replace('index_3 ("2.01, ', 'index_3 ("9.01, ', 1), "increase"),
     (lambda text: text.replace('index_1 ("0.0186");', 'index_1 ("0.0186, 0.2");', 1), "one"),
-    (lambda text: text.replace("vector (", "vector ((", 1), "inside the brackets"),
 ])
-def test_garbled_vector_fails_with_its_line(tmp_path, edit, message):
+def test_garbled_vector_names_its_group(tmp_path, edit, message):
     path = fake_library(tmp_path / "test.lib", edit)
-    with pytest.raises(LibertyError, match=rf"test\.lib:\d+: .*{message}"):
+    with pytest.raises(LibertyError, match=rf"test\.lib: cell \(sg13g2_dfrbp_1\) pin .*{message}"):
+        library_vectors(path)
+
+
+def test_a_vector_that_does_not_parse_fails_with_its_line(tmp_path):
+    path = fake_library(tmp_path / "test.lib", lambda text: text.replace("vector (", "vector ((", 1))
+    with pytest.raises(LibertyError, match=r"test\.lib:\d+: 'ccs_output_current' where ',' belongs"):
         library_vectors(path)
 
 

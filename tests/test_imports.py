@@ -129,7 +129,7 @@ def test_only_the_reader_reads_liberty_text():
                      [node.module or ""] if isinstance(node, ast.ImportFrom) else [])
             if any(name == "liberty" or name.startswith("liberty.") for name in names):
                 readers.append(module_name(path, ROOT))
-    assert readers == []
+    assert sorted(set(readers)) == ["plover.liberty.reader"]
 
 
 # THE WALKER ITSELF

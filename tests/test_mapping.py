@@ -226,7 +226,7 @@ def test_missing_library_fails(tmp_path):
 def test_garbled_library_fails(tmp_path):
     library = tmp_path / "garbled.lib"
     library.write_text(CI_LIBRARY.read_text()[:5000])
-    with pytest.raises(mapping.MappingError, match=r"garbled\.lib:\d+: .* is not closed"):
+    with pytest.raises(mapping.MappingError, match=r"garbled\.lib:\d+: the file ends where"):
         mapping.check_library(library, tmp_path)
 
 

@@ -172,7 +172,7 @@ def test_check_fails_on_a_missing_table(monkeypatch, tmp_path, library, capsys):
 @pytest.mark.parametrize("old, new, message", [
     ("capacitive_load_unit (1,pf);", "", "capacitive_load_unit"),
     ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,xf);", "is not a scale"),
-    ('values ("0.00', 'values ("0.0x', r"garbled\.lib:\d+: cell \(sg13g2_dfrbp_1\) pin \(\w+\)"),
+    ('values ("0.00', 'values ("0.0x', r"garbled\.lib: cell \(sg13g2_dfrbp_1\) pin \(\w+\)"),
 ])
 def test_check_fails_on_a_garbled_library(monkeypatch, tmp_path, library, capsys, old, new,
                                           message):

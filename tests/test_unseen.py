@@ -88,7 +88,7 @@ def test_missing_and_garbled_libraries_fail(tmp_path):
         library_tables(tmp_path / "absent.lib")
     garbled = tmp_path / "garbled.lib"
     garbled.write_text("library (x) { cell (y) { pin (Q) { timing () { cell_rise (t) { ")
-    with pytest.raises(LibertyError, match=r"garbled\.lib:1: cell_rise \(t\) opened on line 1"):
+    with pytest.raises(LibertyError, match=r"garbled\.lib:1: the file ends where"):
         library_tables(garbled)
 
 

@@ -2,15 +2,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-TOKEN = re.compile(r"""
-    (?P<blank>[ \t\r\f]+|\\[ \t]*\r?\n)
-  | (?P<newline>\n)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<string>"(?:[^"\\\n]|\\.)*")
-  | (?P<mark>[(){};:,])
-  | (?P<bad>/\*|")
-  | (?P<word>[^\s(){};:,"]+)
-""", re.VERBOSE | re.DOTALL)
+from liberty.parser import ExceptionWithLineNum, LibertyParser, LibertyParserError
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FARADS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -170,133 +164,75 @@ def load_farads(library):
 
 
 # PARSING
-def tokens(text, path, first_line=1):
-    line = first_line
-    found = []
-    for match in TOKEN.finditer(text):
-        kind = match.lastgroup
-        value = match.group()
-        if kind == "bad":
-            what = "comment" if value == "/*" else "string"
-            raise LibertyError(path, line, f"{what} is not closed")
-        if kind in ("word", "string", "mark"):
-            found.append((kind, value, line))
-        elif kind == "newline":
-            found.append(("newline", value, line))
-        line += value.count("\n")
-    return found
+# liberty-parser keeps no line of a group or attribute, so a semantic error names the cell, pin
+# and group instead, and only a syntax error carries a line.
+MARKS = {";", ":", ",", "{", "}", "(", ")"}
 
 
-class Parser:
-    def __init__(self, text, path, first_line=1):
-        self.path = path
-        self.items = tokens(text, path, first_line)
-        self.position = 0
-
-    def peek(self, skip_lines=True):
-        while skip_lines and self.position < len(self.items) \
-                and self.items[self.position][0] == "newline":
-            self.position += 1
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def take(self, skip_lines=True):
-        item = self.peek(skip_lines)
-        self.position += 1
-        return item
-
-    def fail(self, message, line=None):
-        if line is None:
-            item = self.peek()
-            line = item[2] if item else (self.items[-1][2] if self.items else 1)
-        return LibertyError(self.path, line, message)
-
-    def top(self):
-        groups = self.statements(Group("file", [], 1, self.path))
-        if len(groups.groups) != 1 or groups.attributes:
-            raise self.fail("a Liberty file holds one group", 1)
-        library = groups.groups[0]
-        library.parent = None
-        return library
-
-    def statements(self, group, opened=None):
-        while True:
-            item = self.peek()
-            if item is None:
-                if opened is not None:
-                    raise self.fail(f"{group.kind} ({group.name}) opened on line {opened} is not "
-                                    f"closed", opened)
-                return group
-            kind, text, line = item
-            if text == "}" and kind == "mark":
-                self.take()
-                if opened is None:
-                    raise self.fail("} closes no group", line)
-                return group
-            if text == ";" and kind == "mark":
-                self.take()
-                continue
-            if kind != "word":
-                raise self.fail(f"'{text}' where a name belongs", line)
-            self.take()
-            self.statement(group, text, line)
-
-    def statement(self, group, name, line):
-        item = self.peek()
-        if item is None:
-            raise self.fail(f"{name} ends the file", line)
-        if item[1] == ":" and item[0] == "mark":
-            self.take()
-            values = []
-            while True:
-                following = self.peek(skip_lines=False)
-                if following is None or following[0] == "newline" \
-                        or (following[0] == "mark" and following[1] in ";}"):
-                    break
-                if following[0] == "mark":
-                    raise self.fail(f"'{following[1]}' inside the value of {name}", following[2])
-                values.append(value_of(following))
-                self.take(skip_lines=False)
-            if not values:
-                raise self.fail(f"{name} has no value", line)
-            group.attributes.append(Attribute(name, tuple(values), line, False))
-            return
-        if item[1] == "(" and item[0] == "mark":
-            self.take()
-            values = []
-            while True:
-                following = self.take()
-                if following is None:
-                    raise self.fail(f"{name} ( opened on line {line} is not closed", line)
-                if following[0] == "mark":
-                    if following[1] == ")":
-                        break
-                    if following[1] == ",":
-                        continue
-                    raise self.fail(f"'{following[1]}' inside the brackets of {name}",
-                                    following[2])
-                values.append(value_of(following))
-            following = self.peek()
-            if following is not None and following[:2] == ("mark", "{"):
-                self.take()
-                inner = Group(name, [value.text for value in values], line, self.path, group)
-                group.groups.append(inner)
-                self.statements(inner, opened=line)
-            else:
-                group.attributes.append(Attribute(name, tuple(values), line, True))
-            return
-        raise self.fail(f"'{item[1]}' after {name}, where ':' or '(' belongs", item[2])
-
-
-def value_of(item):
-    kind, text, _ = item
-    if kind == "string":
-        return Value(re.sub(r"\\\r?\n", "", text[1:-1]), True)
+# liberty-parser keeps the backslash and line end of a string continued on the next line,
+# as the kit writes its statetables, so both are taken out here.
+def value_of(item, name):
+    if isinstance(item, EscapedString):
+        return Value(re.sub(r"\\\r?\n", "", item.value), True)
+    if isinstance(item, ArithExpression):
+        return Value(item.value, False)
+    if isinstance(item, (int, float)):
+        return Value(repr(item), False)
+    text = str(item)
+    if text in MARKS:
+        raise ValueError(f"{name} has no value")
     return Value(text, False)
 
 
-def parse_text(text, path="<text>", first_line=1):
-    """The library group of Liberty text."""
-    return Parser(text, path, first_line).top()
+def converted(theirs, path, parent=None):
+    """Our group tree from liberty-parser's."""
+    args = [value_of(arg, theirs.group_name).text for arg in theirs.args]
+    group = Group(theirs.group_name, args, None, path, parent)
+    for attribute in theirs.attributes:
+        items = attribute.value if isinstance(attribute.value, list) else [attribute.value]
+        try:
+            values = tuple(value_of(item, attribute.name) for item in items)
+        except ValueError as error:
+            raise group.error(str(error)) from None
+        group.attributes.append(Attribute(attribute.name, values, None,
+                                          isinstance(attribute.value, list)))
+    for define in theirs.defines:
+        values = (define.attribute_name, define.group_name, define.attribute_type)
+        group.attributes.append(Attribute("define", tuple(Value(value, True) for value in values),
+                                          None, True))
+    group.groups = [converted(inner, path, group) for inner in theirs.groups]
+    return group
+
+
+def syntax_message(error):
+    if isinstance(error, UnexpectedToken):
+        expected = error.expected
+        if isinstance(expected, list):
+            expected = " | ".join(f"'{item}'" for item in expected)
+        if error.actual is None:
+            return f"the file ends where {expected} belongs"
+        actual = error.actual
+        if isinstance(actual, list):
+            actual = "".join(actual)
+        return f"'{actual}' where {expected} belongs"
+    if isinstance(error, UnexpectedEndOfFile):
+        return "the file ends inside a statement"
+    return str(error) or type(error).__name__
+
+
+def parse_text(text, path="<text>"):
+    """The one group of Liberty text."""
+    try:
+        found = LibertyParser().parse_multi_liberty(text)
+    except ExceptionWithLineNum as error:
+        if not text.strip():
+            raise LibertyError(path, None, "a Liberty file holds one group") from None
+        raise LibertyError(path, error.line_num + 1, syntax_message(error.e)) from None
+    except LibertyParserError as error:
+        raise LibertyError(path, None, str(error)) from None
+    if len(found) != 1:
+        raise LibertyError(path, None, "a Liberty file holds one group")
+    return converted(found[0], path)
 
 
 _READ = {}
@@ -316,8 +252,7 @@ def read_library(path):
     if key not in _READ:
         library = parse_text(text, path)
         if library.kind != "library":
-            raise LibertyError(path, library.line, f"the file's group is {library.kind}, not "
-                                                   f"library")
+            raise LibertyError(path, None, f"the file's group is {library.kind}, not library")
         while len(_READ) >= KEPT_LIBRARIES:
             _READ.pop(next(iter(_READ)))
         _READ[key] = library

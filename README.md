@@ -38,10 +38,8 @@ run `make test` and the full `make`, and commit the lock with the figures that m
 signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
 
 Every package that the specification names is served and used as named: numpy, scipy, pandas,
-matplotlib, liberty-parser, scikit-learn and pytest. liberty-parser serves the tests as a second,
-independent reader of our libraries; the flow reads Liberty with its own reader (below), which
-names the file and line of every problem and reads a library with current vectors in under a
-second.
+matplotlib, liberty-parser, scikit-learn and pytest. Every Liberty file, the kit's and ours, is
+parsed by liberty-parser under a thin layer of our own (below).
 
 ## Flow
 
@@ -84,9 +82,19 @@ too) and fails on a circle or an upward import.
 | 9 | `refine`, `checks.*`, `report.*` |
 | 10 | `cli` |
 
-Every Liberty file, the kit's and ours, is read by `plover.liberty.reader` into groups that keep
-their line, and a library is parsed once per command. Every complaint about a library is a
-`LibertyError` that names the file and line. The checks of `plover unseen`, `constraints`,
+`plover.liberty.reader` parses a Liberty file with liberty-parser once per command and gives
+the checks its groups and attributes with each value as written. Every complaint about a library
+is a `LibertyError` that names the file. A syntax error names the line at which liberty-parser
+stopped, which may lie after the fault (an unclosed string runs on to the next quote). liberty-parser
+keeps no line for a group or attribute, so a missing or garbled attribute is named by its cell,
+pin and group instead. The layer takes the backslash and line end out of a string that is
+continued on the next line, as the kit writes its statetables. The nominal library of four
+cells (1.86 MB) took 0.57 CPU-s to parse with the tokenizer that this layer replaced and 1.42
+CPU-s with liberty-parser (least of three reads each, on this machine beside a characterisation
+on 2026-12-21). liberty-parser 0.0.29
+reads the kit's unquoted wire-load names 0_1k and 0_5k as the numbers 1.0k and 5.0k, because
+Python reads 0_1 as 1. No part of the flow reads them and none of our libraries writes such a
+name (tests/test_liberty_reader.py, strict xfail). The checks of `plover unseen`, `constraints`,
 `receiver` and `ccs` share one driver in `cli.py` that reads the library, runs each cell, writes
 the CSV and the summary and prints the worst figures, so a new check brings only its
 measurement and its table. A check that compares nothing fails.

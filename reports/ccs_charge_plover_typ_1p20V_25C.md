@@ -1,6 +1,6 @@
 # CCS charge check of plover_typ_1p20V_25C.lib
 
-Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --check charge --report build/reports/ccs_charge_plover_typ_1p20V_25C.csv --summary reports/ccs_charge_plover_typ_1p20V_25C.md` at source fingerprint c488c229a0824eca. Each vector of the library is integrated over its time points and compared with its load capacitance times the output voltage change over the same span in the raw waveform of the transistor run. Generated file.
+Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --check charge --report build/reports/ccs_charge_plover_typ_1p20V_25C.csv --summary reports/ccs_charge_plover_typ_1p20V_25C.md` at source fingerprint fcc1d1830f64d076. Each vector of the library is integrated over its time points and compared with its load capacitance times the output voltage change over the same span in the raw waveform of the transistor run. Generated file.
 
 | Cell | Arc | Edge | Vectors | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Constraints of plover_typ_1p20V_25C.lib against direct runs (corners)
 
-Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --points corners --report build/reports/constraint_corners_plover_typ_1p20V_25C.csv --summary reports/constraint_corners_plover_typ_1p20V_25C.md` at source fingerprint c488c229a0824eca. Each point is a linear sweep of offsets in 0.5 ps steps, 8 each side of the interpolated table value, with the criterion that the table was searched with and 0.5 of the tables' time step. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file. Not checked, because their cards leave every constraint out: sg13g2_sdfbbp_1.
+Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --points corners --report build/reports/constraint_corners_plover_typ_1p20V_25C.csv --summary reports/constraint_corners_plover_typ_1p20V_25C.md` at source fingerprint fcc1d1830f64d076. Each point is a linear sweep of offsets in 0.5 ps steps, 8 each side of the interpolated table value, with the criterion that the table was searched with and 0.5 of the tables' time step. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file. Not checked, because their cards leave every constraint out: sg13g2_sdfbbp_1.
 
 | Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | Steps there, table and direct | Result |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Receiver capacitance of plover_typ_1p20V_25C.lib against ramp runs
 
-Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/receiver_plover_typ_1p20V_25C.csv --summary reports/receiver_plover_typ_1p20V_25C.md` at source fingerprint c488c229a0824eca. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
+Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/receiver_plover_typ_1p20V_25C.csv --summary reports/receiver_plover_typ_1p20V_25C.md` at source fingerprint fcc1d1830f64d076. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
 
 | Cell | Pin | Table | Points | Worst error | At slew | Bound | Result |
 |---|---|---|---|---|---|---|---|

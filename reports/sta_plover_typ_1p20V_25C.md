@@ -1,4 +1,4 @@
-Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/sta_plover_typ_1p20V_25C.csv --summary reports/sta_plover_typ_1p20V_25C.md` at source fingerprint c488c229a0824eca, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
+Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/sta_plover_typ_1p20V_25C.csv --summary reports/sta_plover_typ_1p20V_25C.md` at source fingerprint fcc1d1830f64d076, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
 
 # OpenSTA against ngspice on pi-model nets of plover_typ_1p20V_25C.lib
 

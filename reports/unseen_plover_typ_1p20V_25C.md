@@ -1,6 +1,6 @@
 # Unseen points of plover_typ_1p20V_25C.lib
 
-Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at source fingerprint c488c229a0824eca. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
+Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 --report build/reports/unseen_plover_typ_1p20V_25C.csv --summary reports/unseen_plover_typ_1p20V_25C.md` at source fingerprint fcc1d1830f64d076. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
 
 | Cell | Arc | Table | Points | Simulated before | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
