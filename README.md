@@ -147,7 +147,8 @@ of the swing, the vector ends at the last sample before the current turns back.
 from the start of the measured input ramp, so that every vector of a table shares one time axis
 although heavier loads have longer init steps. `index_3` is written to 0.01 ps (more decimals
 only where two times would meet) and the currents to four significant digits, which keeps the
-library small enough for lib/ to stay under 3 MB. Rising outputs carry positive current. Where an arc has side states, the vector
+library small enough for lib/ to stay under 5 MB with every grid as the accuracy bound needs it.
+Rising outputs carry positive current. Where an arc has side states, the vector
 comes from the state with the slowest delay at that point. An arc whose vectors miss the
 playback check keeps its NLDM tables but loses its vectors (the card's `currents_left_out`
 names the error), and `signoff/pending` lists it. Clear and preset groups are written once for
@@ -308,9 +309,10 @@ run and are not compared.
 The delay grid starts from the kit's 7 by 7 index values. `make refine` ran ngspice at every
 cell centre and edge midpoint and added load points until bilinear interpolation came within
 2.5 % or 1 ps everywhere (sg13g2_dfrbp_1 and sg13g2_dfrbp_2 7 by 10, sg13g2_dfrbpq_1 7 by 9).
-sg13g2_sdfbbp_1 keeps the 7 by 10 grid of sg13g2_dfrbp_1, which its refinement has not passed
-since the preset groups were split by RESET_B; `signoff/pending` holds the row. The grid is recorded
-in each cell card, so a rebuild uses the same points.
+sg13g2_sdfbbp_1 keeps the 7 by 10 grid of sg13g2_dfrbp_1 for now. Its refinement passed at
+9 by 13 before trapezoidal integration, and that grid was held back only by a 3 MB limit on lib/,
+which is now 5 MB; `signoff/pending` holds the row until the grid is refined again and adopted.
+The grid is recorded in each cell card, so a rebuild uses the same points.
 
 ## Accuracy
 
