@@ -620,7 +620,7 @@ def command_bench(args):
         f"constraint CPU time          {phases['constraints'][1]:.1f} s",
         f"wall time                    {wall:.1f} s",
         f"wall time x jobs             {wall * runner.jobs:.1f} s",
-        f"wall time x jobs over CPU    {wall * runner.jobs / max(1e-9, stats.cpu_seconds):.2f}",
+        f"wall time x jobs over CPU    {wall * runner.jobs / max(1e-9, made[1]):.2f}",
         f"first deck, ngspice alone    {bare_cpu:.2f} CPU-s",
         f"first deck, in the run       {runner_cpu:.2f} CPU-s (beside {runner.jobs - 1} others)",
     ]

@@ -53,7 +53,7 @@ parsed by liberty-parser under a thin layer of our own (below).
 | `plover sta` | times one flop driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the CLK to Q delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 % |
 | `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `clockgate` where the library has a clock gate, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending`, on a register left unmapped although a cell's `ff` or `latch` group holds its kind, or on a clock-enabled bank that no `clockgate` route gates where the library has a clock gate |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
-| `plover bench` | times one cell's characterisation from an empty cache |
+| `plover bench` | times one cell's characterisation from an empty cache, and the constraint gate and quarter-step check on its library |
 
 A cell card (`cells/*.toml`) names the pins, the `ff` group, the arcs with their `timing_type`,
 `timing_sense` and `when`, and the stimulus cases. An arc that the card writes more than once for
@@ -285,7 +285,7 @@ reports the bank as having no cell; neither committed library has one yet.
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
 | `make refine` | delay and constraint grid refinement, written into the cell cards |
 | `make lock` | pins every package again at its newest release, into `requirements.lock` |
-| `make bench` | ngspice transients, their CPU time, the wall time and the load average of characterising sg13g2_dfrbp_1 from an empty cache; `AGAINST=REPORT` adds the figures of another commit's bench report, run just before on the same machine |
+| `make bench` | ngspice transients, their CPU time, the wall time and the load average of characterising sg13g2_dfrbp_1 from an empty cache, then the points, transients and CPU time of the constraint gate and the quarter-step check on the library it wrote; `AGAINST=REPORT` adds the figures of another commit's bench report, run just before on the same machine |
 
 `JOBS` sets the number of ngspice workers (default: the machine's cores). `.ci/run` installs what
 it needs, runs `make test`, builds the CI sample with an empty cache and `JOBS=2`, and runs both
