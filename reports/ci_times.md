@@ -1,7 +1,7 @@
 # CI stage times
 
-Stage times, transients and ngspice CPU time printed by `.ci/run` on a clean clone of commit
-5d6a3c6, run with `JOBS=2`, an empty `HOME` and an empty ngspice cache on 2026-12-22. CI passed
+Stage times, transients and ngspice CPU time printed by `.ci/run` on a clean clone of
+commit 5d6a3c6, run with `JOBS=2`, an empty `HOME` and an empty ngspice cache on 2026-12-22. CI passed
 in 58 min 57 s, the sum of the stages. The machine has 8 cores, and other runs of ours used 5 to
 7 of them for the whole run (a constraint grid refinement and two delay grid refinements), so
 this run took 1.23 CPU-s a transient in the CI sample, against 0.94 on 644ff80 and 0.55 in the
