@@ -3,13 +3,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1
+CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_slgcp_1
 CI_CELLS := sg13g2_dfrbp_1
 LIBRARY := plover_typ_1p20V_25C
 CI_LIBRARY := plover_ci_typ_1p20V_25C
 CI_CONSTRAINTS := setup_rising:rise
 
-.PHONY: all nominal test ci-sample refine bench lock clean
+.PHONY: all nominal library checks library-checks test ci-sample refine bench lock clean
 
 all: nominal
 
@@ -32,32 +32,58 @@ lock:
 
 # NOMINAL LIBRARY
 # The planted faults of signoff/nominal.toml rebuild and check the CI sample, so it comes first.
-nominal: $(VENV)/installed ci-sample
+# Each cell's checks write reports of their own under reports/$(LIBRARY)/, which name the
+# fingerprint of the shared sources and that cell's card, so a change to one card leaves the
+# other cells' reports current. CHECK_CELLS picks the cells whose checks run again.
+CHECK_CELLS ?= $(CELLS)
+# The cells whose cards keep a constraint. The constraint checks of a cell whose card leaves
+# every constraint out would compare nothing, which fails; its tables stand in signoff/pending.
+# tests/test_reports.py holds this list to the cards.
+CONSTRAINT_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_dlhq_1
+CELL_REPORTS := reports/$(LIBRARY)
+
+nominal: $(VENV)/installed ci-sample library checks library-checks
+	@echo "library written to lib/$(LIBRARY).lib"
+
+library: $(VENV)/installed
 	$(PY) -m plover characterise --cells $(CELLS) --library $(LIBRARY) \
 		--out lib/$(LIBRARY).lib --jobs $(JOBS)
-	$(PY) -m plover unseen --library lib/$(LIBRARY).lib --cells $(CELLS) \
-		--report build/reports/unseen_$(LIBRARY).csv \
-		--summary reports/unseen_$(LIBRARY).md --jobs $(JOBS)
-	$(PY) -m plover ccs --library lib/$(LIBRARY).lib --cells $(CELLS) --check charge \
-		--report build/reports/ccs_charge_$(LIBRARY).csv --summary reports/ccs_charge_$(LIBRARY).md \
+
+checks: $(addprefix check-,$(CHECK_CELLS))
+
+check-%: $(VENV)/installed
+	mkdir -p $(CELL_REPORTS)/$* build/reports/$(LIBRARY)/$*
+	$(PY) -m plover unseen --library lib/$(LIBRARY).lib --cells $* \
+		--report build/reports/$(LIBRARY)/$*/unseen.csv \
+		--summary $(CELL_REPORTS)/$*/unseen.md --jobs $(JOBS)
+	$(PY) -m plover ccs --library lib/$(LIBRARY).lib --cells $* --check charge \
+		--report build/reports/$(LIBRARY)/$*/ccs_charge.csv \
+		--summary $(CELL_REPORTS)/$*/ccs_charge.md --jobs $(JOBS)
+	$(PY) -m plover ccs --library lib/$(LIBRARY).lib --cells $* --check playback \
+		--report build/reports/$(LIBRARY)/$*/ccs_playback.csv \
+		--summary $(CELL_REPORTS)/$*/ccs_playback.md --jobs $(JOBS)
+	$(if $(filter $*,$(CONSTRAINT_CELLS)),$(MAKE) --no-print-directory constraint-checks-$*,\
+		@echo "$*: no constraint check, its card leaves every constraint out (signoff/pending)")
+	$(PY) -m plover receiver --library lib/$(LIBRARY).lib --cells $* \
+		--report build/reports/$(LIBRARY)/$*/receiver.csv \
+		--summary $(CELL_REPORTS)/$*/receiver.md --jobs $(JOBS)
+	$(PY) -m plover sta --library lib/$(LIBRARY).lib --cells $* \
+		--report build/reports/$(LIBRARY)/$*/sta.csv --summary $(CELL_REPORTS)/$*/sta.md \
 		--jobs $(JOBS)
-	$(PY) -m plover ccs --library lib/$(LIBRARY).lib --cells $(CELLS) --check playback \
-		--report build/reports/ccs_playback_$(LIBRARY).csv \
-		--summary reports/ccs_playback_$(LIBRARY).md --jobs $(JOBS)
-	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points sample \
-		--report build/reports/constraints_$(LIBRARY).csv \
-		--summary reports/constraints_$(LIBRARY).md --jobs $(JOBS)
-	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points corners \
-		--report build/reports/constraint_corners_$(LIBRARY).csv \
-		--summary reports/constraint_corners_$(LIBRARY).md --jobs $(JOBS)
-	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $(CELLS) --points step \
-		--report build/reports/constraint_step_$(LIBRARY).csv \
-		--summary reports/constraint_step_$(LIBRARY).md --jobs $(JOBS)
-	$(PY) -m plover receiver --library lib/$(LIBRARY).lib --cells $(CELLS) \
-		--report build/reports/receiver_$(LIBRARY).csv --summary reports/receiver_$(LIBRARY).md \
-		--jobs $(JOBS)
-	$(PY) -m plover sta --library lib/$(LIBRARY).lib --cells $(CELLS) \
-		--report build/reports/sta_$(LIBRARY).csv --summary reports/sta_$(LIBRARY).md --jobs $(JOBS)
+
+constraint-checks-%: $(VENV)/installed
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $* --points sample \
+		--report build/reports/$(LIBRARY)/$*/constraints.csv \
+		--summary $(CELL_REPORTS)/$*/constraints.md --jobs $(JOBS)
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $* --points corners \
+		--report build/reports/$(LIBRARY)/$*/constraint_corners.csv \
+		--summary $(CELL_REPORTS)/$*/constraint_corners.md --jobs $(JOBS)
+	$(PY) -m plover constraints --library lib/$(LIBRARY).lib --cells $* --points step \
+		--report build/reports/$(LIBRARY)/$*/constraint_step.csv \
+		--summary $(CELL_REPORTS)/$*/constraint_step.md --jobs $(JOBS)
+
+# Checks of the whole library, made again on every run: they simulate little.
+library-checks: $(VENV)/installed
 	$(PY) -m plover map --libraries lib/$(LIBRARY).lib lib/ci/$(CI_LIBRARY).lib \
 		--summary reports/mapping_$(LIBRARY).md
 	signoff run signoff/nominal.toml
@@ -65,7 +91,6 @@ nominal: $(VENV)/installed ci-sample
 		--library lib/$(LIBRARY).lib --jobs $(JOBS) \
 		--markdown reports/kit_error_$(LIBRARY).md --plot reports/kit_error_$(LIBRARY).png \
 		--run "signoff run signoff/nominal.toml"
-	@echo "library written to lib/$(LIBRARY).lib"
 
 # TESTS
 test: $(VENV)/installed
@@ -80,13 +105,16 @@ ci-sample: $(VENV)/installed
 lib/ci/$(CI_LIBRARY).lib: ci-sample
 	cp build/lib/ci/$(CI_LIBRARY).lib $@
 
-# GRID REFINEMENT, recorded in the cell cards
-refine: $(VENV)/installed
-	$(PY) -m plover refine --cells $(CELLS) --log reports/grid_$(LIBRARY).txt --jobs $(JOBS)
-	$(PY) -m plover refine --tables constraint --cells $(CELLS) \
-		--log build/reports/constraint_grid_$(LIBRARY).txt --jobs $(JOBS)
-	$(PY) -m plover refine --tables receiver --cells $(CELLS) \
-		--log build/reports/receiver_grid_$(LIBRARY).txt --jobs $(JOBS)
+# GRID REFINEMENT, recorded in the cell cards, one log a cell
+refine: $(addprefix refine-,$(CHECK_CELLS))
+
+refine-%: $(VENV)/installed
+	mkdir -p $(CELL_REPORTS)/$* build/reports/$(LIBRARY)/$*
+	$(PY) -m plover refine --cells $* --log $(CELL_REPORTS)/$*/grid.txt --jobs $(JOBS)
+	$(PY) -m plover refine --tables constraint --cells $* \
+		--log build/reports/$(LIBRARY)/$*/constraint_grid.txt --jobs $(JOBS)
+	$(PY) -m plover refine --tables receiver --cells $* \
+		--log build/reports/$(LIBRARY)/$*/receiver_grid.txt --jobs $(JOBS)
 
 # AGAINST names the bench report of another commit, run just before on the same machine.
 bench: $(VENV)/installed

@@ -20,8 +20,8 @@ bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
-sg13g2_sdfbbp_1 was added. Rows W1 and W2 come from a review of the plan for the
-characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B6 from the cost work itself. Rows L1 to L6 were found when
+sg13g2_sdfbbp_1 was added, C8 to C10 with the latch and the clock gate. Rows W1 and W2 come from a review of the plan for the
+characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B7 from the cost work itself. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again, and L7 and L8
 when the reading of Liberty was moved onto liberty-parser. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
@@ -77,7 +77,7 @@ belongs to a later step and the row is still open.
        (about 6 by 6). The check runs at midpoints in both axes and in the
        last interval.
      - constraint gate in CI (``plover constraints --points sample``)
-       and reports/constraints_plover_typ_1p20V_25C.md; row C2
+       and reports/plover_typ_1p20V_25C/CELL/constraints.md; row C2
    * - R4
      - high
      - A defect resistance at +2 sigma of the 1.20 V spread is too small.
@@ -181,8 +181,14 @@ belongs to a later step and the row is still open.
        ``quiet`` for a rising one. Every search states which end of its
        bracket must pass, and a bracket the other way round is a failed
        point.
-     - not built yet (sg13g2_slgcp_1 constraints); listed in
-       signoff/pending
+     - cells/sg13g2_slgcp_1.toml (a criterion per edge: ``quiet`` for
+       hold of a rising enable, ``pulse`` for a falling one);
+       tests/test_cards.py (the card's criteria, and a card that puts
+       ``quiet`` on a rising setup edge is refused);
+       tests/test_constraint_kit.py (every kind of the cell searched at
+       the kit's first point, hold rising -50.0 ps against the kit's
+       -41.4 ps); tests/test_search.py (a bracket the other way round is
+       a failed point)
    * - S2
      - high
      - Some defects in the pipeline cannot change Fmax. The last stage
@@ -220,7 +226,7 @@ belongs to a later step and the row is still open.
        halves the slew or load interval that misses half the bound
        (2.5 % or 1 ps) until none does. The grid is recorded in the cell
        card.
-     - unseen-point gate in CI; reports/unseen_plover_typ_1p20V_25C.md
+     - unseen-point gate in CI; reports/plover_typ_1p20V_25C/CELL/unseen.md
    * - P2
      - high
      - ngspice's default charge tolerance (1e-14 C) is larger than the
@@ -271,7 +277,7 @@ belongs to a later step and the row is still open.
        both axes, the last intervals included. Each table reports how many
        of its points a grid point or refinement probe also holds, and a
        table with any such point fails.
-     - tests/test_unseen.py; reports/unseen_plover_typ_1p20V_25C.md
+     - tests/test_unseen.py; reports/plover_typ_1p20V_25C/CELL/unseen.md
    * - M3
      - low
      - ``make bench`` at 8 workers spent 47.5 s of wall time on 302.2 CPU-s
@@ -564,8 +570,9 @@ belongs to a later step and the row is still open.
        shared with the effective-capacitance reduction of the NLDM path.
      - None; slews are reported by ``plover sta`` and not gated, and the
        far-node delay of both calculators is.
-     - reports/sta_plover_typ_1p20V_25C.md (``make`` at source
-       fingerprint 3bc6068ca904fcc1)
+     - ``make`` at source fingerprint 3bc6068ca904fcc1, whose library-wide
+       OpenSTA report has since given way to one a cell,
+       reports/plover_typ_1p20V_25C/CELL/sta.md
    * - N1
      - medium
      - Receiver capacitance 2 missed linear interpolation between the
@@ -995,6 +1002,30 @@ belongs to a later step and the row is still open.
        garbled reference fails exactly the points that share it);
        tests/test_constraint_decks.py (the fastest and slowest data edges
        give the same reference within 0.1 ps)
+   * - B7
+     - medium
+     - Every library and report named one source fingerprint, over the
+       shared sources and every cell card. Adding the card of
+       sg13g2_dlhq_1 therefore made the reports of all four cells before
+       it stale, and ``make`` had to run every cell's checks again: the
+       checks of the three sg13g2_dfrbp cells alone take 468 constraint
+       gate points at about 10.7 CPU-s a deck (run of 2026-12-22), and the
+       constraint gate of sg13g2_sdfbbp_1 would take 1728 decks at about
+       16 CPU-s each.
+     - A fingerprint covers the shared sources and the cards of the cells
+       it is made from. ``plover characterise`` stamps the library with
+       the fingerprint of its ``--cells``; each cell's checks write
+       reports of their own under reports/plover_typ_1p20V_25C/CELL/,
+       stamped with that cell's fingerprint, and ``make nominal
+       CHECK_CELLS=CELL`` runs the checks of the named cells only. The
+       fingerprint of every card is the one the writer stamps, so a
+       library of every cell and the library-wide reports (mapping, kit
+       error) are judged as before.
+     - tests/test_reports.py (a fingerprint follows only the cards it
+       names, the fingerprint of every card is the writer's, a cell with
+       no card fails, a report of one cell is judged by that cell's card);
+       tests/test_libraries.py (each committed library against the
+       fingerprint of the cells of its command)
    * - L1
      - medium
      - A Liberty file was parsed in five places, each with its own error
@@ -1097,6 +1128,74 @@ belongs to a later step and the row is still open.
        both ways, a missing table, the gate refused at the tables' own
        step and run at half of it); ``plover constraints --points step``
        in ``make`` and CI
+   * - C8
+     - medium
+     - The reference probe of a table point was shared by every point
+       with its related slew and taken at the table's greatest
+       constrained slew, which holds for a flop, whose clock-to-output
+       delay does not follow the data slew. The setup of sg13g2_dlhq_1 is
+       judged on the delay from the middle of the D ramp to Q, and that
+       transparent delay grows with the D slew, so a reference at the
+       slowest D would give every faster point a looser pushout limit.
+       With that fixed, a trial library of the cell (2026-12-22) still
+       missed the constraint gate at two points of setup of a falling D
+       (rise constraint): at 39.3 ps D and 2.3 ns GATE slew the table
+       gave 239.2 ps and the direct sweep passed from 235.2 ps, at
+       60.1 ps and 2.09 ns 227.6 ps against 223.6 ps; the corner check
+       missed at 18.6 ps and 2.5074 ns. The reference D edge was placed
+       a window before the middle of the GATE ramp, so at a slow GATE it
+       arrived after the latch had begun to close, and its delay was not
+       that of an open latch.
+     - Points of a ``latch`` criterion take a reference probe of their
+       own, at their own slews; ``edge`` and ``pulse`` tables still
+       share one reference along a related slew. The reference D edge of
+       a latch point also ends a window before the GATE ramp starts: its
+       offset adds half that ramp.
+     - tests/test_constraint_driver.py (latch points have their own
+       reference farther out for a slower D, an edge table of the same
+       plan shares); tests/test_second_simulation.py (setup of a rising
+       D at 96.6 ps slews against a bisection written apart from the
+       templates, within 1 ps); ``make`` at source fingerprint
+       32c737024cda76c4: 94 gate points of sg13g2_dlhq_1 within 3 ps
+       (worst 1.00 ps), its 16 corners at 0.00 ps and 83 step-check
+       points within 0.40 ps
+   * - C9
+     - medium
+     - A constraint refinement of sg13g2_slgcp_1 on an earlier machine
+       (2026-12-21, its log lost with that machine) kept missing by 28 to
+       35 ps at midpoints of hold of a falling GATE, and one search, at
+       0.70302 ns enable and 0.39192 ns clock slew, reached the 16-step
+       cap. Near the point where the closing latch cuts the gated clock,
+       its rise delay climbs steeply, and secant steps on that margin moved
+       the bracket by 0.2 to 1 ps at a time although the Illinois weights
+       halved the margin of the end that stayed.
+     - Searches of the ``pulse`` criterion bisect and take no secant
+       step; every other criterion searches as before, so the decks and
+       tables of the flops are unchanged (their deck texts were compared
+       before and after). This did not close the row: a constraint
+       refinement of sg13g2_slgcp_1 with it (2026-12-22) passed seven of
+       its eight tables within 1.49 ps in six rounds but still missed by
+       28.33 ps at two midpoints of hold of a falling GATE (17 by 13), so
+       the limit surface itself has a step there, which no grid rule
+       resolves; not fixed yet.
+     - tests/test_search.py (a pulse search bisects, an edge search on the
+       same margin takes secants); open, listed in signoff/pending
+   * - C10
+     - low
+     - At the kit's first point (18.6 ps on both slews), our setup of a
+       rising GATE and SCE of sg13g2_slgcp_1 is 92.5 and 97.7 ps, the
+       kit's 64.2 and 67.9 ps (44 % above it), while setup of a falling
+       enable is 92.6 and 100.7 ps against the kit's 117.6 and 126.2 ps.
+       Ours is about the same for both edges, as the enable must pass the
+       same NOR gate and open latch either way; the kit's tables come from
+       criteria of their own.
+     - None: the difference is reported, not bounded, like every
+       constraint difference to the kit. The kind test's bound (25 % or
+       20 ps, meant to catch a factor of 2 or a swapped edge) is missed on
+       these two tables, which stand as listed misses.
+     - tests/test_constraint_kit.py (the two misses are expected and must
+       still miss; the other six kinds of the cell and the four of
+       sg13g2_dlhq_1 pass)
    * - L7
      - low
      - liberty-parser, which the specification names, served only the

@@ -8,6 +8,10 @@ DIRECTIONS = ("input", "output")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 SUPPLY_PORTS = ("VDD", "VSS")
 NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")
+# A clock gate's pins each have one role, which Liberty writes as clock_gate_ROLE_pin.
+CLOCK_GATE_ROLES = {"input": ("clock", "enable", "test"), "output": ("out",)}
+CLOCK_GATE_TYPES = ("latch_posedge", "latch_posedge_precontrol", "latch_negedge",
+                    "latch_negedge_precontrol")
 SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_out",
                 "test_scan_out_inverted", "test_scan_enable", "test_scan_enable_inverted",
                 "test_scan_clock", "test_scan_clock_a", "test_scan_clock_b", "test_clock")
@@ -60,9 +64,15 @@ class Constraint:
     pin: str                       # constrained pin
     related_pin: str
     timing_type: str               # setup_rising, ..., non_seq_hold_rising
-    criterion: str                 # edge, quiet or release
+    criterion: str | dict          # a criterion of CRITERIA, or constrained edge -> one
     probes: dict                   # constrained edge -> probe name, or a tuple of several
     left_out: str | None = None
+
+    def criterion_of(self, edge):
+        """The pass criterion of one constrained edge."""
+        if isinstance(self.criterion, dict):
+            return self.criterion[edge]
+        return self.criterion
 
     @property
     def kind(self):
@@ -118,6 +128,9 @@ class Card:
     test_ff: dict | None = None    # ff group of the test_cell, for a scan cell
     least_step_ns: float | None = None     # arc init steps: at least this long,
     step_ns_per_pf: float | None = None    # and this long per pF of load, up to step_ns
+    latch: dict | None = None      # latch group: state, enable, data_in
+    statetable: dict | None = None # inputs, state (the internal pin) and rows
+    clock_gate: str | None = None  # clock_gating_integrated_cell
 
     def init_step(self, load_pf):
         """Length of each init step of an arc point in ns."""
@@ -168,8 +181,13 @@ def check_pins(pins, path):
     for name, pin in pins.items():
         if not isinstance(pin, dict) or pin.get("direction") not in DIRECTIONS:
             raise CardError(f"{path}: pin {name} needs a direction of input or output")
-        if pin["direction"] == "output" and not isinstance(pin.get("function"), str):
-            raise CardError(f"{path}: output pin {name} has no function")
+        if pin["direction"] == "output" and not (isinstance(pin.get("function"), str)
+                                                 or isinstance(pin.get("state_function"), str)):
+            raise CardError(f"{path}: output pin {name} has no function or state_function")
+        role = pin.get("clock_gate")
+        if role is not None and role not in CLOCK_GATE_ROLES.get(pin["direction"], ()):
+            raise CardError(f"{path}: pin {name} clock_gate {role!r} is not a role of an "
+                            f"{pin['direction']} ({', '.join(CLOCK_GATE_ROLES[pin['direction']])})")
         if "nextstate_type" in pin and (pin["direction"] != "input"
                                         or pin["nextstate_type"] not in NEXTSTATE_TYPES):
             raise CardError(f"{path}: pin {name} nextstate_type {pin['nextstate_type']!r} is not "
@@ -323,9 +341,76 @@ def build_card(data, path):
                 constraints, probes, probing, grid, path, receiver=receiver,
                 test_ff=test_cell(data, pins, path), least_step_ns=least_step,
                 step_ns_per_pf=per_pf)
+    storage_groups(card, data, path)
     for case_name in cases:
         card.outputs_of(case_name)
     return card
+
+
+# STORAGE
+# A cell stores its state in an ff, a latch or, where neither describes it, a statetable with an
+# internal pin, as the clock gate does. A clock gate names its kind and a role for each pin.
+LATCH_KEYS = ("state", "enable", "data_in")
+STATETABLE_ENTRY = {"L", "H", "-", "N", "X", "R", "F"}
+
+
+def storage_groups(card, data, path):
+    groups = [name for name in ("ff", "latch", "statetable") if name in data]
+    if len(groups) != 1:
+        raise CardError(f"{path}: needs one of [ff], [latch] and [statetable], has "
+                        f"{', '.join(groups) or 'none'}")
+    if "latch" in data:
+        card.latch = check_latch(data["latch"], card, path)
+    if "statetable" in data:
+        card.statetable = check_statetable(data["statetable"], card, path)
+    roles = {pin: spec["clock_gate"] for pin, spec in card.pins.items() if "clock_gate" in spec}
+    if "clock_gate" in data:
+        if data["clock_gate"] not in CLOCK_GATE_TYPES:
+            raise CardError(f"{path}: clock_gate {data['clock_gate']!r} is not one of "
+                            f"{', '.join(CLOCK_GATE_TYPES)}")
+        needed = ("clock", "enable", "out")
+        found = sorted(roles.values())
+        if any(found.count(role) != 1 for role in needed) or len(set(found)) != len(found):
+            raise CardError(f"{path}: a clock gate needs one pin for each of "
+                            f"{', '.join(needed)}, at most one test pin, and no role twice")
+        card.clock_gate = data["clock_gate"]
+    elif roles:
+        raise CardError(f"{path}: pins have clock_gate roles but the cell has no clock_gate")
+
+
+def check_latch(section, card, path):
+    if not isinstance(section, dict) or set(section) != set(LATCH_KEYS):
+        raise CardError(f"{path}: [latch] needs {', '.join(LATCH_KEYS)} and nothing else")
+    state = section["state"]
+    if not (isinstance(state, list) and len(state) == 2 and all(isinstance(n, str) for n in state)):
+        raise CardError(f"{path}: latch state needs two names")
+    for key in ("enable", "data_in"):
+        if section[key] not in card.inputs:
+            raise CardError(f"{path}: latch {key} {section[key]!r} is not an input")
+    return dict(section)
+
+
+def check_statetable(section, card, path):
+    inputs = section["inputs"].split()
+    if not inputs or any(pin not in card.inputs for pin in inputs):
+        raise CardError(f"{path}: statetable inputs {section['inputs']!r} are not inputs")
+    state = section["state"]
+    if not isinstance(state, str) or not state or state in card.pins:
+        raise CardError(f"{path}: statetable state {state!r} must name an internal node that "
+                        f"is not a port")
+    if set(section) != {"inputs", "state", "rows"}:
+        raise CardError(f"{path}: [statetable] needs inputs, state and rows and nothing else")
+    rows = section["rows"]
+    if not isinstance(rows, list) or not rows:
+        raise CardError(f"{path}: statetable needs rows")
+    for number, row in enumerate(rows):
+        parts = [part.split() for part in row.split(":")]
+        if (len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1
+                or len(parts[2]) != 1
+                or not set(parts[0]) | set(parts[1]) | set(parts[2]) <= STATETABLE_ENTRY):
+            raise CardError(f"{path}: statetable row {number} {row!r} is not "
+                            f"'{len(inputs)} inputs : state : next state'")
+    return {"inputs": inputs, "state": state, "rows": list(rows)}
 
 
 def distinct_arcs(arcs, path):
@@ -397,15 +482,15 @@ def build_receiver(section, path, inputs):
     return receiver
 
 
-CRITERIA = ("edge", "quiet", "release")
+CRITERIA = ("edge", "quiet", "release", "latch", "pulse")
 PROBING_KEYS = {"step_ns": float, "window_ns": float, "load_pf": float}
 
 
-# An edge probe must see its output switch, a quiet probe must see it stay, with a storage node,
-# and a release probe may do either but needs a storage node.
+# An edge, latch or pulse probe must see its output switch, a quiet probe must see it stay, with a
+# storage node, and a release probe may do either but needs a storage node.
 def suits(criterion, probe):
     stays = probe.expect in ("0", "1")
-    if criterion == "edge":
+    if criterion in ("edge", "latch", "pulse"):
         return not stays
     return probe.storage is not None and (stays or criterion == "release")
 
@@ -451,22 +536,29 @@ def build_constraints(data, path, inputs, pins):
                     raise CardError(f"{where}: {edge} needs distinct probe names")
                 names = names[0] if len(names) == 1 else tuple(names)
             edges[edge] = names
+        criterion = entry["criterion"]
+        if isinstance(criterion, dict):
+            if set(criterion) != set(edges):
+                raise CardError(f"{where}: a criterion per edge needs one for each of "
+                                f"{', '.join(sorted(edges))}")
+            criterion = dict(criterion)
         constraint = Constraint(entry["pin"], entry["related_pin"], entry["timing_type"],
-                                entry["criterion"], edges, entry.get("left_out"))
+                                criterion, edges, entry.get("left_out"))
         if constraint.kind not in BEFORE_TYPES + AFTER_TYPES or not (
                 entry["timing_type"].endswith(("_rising", "_falling"))):
             raise CardError(f"{where}: unknown timing_type")
-        if constraint.criterion not in CRITERIA:
-            raise CardError(f"{where}: unknown criterion '{constraint.criterion}'")
         if not constraint.probes:
             raise CardError(f"{where}: no probe")
-        for probe_name in [name for edge in constraint.probes
-                           for name in constraint.probe_names(edge)]:
-            if probe_name not in probes:
-                raise CardError(f"{where}: unknown probe {probe_name}")
-            if not suits(constraint.criterion, probes[probe_name]):
-                raise CardError(f"{where}: probe {probe_name} does not suit the "
-                                f"{constraint.criterion} criterion")
+        for edge in constraint.probes:
+            criterion = constraint.criterion_of(edge)
+            if criterion not in CRITERIA:
+                raise CardError(f"{where}: unknown criterion '{criterion}'")
+            for probe_name in constraint.probe_names(edge):
+                if probe_name not in probes:
+                    raise CardError(f"{where}: unknown probe {probe_name}")
+                if not suits(criterion, probes[probe_name]):
+                    raise CardError(f"{where}: probe {probe_name} does not suit the "
+                                    f"{criterion} criterion")
         constraints.append(constraint)
     return constraints, probes, probing
 

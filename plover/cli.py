@@ -13,7 +13,7 @@ from plover.kit import Kit, KitError
 from plover.liberty.reader import LibertyError
 from plover.liberty.tables import library_tables
 from plover.liberty.writer import write_library
-from plover.provenance import run_line
+from plover.provenance import fingerprint, run_line
 from plover.runner import RunError, Runner
 from plover.table import TableError
 
@@ -127,7 +127,8 @@ def command_characterise(args):
         return 1
 
     proposal.unlink(missing_ok=True)
-    write_library(args.out, kept, kit, corner, args.library, recorded_command(args.words))
+    write_library(args.out, kept, kit, corner, args.library, recorded_command(args.words),
+                  fingerprint(args.cells))
     print(f"{args.out}: {len(kept)} of {len(cells)} cells written")
     return 0
 

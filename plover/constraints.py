@@ -3,7 +3,7 @@ import queue
 import threading
 from dataclasses import dataclass, field
 
-from plover.criteria import NEEDS_REFERENCE, PUSHOUT, CriterionError, judge
+from plover.criteria import NEEDS_REFERENCE, OWN_REFERENCE, PUSHOUT, CriterionError, judge
 from plover.deck import NOMINAL, constraint_deck, kit_levels
 from plover.runner import Failure
 from plover.table import Table
@@ -17,6 +17,10 @@ LAST_WAVE = 2
 NEIGHBOUR_NS = {1: 0.006, 2: 0.0009}   # half width of a bracket placed in each later wave
 ROUND_CAP = 3 * (2 + 2 * (WIDENINGS + STEP_CAP))   # rounds of one table: three waves, a fallback
 TEMPLATE = "CONSTRAINT_4x4"
+# The pulse criterion fails where the closing latch cuts or dents the gated clock, and the rise
+# delay climbs steeply just before that cliff, so secant steps on it crept by 0.2 to 1 ps and a
+# search of sg13g2_slgcp_1 ran into the step cap (Design review, row C9); such searches bisect.
+BISECTED = ("pulse",)
 
 
 @dataclass
@@ -159,6 +163,8 @@ class Search:
         """A secant step on the delay margin, or None where the margins do not allow one."""
         if self.reference is None or low.delay is None or high.delay is None:
             return None
+        if self.constraint.criterion_of(self.edge) in BISECTED:
+            return None
         limit = self.reference * (1 + PUSHOUT)
         above = (low.delay - limit) * self.weights[0]
         below = (high.delay - limit) * self.weights[1]
@@ -175,7 +181,8 @@ class Search:
 
 def judge_at(vdd):
     def judged(search, values, reference):
-        return judge(search.constraint.criterion, values, search.probe, vdd, reference)
+        return judge(search.constraint.criterion_of(search.edge), values, search.probe, vdd,
+                     reference)
     return judged
 
 
@@ -461,9 +468,13 @@ def start_bracket(card, constraint, edge, kit):
     return low - KIT_MARGIN_NS, high + KIT_MARGIN_NS
 
 
-def far_offset(card, high, constrained_slew, swing):
-    """An offset whose constrained edge ends a whole window away from the related edge."""
-    return round(max(high, 0.0) + 0.5 * constrained_slew / swing + card.probing["window_ns"], 6)
+def far_offset(card, high, constrained_slew, swing, related_slew=0.0):
+    """An offset whose constrained edge ends a whole window away from the related edge's
+    middle, or, given its slew, from the start of the related ramp: a latch is open only until
+    its enable starts to fall, so its reference data edge must end a window before that
+    (Design review, row C8)."""
+    return round(max(high, 0.0) + 0.5 * constrained_slew / swing + 0.5 * related_slew / swing
+                 + card.probing["window_ns"], 6)
 
 
 def plan_searches(card, kit, wanted, corner=NOMINAL):
@@ -479,11 +490,14 @@ def plan_searches(card, kit, wanted, corner=NOMINAL):
         greatest_slew = {}
         for constrained, related in points:
             greatest_slew[related] = max(greatest_slew.get(related, constrained), constrained)
+        criterion = constraint.criterion_of(edge)
         for probe_name in constraint.probe_names(edge):
             probe = card.probes[probe_name]
             for point in points:
                 far = far_point = None
-                if NEEDS_REFERENCE[constraint.criterion]:
+                if NEEDS_REFERENCE[criterion] and criterion in OWN_REFERENCE:
+                    far = far_offset(card, high, point[0], swing, point[1])
+                elif NEEDS_REFERENCE[criterion]:
                     far_point = (greatest_slew[point[1]], point[1])
                     far = far_offset(card, high, far_point[0], swing)
                 searches.append(Search(card, constraint, probe, edge, point, low, high, far,

@@ -70,8 +70,50 @@ def release(values, probe, vdd, reference=None):
     return Outcome(True, None, "released")
 
 
-CRITERIA = {"edge": edge, "quiet": quiet, "release": release}
-NEEDS_REFERENCE = {"edge": True, "quiet": False, "release": False}
+# A latch closing: the constrained data edge must still pass through the transparent latch, so Q
+# reaches its new rail and holds it a window after the enable closes, and its delay from the data
+# edge (tdmid, the middle of the data ramp) is at most PUSHOUT above the transparent delay of a
+# reference probe whose data edge comes long before the enable closes.
+def latch(values, probe, vdd, reference):
+    if "tdmid" not in values:
+        raise CriterionError(f"latch probe {probe.name} printed no data edge time")
+    if not switched(values, probe.expect, vdd):
+        return Outcome(False, None, f"{probe.output} ends at {values['out_end']:.3f} V")
+    if "tout" not in values:
+        raise CriterionError(f"{probe.output} ends on its new rail with no crossing printed")
+    delay = values["tout"] - values["tdmid"]
+    if reference is None:
+        return Outcome(True, delay, "reference")
+    limit = reference * (1 + PUSHOUT)
+    if delay > limit:
+        return Outcome(False, delay, f"delay from data {delay * 1e12:.2f} ps above "
+                                     f"{limit * 1e12:.2f} ps")
+    return Outcome(True, delay, f"delay from data {delay * 1e12:.2f} ps")
+
+
+# A clock gate whose enable falls after the clock rises: the gated clock must rise as an edge
+# probe does, on time, and then stay above PULSE_HIGH of the swing until the window ends (the
+# clock stays high through it), so a pulse cut short or dented by the closing latch fails.
+PULSE_HIGH = 0.9
+
+
+def pulse(values, probe, vdd, reference):
+    found = edge(values, probe, vdd, reference)
+    if not found.passed:
+        return found
+    if "pulse_min" not in values:
+        raise CriterionError(f"pulse probe {probe.name} printed no pulse minimum")
+    if values["pulse_min"] < PULSE_HIGH * vdd:
+        return Outcome(False, found.delay, f"{probe.output} falls to {values['pulse_min']:.3f} V "
+                                           f"after rising")
+    return Outcome(True, found.delay, found.detail + ", held high")
+
+
+CRITERIA = {"edge": edge, "quiet": quiet, "release": release, "latch": latch, "pulse": pulse}
+NEEDS_REFERENCE = {"edge": True, "quiet": False, "release": False, "latch": True, "pulse": True}
+# A latch's transparent delay follows the data slew, so each point takes a reference probe of its
+# own instead of one shared along the constrained slews of a table.
+OWN_REFERENCE = ("latch",)
 
 
 def judge(criterion, values, probe, vdd, reference=None):

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from plover.cards import CardError
+from plover.criteria import PULSE_HIGH
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "decks"
 
@@ -393,6 +394,19 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_n
     arrived = (f"gt {number(vdd * (1 - QUIET_SHARE))}" if direction == "rise"
                else f"lt {number(vdd * QUIET_SHARE)}")
     storage = f"x1.{probe.storage[0].lower()}" if probe.storage else output
+    # Lines of the latch and pulse criteria, each appended to a line of the template so that the
+    # decks of the other criteria, and so their cache entries, stay as they were.
+    criterion = constraint.criterion_of(edge)
+    fields = ("tc", "out_end", "out_max", "out_min", "node_end")
+    data_edge = after_rise = ""
+    if criterion == "latch":
+        data_edge = (f"\n  let tdmid = tc - {constraint.lead_sign}*off"
+                     f'\n  echo "tdmid[$&n] = $&tdmid"')
+        fields += ("tdmid",)
+    if criterion == "pulse":
+        after_rise = (f"\n    meas tran tup when v({output})={number(vdd * PULSE_HIGH)} rise=1"
+                      f"\n    meas tran pulse_min min v({output}) from=$&tup to=$&tstop"
+                      f'\n    echo "pulse_min[$&n] = $&pulse_min"')
     values = common_values(card, kit, corner, f"{card.cell} {constraint.name} {edge}{which} at "
                                               f"{corner.name}")
     values.update({
@@ -414,6 +428,8 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_n
         "ARRIVED": arrived,
         "VHALF": number(vdd * levels.delay),
         "OUT_DIR": direction,
+        "DATA_EDGE": data_edge,
+        "AFTER_RISE": after_rise,
     })
     digest = hashlib.sha256(repr((probes, step_share)).encode()).hexdigest()[:8]
     name = (f"{card.cell}.{constraint.timing_type}_{constraint.pin}_{edge}"
@@ -423,5 +439,4 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_n
     meta = {"card": card.cell, "constraint": constraint, "edge": edge, "probe": probe,
             "vdd": vdd, "probes": probes, "cost": cost, "step_share": step_share}
     return Deck(name, render("constraint.sp", values), [{"probe": p} for p in probes],
-                ("tc", "out_end", "out_max", "out_min", "node_end"),
-                expected_errors=(r"out of interval",), meta=meta)
+                fields, expected_errors=(r"out of interval",), meta=meta)

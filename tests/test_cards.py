@@ -296,3 +296,75 @@ def test_storage_node_reader_fails_on_a_wrong_node_or_cell():
     assert "net55" not in nodes and "VDD" in nodes
     with pytest.raises(AssertionError):
         subckt_nodes(netlist, "nokit_dfrbp_1")
+
+
+# LATCH, STATETABLE AND CLOCK GATE
+def project_card_text(cell):
+    from plover.cards import CARD_DIR
+
+    return (CARD_DIR / f"{cell}.toml").read_text()
+
+
+def named_card(tmp_path, cell, text):
+    path = tmp_path / f"{cell}.toml"
+    path.write_text(text)
+    return load_card(path)
+
+
+def test_latch_card_has_no_ff_and_names_enable_and_data(tmp_path):
+    card = named_card(tmp_path, "sg13g2_dlhq_1", project_card_text("sg13g2_dlhq_1"))
+    assert card.ff == {} and card.latch == {"state": ["IQ", "IQN"], "enable": "GATE",
+                                            "data_in": "D"}
+    setup = next(c for c in card.constraints if c.timing_type == "setup_falling")
+    assert setup.criterion_of("rise") == setup.criterion_of("fall") == "latch"
+    assert setup.related_edge == "fall" and setup.lead_sign == 1
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ('enable = "GATE"', 'enable = "Q"', "enable"),
+    ('data_in = "D"', 'data_in = "nokit_D"', "data_in"),
+    ('[latch]', '[ff]\nstate = ["IQ", "IQN"]\n[latch]', "one of"),
+    ('state = ["IQ", "IQN"]\nenable', 'state = ["IQ"]\nenable', "two names"),
+    ('criterion = "latch"', 'criterion = "edge_of_latch"', "unknown criterion"),
+])
+def test_broken_latch_cards_fail(tmp_path, old, new, named):
+    text = project_card_text("sg13g2_dlhq_1")
+    assert old in text
+    with pytest.raises(CardError, match=named):
+        named_card(tmp_path, "sg13g2_dlhq_1", text.replace(old, new, 1))
+
+
+def test_clock_gate_card_has_statetable_roles_and_a_criterion_per_edge(tmp_path):
+    card = named_card(tmp_path, "sg13g2_slgcp_1", project_card_text("sg13g2_slgcp_1"))
+    assert card.clock_gate == "latch_posedge_precontrol"
+    assert card.statetable["inputs"] == ["CLK", "GATE", "SCE"]
+    assert card.statetable["state"] == "int_GATE"
+    criteria = {(c.pin, c.timing_type, edge): c.criterion_of(edge)
+                for c in card.constraints for edge in c.probes}
+    assert criteria == {
+        ("GATE", "setup_rising", "rise"): "edge", ("GATE", "setup_rising", "fall"): "quiet",
+        ("GATE", "hold_rising", "rise"): "quiet", ("GATE", "hold_rising", "fall"): "pulse",
+        ("SCE", "setup_rising", "rise"): "edge", ("SCE", "setup_rising", "fall"): "quiet",
+        ("SCE", "hold_rising", "rise"): "quiet", ("SCE", "hold_rising", "fall"): "pulse"}
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ('clock_gate = "latch_posedge_precontrol"\n', '', "no clock_gate"),
+    ('clock_gate = "latch_posedge_precontrol"', 'clock_gate = "nokit_gate"', "is not one of"),
+    ('clock_gate = "enable" }', 'clock_gate = "clock" }', "no role twice"),
+    ('clock_gate = "out" }', 'clock_gate = "enable" }', "role of an output"),
+    ('"L H - : - : H"', '"L H : - : H"', "statetable row 2"),
+    ('"H - - : - : N"', '"H - - : N"', "statetable row 3"),
+    ('state = "int_GATE"', 'state = "GCLK"', "internal node"),
+    ('inputs = "CLK GATE SCE"', 'inputs = "CLK GATE nokit_SCE"', "statetable inputs"),
+    ('criterion = { rise = "quiet", fall = "pulse" }', 'criterion = { rise = "quiet" }',
+     "one for each"),
+    ('criterion = { rise = "edge", fall = "quiet" }', 'criterion = { rise = "quiet", '
+     'fall = "quiet" }', "does not suit"),
+    ('state_function = "CLK * int_GATE", ', '', "no function or state_function"),
+])
+def test_broken_clock_gate_cards_fail(tmp_path, old, new, named):
+    text = project_card_text("sg13g2_slgcp_1")
+    assert old in text
+    with pytest.raises(CardError, match=named):
+        named_card(tmp_path, "sg13g2_slgcp_1", text.replace(old, new, 1))

@@ -102,3 +102,37 @@ def test_each_probe_runs_with_its_own_step():
     assert f"compose steps values {fast} {slow} {slow}" in deck.text
     assert "tran $&tmax $&tstop 0 $&tmax" in deck.text
     assert deck.meta["step_share"] == 0.5
+
+
+# The latch criterion prints the middle of the data ramp and the pulse criterion the least
+# gated-clock level after it rises; decks of the other criteria print neither, so their text,
+# and so their cache entries, are as before.
+def deck_of(cell, pin, timing_type, edge):
+    kit = Kit()
+    card = find_card(cell, kit=kit)
+    (constraint,) = [c for c in card.constraints if c.pin == pin and c.timing_type == timing_type]
+    return constraint_deck(card, constraint, edge, [(0.0186, 0.0186, 0.1)], kit)
+
+
+def test_latch_and_pulse_decks_print_their_own_figures_and_no_other_deck_does():
+    latch = deck_of("sg13g2_dlhq_1", "D", "setup_falling", "rise")
+    assert "let tdmid = tc - 1*off" in latch.text and "tdmid" in latch.fields
+    assert "pulse_min" not in latch.text
+    pulse = deck_of("sg13g2_slgcp_1", "GATE", "hold_rising", "fall")
+    assert "meas tran tup when v(gclk)=1.08 rise=1" in pulse.text
+    assert "meas tran pulse_min min v(gclk) from=$&tup to=$&tstop" in pulse.text
+    assert "tdmid" not in pulse.text and "tdmid" not in pulse.fields
+    for cell, pin, timing_type, edge in [("sg13g2_dfrbp_1", "D", "setup_rising", "rise"),
+                                         ("sg13g2_slgcp_1", "GATE", "hold_rising", "rise"),
+                                         ("sg13g2_dlhq_1", "D", "hold_falling", "fall")]:
+        other = deck_of(cell, pin, timing_type, edge)
+        assert "tdmid" not in other.text and "pulse_min" not in other.text
+        assert "@" not in other.text
+        assert other.fields == ("tc", "out_end", "out_max", "out_min", "node_end")
+
+
+def test_latch_data_edge_follows_the_sign_of_the_lead():
+    hold = deck_of("sg13g2_dlhq_1", "D", "hold_falling", "fall")
+    assert "{tc+off-0.5*sd/" in hold.text
+    setup = deck_of("sg13g2_dlhq_1", "D", "setup_falling", "fall")
+    assert "{tc-off-0.5*sd/" in setup.text

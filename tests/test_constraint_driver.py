@@ -281,3 +281,25 @@ def test_the_gate_runs_at_half_the_tables_step(card):
     rows, failures = check_cell(card, exact_tables(card, kit), kit, runner, corner_points)
     assert failures == [] and runner.shares == {0.5}
     assert all(row.direct_step == pytest.approx(row.table_step / 2) for row in rows)
+
+
+# A latch's transparent delay grows with the data slew, so each point of a latch-criterion table
+# takes a reference probe at its own slews instead of the one shared along its related slew
+# (Design review, row C8); an edge table of the same plan still shares.
+def test_latch_points_take_their_own_reference_and_edge_points_share():
+    kit = Kit()
+    latch = find_card("sg13g2_dlhq_1", kit=kit)
+    setup = next(c for c in latch.constraints if c.criterion_of("rise") == "latch")
+    points = [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074)]
+    searches = plan_searches(latch, kit, {(setup, "rise"): points})
+    assert all(s.far_point is None and s.far is not None for s in searches)
+    fars = {s.point: s.far for s in searches}
+    assert fars[(2.5074, 0.0186)] > fars[(0.0186, 0.0186)]
+    # a slow GATE moves the reference D edge out by half of its ramp, so that the edge ends a
+    # window before GATE starts to fall; the kit's slew thresholds are 20 % and 80 %
+    assert fars[(0.0186, 2.5074)] - fars[(0.0186, 0.0186)] == pytest.approx(
+        0.5 * (2.5074 - 0.0186) / 0.6, abs=2e-6)
+    flop = find_card("sg13g2_dfrbp_1", kit=kit)
+    edge = next(c for c in flop.constraints if c.criterion_of("rise") == "edge")
+    shared = plan_searches(flop, kit, {(edge, "rise"): points})
+    assert {s.far_point for s in shared} == {(2.5074, 0.0186), (0.0186, 2.5074)}

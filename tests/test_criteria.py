@@ -106,3 +106,76 @@ def test_release_with_a_missing_value_or_storage_node_fails():
     with pytest.raises(CriterionError):
         release(released(0.0, 0.0), Probe("bare", (), "Q", "fall"), VDD)
     assert judge("release", released(0.0, 0.0), SET_FIRST, VDD).passed
+
+
+# LATCH: the delay is taken from the data edge, not from the closing enable
+def latch_values(delay, end=VDD, data=0.9e-9):
+    return {"tc": 1e-9, "tdmid": data, "out_end": end, "out_max": end, "out_min": 0.0,
+            "node_end": end, "tout": data + delay}
+
+
+def test_latch_pushout_just_past_ten_percent_either_side():
+    from plover.criteria import latch
+
+    reference = 180e-12
+    assert latch(latch_values(197.9e-12), RISE, VDD, reference).passed
+    assert not latch(latch_values(198.1e-12), RISE, VDD, reference).passed
+
+
+def test_latch_delay_runs_from_the_data_edge():
+    from plover.criteria import latch
+
+    # the same output crossing is 50 ps later from an earlier data edge
+    early = latch(latch_values(150e-12, data=0.85e-9), RISE, VDD, None)
+    late = latch(latch_values(150e-12, data=0.9e-9), RISE, VDD, None)
+    assert early.delay == pytest.approx(150e-12) and late.delay == pytest.approx(150e-12)
+    shifted = dict(latch_values(150e-12), tdmid=0.95e-9)
+    assert latch(shifted, RISE, VDD, None).delay == pytest.approx(100e-12)
+
+
+def test_latch_value_not_held_fails():
+    from plover.criteria import latch
+
+    outcome = latch(latch_values(150e-12, end=0.9 * VDD - 0.001), RISE, VDD, 180e-12)
+    assert not outcome.passed and outcome.delay is None
+
+
+def test_latch_without_a_data_edge_time_is_an_error():
+    from plover.criteria import latch
+
+    values = latch_values(150e-12)
+    del values["tdmid"]
+    with pytest.raises(CriterionError, match="data edge"):
+        latch(values, RISE, VDD, 180e-12)
+
+
+# PULSE: an edge that must then stay above 90 % of the swing
+def test_pulse_dip_just_past_ninety_percent_either_side():
+    from plover.criteria import pulse
+
+    values = dict(rising(100e-12), pulse_min=0.9 * VDD + 0.001)
+    assert pulse(values, RISE, VDD, 100e-12).passed
+    dented = dict(values, pulse_min=0.9 * VDD - 0.001)
+    outcome = pulse(dented, RISE, VDD, 100e-12)
+    assert not outcome.passed and "falls to" in outcome.detail
+
+
+def test_pulse_late_edge_fails_before_its_dip_is_looked_at():
+    from plover.criteria import pulse
+
+    values = dict(rising(110.1e-12), pulse_min=VDD)
+    assert not pulse(values, RISE, VDD, 100e-12).passed
+    assert pulse(dict(values, tout=1e-9 + 109.9e-12), RISE, VDD, 100e-12).passed
+
+
+def test_pulse_that_never_reaches_its_rail_fails_and_one_without_a_minimum_is_an_error():
+    from plover.criteria import pulse
+
+    assert not pulse(dict(rising(100e-12, end=0.5 * VDD)), RISE, VDD, 100e-12).passed
+    with pytest.raises(CriterionError, match="pulse minimum"):
+        pulse(rising(100e-12), RISE, VDD, 100e-12)
+
+
+def test_judge_knows_the_latch_and_pulse_criteria():
+    assert judge("pulse", dict(rising(100e-12), pulse_min=VDD), RISE, VDD, 100e-12).passed
+    assert judge("latch", latch_values(100e-12), RISE, VDD, 100e-12).passed

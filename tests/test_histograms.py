@@ -164,3 +164,30 @@ def test_arc_written_for_two_whens_is_placed_by_its_own_when():
     row["arc"] = "CLK-Q"
     with pytest.raises(ReportError):
         arc_point(card, tables, row)
+
+
+# The latch and the clock gate have classes of their own, found from their cards.
+def test_latch_and_clock_gate_classes(tmp_path):
+    frame = load(write(tmp_path,
+                       "sg13g2_dlhq_1,D-Q,combinational,cell_rise,0 0,110,100\n"
+                       "sg13g2_dlhq_1,GATE-Q,rising_edge,fall_transition,0 0,45,50\n"
+                       "sg13g2_dlhq_1,GATE-D,setup_falling,rise_constraint,0 0,60,50\n"
+                       "sg13g2_dlhq_1,GATE-D,hold_falling,fall_constraint,0 0,-40,-36\n"
+                       "sg13g2_slgcp_1,CLK-GCLK,combinational,cell_fall,0 0,90,100\n"
+                       "sg13g2_slgcp_1,CLK-GATE,setup_rising,rise_constraint,0 0,92,64\n"
+                       "sg13g2_slgcp_1,CLK-SCE,hold_rising,fall_constraint,0 0,-80,-74\n"
+                       "sg13g2_dfrbp_1,CLK-D,setup_rising,rise_constraint,0 0,20,18\n"))
+    assert list(frame["class"]) == [
+        "latch transparent delay", "latch opening transition", "latch setup", "latch hold",
+        "gated clock delay", "clock gate setup", "clock gate hold", "setup"]
+    assert list(frame["constraint"]) == [False, False, True, True, False, True, True, True]
+    assert "| latch setup | 1 | +10.00 ps |" in table(frame)
+
+
+def test_latch_timing_type_on_a_flop_or_a_flop_type_on_a_latch_fails(tmp_path):
+    with pytest.raises(ReportError, match="setup_falling"):
+        load(write(tmp_path, "sg13g2_dfrbp_1,GATE-D,setup_falling,rise_constraint,0 0,60,50\n"))
+    with pytest.raises(ReportError, match="of a latch"):
+        load(write(tmp_path, "sg13g2_dlhq_1,RESET_B-Q,clear,cell_fall,0 0,60,50\n"))
+    with pytest.raises(ReportError, match="table"):
+        load(write(tmp_path, "sg13g2_dlhq_1,GATE-D,setup_falling,cell_rise,0 0,60,50\n"))

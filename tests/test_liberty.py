@@ -163,3 +163,68 @@ def test_rounded_vector_keeps_its_charge():
     written_values = [float(x) for x in vector_values(currents).split(", ")]
     exact = np.trapezoid(currents, times)
     assert abs(np.trapezoid(written_values, written_times) / exact - 1) < 5e-4
+
+
+# LATCH AND CLOCK GATE
+@pytest.fixture(scope="module")
+def storage_cells(tmp_path_factory):
+    kit = Kit()
+    cards = [find_card("sg13g2_dlhq_1"), find_card("sg13g2_slgcp_1")]
+    path = tmp_path_factory.mktemp("lib") / "storage.lib"
+    write_library(path, [fake_cell(card) for card in cards], kit, NOMINAL,
+                  "plover_test_1p20V_25C", "test", "0123456789abcdef")
+    return path
+
+
+def cell_group(path, name):
+    library = parse_liberty(path.read_text())
+    return next(cell for cell in library.get_groups("cell") if cell.args[0] == name)
+
+
+def test_latch_group_names_its_enable_and_data(storage_cells):
+    cell = cell_group(storage_cells, "sg13g2_dlhq_1")
+    assert not cell.get_groups("ff")
+    (latch,) = cell.get_groups("latch")
+    assert [str(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert str(latch["enable"]).strip('"') == "GATE"
+    assert str(latch["data_in"]).strip('"') == "D"
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert str(pins["GATE"]["clock"]) == "true"
+    types = {str(timing["related_pin"]).strip('"'): str(timing["timing_type"])
+             for timing in pins["Q"].get_groups("timing")}
+    assert types == {"D": "combinational", "GATE": "rising_edge"}
+    constraints = {str(timing["timing_type"]) for timing in pins["D"].get_groups("timing")}
+    assert constraints == {"setup_falling", "hold_falling"}
+
+
+def test_clock_gate_has_its_statetable_internal_pin_and_roles(storage_cells):
+    cell = cell_group(storage_cells, "sg13g2_slgcp_1")
+    assert str(cell["clock_gating_integrated_cell"]).strip('"') == "latch_posedge_precontrol"
+    (table,) = cell.get_groups("statetable")
+    assert [str(arg).strip('"') for arg in table.args] == ["CLK GATE SCE", "int_GATE"]
+    rows = [row.strip() for row in
+            re.sub(r"\\\s*\n", "", str(table["table"])).strip('"').split(",")]
+    assert rows == ["L L L : - : L", "L L H : - : H", "L H - : - : H", "H - - : - : N"]
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert str(pins["int_GATE"]["direction"]).strip('"') == "internal"
+    assert str(pins["int_GATE"]["internal_node"]).strip('"') == "int_GATE"
+    roles = {name: [key for key in ("clock_gate_clock_pin", "clock_gate_enable_pin",
+                                    "clock_gate_test_pin", "clock_gate_out_pin")
+                    if pin.get(key) is not None] for name, pin in pins.items()}
+    assert roles == {"CLK": ["clock_gate_clock_pin"], "GATE": ["clock_gate_enable_pin"],
+                     "SCE": ["clock_gate_test_pin"], "GCLK": ["clock_gate_out_pin"],
+                     "int_GATE": []}
+    assert str(pins["GCLK"]["state_function"]).strip('"') == "CLK * int_GATE"
+    assert pins["GCLK"].get("function") is None
+
+
+def test_mapping_check_reads_our_latch_and_clock_gate(storage_cells):
+    from plover.checks.mapping import read_library
+
+    view = read_library(storage_cells)
+    assert view.problems == []
+    (latch,) = view.latches
+    assert (latch.cell, latch.enable, latch.data) == ("sg13g2_dlhq_1", "GATE", "D")
+    (gate,) = view.clock_gates
+    assert (gate.cell, gate.kind, gate.clock, gate.enable, gate.out, gate.tests) == (
+        "sg13g2_slgcp_1", "latch_posedge_precontrol", "CLK", "GATE", "GCLK", ("SCE",))

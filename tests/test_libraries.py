@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from plover.cards import all_cards
-from plover.liberty.writer import fingerprint
+from plover.liberty import writer
+from plover.provenance import ProvenanceError, command_cells, fingerprint
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
@@ -62,9 +63,10 @@ def test_committed_library_matches_its_sources(config, data, corner, pattern):
     head = path.read_text()[:2000]
     match = re.search(r"fingerprint: (\w+)", head)
     assert match, f"{path.name} has no fingerprint"
-    assert match.group(1) == fingerprint(), (
+    command = re.search(r"command: (plover characterise .*)", head)
+    assert command, f"{path.name} names no characterise command"
+    assert match.group(1) == fingerprint(command_cells(command.group(1))), (
         f"{path.name} was built from other sources: rebuild it (make, or make lib/ci/...)")
-    assert re.search(r"command: plover characterise ", head)
 
 
 def test_nominal_configuration_covers_every_card():
@@ -77,6 +79,48 @@ def test_fingerprint_follows_the_sources(tmp_path):
         (tmp_path / folder).mkdir(parents=True)
     (tmp_path / "cells" / "a.toml").write_text("cell = 'a'\n")
     (tmp_path / "plover" / "deck.py").write_text("x = 1\n")
-    before = fingerprint(tmp_path)
+    before = fingerprint(None, tmp_path)
     (tmp_path / "plover" / "deck.py").write_text("x = 2\n")
-    assert fingerprint(tmp_path) != before
+    assert fingerprint(None, tmp_path) != before
+
+
+def scoped_sources(root):
+    for folder in ("cells", "plover/decks"):
+        (root / folder).mkdir(parents=True)
+    (root / "cells" / "a.toml").write_text("cell = 'a'\n")
+    (root / "cells" / "b.toml").write_text("cell = 'b'\n")
+    (root / "plover" / "deck.py").write_text("x = 1\n")
+
+
+def test_fingerprint_of_some_cards_follows_only_those_cards(tmp_path):
+    scoped_sources(tmp_path)
+    before_a = fingerprint(["a"], tmp_path)
+    before_b = fingerprint(["b"], tmp_path)
+    assert before_a != before_b
+    (tmp_path / "cells" / "b.toml").write_text("cell = 'b'\nx = 2\n")
+    assert fingerprint(["a"], tmp_path) == before_a
+    assert fingerprint(["b"], tmp_path) != before_b
+    (tmp_path / "plover" / "deck.py").write_text("x = 2\n")
+    assert fingerprint(["a"], tmp_path) != before_a
+
+
+def test_fingerprint_of_every_card_is_the_writers(tmp_path):
+    scoped_sources(tmp_path)
+    assert fingerprint(["b", "a"], tmp_path) == fingerprint(None, tmp_path)
+    assert fingerprint(None, tmp_path) == writer.fingerprint(tmp_path)
+    assert fingerprint(["a"], tmp_path) != writer.fingerprint(tmp_path)
+
+
+def test_fingerprint_of_a_cell_without_a_card_fails(tmp_path):
+    scoped_sources(tmp_path)
+    with pytest.raises(ProvenanceError, match="nokit_cell"):
+        fingerprint(["a", "nokit_cell"], tmp_path)
+
+
+def test_cells_of_a_recorded_command():
+    assert command_cells("plover unseen --library x.lib --cells a b --report r.csv") == ["a", "b"]
+    assert command_cells("plover bench --cell a --report r.txt") == ["a"]
+    assert command_cells("plover map --libraries x.lib y.lib") is None
+    assert command_cells("signoff run signoff/nominal.toml") is None
+    with pytest.raises(ProvenanceError):
+        command_cells("plover unseen --cells --report r.csv")

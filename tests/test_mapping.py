@@ -127,10 +127,21 @@ def test_every_register_with_a_cell_maps_onto_every_committed_library(tmp_path, 
         assert registers[name].unmapped == {}
         assert sum(registers[name].mapped.values()) == bits
         assert set(registers[name].mapped) <= set(registers[name].holders)
-    # no committed library has a latch or a clock gate yet
-    assert registers["latch_q"].holders == []
-    assert registers["latch_q"].unmapped == {"$_DLATCH_P_": 4}
-    assert "no cell of the library gates a clock" in mapping.register_line(registers["bank_q"])
+    # the nominal library holds the latch and the clock gate, the CI sample neither
+    text = library.read_text()
+    if "sg13g2_dlhq_1" in text:
+        assert registers["latch_q"].holders == ["sg13g2_dlhq_1"]
+        assert registers["latch_q"].mapped == {"sg13g2_dlhq_1": 4}
+        assert registers["latch_q"].unmapped == {}
+    else:
+        assert registers["latch_q"].holders == []
+        assert registers["latch_q"].unmapped == {"$_DLATCH_P_": 4}
+    if "sg13g2_slgcp_1" in text:
+        assert registers["bank_q"].gated == {"liberty": 8, "pos": 8}
+    else:
+        assert registers["bank_q"].gated == {}
+        assert "no cell of the library gates a clock" in mapping.register_line(
+            registers["bank_q"])
     # only sg13g2_sdfbbp_1 has clear and preset, and dfflibmap leaves it unused (row Y3)
     scan_flop = ["sg13g2_sdfbbp_1"] if "sg13g2_sdfbbp_1" in library.read_text() else []
     assert registers["set_reset_q"].holders == scan_flop
@@ -156,7 +167,8 @@ def test_stat_area_is_the_sum_of_the_mapped_cell_areas(tmp_path, library):
     outcome = mapping.check_library(library, tmp_path)
     expected = sum(count * areas[cell] for register in outcome.registers
                    for cell, count in register.mapped.items())
-    assert sum(sum(register.mapped.values()) for register in outcome.registers) == 20
+    latches = 4 if "sg13g2_dlhq_1" in library.read_text() else 0
+    assert sum(sum(register.mapped.values()) for register in outcome.registers) == 20 + latches
     assert outcome.area == pytest.approx(expected, rel=1e-9)
 
 

@@ -221,3 +221,18 @@ def test_interpolation_needs_every_value_around_the_point():
     assert interpolate((0.5, 0.7), known) is None
     known[(0.9, 1.263)] = None
     assert interpolate((1.0, 1.0), known) is None
+
+
+# A pulse search bisects where an edge search on the same margin takes secant steps (Design
+# review, row C9).
+def test_pulse_search_bisects_where_an_edge_search_takes_secants():
+    hold = Constraint("GATE", "CLK", "hold_rising", {"rise": "quiet", "fall": "pulse"},
+                      {"rise": "low", "fall": "high"})
+    gated = Probe("high", (), "GCLK", "rise")
+    pulse = Search(None, hold, gated, "fall", (0.0186, 0.0186), 0.050, 0.080, 1.0)
+    asked_offsets(pulse, pushout())
+    assert pulse.failure is None and pulse.secants == 0
+    assert 0.060 <= pulse.value < 0.060 + RESOLUTION_NS
+    edge = search(low=0.050, high=0.080, far=1.0)
+    asked_offsets(edge, pushout())
+    assert edge.secants >= 1 and pulse.steps <= 6

@@ -84,3 +84,38 @@ def test_preset_groups_differ_by_more_than_the_tolerance(preset):
     for figure in ("qn_delay", "qn_slew"):
         held, released = preset[f"held_{figure}"], preset[f"released_{figure}"]
         assert held - released > 2 * 0.02 * released, figure
+
+
+# LATCH AND CLOCK GATE CONSTRAINTS
+# One point of each new criterion against a bisection written apart from the templates and the
+# criteria code, within 1 ps: setup of a rising D of sg13g2_dlhq_1 (latch criterion) and hold of
+# a falling GATE of sg13g2_slgcp_1 (pulse criterion). The two edges of each differ by far more
+# than that, so a swapped edge, a flipped offset or a factor of 2 fails.
+SEPARATE_POINT = (0.0966, 0.0966)
+
+
+def our_search(tmp_path, cell, pin, timing_type, edge):
+    from plover.cards import find_card
+    from plover.constraints import plan_searches, run_searches
+    from plover.kit import Kit
+    from plover.runner import Runner
+
+    kit = Kit()
+    card = find_card(cell, kit=kit)
+    (constraint,) = [c for c in card.constraints if c.pin == pin and c.timing_type == timing_type]
+    searches = plan_searches(card, kit, {(constraint, edge): [SEPARATE_POINT]})
+    assert run_searches(kit, Runner(kit, tmp_path / "build", 2), searches) == []
+    (search,) = searches
+    return search.value
+
+
+def test_latch_setup_against_a_separate_bisection(tmp_path):
+    direct = run_case("dlhq_1_setup_point.sp", tmp_path)
+    ours = our_search(tmp_path, "sg13g2_dlhq_1", "D", "setup_falling", "rise")
+    assert ours == pytest.approx(direct["setup"] * 1e9, abs=0.001)
+
+
+def test_clock_gate_pulse_hold_against_a_separate_bisection(tmp_path):
+    direct = run_case("slgcp_1_hold_point.sp", tmp_path)
+    ours = our_search(tmp_path, "sg13g2_slgcp_1", "GATE", "hold_rising", "fall")
+    assert ours == pytest.approx(direct["hold"] * 1e9, abs=0.001)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from plover.constraints import (PROBES_PER_DECK, far_offset, greatest, plan_searches,
                                 run_searches)
-from plover.criteria import NEEDS_REFERENCE, CriterionError, judge
+from plover.criteria import NEEDS_REFERENCE, OWN_REFERENCE, CriterionError, judge
 from plover.probes import offgrid_points
 from plover.deck import NOMINAL, constraint_deck, kit_levels, probe_step
 from plover.table import TableError
@@ -122,8 +122,9 @@ def check_cell(card, tables, kit, runner, where, corner=NOMINAL, step_share=GATE
                     failures.append(f"{card.cell} {constraint.name} {edge}: {error}")
                     continue
                 offsets = sweep(value)
-                if NEEDS_REFERENCE[constraint.criterion]:
-                    offsets.append(far_offset(card, offsets[-1], point[0], swing))
+                if NEEDS_REFERENCE[constraint.criterion_of(edge)]:
+                    related = point[1] if constraint.criterion_of(edge) in OWN_REFERENCE else 0.0
+                    offsets.append(far_offset(card, offsets[-1], point[0], swing, related))
                 for probe_name in constraint.probe_names(edge):
                     jobs.append((constraint, edge, probe_name, point, value, offsets))
 
@@ -197,14 +198,15 @@ def combined(found):
 def judge_sweep(card, constraint, edge, point, value, offsets, found, probe, vdd):
     reference = None
     swept = offsets
-    if NEEDS_REFERENCE[constraint.criterion]:
+    criterion = constraint.criterion_of(edge)
+    if NEEDS_REFERENCE[criterion]:
         swept = offsets[:-1]
-        reference = judge(constraint.criterion, found[offsets[-1]], probe, vdd, None).delay
+        reference = judge(criterion, found[offsets[-1]], probe, vdd, None).delay
         if reference is None:
             return Row(card.cell, constraint.name, edge, *point, value, None,
                        "reference probe does not switch")
-    outcomes = [(offset, judge(constraint.criterion, found[offset], probe, vdd,
-                               reference).passed) for offset in swept]
+    outcomes = [(offset, judge(criterion, found[offset], probe, vdd, reference).passed)
+                for offset in swept]
     limit, note = direct_limit(outcomes)
     return Row(card.cell, constraint.name, edge, *point, value, limit, note)
 

@@ -57,6 +57,45 @@ class StaError(Exception):
     pass
 
 
+# ROUTES
+# A flop is timed from its clock pin, which OpenSTA clocks. A latch is timed on its transparent
+# arc from the data pin, and a clock gate on its clock-to-gated-clock arc; both are
+# combinational arcs from an input port that OpenSTA times as data with an input delay of zero
+# on a virtual clock, and whose output edge follows the input edge (positive_unate).
+@dataclass(frozen=True)
+class Route:
+    kind: str                      # "clock", "transparent" or "gated"
+    input: str                     # pin whose 50 % crossing starts the path
+    output: str
+    timing_type: str               # of the arc that the path takes
+    enable: str | None = None      # held high by case analysis, so a latch stays open
+
+    @property
+    def clocked(self):
+        return self.kind == "clock"
+
+    def input_edge(self, output_edge):
+        return "rise" if self.clocked else output_edge
+
+
+FLOP_ROUTE = Route("clock", CLOCK, OUTPUT, "rising_edge")
+
+
+def route_of(card):
+    if card.latch:
+        data = card.latch["data_in"]
+        outputs = [pin for pin in card.outputs
+                   if card.pins[pin].get("function") == card.latch["state"][0]]
+        if len(outputs) != 1:
+            raise StaError(f"{card.cell}: no single output with function "
+                           f"{card.latch['state'][0]}")
+        return Route("transparent", data, outputs[0], "combinational", card.latch["enable"])
+    if card.clock_gate:
+        roles = {spec.get("clock_gate"): pin for pin, spec in card.pins.items()}
+        return Route("gated", roles["clock"], roles["out"], "combinational")
+    return FLOP_ROUTE
+
+
 # NETLIST AND PARASITICS
 def verilog_text(card, output=OUTPUT):
     inputs = card.inputs
@@ -109,11 +148,12 @@ def spef_text(card, model, output=OUTPUT):
     ])
 
 
-def run_script(liberty, netlist, parasitics, calculator, output=OUTPUT):
+def run_script(liberty, netlist, parasitics, calculator, output=OUTPUT, route=FLOP_ROUTE):
     values = {"liberty": Path(liberty).absolute(), "netlist": Path(netlist).absolute(),
-              "parasitics": Path(parasitics).absolute(), "design": DESIGN, "clock": CLOCK,
+              "parasitics": Path(parasitics).absolute(), "design": DESIGN, "clock": route.input,
               "clock_slew": number(CLOCK_SLEW_NS), "period": number(PERIOD_NS),
-              "port": output, "calculator": calculator, "digits": REPORT_DIGITS}
+              "port": output, "calculator": calculator, "digits": REPORT_DIGITS,
+              "mode": "clock" if route.clocked else "data", "enable": route.enable or ""}
     lines = [f"set {name} {{{value}}}" for name, value in values.items()]
     lines.append(f"source {{{SCRIPT}}}")
     return "\n".join(lines) + "\n"
@@ -127,8 +167,8 @@ COLUMNS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description$")
 RULE = re.compile(r"^-+$")
 PIN_LINE = re.compile(rf"^\s*(?:({NUMBER})\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([v^])\s+"
                       rf"(\S+) \(([^)]+)\)$")
-TIME_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+)?{NUMBER}\s+(clock \S+ \((rise|fall) edge\)|"
-                       rf"clock source latency|clock network delay \(\w+\)|"
+TIME_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{0,2}}{NUMBER}\s+(?:[v^]\s+)?(clock \S+ \((rise|fall) edge\)|"
+                       rf"clock source latency|clock network delay \(\w+\)|input external delay|"
                        rf"clock reconvergence pessimism|output external delay|"
                        rf"data arrival time|data required time|slack \((MET|VIOLATED)\))$")
 NET_LINES = (
@@ -187,11 +227,13 @@ def parse_net(lines, port):
     return capacitance
 
 
-def parse_path(lines, edge, port):
-    """Clock pin, driver pin and output port of one report_checks path."""
+def parse_path(lines, edge, port, route=FLOP_ROUTE):
+    """Input pin, driver pin and output port of one report_checks path."""
     mark = "^" if edge == "rise" else "v"
     driver = f"{INSTANCE}/{port}"
-    clock_pin = f"{INSTANCE}/{CLOCK}"
+    # OpenSTA lists the clock pin of a flop on its propagated clock path; a data path starts at
+    # the input port, which has no wire to the cell's pin.
+    clock_pin = f"{INSTANCE}/{route.input}" if route.clocked else route.input
     pins = {}
     arrival = None
     for line in lines:
@@ -212,8 +254,9 @@ def parse_path(lines, edge, port):
     for name in (clock_pin, driver, port):
         if name not in pins:
             raise StaError(f"report_checks for {edge} at {port} has no line for {name}")
-    if pins[clock_pin][2] != "^":
-        raise StaError(f"path starts from a falling {clock_pin}")
+    start_mark = "^" if route.input_edge(edge) == "rise" else "v"
+    if pins[clock_pin][2] != start_mark:
+        raise StaError(f"path starts from {clock_pin} {pins[clock_pin][2]}, not {start_mark}")
     for name in (driver, port):
         if pins[name][2] != mark:
             raise StaError(f"{name} is {pins[name][2]} on the {edge} path")
@@ -224,7 +267,7 @@ def parse_path(lines, edge, port):
                       pins[port][1] - start, pins[port][0])
 
 
-def parse_run(text, port=OUTPUT):
+def parse_run(text, port=OUTPUT, route=FLOP_ROUTE):
     """(net capacitances in pF, {edge: StaFigures}) from one OpenSTA run's output. Any warning
     or error, any output while the files are read and any line not understood fails."""
     for line in text.splitlines():
@@ -240,11 +283,11 @@ def parse_run(text, port=OUTPUT):
         if printed:
             raise StaError(f"OpenSTA printed '{printed[0]}' in section '{name or 'start'}'")
     net = parse_net(found["net"], port)
-    paths = {edge: parse_path(found[edge], edge, port) for edge in ("rise", "fall")}
+    paths = {edge: parse_path(found[edge], edge, port, route) for edge in ("rise", "fall")}
     return net, paths
 
 
-def run_sta(folder, card, library, model, calculator, output=OUTPUT):
+def run_sta(folder, card, library, model, calculator, output=OUTPUT, route=FLOP_ROUTE):
     folder = Path(folder).absolute()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist.v"
@@ -252,7 +295,7 @@ def run_sta(folder, card, library, model, calculator, output=OUTPUT):
     script = folder / "run.tcl"
     netlist.write_text(verilog_text(card, output))
     parasitics.write_text(spef_text(card, model, output))
-    script.write_text(run_script(library, netlist, parasitics, calculator, output))
+    script.write_text(run_script(library, netlist, parasitics, calculator, output, route))
     try:
         result = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -265,35 +308,38 @@ def run_sta(folder, card, library, model, calculator, output=OUTPUT):
     if result.returncode != 0:
         tail = " | ".join(line for line in text.splitlines()[-3:] if line.strip())
         raise StaError(f"{STA} exited {result.returncode}: {tail}")
-    net, paths = parse_run(text, output)
+    net, paths = parse_run(text, output, route)
     if abs(net["total"] - model.total_pf) > 1e-9 + 1e-4 * model.total_pf:
         raise StaError(f"OpenSTA reads {net['total']:g} pF on {output}, the SPEF holds "
                        f"{model.total_pf:g} pF")
     if abs(paths["rise"].clock_slew - CLOCK_SLEW_NS) > 10 ** -REPORT_DIGITS:
-        raise StaError(f"clock slew at the flop is {paths['rise'].clock_slew} ns, set "
+        raise StaError(f"input slew at the cell is {paths['rise'].clock_slew} ns, set "
                        f"{CLOCK_SLEW_NS} ns")
     return net, paths
 
 
 # NGSPICE ON THE SAME NETWORK
-def clock_cases(card, output=OUTPUT):
-    """Output edge -> case names of every clock-to-output arc, one arc for each when."""
+def route_arcs(card, route):
+    arcs = [arc for arc in card.arcs if arc.pin == route.output
+            and arc.related_pin == route.input and arc.timing_type == route.timing_type]
+    if not arcs:
+        raise StaError(f"{card.cell}: no {route.timing_type} arc from {route.input} to "
+                       f"{route.output}")
+    return arcs
+
+
+def clock_cases(card, output=OUTPUT, route=FLOP_ROUTE):
+    """Output edge -> case names of every arc of the route, one arc for each when."""
     found = {}
-    for arc in card.arcs:
-        if arc.pin == output and arc.related_pin == CLOCK and arc.timing_type == "rising_edge":
-            for edge, case_name in arc.cases.items():
-                found.setdefault(edge, []).append(case_name)
-    if not found:
-        raise StaError(f"{card.cell}: no rising_edge arc from {CLOCK} to {output}")
+    for arc in route_arcs(card, replace(route, output=output)):
+        for edge, case_name in arc.cases.items():
+            found.setdefault(edge, []).append(case_name)
     return found
 
 
-def clock_table_name(card, output=OUTPUT):
-    """Library name of the first clock-to-output arc, whose slew axis the check needs."""
-    for arc in card.arcs:
-        if arc.pin == output and arc.related_pin == CLOCK and arc.timing_type == "rising_edge":
-            return arc.name
-    raise StaError(f"{card.cell}: no rising_edge arc from {CLOCK} to {output}")
+def clock_table_name(card, output=OUTPUT, route=FLOP_ROUTE):
+    """Library name of the first arc of the route, whose slew axis the check needs."""
+    return route_arcs(card, replace(route, output=output))[0].name
 
 
 # A zero-ohm resistor is raised to 1e-12 ohm by ngspice with a bare warning, and the transient
@@ -308,14 +354,16 @@ def wire_line(models, driver):
 
 
 def rc_deck(card, case_name, models, kit, slew_ns=CLOCK_SLEW_NS, corner=NOMINAL, output=OUTPUT,
-            side_load_ff=0.0, side=None):
+            side_load_ff=0.0, side=None, route=FLOP_ROUTE):
     """Deck of one clock case with Q into each pi model in turn. The cell's other outputs stay
     open, as in the netlist that OpenSTA times, unless side_load_ff loads them. A case with
     side states needs one of them, which is applied as a last init step, where the arc deck
     applies it too."""
     case = card.cases[case_name]
-    if case.edge_pin != CLOCK or case.edge != "rise" or (case.sides and side is None):
-        raise StaError(f"{card.cell}: case {case_name} is not one rising {CLOCK} edge")
+    wrong_edge = route.clocked and case.edge != "rise"
+    if case.edge_pin != route.input or wrong_edge or (case.sides and side is None):
+        raise StaError(f"{card.cell}: case {case_name} is not one "
+                       f"{'rising ' if route.clocked else ''}{route.input} edge")
     if side is not None:
         if not 0 <= side < len(case.sides):
             raise StaError(f"{card.cell}: case {case_name} has no side state {side}")
@@ -353,11 +401,11 @@ def rc_deck(card, case_name, models, kit, slew_ns=CLOCK_SLEW_NS, corner=NOMINAL,
         "TSTEP": number(TIME_STEP),
         "TMAX": number(TIME_STEP),
         "SETTLED": f"(vend_far {compare} {number(rail)}) and (vend_drv {compare} {number(rail)})",
-        "INPUT": spice_name(CLOCK),
+        "INPUT": spice_name(route.input),
         "VHALF": number(vdd * levels.delay),
         "VLOW": number(vdd * levels.lower),
         "VHIGH": number(vdd * levels.upper),
-        "IN_DIR": "rise",
+        "IN_DIR": case.edge,
         "OUT_DIR": edge,
     })
     points = [{"model": model, "slew": slew_ns} for model in models]
@@ -402,18 +450,18 @@ def spice_figures(values, edge, vdd, derate):
 
 
 def spice_runs(card, kit, runner, models, slew_ns=CLOCK_SLEW_NS, corner=NOMINAL,
-               output=OUTPUT, side_load_ff=0.0):
+               output=OUTPUT, side_load_ff=0.0, route=FLOP_ROUTE):
     """(edge, model name) -> SpiceFigures, and a list of problems. Where the clock arc is
     written for several when conditions or has side states, every one is run and the figures
     with the slowest driver delay are kept, as OpenSTA takes the slowest arc and the tables hold
     the slowest state."""
-    cases = clock_cases(card, output)
+    cases = clock_cases(card, output, route)
     decks = []
     for edge in ("rise", "fall"):
         for case_name in cases.get(edge, []):
             sides = range(len(card.cases[case_name].sides)) or [None]
             decks += [rc_deck(card, case_name, models, kit, slew_ns, corner, output,
-                              side_load_ff, side) for side in sides]
+                              side_load_ff, side, route) for side in sides]
     found = {}
     problems = []
     for result in runner.run(decks):
@@ -606,19 +654,21 @@ def check_cell(card, library, kit, runner, folder, models=PI_MODELS, calculators
     rows = []
     problems = []
     try:
-        slews = library_tables(library)[card.cell][(clock_table_name(card), "cell_rise")].index_1
+        route = route_of(card)
+        table = clock_table_name(card, route.output, route)
+        slews = library_tables(library)[card.cell][(table, "cell_rise")].index_1
     except (KeyError, LibertyError, TableError, StaError) as error:
-        return [], [f"{card.cell}: no {CLOCK} to {OUTPUT} delay table in {library}: {error}"]
+        return [], [f"{card.cell}: no input to output delay table in {library}: {error}"]
     if CLOCK_SLEW_NS not in slews:
-        return [], [f"{card.cell}: clock slew {CLOCK_SLEW_NS} ns is not a slew index of "
+        return [], [f"{card.cell}: input slew {CLOCK_SLEW_NS} ns is not a slew index of "
                     f"{library}"]
-    spice, failures = spice_runs(card, kit, runner, models)
+    spice, failures = spice_runs(card, kit, runner, models, output=route.output, route=route)
     problems += failures
     for model in models:
         for calculator in (REFERENCE, *calculators):
             try:
                 _, paths = run_sta(Path(folder) / card.cell / model.name / calculator, card,
-                                   library, model, calculator)
+                                   library, model, calculator, route.output, route)
             except StaError as error:
                 problems.append(f"{card.cell} {model.name} {calculator}: {error}")
                 continue

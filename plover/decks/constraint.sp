@@ -56,7 +56,7 @@ while n < @NPOINTS@
   meas tran out_max max v(@OUTPUT@) from=$&tfrom to=$&tstop
   meas tran out_min min v(@OUTPUT@) from=$&tfrom to=$&tstop
   let node_end = v(@STORAGE@)[length(v(@STORAGE@)) - 1]
-  echo "tc[$&n] = $&tc"
+  echo "tc[$&n] = $&tc"@DATA_EDGE@
   echo "out_end[$&n] = $&out_end"
   echo "out_max[$&n] = $&out_max"
   echo "out_min[$&n] = $&out_min"
@@ -65,7 +65,7 @@ while n < @NPOINTS@
   * The crossing is looked for only when the output ends on its new rail.
   if out_end @ARRIVED@
     meas tran tout when v(@OUTPUT@)=@VHALF@ @OUT_DIR@=LAST
-    echo "tout[$&n] = $&tout"
+    echo "tout[$&n] = $&tout"@AFTER_RISE@
   end
   destroy all
   let n = n + 1

@@ -217,16 +217,19 @@ class Writer:
         card = cell.card
         self.group("cell", card.cell)
         self.attribute("area", fmt(area))
+        if card.clock_gate:
+            self.attribute("clock_gating_integrated_cell", card.clock_gate, quote=True)
         for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
             self.group("pg_pin", name)
             self.attribute("pg_type", kind)
             self.attribute("voltage_name", name)
             self.close()
-        self.write_ff(card.ff)
+        self.write_storage(card)
 
         for pin in card.inputs:
             self.group("pin", pin)
             self.attribute("direction", "input")
+            self.write_clock_gate_role(card, pin)
             if card.pins[pin].get("clock"):
                 self.attribute("clock", "true")
             if "nextstate_type" in card.pins[pin]:
@@ -246,7 +249,10 @@ class Writer:
         for pin in card.outputs:
             self.group("pin", pin)
             self.attribute("direction", "output")
-            self.attribute("function", card.pins[pin]["function"], quote=True)
+            self.write_clock_gate_role(card, pin)
+            for key in ("function", "state_function"):
+                if key in card.pins[pin]:
+                    self.attribute(key, card.pins[pin][key], quote=True)
             self.attribute("related_ground_pin", "VSS")
             self.attribute("related_power_pin", "VDD")
             self.attribute("max_capacitance", fmt(cell.grid[1][-1]))
@@ -273,6 +279,34 @@ class Writer:
         if card.test_ff is not None:
             self.write_test_cell(card)
         self.close()
+
+    # STORAGE
+    def write_storage(self, card):
+        if card.latch:
+            self.group("latch", ",".join(card.latch["state"]))
+            self.attribute("data_in", card.latch["data_in"], quote=True)
+            self.attribute("enable", card.latch["enable"], quote=True)
+            self.close()
+        elif card.statetable:
+            table = card.statetable
+            self.group("statetable", f'"{" ".join(table["inputs"])}", "{table["state"]}"')
+            rows = table["rows"]
+            self.put(f'table : "{rows[0]}' + (",\\" if len(rows) > 1 else '";'))
+            for number, text in enumerate(rows[1:], start=1):
+                end = '";' if number == len(rows) - 1 else ",\\"
+                self.put(f"        {text}{end}")
+            self.close()
+            self.group("pin", table["state"])
+            self.attribute("direction", "internal", quote=True)
+            self.attribute("internal_node", table["state"], quote=True)
+            self.close()
+        else:
+            self.write_ff(card.ff)
+
+    def write_clock_gate_role(self, card, pin):
+        role = card.pins[pin].get("clock_gate")
+        if role:
+            self.attribute(f"clock_gate_{role}_pin", "true")
 
     def write_ff(self, ff):
         self.group("ff", ",".join(ff["state"]))

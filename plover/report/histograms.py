@@ -12,22 +12,45 @@ CONSTRAINT_CLASSES = {"setup_rising": "setup", "hold_rising": "hold",
                       "recovery_rising": "recovery", "removal_rising": "removal",
                       "non_seq_setup_rising": "non-sequential setup",
                       "non_seq_hold_rising": "non-sequential hold"}
+# A latch and a clock gate time through arcs and constraints whose timing types the flops share
+# or lack, so their classes follow the kind of cell as well.
+KIND_CLASSES = {
+    ("latch", "combinational"): "latch transparent", ("latch", "rising_edge"): "latch opening",
+    ("latch", "setup_falling"): "latch setup", ("latch", "hold_falling"): "latch hold",
+    ("clock gate", "combinational"): "gated clock",
+    ("clock gate", "setup_rising"): "clock gate setup",
+    ("clock gate", "hold_rising"): "clock gate hold"}
+CONSTRAINT_TYPES = set(CONSTRAINT_CLASSES) | {"setup_falling", "hold_falling"}
 
 
 class ReportError(Exception):
     pass
 
 
-def arc_class(row):
-    if row["timing_type"] in CONSTRAINT_CLASSES:
-        if not row["table"].endswith("_constraint"):
-            raise ReportError(f"{row['timing_type']} with a {row['table']} table")
-        return CONSTRAINT_CLASSES[row["timing_type"]]
-    kind = CLASSES.get(row["timing_type"])
-    if kind is None:
-        raise ReportError(f"no arc class for timing_type {row['timing_type']}")
+def cell_kinds():
+    """Cell -> "latch" or "clock gate" for every card that is one, from the cards."""
+    from plover.cards import all_cards
+
+    return {card.cell: "latch" if card.latch else "clock gate"
+            for card in all_cards() if card.latch or card.clock_gate}
+
+
+def arc_class(row, kinds=None):
+    kind = (kinds or {}).get(row["cell"])
+    constraint = row["timing_type"] in CONSTRAINT_TYPES
+    if constraint and not row["table"].endswith("_constraint"):
+        raise ReportError(f"{row['timing_type']} with a {row['table']} table")
+    named = KIND_CLASSES.get((kind, row["timing_type"]))
+    if named is None and kind is None:
+        named = CONSTRAINT_CLASSES.get(row["timing_type"]) if constraint \
+            else CLASSES.get(row["timing_type"])
+    if named is None:
+        raise ReportError(f"no arc class for timing_type {row['timing_type']}"
+                          + (f" of a {kind}" if kind else ""))
+    if constraint:
+        return named
     figure = "delay" if row["table"].startswith("cell_") else "transition"
-    return f"{kind} {figure}"
+    return f"{named} {figure}"
 
 
 # Constraints cross zero, so their error is a difference in ps; delays and slews are compared
@@ -48,8 +71,9 @@ def load(path):
         raise ReportError(f"{path}: {error}") from None
     if frame[["own_ps", "kit_ps"]].isna().any().any():
         raise ReportError(f"{path}: a value is missing")
-    frame["class"] = frame.apply(arc_class, axis=1)
-    frame["constraint"] = frame["timing_type"].isin(list(CONSTRAINT_CLASSES))
+    kinds = cell_kinds()
+    frame["class"] = frame.apply(lambda row: arc_class(row, kinds), axis=1)
+    frame["constraint"] = frame["timing_type"].isin(sorted(CONSTRAINT_TYPES))
     if (frame.loc[~frame["constraint"], "kit_ps"] <= 0).any():
         raise ReportError(f"{path}: a kit delay or transition is not positive")
     frame["error_ps"] = frame["own_ps"] - frame["kit_ps"]

@@ -6,9 +6,20 @@ link_design $design
 read_spef $parasitics
 
 # CONSTRAINTS
-create_clock -name clk -period $period [get_ports $clock]
-set_input_transition $clock_slew [get_ports $clock]
-set_propagated_clock [all_clocks]
+# In clock mode the input is the flop's clock; in data mode it is a data input, launched with
+# no delay from a virtual clock, so the path runs through a combinational arc of the cell.
+if {$mode == "clock"} {
+  create_clock -name clk -period $period [get_ports $clock]
+  set_input_transition $clock_slew [get_ports $clock]
+  set_propagated_clock [all_clocks]
+} else {
+  create_clock -name clk -period $period
+  set_input_delay 0 -clock clk [get_ports $clock]
+  set_input_transition $clock_slew [get_ports $clock]
+  if {$enable != ""} {
+    set_case_analysis 1 [get_ports $enable]
+  }
+}
 set_output_delay 0 -clock clk [get_ports $port]
 set_delay_calculator $calculator
 

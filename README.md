@@ -50,13 +50,20 @@ parsed by liberty-parser under a thin layer of our own (below).
 | `plover constraints` | runs a linear sweep of offsets at constraint points and compares the limit with the library's interpolation |
 | `plover ccs` | integrates every output_current vector of a library against its load charge (`--check charge`), or plays the interpolated current back into the load in ngspice at points off the grid and compares delay and slew with transistor runs (`--check playback`) |
 | `plover receiver` | drives each input with a ramp at slews off the receiver grid in a separate deck and compares the charge between the input's own threshold crossings with the library's receiver capacitances |
-| `plover sta` | times one flop driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the CLK to Q delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 % |
+| `plover sta` | times one cell driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 %. A flop is timed from CLK to Q with CLK as the clock; the latch on its transparent D to Q arc, with GATE held high by case analysis, and the clock gate on CLK to GCLK, each as a data path from an input port with no input delay on a virtual clock |
 | `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `clockgate` where the library has a clock gate, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending`, on a register left unmapped although a cell's `ff` or `latch` group holds its kind, or on a clock-enabled bank that no `clockgate` route gates where the library has a clock gate |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache, and the constraint gate and quarter-step check on its library |
 
-A cell card (`cells/*.toml`) names the pins, the `ff` group, the arcs with their `timing_type`,
-`timing_sense` and `when`, and the stimulus cases. An arc that the card writes more than once for
+A cell card (`cells/*.toml`) names the pins, the storage group, the arcs with their
+`timing_type`, `timing_sense` and `when`, and the stimulus cases. The storage group is an `ff`
+(the flops), a `latch` with its `enable` and `data_in` (sg13g2_dlhq_1), or a `statetable` with
+its inputs, the internal node that Liberty writes as an `internal` pin, and its rows
+(sg13g2_slgcp_1). A clock gate also names its `clock_gating_integrated_cell` kind and the role
+of each pin (`clock_gate = "clock"`, `"enable"`, `"test"` or `"out"`, written as
+`clock_gate_ROLE_pin : true`), and its output carries a `state_function` instead of a
+`function`. Every row of the statetable was simulated on the kit netlist, and a test compares
+the written rows with that run (tests/test_gate_latch_function.py). An arc that the card writes more than once for
 one related pin and pin, under different `when` conditions, is named `RELATED-PIN@WHEN` in
 reports, as in `signoff`'s reference CSV; a lone arc keeps the plain name. A card is checked when it loads. Its `cell`
 must match its file name, its pins must be exactly the signal ports of the kit's subcircuit, and
@@ -184,19 +191,26 @@ added no slew, and its delay and constraint grids are not refined yet.
 
 Setup, hold, recovery, removal and the non-sequential checks are found by bisection on the
 offset between the constrained edge and the related edge, for each table point on its own. Each
-constraint in a card names a probe (init steps that leave the flop opposite to the value that the
-clock edge must leave) and one of three pass criteria. An edge may name several probes: SCE is
-probed with D and SCD unequal both ways round, each probe is searched, and the greatest limit is
-written. D is probed with SCE low and SCD with SCE high. The twelve constraints of
-sg13g2_sdfbbp_1 stand in its card, each marked `left_out`, and are neither simulated nor
-written until their grids are refined; `plover constraints` names the cell as left out, and
-`signoff/pending` holds the row.
+constraint in a card names a probe (init steps that leave the cell opposite to the value that the
+related edge must leave) and a pass criterion, one for the constraint or one for each
+constrained edge. An edge may name several probes: SCE is probed with D and SCD unequal both
+ways round, each probe is searched, and the greatest limit is written. D is probed with SCE low
+and SCD with SCE high. The passing end of every bracket is the earlier constrained edge for
+setup and recovery and the later one for hold and removal, and a bracket that passes at its
+failing end and fails at its passing end is a failed point.
 
 | Criterion | A probe passes when | Used for |
 |---|---|---|
 | `edge` | the output ends within 10 % of its new rail, and its 50 % crossing comes no more than 10 % later after the clock than in a reference probe whose constrained edge ends a whole window before the clock | setup and hold of D, SCD and SCE, recovery of RESET_B and SET_B |
 | `quiet` | the output stays within 10 % of the swing of its rail for the whole window, and the storage node (the slave node the card names: `net5` in the sg13g2_dfrbp cells, `pre_q` in sg13g2_sdfbbp_1) ends within 10 % of its rail | removal of RESET_B and SET_B |
 | `release` | both asynchronous inputs start asserted and the one released last decides the state: for non_seq_setup_rising, SET_B released first leaves Q low and the storage node at its rail; for non_seq_hold_rising, RESET_B released first leaves Q within 10 % of the high rail throughout | the non-sequential checks of SET_B against RESET_B (sg13g2_sdfbbp_1) |
+| `latch` | Q ends within 10 % of its new rail a window after GATE falls, and its 50 % crossing comes no more than 10 % later after the middle of the D ramp than in a reference probe whose D edge ends a whole window before GATE falls (the transparent delay); the reference is taken at each point's own slews, because the transparent delay follows the D slew | setup of D against a falling GATE (sg13g2_dlhq_1) |
+| `pulse` | as `edge`, and GCLK then stays above 90 % of the swing from its first crossing of that level to the end of the window, while CLK is still high; these searches bisect and take no secant step (Design review, row C9) | hold of a falling GATE or SCE (sg13g2_slgcp_1) |
+
+The `quiet` criterion also times hold of D on sg13g2_dlhq_1 (Q and `qint` keep the stored value),
+and setup of a falling enable and hold of a rising one on sg13g2_slgcp_1 (GCLK stays low and
+`int_GATE` ends low), where the enable must not reach the latch (Design review, row S1). Setup of
+a rising GATE or SCE uses `edge` on GCLK.
 
 The points of each table are searched in three waves. The first takes every fourth slew of
 both axes and the last one, the second every other slew, and the third the rest. A search of
@@ -273,17 +287,21 @@ with its enable on the bank's enable and its test pin tied low; a route that doe
 finding that must be listed. Every script reads the library with `read_liberty -lib` first and
 ends with `hierarchy -check -top`, because `clockgate -pos` instantiates the cell it is given
 whether the library has it or not (Design review, row W3). A library without a clock gate
-reports the bank as having no cell; neither committed library has one yet.
+reports the bank as having no cell, as the CI sample does. On the nominal library both routes
+put sg13g2_slgcp_1 in front of all eight bits of the bank, and `dfflibmap` maps the latch onto
+sg13g2_dlhq_1 (`reports/mapping_plover_typ_1p20V_25C.md`, made by `make` at the source
+fingerprint it names).
 
 ## Make targets
 
 | Target | Work |
 |---|---|
-| `make` | the CI sample, then the nominal library of its four cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml`, whose planted faults rebuild and check the CI sample |
+| `make` | the CI sample, then the nominal library of its six cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml`, whose planted faults rebuild and check the CI sample |
 | `make test` | pytest |
 | `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
-| `make refine` | delay and constraint grid refinement, written into the cell cards |
+| `make nominal CHECK_CELLS=CELL` | the same, with the checks of the named cells only; the library is written with every cell |
+| `make refine` | delay, constraint and receiver grid refinement of the cells of `CHECK_CELLS` (default: every cell), written into the cell cards, with the delay log in `reports/plover_typ_1p20V_25C/CELL/grid.txt` |
 | `make lock` | pins every package again at its newest release, into `requirements.lock` |
 | `make bench` | ngspice transients, their CPU time, the wall time and the load average of characterising sg13g2_dfrbp_1 from an empty cache, then the points, transients and CPU time of the constraint gate and the quarter-step check on the library it wrote; `AGAINST=REPORT` adds the figures of another commit's bench report, run just before on the same machine |
 
@@ -295,50 +313,60 @@ sign-off configurations whole.
 
 | File | Cells | Content |
 |---|---|---|
-| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance; setup, hold, recovery and removal of the three sg13g2_dfrbp cells (sg13g2_sdfbbp_1 has no constraint table yet) |
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance; setup, hold, recovery and removal of the three sg13g2_dfrbp cells, setup and hold of D against a falling GATE of sg13g2_dlhq_1 (sg13g2_sdfbbp_1 and sg13g2_slgcp_1 have no constraint table yet, see `signoff/pending`) |
 | `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc with its CCS vectors, pin and receiver capacitance and the setup table of a rising D), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
-fingerprint of the cell cards, deck templates and measurement, fitting and writing code. A test
-fails when the fingerprint no longer matches the sources. The reports that `make` and
-`make refine` write under `reports/` name their command and the same fingerprint, with no commit
-or date, so `make` at an unchanged fingerprint leaves the working tree clean. A test compares
-each of them with the sources. The CI stage times and the bench report are timing records of one
-run and are not compared.
+fingerprint of the deck templates, the measurement, fitting and writing code, and the cards of
+the cells that the command names, and of no other card. A test fails when the fingerprint no
+longer matches the sources. Each check of `make` and `make refine` writes one report a cell,
+under `reports/plover_typ_1p20V_25C/CELL/`, which names its command and the fingerprint of the
+shared sources and that cell's card, with no commit or date; the Yosys mapping and kit-error
+reports cover the whole library and name the fingerprint of every card. So `make` at an
+unchanged fingerprint leaves the working tree clean, and a change to one card calls for that
+cell's checks alone, `make nominal CHECK_CELLS=CELL`, which characterises every cell again (from
+the cache where it holds them) but checks only the named ones. The constraint checks run only on the
+cells whose cards keep a constraint (`CONSTRAINT_CELLS` in the Makefile, which a test holds to the
+cards), because a constraint check that compares nothing fails; sg13g2_sdfbbp_1 and
+sg13g2_slgcp_1 leave every constraint out for now, and `signoff/pending` holds their tables. A test compares each report with
+the sources. The CI stage times and the bench report are timing records of one run and are not
+compared.
 
 The delay grid starts from the kit's 7 by 7 index values. `make refine` ran ngspice at every
-cell centre and edge midpoint and added load points until bilinear interpolation came within
-2.5 % or 1 ps everywhere (sg13g2_dfrbp_1 and sg13g2_dfrbp_2 7 by 10, sg13g2_dfrbpq_1 7 by 9).
-sg13g2_sdfbbp_1 keeps the 7 by 10 grid of sg13g2_dfrbp_1 for now. Its refinement passed at
-9 by 13 before trapezoidal integration, and that grid was held back only by a 3 MB limit on lib/,
-which is now 5 MB; `signoff/pending` holds the row until the grid is refined again and adopted.
+cell centre and edge midpoint and added load and slew points until bilinear interpolation came
+within 2.5 % or 1 ps everywhere: sg13g2_dfrbp_1 and sg13g2_dfrbp_2 7 by 10, sg13g2_dfrbpq_1 and
+sg13g2_dlhq_1 7 by 9, sg13g2_sdfbbp_1 9 by 13 and sg13g2_slgcp_1 12 by 10. Each grid passed
+again in the first round of a delay refinement at the source fingerprint that its log names
+(worst 0.50 to 0.78 of that bound), in `reports/plover_typ_1p20V_25C/CELL/grid.txt`.
 The grid is recorded in each cell card, so a rebuild uses the same points.
 
 ## Accuracy
 
 | Figure | Bound | Result | Run |
 |---|---|---|---|
-| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 8352 points, met on every table of the four cells | `reports/unseen_plover_typ_1p20V_25C.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.96 % (median absolute error over 5418 entries) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 468 points on the three sg13g2_dfrbp cells, worst 1.50 ps; sg13g2_sdfbbp_1 has no constraint table yet | `reports/constraints_plover_typ_1p20V_25C.md` |
-| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 72 points on the three sg13g2_dfrbp cells, worst 0.50 ps (one sweep step, on 5 of 18 tables) | `reports/constraint_corners_plover_typ_1p20V_25C.md` |
-| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 409 points on the three sg13g2_dfrbp cells, worst 0.47 ps (table below) | `reports/constraint_step_plover_typ_1p20V_25C.md` |
-| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.48 ps, hold +10.77 ps, recovery +10.78 ps, removal -5.02 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 2709 vectors, worst 0.72 % | `reports/ccs_charge_plover_typ_1p20V_25C.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 4176 points, worst 7.69 ps (1.96 %, 0.39 of its bound) on a delay and 3.25 ps (4.75 %, 0.95 of its bound) on a slew | `reports/ccs_playback_plover_typ_1p20V_25C.md` |
-| Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 1560 points, worst 1.18 % | `reports/receiver_plover_typ_1p20V_25C.md` |
-| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network | 10 % | 48 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`) | `reports/sta_plover_typ_1p20V_25C.md` |
-| `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS | `make` at the source fingerprint named in the reports |
+| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 13272 points on the six cells, met on every table, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.88 % (median absolute error over 8282 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 562 points on the three sg13g2_dfrbp cells and sg13g2_dlhq_1, worst 1.50 ps; sg13g2_sdfbbp_1 and sg13g2_slgcp_1 have no constraint table yet | `reports/plover_typ_1p20V_25C/*/constraints.md` |
+| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 88 points on the same four cells, worst 0.50 ps (one sweep step) | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
+| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 492 points on the same four cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.48 ps, hold +10.77 ps, recovery +10.78 ps, removal -5.02 ps; latch setup -0.90 ps, latch hold -0.17 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4141 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 13272 points on the six cells, worst 3.16 ps (1.45 %, 0.29 of its bound) on a delay and 1.07 ps (2.66 %, 0.53 of its bound) on a slew, both of sg13g2_sdfbbp_1 | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
+| Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 2040 points on the six cells, worst 1.61 % (sg13g2_dlhq_1) | `reports/plover_typ_1p20V_25C/*/receiver.md` |
+| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network: CLK to Q of the flops, D to Q of sg13g2_dlhq_1 with GATE high, CLK to GCLK of sg13g2_slgcp_1 | 10 % | 72 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`), both sg13g2_dfrbp_2; sg13g2_dlhq_1 within -4.48 % and sg13g2_slgcp_1 within 1.45 % | `reports/plover_typ_1p20V_25C/*/sta.md` |
+| `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS on the six cells | `make` at the source fingerprint named in the reports |
 
 The step check searches each point at the largest slew of either axis with a quarter of the
 tables' time step (0.5 ps at 2.5 ns), started 0.6 ps below and 0.1 ps above the written value and
-ended within 0.1 ps. Its worst point on each table of the three sg13g2_dfrbp cells:
+ended within 0.1 ps. Its worst point on each table of the three sg13g2_dfrbp cells and of
+sg13g2_dlhq_1, whose D is timed against a falling GATE:
 
 | Cell | Setup, D rise | Setup, D fall | Hold, D rise | Hold, D fall | Recovery | Removal |
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | 0.25 ps | 0.19 ps | 0.18 ps | 0.30 ps | 0.33 ps | 0.40 ps |
 | sg13g2_dfrbp_2 | 0.42 ps | 0.28 ps | 0.24 ps | 0.47 ps | 0.26 ps | 0.42 ps |
 | sg13g2_dfrbpq_1 | 0.41 ps | 0.16 ps | 0.22 ps | 0.21 ps | 0.24 ps | 0.34 ps |
+| sg13g2_dlhq_1 | 0.32 ps | 0.29 ps | 0.40 ps | 0.32 ps | none | none |
 
 Against the library of c6c547d, whose probes all took a 10 ps step, 10 of the 18 tables moved by
 more than 0.5 ps at one point or more. Hold of a rising D moved the most, at slow data slews and

@@ -1,16 +1,16 @@
 # Yosys mapping of map_check
 
-Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint fcc1d1830f64d076. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
+Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint 32c737024cda76c4. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
 
 ## plover_typ_1p20V_25C.lib
 
-Cell area after mapping (Yosys stat): 979.7760.
+Cell area after mapping (Yosys stat): 1103.1552.
 
 | Register | Kind | Bits | Cells that can hold it | Result |
 |---|---|---|---|---|
-| bank_q | enable | 8 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 8 bits onto sg13g2_dfrbpq_1; clock gate: no cell of the library gates a clock |
+| bank_q | enable | 8 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 8 bits onto sg13g2_dfrbpq_1; clock gate: 8 bits by clockgate -liberty, 8 bits by clockgate -pos |
 | enable_q | enable | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 4 bits onto sg13g2_dfrbpq_1 |
-| latch_q | latch | 4 | none | 4 bits left as $_DLATCH_P_ (no cell of the library holds a register of kind latch) |
+| latch_q | latch | 4 | sg13g2_dlhq_1 | 4 bits onto sg13g2_dlhq_1 |
 | plain_q | plain | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 4 bits onto sg13g2_dfrbpq_1 |
 | reset_q | async reset | 4 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 | 4 bits onto sg13g2_dfrbpq_1 |
 | set_reset_q | set and reset | 4 | sg13g2_sdfbbp_1 | 4 bits left as $_DFFSR_PPP_ |
