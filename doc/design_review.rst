@@ -831,7 +831,9 @@ belongs to a later step and the row is still open.
      - tests/test_mapping.py (the ``-pos`` route onto the CI sample stops
        at the hierarchy check and converts 8 flops without it; the CI
        sample reports no cell; a clock gate of our own is used by both
-       routes; a route that gates nothing is a finding)
+       routes; a route that gates nothing is a finding; on the committed
+       nominal library both routes put sg13g2_slgcp_1 in front of all
+       eight bits of the bank)
    * - B1
      - high
      - Every constraint point was searched by bisection from the kit

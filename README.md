@@ -8,9 +8,11 @@ reference that `signoff` compares our tables with.
 
 The libraries feed a defect-aware timing study: per-supply libraries, Monte Carlo and
 resistive-open variants, and an OpenSTA Fmax(Vdd) study that selects a small set of supply
-voltages. This release holds the first part of it, the nominal library of four flip-flops with
-NLDM and CCS models: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and the scan flop with
-asynchronous set and reset sg13g2_sdfbbp_1, whose constraint tables are not written yet.
+voltages. This release holds the first part of it, the nominal library of the six cells with
+NLDM and CCS models: the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, the scan
+flop with asynchronous set and reset sg13g2_sdfbbp_1, the latch sg13g2_dlhq_1 and the integrated
+clock gate sg13g2_slgcp_1. The constraint tables of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 are not
+written yet.
 
 ## Set-up
 
@@ -181,11 +183,11 @@ transition. They come from receiver decks in which the pin ramps in each state t
 switches). Capacitance 1 is the charge drawn from the ideal ramp between its 20 % and 50 % points
 over that voltage step, capacitance 2 the same between 50 % and 80 %, and the largest over the
 states is written. The receiver slew axis starts from the delay slews and is refined like the
-other grids, so every card records 14 slews. sg13g2_dfrbp_2 started from the refined grids
+other grids; the cards record 10 to 15 slews. sg13g2_dfrbp_2 started from the refined grids
 of sg13g2_dfrbp_1, whose netlist has the same topology with other device sizes, and
 refinement added one data slew to its setup table of a rising D. sg13g2_sdfbbp_1 uses the
-same grids; a receiver refinement of it on 2026-12-20, whose log was lost with its machine,
-added no slew, and its delay and constraint grids are not refined yet.
+same receiver and constraint grids; a receiver refinement of it on 2026-12-20, whose log was lost
+with its machine, added no slew, and its constraint grids are not refined yet.
 
 ## Constraints
 
