@@ -1027,7 +1027,13 @@ belongs to a later step and the row is still open.
        names, the fingerprint of every card is the writer's, a cell with
        no card fails, a report of one cell is judged by that cell's card);
        tests/test_libraries.py (each committed library against the
-       fingerprint of the cells of its command)
+       fingerprint of the cells of its command); the refined constraint
+       grids of sg13g2_sdfbbp_1 (a change to that card alone) were taken
+       in by ``make library checks library-checks
+       CHECK_CELLS=sg13g2_sdfbbp_1``, which ran from the cache in about
+       4 minutes of wall time, signoff included, with its delay grid log
+       made again in 10 s, and left the other five cells' reports
+       current
    * - L1
      - medium
      - A Liberty file was parsed in five places, each with its own error

@@ -187,7 +187,10 @@ other grids; the cards record 10 to 15 slews. sg13g2_dfrbp_2 started from the re
 of sg13g2_dfrbp_1, whose netlist has the same topology with other device sizes, and
 refinement added one data slew to its setup table of a rising D. sg13g2_sdfbbp_1 uses the
 same receiver and constraint grids; a receiver refinement of it on 2026-12-20, whose log was lost
-with its machine, added no slew, and its constraint grids are not refined yet.
+with its machine, added no slew. Its constraint grids were refined on 2026-12-22 on a copy of its
+card without the lines that leave its constraints out (fourth round, every midpoint within
+1.49 ps, 154 to 418 points a table) and are recorded in the card; its tables stay left out until
+the constraint gate has run on them.
 
 ## Constraints
 
