@@ -20,7 +20,7 @@ bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
-sg13g2_sdfbbp_1 was added, C8 to C10 with the latch and the clock gate. Rows W1 and W2 come from a review of the plan for the
+sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B7 from the cost work itself. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again, and L7 and L8
 when the reading of Liberty was moved onto liberty-parser. Where a row says "not built yet", the part that covers it
@@ -1183,11 +1183,11 @@ belongs to a later step and the row is still open.
        before and after). This did not close the row: a constraint
        refinement of sg13g2_slgcp_1 with it (2026-12-22) passed seven of
        its eight tables within 1.49 ps in six rounds but still missed by
-       28.33 ps at two midpoints of hold of a falling GATE (17 by 13), so
-       the limit surface itself has a step there, which no grid rule
-       resolves; not fixed yet.
+       28.33 ps at two midpoints of hold of a falling GATE (17 by 13),
+       which row C11 explains; not fixed yet.
      - tests/test_search.py (a pulse search bisects, an edge search on the
-       same margin takes secants); open, listed in signoff/pending
+       same margin takes secants); open, listed in signoff/pending; the
+       cause was found later and is row C11
    * - C10
      - low
      - At the kit's first point (18.6 ps on both slews), our setup of a
@@ -1204,6 +1204,32 @@ belongs to a later step and the row is still open.
      - tests/test_constraint_kit.py (the two misses are expected and must
        still miss; the other six kinds of the cell and the four of
        sg13g2_dlhq_1 pass)
+   * - C11
+     - high
+     - The same refinement, run again on 2026-12-22 with a line of its
+       own code that printed every missed midpoint (on a scratch copy),
+       missed at (2.48796, 0.0186) and (2.5074, 0.026377) ns, both next
+       to the table's corner of the slowest GATE and the fastest CLK.
+       There our search gave -322.19 ps, against -377.63 ps at 2.48796 ns
+       and -379.57 ps at 0.034154 ns clock slew; a sweep deck written
+       apart from the templates, in 10 ps steps, passed from -370 ps at
+       all three points. The probe at -322.55 ps failed with
+       ``pulse_min`` 1.07993 V: the deck takes the minimum of GCLK from
+       its first 90 % crossing itself, so that figure is 0.9 of the
+       supply give or take the interpolation at the crossing (1.080 to
+       1.107 V over the probes of both points), and a passing edge fails
+       by chance. It is not a step in the cell's limit: along the line of
+       0.39192 ns clock slew, enable slews from 0.52 to 0.88 ns, the
+       same sweep and our search agreed (-154 to -217 ps, one passing
+       region at each point).
+     - Not fixed yet. A dent must be a fall of GCLK back through 90 % of
+       the supply after its first rise through it, not a minimum that
+       starts on the crossing; the deck's measurement and the criterion
+       change together, and every table of the pulse criterion is
+       searched again.
+     - open, listed in signoff/pending (plover:constraints:slgcp_1); the
+       runs of this row were made outside the project's targets and are
+       not kept
    * - L7
      - low
      - liberty-parser, which the specification names, served only the
