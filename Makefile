@@ -86,6 +86,7 @@ constraint-checks-%: $(VENV)/installed
 library-checks: $(VENV)/installed
 	$(PY) -m plover map --libraries lib/$(LIBRARY).lib lib/ci/$(CI_LIBRARY).lib \
 		--summary reports/mapping_$(LIBRARY).md
+	$(PY) -m plover beside --library lib/$(LIBRARY).lib --summary reports/beside_$(LIBRARY).md
 	signoff run signoff/nominal.toml
 	$(PY) -m plover.report.histograms build/signoff/nominal/models/reference.typ.csv \
 		--library lib/$(LIBRARY).lib --jobs $(JOBS) \

@@ -20,7 +20,9 @@ bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
-sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate. Rows W1 and W2 come from a review of the plan for the
+sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate, and rows E1 to E7
+while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
+that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B7 from the cost work itself. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again, and L7 and L8
 when the reading of Liberty was moved onto liberty-parser. Where a row says "not built yet", the part that covers it
@@ -653,9 +655,10 @@ belongs to a later step and the row is still open.
        have overwritten the first in every dictionary.
      - An arc that the card writes more than once for one related pin and
        pin is named ``RELATED-PIN@WHEN``, the form of ``signoff``'s
-       reference CSV. A lone arc keeps its plain name, so the names of
-       sg13g2_dfrbp_1's clock arcs did not change. The card loader refuses
-       a repeated arc without a ``when`` of its own.
+       reference CSV. A lone arc kept its plain name, so the names of
+       sg13g2_dfrbp_1's clock arcs did not change; since row E5 every arc
+       with a ``when`` is named by it. The card loader refuses a repeated
+       arc without a ``when`` of its own.
      - tests/test_scan_card.py
    * - A2
      - high
@@ -784,9 +787,10 @@ belongs to a later step and the row is still open.
        two split groups is left out of the library, the other is read
        under the plain name, and a check keyed by the card's name finds no
        table for it and fails.
-     - None yet; no arc of the written library is left out this way. The
-       failure is loud, not silent.
-     - tests/test_ccs.py (strict xfail)
+     - Fixed with row E5: every group with a ``when`` is named by it, in
+       the cards and in the readers, so a lone twin keeps its name. The
+       failure had become silent once default groups took the plain name.
+     - tests/test_ccs.py, tests/test_liberty.py (the left-out twin)
    * - W1
      - high
      - Plain regula falsi on a convex pushout keeps its failing end fixed.
@@ -1230,6 +1234,108 @@ belongs to a later step and the row is still open.
      - open, listed in signoff/pending (plover:constraints:slgcp_1); the
        runs of this row were made outside the project's targets and are
        not kept
+   * - E1
+     - high
+     - Read beside the kit's library, the CLK to Q groups of the three
+       sg13g2_dfrbp cells carried ``when : "RESET_B"``. OpenSTA warned
+       1111 "Reg Clk to Q not found" in both directions, and
+       ``write_sdf`` gave every flop ``(COND RESET_B == 1'b1 (IOPATH CLK
+       Q ...))``, while the kit's Verilog model has ``(posedge CLK => (Q :
+       D))`` with no condition, so no specify path receives the entry
+       (gcd from OpenROAD-flow-scripts, 35 sg13g2_dfrbpq_1).
+     - An arc that exists in one state only carries no ``when`` or
+       ``sdf_cond``, as the kit writes it. The scan flop's clock arcs name
+       SCE alone, as its model's ``if (SCE == 1'b1)`` does.
+     - tests/test_kit_beside.py (gcd, map_check.v and sdf_cells.v; a
+       copy of the library with the old ``when`` must fail);
+       ``plover beside`` in ``make``
+   * - E2
+     - high
+     - An arc written once for each level of CLK (or of SCE or RESET_B) had
+       no group without a ``when``. The kit's unconditional clear and
+       preset groups found no counterpart, the models' ``(negedge
+       RESET_B => (Q : 1'b0))`` received only COND entries, and a tool that
+       ignores conditions had no arc.
+     - Each such arc gains a default group with no ``when``, placed before
+       its state-dependent groups, holding the slowest delay and
+       transition of their states at each point. Its vectors come from the
+       slowest state's run, which brings back row D3 on the clear arcs of
+       the sg13g2_dfrbp cells: playback missed by 7.16 ps (15.60 %) in slew
+       on RESET_B to Q_N of sg13g2_dfrbp_1, and by 2.38 ps (9.76 %) and
+       7.90 ps (27.39 %) on RESET_B to Q and Q_N of sg13g2_dfrbp_2, and,
+       once they took two states (row E3), by 4.00 ps (12.97 %) and
+       4.65 ps (6.44 %) on SET_B to Q and Q_N of sg13g2_sdfbbp_1. Those
+       five defaults keep their NLDM tables and leave their vectors out
+       (``[default]`` sections of the cards, ``signoff/pending``); the
+       other five passed the playback check.
+     - tests/test_cards.py, tests/test_measure.py (the default takes the
+       slower case in either order); ``plover unseen``, ``plover ccs`` and
+       ``signoff run`` in ``make``
+   * - E3
+     - high
+     - The default preset groups of sg13g2_sdfbbp_1, taken over all four
+       states, held the states with RESET_B held low, which ``signoff``
+       1.6c does not simulate. Its arcs check failed
+       ``slew/SET_B-Q/rise/between`` (table 50.58 ps, ngspice 47.9 ps,
+       +5.6 %) and ``slew/SET_B-Q_N/fall/between`` (77.29 ps against
+       65.46 ps, +18.1 %), and a missed slew cannot be pending.
+     - The two defaults take the states with RESET_B released
+       (``whens`` in the card, with its reason), as the kit's default
+       groups do (63.76 ps at the same point); the held states keep their
+       own groups, which ``plover unseen`` compares with direct runs
+       (row A6). ``signoff`` then passed 254 of 254 arc items.
+     - ``signoff run signoff/nominal.toml`` (arcs check)
+   * - E4
+     - critical
+     - The plan for this check read our library first and the kit's
+       after it. OpenSTA then links each instance to our cell but
+       calculates its delays and checks from the cell of the same name in
+       the library read last, group by group: on designs/sdf_cells.v
+       every one of the 43 SDF entries of our cells equalled the kit's
+       library alone, and on gcd the minimum period was the kit's
+       (3.0985 ns) to the picosecond. A check that the registers link to
+       our library passed while no table of ours was used.
+     - The kit's library is read first and ours after it. The check
+       compares, on a design of our cells alone, every SDF entry with the
+       SDF written from our library alone, and names each entry that comes
+       from the kit's cell with its cause (``min_pulse_width``, the
+       left-out constraint tables). The README gives the order, for
+       OpenSTA and for OpenROAD-flow-scripts (``ADDITIONAL_TYP_LIBS``).
+     - tests/test_kit_beside.py (equal entries, and the other order
+       giving the kit's); ``plover beside`` in ``make``
+   * - E5
+     - medium
+     - With default groups, row D4 became silent: if one split group and
+       its default are left out, the reader named the lone twin by the
+       plain name, which is now the default's, so ``plover unseen`` would
+       compare the twin's table with the slowest of both levels. Signoff's
+       reference rows with a ``when`` that the card does not write fell
+       back to the default arc.
+     - Every group with a ``when`` is named ``RELATED-PIN@WHEN``, in the
+       cards and the readers, as in ``signoff``'s reference CSV; the
+       histograms refuse a name that the card does not hold.
+     - tests/test_ccs.py, tests/test_liberty.py, tests/test_scan_card.py
+   * - E6
+     - low
+     - The first causes of ``plover beside`` excused every missing check of
+       a cell with any constraint left out, and had no cause for an arc
+       left out of the library, so leaving one out and listing it would
+       fail the check.
+     - Causes are keyed by cell, constrained pin and kind of check, or by
+       arc, and each takes its ``signoff/pending`` row from the reason in
+       the card, which must name it.
+     - tests/test_kit_beside.py (unequal pins and kinds, both directions
+       of each warning)
+   * - E7
+     - low
+     - OpenSTA 3.1.0 writes no SDF entry for ``non_seq_setup_rising`` and
+       ``non_seq_hold_rising``, from the kit's library too, so the
+       ``$setuphold`` of SET_B against RESET_B in the scan flop's model
+       receives none.
+     - None yet: the two checks stand with the scan flop's left-out
+       tables. When those are written the check will report them, and a
+       row starting 'tool:' will be needed.
+     - ``reports/beside_plover_typ_1p20V_25C.md``
    * - L7
      - low
      - liberty-parser, which the specification names, served only the

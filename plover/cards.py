@@ -27,20 +27,25 @@ class Arc:
     related_pin: str
     timing_type: str
     timing_sense: str
-    cases: dict                    # output edge ("rise", "fall") -> case name
+    cases: dict                    # output edge ("rise", "fall") -> case name, or names
     when: str | None = None
     sdf_cond: str | None = None
     left_out: str | None = None    # reason and measured error of an arc kept out of the library
     currents_left_out: str | None = None   # the same for the arc's CCS vectors alone
     repeated: bool = False         # another arc of the card has the same related pin and pin
+    default: bool = False          # the group with no when beside repeated arcs
 
     @property
     def name(self):
-        return arc_name(self.related_pin, self.pin, self.when if self.repeated else None)
+        return arc_name(self.related_pin, self.pin, self.when)
+
+    def case_names(self, edge):
+        """Every case of one output edge; the slowest of their side states is written."""
+        names = self.cases[edge]
+        return (names,) if isinstance(names, str) else tuple(names)
 
 
-# An arc that the card writes more than once for one related pin and pin is told apart by its
-# when, in the form that signoff's reference CSV uses.
+# An arc with a when is named by it, in the form that signoff's reference CSV uses.
 def arc_name(related_pin, pin, when=None):
     return f"{related_pin}-{pin}" + (f"@{when}" if when else "")
 
@@ -146,11 +151,15 @@ class Card:
     def outputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
 
+    def side_count(self, case_names):
+        """Side states of the named cases together, a case without side states counting one."""
+        return sum(max(1, len(self.cases[name].sides)) for name in case_names)
+
     def outputs_of(self, case_name):
         found = {}
         for arc in self.arcs:
-            for edge, name in arc.cases.items():
-                if name != case_name:
+            for edge in arc.cases:
+                if case_name not in arc.case_names(edge):
                     continue
                 if found.get(arc.pin, edge) != edge:
                     raise CardError(f"{self.cell}: case {case_name} gives {arc.pin} two edges")
@@ -306,7 +315,7 @@ def build_card(data, path):
         arcs.append(Arc(entry["pin"], entry["related_pin"], entry["timing_type"],
                         entry["timing_sense"], edges, entry.get("when"), entry.get("sdf_cond"),
                         entry.get("left_out"), entry.get("currents_left_out")))
-    arcs = distinct_arcs(arcs, path)
+    arcs = distinct_arcs(arcs, path, data.get("default", {}))
 
     capacitance = {}
     for pin, states in data["capacitance"].items():
@@ -413,8 +422,9 @@ def check_statetable(section, card, path):
     return {"inputs": inputs, "state": state, "rows": list(rows)}
 
 
-def distinct_arcs(arcs, path):
-    """Marks arcs that share a related pin and pin, which must then differ in their when."""
+def distinct_arcs(arcs, path, defaults=None):
+    """Marks arcs that share a related pin and pin, which must then differ in their when, and
+    adds their default groups; defaults: [default."RELATED-PIN"] sections of the card."""
     groups = {}
     for arc in arcs:
         groups.setdefault((arc.related_pin, arc.pin), []).append(arc)
@@ -429,7 +439,67 @@ def distinct_arcs(arcs, path):
             raise CardError(f"{path}: arc {arc.related_pin}-{arc.pin} is written {len(siblings)} "
                             f"times, so each needs a when of its own")
         marked.append(replace(arc, repeated=True))
-    return marked
+    return with_defaults(marked, path, defaults or {})
+
+
+# A tool or SDF reader that ignores when conditions still needs the arc, so arcs written under
+# several conditions gain one group without a when, placed before them, which takes the slowest
+# of every state of every one of them.
+def with_defaults(arcs, path, defaults):
+    groups = {}
+    for arc in arcs:
+        if arc.repeated:
+            groups.setdefault((arc.related_pin, arc.pin), []).append(arc)
+    names = {arc_name(*key): siblings for key, siblings in groups.items()}
+    for name, section in defaults.items():
+        where = f"{path}: [default.\"{name}\"]"
+        if name not in names:
+            raise CardError(f"{where} names no arc written under several when conditions")
+        if not isinstance(section, dict) or not section \
+                or set(section) - {"currents_left_out", "whens", "reason"} \
+                or ("whens" in section) != ("reason" in section) \
+                or not all(isinstance(section[key], str) for key in ("currents_left_out", "reason")
+                           if key in section):
+            raise CardError(f"{where} takes currents_left_out, or whens with a reason")
+        if "whens" in section:
+            whens = section["whens"]
+            known = [arc.when for arc in names[name]]
+            if not isinstance(whens, list) or not whens or len(set(whens)) != len(whens) \
+                    or any(when not in known for when in whens):
+                raise CardError(f"{where} whens must name distinct whens of its arcs "
+                                f"({', '.join(known)})")
+    result = []
+    for arc in arcs:
+        siblings = groups.pop((arc.related_pin, arc.pin), None)
+        if siblings:
+            section = defaults.get(arc_name(arc.related_pin, arc.pin), {})
+            taken = [sibling for sibling in siblings
+                     if sibling.when in section.get("whens", [sibling.when])]
+            default = default_arc(taken, path)
+            if section.get("currents_left_out") and not default.currents_left_out:
+                default = replace(default, currents_left_out=section["currents_left_out"])
+            result.append(default)
+        result.append(arc)
+    return result
+
+
+def default_arc(siblings, path):
+    first = siblings[0]
+    kinds = {(arc.timing_type, arc.timing_sense) for arc in siblings}
+    if len(kinds) != 1:
+        raise CardError(f"{path}: arc {first.related_pin}-{first.pin} is written with "
+                        f"{len(kinds)} timing types or senses, so it has no default group")
+    cases = {}
+    for edge in ("rise", "fall"):
+        names = tuple(dict.fromkeys(arc.cases[edge] for arc in siblings if edge in arc.cases))
+        if names:
+            cases[edge] = names
+    left_out = [arc.left_out for arc in siblings if arc.left_out]
+    currents_left_out = [arc.currents_left_out for arc in siblings if arc.currents_left_out]
+    return Arc(first.pin, first.related_pin, first.timing_type, first.timing_sense, cases,
+               left_out=left_out[0] if left_out else None,
+               currents_left_out=currents_left_out[0] if currents_left_out else None,
+               default=True)
 
 
 def test_cell(data, pins, path):

@@ -222,13 +222,13 @@ def fit_vector(path, pin, edge, vdd, slew, load, tin, tedge, current_unit):
 
 def edge_points(card, results, arc, edge, vdd):
     """(slew, load) -> (delay, result, point index) of the slowest side state, for every point
-    where each side state of the arc's case has a clean run."""
+    where each side state of the arc's cases has a clean run."""
 
-    case_name = arc.cases[edge]
+    names = arc.case_names(edge)
     found = {}
     for result in results:
         meta = result.deck.meta
-        if meta["card"] != card.cell or meta["case"] != case_name:
+        if meta["card"] != card.cell or meta["case"] not in names:
             continue
         for index, (point, values) in enumerate(zip(result.deck.points, result.values)):
             if values is None:
@@ -237,7 +237,7 @@ def edge_points(card, results, arc, edge, vdd):
             if problem is None:
                 found.setdefault((point["slew"], point["load"]), []).append(
                     (figures[0], result, index))
-    nsides = max(1, len(card.cases[case_name].sides))
+    nsides = card.side_count(names)
     return {point: slowest_state(candidates) for point, candidates in found.items()
             if len(candidates) == nsides}
 
@@ -268,17 +268,21 @@ def arc_currents(card, results, slews, loads, vdd, current_unit):
                     _, result, index = chosen[(slew, load)]
                     path = wave_path(result, index)
                     where = f"{arc.name} {edge} at slew {slew:g} ns, load {load:g} pF"
+                    # A default group takes the run of one of its arcs at each point, and that
+                    # arc reports the run's failures.
                     if path is None:
-                        failures.append(Failure(result.deck.name, result.key, index,
-                                                f"{where}: no waveform file"))
+                        if not arc.default:
+                            failures.append(Failure(result.deck.name, result.key, index,
+                                                    f"{where}: no waveform file"))
                         continue
                     try:
                         vectors[(slew, load)] = fit_vector(
                             path, arc.pin, edge, vdd, slew, load, result.values[index]["tin"],
                             result.values[index]["tedge"], current_unit)
                     except CcsError as error:
-                        failures.append(Failure(result.deck.name, result.key, index,
-                                                f"{where}: {error}"))
+                        if not arc.default:
+                            failures.append(Failure(result.deck.name, result.key, index,
+                                                    f"{where}: {error}"))
             if len(vectors) == len(slews) * len(loads):
                 currents.setdefault(arc.name, {})[edge] = vectors
     return currents, failures

@@ -660,6 +660,12 @@ def command_map(args):
     return mapping.command(args, recorded_command(args.words))
 
 
+def command_beside(args):
+    from plover.checks import beside
+
+    return beside.command(args, recorded_command(args.words))
+
+
 # COMMAND LINE
 class Parser(argparse.ArgumentParser):
     def error(self, message):
@@ -782,6 +788,16 @@ def main(argv=None):
     mapping.add_argument("--summary", help="markdown table of every register and finding")
     mapping.add_argument("--build", default="build")
     mapping.set_defaults(handler=command_map)
+
+    kit_beside = commands.add_parser("beside", help="our library beside the kit's in OpenSTA, "
+                                                    "and its SDF against the kit's Verilog models")
+    kit_beside.add_argument("--library", required=True)
+    kit_beside.add_argument("--pending", default="signoff/pending",
+                            help="pending list, which must hold every row a cause names")
+    kit_beside.add_argument("--summary", help="markdown report of every design")
+    kit_beside.add_argument("--kit", default="ihp-sg13g2")
+    kit_beside.add_argument("--build", default="build")
+    kit_beside.set_defaults(handler=command_beside)
 
     for sub in (build, check, limits, receiver, currents, grid, bench, timing):
         sub.add_argument("--kit", default="ihp-sg13g2")

@@ -109,12 +109,12 @@ def case_decks(card, kit, points, corner=NOMINAL):
     return decks
 
 
-def gather(results, card, case_name, pin, edge, vdd):
+def gather(results, card, case_names, pin, edge, vdd):
     collected = {}
     failures = []
     for result in results:
         meta = result.deck.meta
-        if meta["card"] != card.cell or meta["case"] != case_name:
+        if meta["card"] != card.cell or meta["case"] not in case_names:
             continue
         part, problems = point_figures(result, pin, edge, vdd)
         failures.extend(problems)
@@ -129,10 +129,13 @@ def arc_tables(card, results, slews, loads, vdd):
     points = list(itertools.product(slews, loads))
     for arc in card.arcs:
         entry = ArcTables(arc)
-        for edge, case_name in arc.cases.items():
-            collected, problems = gather(results, card, case_name, arc.pin, edge, vdd)
-            failures.extend(problems)
-            nsides = max(1, len(card.cases[case_name].sides))
+        for edge in arc.cases:
+            names = arc.case_names(edge)
+            collected, problems = gather(results, card, names, arc.pin, edge, vdd)
+            # A default group reads the runs of its arcs, which report their own failures.
+            if not arc.default:
+                failures.extend(problems)
+            nsides = card.side_count(names)
             if any(len(collected.get(point, [])) != nsides for point in points):
                 continue
             delay = np.empty((len(slews), len(loads)))

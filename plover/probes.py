@@ -56,10 +56,12 @@ def direct_figures(card, results, corner=NOMINAL):
     figures = {}
     failures = [failure for result in results for failure in result.failures]
     for arc in card.arcs:
-        for edge, case_name in arc.cases.items():
-            collected, problems = gather(results, card, case_name, arc.pin, edge, corner.vdd)
-            failures.extend(problems)
-            nsides = max(1, len(card.cases[case_name].sides))
+        for edge in arc.cases:
+            names = arc.case_names(edge)
+            collected, problems = gather(results, card, names, arc.pin, edge, corner.vdd)
+            if not arc.default:
+                failures.extend(problems)
+            nsides = card.side_count(names)
             for kind, (kind_edge, column) in TABLE_KINDS.items():
                 if kind_edge != edge:
                     continue

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from plover.cards import CardError, all_cards, load_card
@@ -368,3 +370,80 @@ def test_broken_clock_gate_cards_fail(tmp_path, old, new, named):
     assert old in text
     with pytest.raises(CardError, match=named):
         named_card(tmp_path, "sg13g2_slgcp_1", text.replace(old, new, 1))
+
+
+# DEFAULT GROUPS
+def test_arcs_written_under_several_whens_gain_a_default_before_them():
+    from plover.cards import find_card
+
+    card = find_card("sg13g2_dfrbp_1")
+    names = [arc.name for arc in card.arcs]
+    assert names[:4] == ["CLK-Q", "CLK-Q_N", "RESET_B-Q", "RESET_B-Q@!CLK"]
+    default = card.arcs[2]
+    assert default.default and default.when is None and default.sdf_cond is None
+    assert (default.timing_type, default.timing_sense) == ("clear", "positive_unate")
+    assert default.case_names("fall") == ("clear_clk_low", "clear_clk_high")
+    assert card.side_count(default.case_names("fall")) == 4
+    assert not any(arc.default for arc in card.arcs if arc.related_pin == "CLK")
+    scan = find_card("sg13g2_sdfbbp_1")
+    (clear,) = [arc for arc in scan.arcs if arc.default and arc.name == "RESET_B-Q"]
+    assert len(clear.case_names("fall")) == 2
+    # the card's preset defaults take the states with RESET_B released alone
+    (preset,) = [arc for arc in scan.arcs if arc.default and arc.name == "SET_B-Q"]
+    assert preset.case_names("rise") == ("preset_clk_low_reset_released",
+                                         "preset_clk_high_reset_released")
+    assert [arc.name for arc in scan.arcs if arc.default] == [
+        "CLK-Q", "CLK-Q_N", "RESET_B-Q", "RESET_B-Q_N", "SET_B-Q", "SET_B-Q_N"]
+
+
+def test_repeated_arcs_of_two_timing_types_have_no_default(tmp_path):
+    arc = GOOD[GOOD.index("[[arc]]"):GOOD.index("[case.one]")]
+    twice = (arc.replace('rise = "one"', 'when = "D"\nsdf_cond = "D == 1\'b1"\nrise = "one"')
+             + arc.replace('rise = "one"', 'when = "!D"\nsdf_cond = "D == 1\'b0"\nrise = "one"'))
+    card = card_from(tmp_path, GOOD.replace(arc, twice))
+    assert [a.name for a in card.arcs] == ["CLK-Q", "CLK-Q@D", "CLK-Q@!D"]
+    assert card.arcs[0].cases == {"rise": ("one",)}
+    with pytest.raises(CardError, match="no default group"):
+        card_from(tmp_path, GOOD.replace(arc, twice.replace('timing_sense = "non_unate"',
+                                                            'timing_sense = "positive_unate"', 1)))
+
+
+DEFAULT_CARD = Path(__file__).resolve().parent.parent / "cells" / "sg13g2_dfrbp_1.toml"
+
+
+def card_with_default(tmp_path, section):
+    text = DEFAULT_CARD.read_text()
+    text = text[:text.index("[default.")] + text[text.index("# STIMULUS CASES"):]
+    path = tmp_path / "sg13g2_dfrbp_1.toml"
+    path.write_text(text + "\n" + section)
+    return load_card(path)
+
+
+def test_default_group_can_leave_its_vectors_out(tmp_path):
+    card = card_with_default(tmp_path, '[default."RESET_B-Q_N"]\ncurrents_left_out = "misses"\n')
+    (default,) = [arc for arc in card.arcs if arc.default and arc.pin == "Q_N"]
+    assert default.currents_left_out == "misses"
+    assert not any(arc.currents_left_out for arc in card.arcs if arc is not default)
+    assert not card_with_default(tmp_path, "").arcs[4].currents_left_out
+
+
+def test_default_group_can_take_some_whens(tmp_path):
+    card = card_with_default(tmp_path, '[default."RESET_B-Q"]\nwhens = ["CLK"]\n'
+                                       'reason = "test"\n')
+    (default,) = [arc for arc in card.arcs if arc.default and arc.pin == "Q"]
+    assert default.cases == {"fall": ("clear_clk_high",)}
+
+
+@pytest.mark.parametrize("section", [
+    '[default."CLK-Q"]\ncurrents_left_out = "x"\n',
+    '[default."RESET_B-Q"]\nleft_out = "x"\n',
+    '[default."RESET_B-Q"]\ncurrents_left_out = 3\n',
+    '[default."RESET_B-Q"]\n',
+    '[default."RESET_B-Q"]\nwhens = ["CLK"]\n',
+    '[default."RESET_B-Q"]\nwhens = ["RESET_B"]\nreason = "x"\n',
+    '[default."RESET_B-Q"]\nwhens = ["CLK", "CLK"]\nreason = "x"\n',
+    '[default."RESET_B-Q"]\nwhens = []\nreason = "x"\n',
+])
+def test_broken_default_section_fails(tmp_path, section):
+    with pytest.raises(CardError, match="default"):
+        card_with_default(tmp_path, section)

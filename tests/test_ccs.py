@@ -321,10 +321,9 @@ def fake_library(path, edit=None):
     from plover.deck import NOMINAL
     from plover.kit import Kit
     from plover.liberty.writer import write_library
-    from tests.test_liberty import fake_cell
+    from tests.test_liberty import fake_cell, leave_out_preset_clk_low
 
-    card = find_card("sg13g2_dfrbp_1")
-    card.arcs[3] = replace(card.arcs[3], left_out="test")
+    card = leave_out_preset_clk_low(find_card("sg13g2_dfrbp_1"))
     cell = fake_cell(card)
     for entry in cell.arcs:
         for edge in entry.arc.cases:
@@ -343,19 +342,19 @@ def test_vectors_read_back(tmp_path):
     units, found = library_vectors(fake_library(tmp_path / "test.lib"))
     assert units == UNITS
     vectors = found["sg13g2_dfrbp_1"]
-    # the preset arc with CLK low is left out, so its twin is the only RESET_B group of Q_N and
-    # is read under the plain name (test_lone_group_of_a_split_arc_keeps_its_card_name)
+    # the preset arc with CLK low and its default are left out, so its twin is the only RESET_B
+    # group of Q_N and keeps its card name
     assert sorted(vectors) == sorted([("CLK-Q", "rise"), ("CLK-Q", "fall"), ("CLK-Q_N", "rise"),
-                                      ("CLK-Q_N", "fall"), ("RESET_B-Q@!CLK", "fall"),
-                                      ("RESET_B-Q@CLK", "fall"), ("RESET_B-Q_N", "rise")])
+                                      ("CLK-Q_N", "fall"), ("RESET_B-Q", "fall"),
+                                      ("RESET_B-Q@!CLK", "fall"), ("RESET_B-Q@CLK", "fall"),
+                                      ("RESET_B-Q_N@CLK", "rise")])
     fall = vectors[("CLK-Q", "fall")]
     assert len(fall) == 9 and all(vector.charge() < 0 for vector in fall.values())
     assert all(vector.charge() > 0 for vector in vectors[("CLK-Q", "rise")].values())
 
 
-@pytest.mark.xfail(strict=True, reason="a reader names a group @WHEN only where the library holds "
-                   "several groups of that related pin, so when its twin is left out the "
-                   "remaining group loses the name the card gives it (Design review, row D4)")
+# A group with a when keeps it in its name, so a lone twin is not read as its default group
+# (Design review, rows D4 and E5).
 def test_lone_group_of_a_split_arc_keeps_its_card_name(tmp_path):
     _, found = library_vectors(fake_library(tmp_path / "test.lib"))
     assert ("RESET_B-Q_N@CLK", "rise") in found["sg13g2_dfrbp_1"]

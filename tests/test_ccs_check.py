@@ -14,9 +14,12 @@ UNITS = Units(1e-9, 1e-6, 1e-12)
 
 
 def left_out_preset(card):
-    """The card with the current vectors of its preset arc under CLK low left out."""
-    assert card.arcs[3].name == "RESET_B-Q_N@!CLK"
-    card.arcs[3] = replace(card.arcs[3], currents_left_out="test")
+    """The card with the current vectors of its preset arc under CLK low left out, and those
+    of the default group of its pins, which takes that arc's runs too."""
+    names = ("RESET_B-Q_N@!CLK", "RESET_B-Q_N")
+    assert sum(arc.name in names for arc in card.arcs) == 2
+    card.arcs = [replace(arc, currents_left_out="test") if arc.name in names else arc
+                 for arc in card.arcs]
     return card
 
 
@@ -36,9 +39,10 @@ def test_every_vector_is_compared_with_its_load_charge(stand_in):
     kit, card, runner, vectors = stand_in
     rows, problems = charge_rows(card, vectors, UNITS, kit, runner)
     assert problems == []
-    # one preset arc's vectors are left out, so seven arc edges remain
-    assert [arc.name for arc in card.arcs if arc.currents_left_out] == ["RESET_B-Q_N@!CLK"]
-    assert len(rows) == 7 * 70
+    # one preset arc's vectors and its default's are left out, so eight arc edges remain
+    assert [arc.name for arc in card.arcs if arc.currents_left_out] == ["RESET_B-Q_N",
+                                                                        "RESET_B-Q_N@!CLK"]
+    assert len(rows) == 8 * 70
     assert "RESET_B-Q_N@!CLK" not in {row.arc for row in rows}
     assert all(row.passed for row in rows)
     assert {row.edge for row in rows if row.expected > 0} == {"rise"}
@@ -96,12 +100,13 @@ def test_left_out_vectors_stay_out_of_the_written_library(tmp_path):
     folder = tmp_path / "waves"
     folder.mkdir()
     (cell,) = characterise([card], kit, StandInRunner(folder))
-    assert cell.arcs[3].arc.name == "RESET_B-Q_N@!CLK" and cell.arcs[3].currents
+    entries = {entry.arc.name: entry for entry in cell.arcs}
+    assert entries["RESET_B-Q_N@!CLK"].currents and entries["RESET_B-Q_N"].currents
     path = tmp_path / "stand_in.lib"
     write_library(path, [cell], kit, cell.corner, "stand_in", "test")
     _, libraries = library_vectors(path)
     written = set(libraries["sg13g2_dfrbp_1"])
-    assert ("RESET_B-Q_N@!CLK", "rise") not in written
-    assert {("CLK-Q", "rise"), ("CLK-Q", "fall"), ("RESET_B-Q@!CLK", "fall"),
+    assert ("RESET_B-Q_N@!CLK", "rise") not in written and ("RESET_B-Q_N", "rise") not in written
+    assert {("CLK-Q", "rise"), ("CLK-Q", "fall"), ("RESET_B-Q", "fall"), ("RESET_B-Q@!CLK", "fall"),
             ("RESET_B-Q_N@CLK", "rise")} <= written
     assert "cell_rise" in path.read_text().split('related_pin : "RESET_B"')[-1]

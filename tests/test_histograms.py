@@ -70,7 +70,7 @@ def test_index_is_placed_on_our_own_table():
     tables = {("RESET_B-Q_N@!CLK", "rise_transition"): Table((0.1, 0.2), (0.001, 0.004, 0.009),
                                                               [[1, 2, 3], [4, 5, 6]])}
     arc, case, edge, point = arc_point(card, tables, reference_row(index="1 2"))
-    assert (arc.name, case, edge, point) == ("RESET_B-Q_N@!CLK", "clear_clk_low", "rise",
+    assert (arc.name, case, edge, point) == ("RESET_B-Q_N@!CLK", ("clear_clk_low",), "rise",
                                              (0.2, 0.009))
     for row in (reference_row(index="2 0"), reference_row(index="x"),
                 reference_row(arc="CLK-QQ"), reference_row(kind="cell_fall")):
@@ -82,7 +82,7 @@ class SideRunner:
     """Gives each side state of a one-point deck its own Q_N rise transition."""
 
     def __init__(self, slews_ps):
-        self.slews_ps = slews_ps
+        self.slews_ps = slews_ps   # per side state, or case name -> per side state
 
     def run(self, decks):
         from plover.runner import DeckResult
@@ -90,8 +90,11 @@ class SideRunner:
         results = []
         for deck in decks:
             values = []
+            slews = self.slews_ps
+            if isinstance(slews, dict):
+                slews = slews[deck.meta["case"]]
             for point in deck.points:
-                slew = self.slews_ps[point["side"]] * 1e-12
+                slew = slews[point["side"]] * 1e-12
                 values.append({"tin": 0.0, "tmid_q": 1e-10, "tlow_q": 1.2e-10,
                                "thigh_q": 1.0e-10, "vend_q": 0.0, "tmid_q_n": 1e-10,
                                "tlow_q_n": 1e-10, "thigh_q_n": 1e-10 + slew, "vend_q_n": 1.2})
@@ -110,13 +113,35 @@ def test_side_state_that_sets_the_value_in_either_order(slews):
     card = find_card("sg13g2_dfrbp_1")
     rows = pd.DataFrame([reference_row()])
     (arc,) = [arc for arc in card.arcs if arc.name == "RESET_B-Q_N@!CLK"]
-    places = [(card, arc, "clear_clk_low", "rise", (0.0966, 0.001))]
+    places = [(card, arc, ("clear_clk_low",), "rise", (0.0966, 0.001))]
     (states,) = side_states(rows, places, Kit(), SideRunner(slews))
     sides = card.cases["clear_clk_low"].sides
     slowest = sides[slews.index(max(slews))]
     assert states[0] == (pytest.approx(37.0), " ".join(f"{pin}={level}"
                                                        for pin, level in sorted(slowest.items())))
     assert [value for value, _ in states] == pytest.approx(sorted(slews, reverse=True))
+
+
+# The default group lists the side states of both levels of CLK, the slowest first.
+@pytest.mark.parametrize("low, high", [((37.0, 26.0), (30.0, 41.0)), ((30.0, 41.0), (37.0, 26.0))])
+def test_default_group_lists_the_states_of_every_case(low, high):
+    import pandas as pd
+
+    from plover.cards import find_card
+    from plover.kit import Kit
+    from plover.report.histograms import side_states
+
+    card = find_card("sg13g2_dfrbp_1")
+    (arc,) = [arc for arc in card.arcs if arc.name == "RESET_B-Q_N"]
+    assert arc.default and arc.cases == {"rise": ("clear_clk_low", "clear_clk_high")}
+    rows = pd.DataFrame([reference_row(arc="RESET_B-Q_N")])
+    places = [(card, arc, arc.case_names("rise"), "rise", (0.0966, 0.001))]
+    runner = SideRunner({"clear_clk_low": low, "clear_clk_high": high})
+    (states,) = side_states(rows, places, Kit(), runner)
+    assert [value for value, _ in states] == pytest.approx(sorted(low + high, reverse=True))
+    case = "clear_clk_low" if max(low) > max(high) else "clear_clk_high"
+    side = card.cases[case].sides[(low if case == "clear_clk_low" else high).index(41.0)]
+    assert states[0][1] == " ".join(f"{pin}={level}" for pin, level in sorted(side.items()))
 
 
 def test_constraints_are_compared_in_ps_and_may_cross_zero(tmp_path):
@@ -153,17 +178,29 @@ def test_arc_written_for_two_whens_is_placed_by_its_own_when():
 
     card = find_card("sg13g2_sdfbbp_1")
     grid = Table((0.1, 0.2), (0.001, 0.004), [[1, 2], [3, 4]])
-    tables = {("CLK-Q@RESET_B&SET_B&SCE", "cell_fall"): grid,
-              ("CLK-Q@RESET_B&SET_B&!SCE", "cell_fall"): grid}
-    row = {"cell": "sg13g2_sdfbbp_1", "arc": "CLK-Q@RESET_B&SET_B&SCE", "table": "cell_fall",
-           "index": "0 1"}
-    arc, case, edge, point = arc_point(card, tables, row)
-    assert (case, edge, point) == ("capture_scan_zero", "fall", (0.1, 0.004))
-    row["arc"] = "CLK-Q@RESET_B&SET_B&!SCE"
-    assert arc_point(card, tables, row)[1] == "capture_d_zero"
-    row["arc"] = "CLK-Q"
+    tables = {("CLK-Q@SCE", "cell_fall"): grid, ("CLK-Q@!SCE", "cell_fall"): grid}
+    row = {"cell": "sg13g2_sdfbbp_1", "arc": "CLK-Q@SCE", "table": "cell_fall", "index": "0 1"}
+    arc, cases, edge, point = arc_point(card, tables, row)
+    assert (cases, edge, point) == (("capture_scan_zero",), "fall", (0.1, 0.004))
+    row["arc"] = "CLK-Q@!SCE"
+    assert arc_point(card, tables, row)[1] == ("capture_d_zero",)
+    row["arc"] = "CLK-Q_N"
     with pytest.raises(ReportError):
         arc_point(card, tables, row)
+
+
+# The default group with no when takes the cases of both clock arcs.
+def test_default_group_is_placed_with_the_cases_of_every_when():
+    from plover.cards import find_card
+    from plover.report.histograms import arc_point
+    from plover.table import Table
+
+    card = find_card("sg13g2_sdfbbp_1")
+    tables = {("CLK-Q", "cell_fall"): Table((0.1, 0.2), (0.001, 0.004), [[1, 2], [3, 4]])}
+    row = {"cell": "sg13g2_sdfbbp_1", "arc": "CLK-Q", "table": "cell_fall", "index": "1 0"}
+    arc, cases, edge, point = arc_point(card, tables, row)
+    assert arc.default and arc.when is None
+    assert (cases, edge, point) == (("capture_d_zero", "capture_scan_zero"), "fall", (0.2, 0.001))
 
 
 # The latch and the clock gate have classes of their own, found from their cards.

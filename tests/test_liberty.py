@@ -45,11 +45,18 @@ def fake_cell(card):
     return cell
 
 
+# The preset arc with CLK low is left out, and with it the default group of its pins, which
+# cannot hold the slowest state without it.
+def leave_out_preset_clk_low(card):
+    card.arcs = [replace(arc, left_out="test") if arc.name == "RESET_B-Q_N@!CLK"
+                 or (arc.default and arc.pin == "Q_N") else arc for arc in card.arcs]
+    return card
+
+
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     kit = Kit()
-    card = find_card("sg13g2_dfrbp_1")
-    card.arcs[3] = replace(card.arcs[3], left_out="test")
+    card = leave_out_preset_clk_low(find_card("sg13g2_dfrbp_1"))
     path = tmp_path_factory.mktemp("lib") / "test.lib"
     write_library(path, [fake_cell(card)], kit, NOMINAL, "plover_test_1p20V_25C", "test",
                   "0123456789abcdef")
@@ -88,16 +95,19 @@ def test_tables_are_read_back_in_slew_then_load_order(written):
 def test_when_sdf_cond_and_left_out_arc(written):
     path, card = written
     text = path.read_text()
-    assert text.count('when : "RESET_B";') == 2
-    assert text.count("sdf_cond : \"RESET_B == 1'b1\";") == 2
-    assert card.arcs[3].name == "RESET_B-Q_N@!CLK"
+    # CLK to Q exists with RESET_B high only, so it carries no when (issue of the kit's models)
+    assert "RESET_B ==" not in text and 'when : "RESET_B"' not in text
+    assert [arc.name for arc in card.arcs if arc.left_out] == ["RESET_B-Q_N",
+                                                               "RESET_B-Q_N@!CLK"]
     tables = library_tables(path)["sg13g2_dfrbp_1"]
     assert ("RESET_B-Q_N@!CLK", "cell_rise") not in tables
-    # its twin is now the only RESET_B group of Q_N and is read under the plain name (row D4)
-    assert ("RESET_B-Q_N", "cell_rise") in tables
-    # only the preset arc with CLK high is written
+    # its twin is now the only RESET_B group of Q_N and keeps its own name (rows D4 and E5)
+    assert ("RESET_B-Q_N@CLK", "cell_rise") in tables and ("RESET_B-Q_N", "cell_rise") not in tables
+    # only the preset arc with CLK high is written, and the clear arcs with their default
     assert len(re.findall(r"timing_type : preset;", text)) == 1
+    assert len(re.findall(r"timing_type : clear;", text)) == 3
     assert text.count('when : "!CLK";') == 1 and text.count('when : "CLK";') == 2
+    assert ("RESET_B-Q", "cell_fall") in tables and ("RESET_B-Q@CLK", "cell_fall") in tables
 
 
 def test_capacitance_is_written_in_pf(written):

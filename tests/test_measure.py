@@ -91,9 +91,10 @@ def ramp_wave(path, deck, point, delay):
 class StandInRunner(InlinePool):
     """Makes up point values from each point's slew, load and side state."""
 
-    def __init__(self, folder, fail_case=None):
+    def __init__(self, folder, fail_case=None, case_delay=None):
         self.folder = folder
         self.fail_case = fail_case
+        self.case_delay = case_delay or {}   # case name -> added delay in s
 
     def run(self, decks):
         from plover.runner import DeckResult, Failure
@@ -128,7 +129,7 @@ class StandInRunner(InlinePool):
                     failures.append(Failure(deck.name, "key", 0, "Error: timestep too small"))
                     continue
                 delay = 1e-10 + point["slew"] * 1e-10 + point["load"] * 1e-9 \
-                    + point["side"] * 1e-12
+                    + point["side"] * 1e-12 + self.case_delay.get(deck.meta["case"], 0.0)
                 entry = {"tin": 0.0, "tedge": point["tedge"]}
                 for pin, edge in deck.meta["outputs"].items():
                     name = pin.lower()
@@ -187,8 +188,37 @@ def test_tables_take_the_slowest_side_state_and_a_failed_point_drops_the_cell(tm
     (cell,) = characterise([card], kit, StandInRunner(tmp_path, fail_case="clear_clk_high"))
     assert not cell.ok
     assert any("timestep" in failure.message for failure in cell.failures)
-    assert [entry.arc.name for entry in cell.arcs if not entry.tables] == ["RESET_B-Q@CLK",
-                                                                           "RESET_B-Q_N@CLK"]
+    assert [entry.arc.name for entry in cell.arcs if not entry.tables] == [
+        "RESET_B-Q", "RESET_B-Q_N", "RESET_B-Q@CLK", "RESET_B-Q_N@CLK"]
+    # the default groups read the failed runs too, and leave them to their arcs to report
+    assert len(cell.failures) == len({(f.deck, f.point, f.message) for f in cell.failures})
+
+
+# The default group with no when holds the slower level of CLK at every point, and its current
+# vector comes from that level's run.
+@pytest.mark.parametrize("slower", ["clear_clk_low", "clear_clk_high"])
+def test_default_group_takes_the_slower_case(tmp_path, slower):
+    from plover.cards import find_card
+    from plover.kit import Kit
+    from plover.characterise import characterise
+
+    card = find_card("sg13g2_dfrbp_1")
+    (cell,) = characterise([card], Kit(), StandInRunner(tmp_path, case_delay={slower: 5e-12}),
+                           constraints=False)
+    assert cell.ok, cell.failures
+    entries = {entry.arc.name: entry for entry in cell.arcs}
+    default = entries["RESET_B-Q"]
+    assert default.arc.default and default.arc.when is None
+    own = entries["RESET_B-Q@CLK" if slower == "clear_clk_high" else "RESET_B-Q@!CLK"]
+    other = entries["RESET_B-Q@!CLK" if slower == "clear_clk_high" else "RESET_B-Q@CLK"]
+    slews, loads = cell.grid
+    for i, j in ((0, 0), (len(slews) - 1, len(loads) - 1)):
+        written = default.tables["cell_fall"].values[i][j]
+        assert written == pytest.approx(own.tables["cell_fall"].values[i][j])
+        assert written == pytest.approx(other.tables["cell_fall"].values[i][j] + 0.005, abs=2e-3)
+    point = (slews[0], loads[0])
+    assert default.currents["fall"][point].times[-1] == own.currents["fall"][point].times[-1]
+    assert default.currents["fall"][point].times[-1] != other.currents["fall"][point].times[-1]
 
 
 def test_capacitance_takes_the_largest_state_in_either_order():

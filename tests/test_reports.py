@@ -50,7 +50,7 @@ def test_check_of_a_report_made_now(tmp_path):
 
     reference = tmp_path / "reference.typ.csv"
     reference.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
-                         "sg13g2_dfrbp_1,CLK-Q@RESET_B,rising_edge,cell_rise,0 0,170,180\n")
+                         "sg13g2_dfrbp_1,CLK-Q,rising_edge,cell_rise,0 0,170,180\n")
     markdown = tmp_path / "kit_error.md"
     assert histograms.main([str(reference), "--markdown", str(markdown), "--plot",
                             str(tmp_path / "kit_error.png"), "--run",

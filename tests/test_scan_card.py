@@ -15,8 +15,8 @@ from plover.report.histograms import matching_name
 from tests.test_liberty import fake_cell
 
 CARD = Path(__file__).resolve().parent.parent / "cells" / "sg13g2_sdfbbp_1.toml"
-WHEN_D = "RESET_B&SET_B&!SCE"
-WHEN_SCAN = "RESET_B&SET_B&SCE"
+WHEN_D = "!SCE"
+WHEN_SCAN = "SCE"
 
 
 def edited(tmp_path, old, new):
@@ -41,16 +41,16 @@ def test_arcs_written_twice_carry_their_when(card):
     names = [arc.name for arc in card.arcs]
     assert len(set(names)) == len(names)
     assert f"CLK-Q@{WHEN_D}" in names and f"CLK-Q@{WHEN_SCAN}" in names
-    # a single arc with a when keeps the plain name, as sg13g2_dfrbp_1's CLK arcs do
+    # a default group with no when stands before them under the plain name
     assert "RESET_B-Q@SET_B&CLK" in names and "SET_B-Q_N@!RESET_B&!CLK" in names
+    assert names.index("CLK-Q") < names.index(f"CLK-Q@{WHEN_D}")
     assert [arc.name for arc in find_card("sg13g2_dfrbp_1").arcs][:2] == ["CLK-Q", "CLK-Q_N"]
 
 
 def test_repeated_arc_without_its_own_when_fails(tmp_path):
     with pytest.raises(CardError, match="when of its own"):
-        edited(tmp_path, f'when = "{WHEN_SCAN}"\nsdf_cond = "RESET_B == 1\'b1 && SET_B == 1\'b1 '
-                         f'&& SCE == 1\'b1"\nrise = "capture_scan_one"',
-               'rise = "capture_scan_one"')
+        edited(tmp_path, f'when = "{WHEN_SCAN}"\nsdf_cond = "SCE == 1\'b1"\n'
+                         f'rise = "capture_scan_one"', 'rise = "capture_scan_one"')
     with pytest.raises(CardError, match="when of its own"):
         edited(tmp_path, f'when = "{WHEN_SCAN}"\nsdf_cond', f'when = "{WHEN_D}"\nsdf_cond')
 
@@ -77,7 +77,11 @@ def test_library_readers_tell_the_two_clock_arcs_apart(tmp_path, card):
 def test_signoff_names_map_onto_card_arcs(card):
     assert matching_name(card, f"CLK-Q_N@{WHEN_SCAN}") == f"CLK-Q_N@{WHEN_SCAN}"
     assert matching_name(card, "RESET_B-Q@SET_B&CLK") == "RESET_B-Q@SET_B&CLK"
-    assert matching_name(find_card("sg13g2_dfrbp_1"), "CLK-Q@RESET_B") == "CLK-Q"
+    assert matching_name(find_card("sg13g2_dfrbp_1"), "CLK-Q") == "CLK-Q"
+    # a when that the card does not write is no arc, not its default group
+    from plover.report.histograms import ReportError
+    with pytest.raises(ReportError):
+        matching_name(card, "CLK-Q@RESET_B&SET_B&SCE")
 
 
 # PIN ATTRIBUTES AND TEST CELL

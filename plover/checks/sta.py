@@ -332,8 +332,9 @@ def clock_cases(card, output=OUTPUT, route=FLOP_ROUTE):
     """Output edge -> case names of every arc of the route, one arc for each when."""
     found = {}
     for arc in route_arcs(card, replace(route, output=output)):
-        for edge, case_name in arc.cases.items():
-            found.setdefault(edge, []).append(case_name)
+        for edge in arc.cases:
+            names = found.setdefault(edge, [])
+            names += [name for name in arc.case_names(edge) if name not in names]
     return found
 
 

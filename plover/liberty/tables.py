@@ -16,10 +16,9 @@ def table_of(group):
 
 def timing_names(pin, timings):
     """The arc name of each timing group of one pin group, as the cards name them:
-    RELATED-PIN, with @WHEN where the pin has several groups of that related pin."""
-    related = [timing.text("related_pin", "") for timing in timings]
-    return [arc_name(name, pin, timing.text("when", "") if related.count(name) > 1 else None)
-            for name, timing in zip(related, timings)]
+    RELATED-PIN, with @WHEN where the group has a when."""
+    return [arc_name(timing.text("related_pin", ""), pin, timing.text("when", "") or None)
+            for timing in timings]
 
 
 def library_tables(path, constraints=False):

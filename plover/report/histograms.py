@@ -113,12 +113,11 @@ def state_name(levels):
     return " ".join(f"{pin}={level}" for pin, level in sorted(levels.items())) or "one state"
 
 
-# signoff names an arc RELATED-PIN@WHEN wherever it has a when. The cards keep the when in the
-# name only where it tells two arcs apart.
+# signoff names an arc RELATED-PIN@WHEN wherever it has a when, as the cards do.
 def matching_name(card, label):
     if any(arc.name == label for arc in card.arcs):
         return label
-    return label.split("@")[0]
+    raise ReportError(f"{card.cell}: no arc {label} in the card")
 
 
 def arc_point(card, tables, row):
@@ -140,31 +139,33 @@ def arc_point(card, tables, row):
     except (ValueError, IndexError):
         raise ReportError(f"{row['cell']} {row['arc']} {kind}: cannot place index "
                           f"'{row['index']}' in the library's table") from None
-    return arcs[0], arcs[0].cases[edge], edge, point
+    return arcs[0], arcs[0].case_names(edge), edge, point
 
 
 def side_states(rows, places, kit, runner):
-    """For each row, every side state's value (ps) from a direct run, slowest first."""
+    """For each row, every side state's value (ps) from a direct run, slowest first. A default
+    group's row holds the states of every case it takes the slowest of."""
     from plover.deck import arc_deck
     from plover.measure import edge_figures
 
-    decks = [arc_deck(card, case_name, [point], kit)
-             for card, _, case_name, _, point in places]
-    places = [(card, arc, edge) for card, arc, _, edge, _ in places]
+    decks = [[arc_deck(card, case_name, [point], kit) for case_name in case_names]
+             for card, _, case_names, _, point in places]
+    results = iter(runner.run([deck for row_decks in decks for deck in row_decks]))
     found = []
-    for (card, arc, edge), (_, row), result in zip(places, rows.iterrows(), runner.run(decks)):
+    for (card, arc, _, edge, _), (_, row), row_decks in zip(places, rows.iterrows(), decks):
         column = 0 if row["table"].startswith("cell_") else 1
         states = []
-        for point, values in zip(result.deck.points, result.values):
-            if values is None:
-                raise ReportError(f"{row['cell']} {row['arc']}: a direct run failed: "
-                                  f"{result.failures[0].message}")
-            figures, problem = edge_figures(values, arc.pin, edge, result.deck.meta["vdd"],
-                                            result.deck.meta["derate"])
-            if problem:
-                raise ReportError(f"{row['cell']} {row['arc']}: {problem}")
-            side = result.deck.meta["sides"][point["side"]]
-            states.append((figures[column] * 1000, state_name(side)))
+        for result in [next(results) for _ in row_decks]:
+            for point, values in zip(result.deck.points, result.values):
+                if values is None:
+                    raise ReportError(f"{row['cell']} {row['arc']}: a direct run failed: "
+                                      f"{result.failures[0].message}")
+                figures, problem = edge_figures(values, arc.pin, edge, result.deck.meta["vdd"],
+                                                result.deck.meta["derate"])
+                if problem:
+                    raise ReportError(f"{row['cell']} {row['arc']}: {problem}")
+                side = result.deck.meta["sides"][point["side"]]
+                states.append((figures[column] * 1000, state_name(side)))
         found.append(sorted(states, reverse=True))
     return found
 

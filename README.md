@@ -54,6 +54,7 @@ parsed by liberty-parser under a thin layer of our own (below).
 | `plover receiver` | drives each input with a ramp at slews off the receiver grid in a separate deck and compares the charge between the input's own threshold crossings with the library's receiver capacitances |
 | `plover sta` | times one cell driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 %. A flop is timed from CLK to Q with CLK as the clock; the latch on its transparent D to Q arc, with GATE held high by case analysis, and the clock gate on CLK to GCLK, each as a data path from an input port with no input delay on a virtual clock |
 | `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `clockgate` where the library has a clock gate, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending`, on a register left unmapped although a cell's `ff` or `latch` group holds its kind, or on a clock-enabled bank that no `clockgate` route gates where the library has a clock gate |
+| `plover beside` | reads our library first and the kit's after it in OpenSTA on three designs, classifies every warning, writes SDF and reads it back, and compares each SDF entry of our cells with the specify block of the kit's Verilog model (see Beside the kit's library) |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache, and the constraint gate and quarter-step check on its library |
 
@@ -65,9 +66,9 @@ its inputs, the internal node that Liberty writes as an `internal` pin, and its 
 of each pin (`clock_gate = "clock"`, `"enable"`, `"test"` or `"out"`, written as
 `clock_gate_ROLE_pin : true`), and its output carries a `state_function` instead of a
 `function`. Every row of the statetable was simulated on the kit netlist, and a test compares
-the written rows with that run (tests/test_gate_latch_function.py). An arc that the card writes more than once for
-one related pin and pin, under different `when` conditions, is named `RELATED-PIN@WHEN` in
-reports, as in `signoff`'s reference CSV; a lone arc keeps the plain name. A card is checked when it loads. Its `cell`
+the written rows with that run (tests/test_gate_latch_function.py). An arc with a `when` is
+named `RELATED-PIN@WHEN` in reports, as in `signoff`'s reference CSV, and an arc without one
+keeps the plain name. A card is checked when it loads. Its `cell`
 must match its file name, its pins must be exactly the signal ports of the kit's subcircuit, and
 its times and grid must be positive numbers. A case is a list of input steps that puts the cell
 in its starting state, optional side states, and the measured edge. An arc is simulated in every side
@@ -164,7 +165,11 @@ names the error), and `signoff/pending` lists it. Clear and preset groups are wr
 each level of CLK, because with one group for both the slowest side state changed from CLK low
 to CLK high inside the grid and one waveform per point did not interpolate. The preset groups of
 sg13g2_sdfbbp_1 are also written once for each level of RESET_B, because its outputs move
-more slowly when preset is asserted with clear held.
+more slowly when preset is asserted with clear held. The default groups of the next section take
+the slowest of those groups at each point, so on the clear arcs of the sg13g2_dfrbp cells and
+the preset arcs of sg13g2_sdfbbp_1 their vectors blend the two levels of CLK again. Five of them
+missed the playback check and carry no vectors (`signoff/pending`, row
+`plover:ccs:default_vectors`).
 
 Input capacitance is measured in every state that the card lists for the pin. A state is a short
 list of init steps, after which the pin ramps away from its level (96.6 ps from 20 % to 80 %) and
@@ -297,11 +302,123 @@ put sg13g2_slgcp_1 in front of all eight bits of the bank, and `dfflibmap` maps 
 sg13g2_dlhq_1 (`reports/mapping_plover_typ_1p20V_25C.md`, made by `make` at the source
 fingerprint it names).
 
+## Beside the kit's library
+
+A design never holds our six cells alone, so our library is read beside the kit's, which holds
+every combinational cell. Our cells keep the kit's names, and OpenSTA pairs the two cells of
+each name: it links an instance to the cell of the library read first, and it calculates the
+instance's delays and checks from the cell of that name in the library read last, group by
+group wherever both cells hold the group. The kit's library must therefore be read first and
+ours after it:
+
+```
+read_liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty lib/plover_typ_1p20V_25C.lib
+read_verilog netlist.v
+link_design top
+```
+
+The instances of the six cells then link to the kit's cells, which have the same pins and
+function, and every delay, transition and check that our cells hold comes from our tables. A
+group that only the kit's cell holds (`min_pulse_width`, and the constraint tables that
+`signoff/pending` lists as left out) comes from the kit's, and OpenSTA names each such group in
+warning 1111. Read the other way round, the instances link to our cells but are timed from the
+kit's tables: on designs/sdf_cells.v every SDF entry of our cells then equals the kit's alone,
+and on gcd the minimum period equals the kit's to the picosecond. A state-dependent group of ours
+that the kit's cell lacks is not used when the kit's cell is the linked one, so the default
+groups below carry the arc.
+
+In OpenROAD-flow-scripts the ihp-sg13g2 platform reads `ADDITIONAL_TYP_LIBS` after its own
+library, so one line in the design's `config.mk` gives the same order:
+
+```
+export ADDITIONAL_TYP_LIBS = /path/to/plover/lib/plover_typ_1p20V_25C.lib
+```
+
+With that line in a `config.mk` of gcd (the design's own settings less `USE_FILL`,
+`SWAP_ARITH_OPERATORS` and `OPENROAD_HIERARCHICAL`), the flow's `make` with `NUM_CORES=1` took
+gcd from Verilog to GDS on this machine with no error, all 35 registers sg13g2_dfrbpq_1. After
+routing, `report_clock_min_period` gave 2.54 ns, against 2.55 ns from the same `config.mk`
+without the line; the only warnings beyond those of that run were OpenSTA's 1110 and 1111 of the
+table below, once for each step that reads the libraries. These two runs were made
+outside the project's targets, with the library of this commit, and neither `make` nor CI
+repeats them.
+
+Before `write_sdf`, `set sta_preset_clear_arcs_enabled 1` gives the clear and preset paths their
+delays, which OpenSTA otherwise writes as zero.
+
+Two rules of the library serve this use. An arc that exists in one state only carries no `when`
+or `sdf_cond`, as the kit writes it: CLK to Q of the flops, whose clear input must be inactive
+for it anyway. An arc written in several states keeps its state-dependent groups and gains one
+default group with no `when`, placed before them, which holds the slowest delay and transition
+of those states at each point, and their current vectors where these pass the playback check.
+The default group pairs with the kit's group of the same pins, and a tool or an SDF reader that
+ignores conditions still finds the arc.
+
+| Cell | Default groups | From the groups with `when` of |
+|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | RESET_B to Q and Q_N | `!CLK`, `CLK` |
+| sg13g2_sdfbbp_1 | CLK to Q and Q_N | `!SCE`, `SCE` |
+| sg13g2_sdfbbp_1 | RESET_B to Q and Q_N | `SET_B&!CLK`, `SET_B&CLK` |
+| sg13g2_sdfbbp_1 | SET_B to Q and Q_N | `RESET_B&!CLK`, `RESET_B&CLK` |
+
+The default preset groups of sg13g2_sdfbbp_1 leave out the states with RESET_B held low, which
+no allowed input sequence shows. With them, the transition of SET_B to Q_N at 1.574 ns and
+1.7 fF was 77.3 ps against the 65.5 ps that `signoff` simulates with RESET_B released (Design
+review, row E3). The kit's default groups hold the released states too (63.8 ps there), and the
+held states keep their own groups. The `when` of the scan flop's clock arcs names SCE alone, as
+the kit's Verilog model conditions its path on `SCE == 1'b1`.
+
+`plover beside`, run by `make` and by tests/test_kit_beside.py, checks this on three designs:
+gcd from OpenROAD-flow-scripts, mapped by Yosys onto the kit's cells (`synth -flatten`,
+`dfflibmap`, `abc`; tests/fixtures/gcd/ holds its files, their source and licence),
+designs/map_check.v mapped onto ours with the kit's cells for the logic, and
+designs/sdf_cells.v, one instance of each of the six cells. For each design, OpenSTA reads the
+kit's library first and ours after it, writes SDF and reads that SDF back. The check fails on:
+
+- a register that is none of our cells, or a minimum period of gcd more than 5 % from the kit's
+  library alone;
+- a warning when the SDF is read back, or a warning of the first run with no listed cause;
+- a path or timing check of the specify block of the kit's Verilog model, for any instance of
+  our cells, that receives no SDF entry with the model's own condition (none where the model
+  has none), or an entry that no model path takes, other than the COND entries of our
+  state-dependent groups;
+- on designs/sdf_cells.v, an SDF entry of our cells whose value differs from the one written
+  with our library alone, or that comes from the kit's cell for any reason but a listed one.
+
+Each listed cause that is a part not built yet names its row of `signoff/pending`, which must
+hold it. Nothing is suppressed. A copy of the library whose CLK to Q keeps `when : "RESET_B"`
+fails on gcd and on designs/sdf_cells.v (tests/test_kit_beside.py): the kit's CLK to Q finds
+no group of ours and is timed from the kit's table.
+
+In the run of `make` recorded in `reports/beside_plover_typ_1p20V_25C.md`, all 35 registers of
+gcd are sg13g2_dfrbpq_1, and the minimum period is 3.1003 ns timed from our tables against
+3.0985 ns on the kit's library alone (+0.06 %); with our library read first it is 3.0985 ns,
+the kit's. On designs/sdf_cells.v, 43 SDF entries of our cells equal those of our library
+alone. The warnings, the same in every design's run and each printed once for each analysis
+point, are:
+
+| Warning | Count | Cause | Row of `signoff/pending` |
+|---|---|---|---|
+| 1110 | 24 | VDD and VSS are ports of our cells, as `pg_pin` groups, and not of the kit's | none |
+| 1111 | 44 | a state-dependent group of ours has no counterpart in the kit's cell, which pairs with our default group instead | none |
+| 1111 | 22 | `min_pulse_width` of the kit's cells, not written yet | plover:min_pulse_width |
+| 1111 | 24 | setup, hold, recovery, removal and non-sequential checks of sg13g2_sdfbbp_1, left out | plover:constraints:sdfbbp_1 |
+| 1111 | 8 | setup and hold of GATE and SCE of sg13g2_slgcp_1, left out | plover:constraints:slgcp_1 |
+
+The SDF of designs/sdf_cells.v carries 16 `WIDTH` entries and 24 timing checks of
+sg13g2_sdfbbp_1 and sg13g2_slgcp_1 from the kit's tables, for the rows above, and leaves out
+the 22 COND entries of our state-dependent groups. The model checks that receive no entry at
+all are the non-sequential checks of sg13g2_sdfbbp_1 (`$setuphold` of SET_B against RESET_B, 8
+on designs/map_check.v and 2 on designs/sdf_cells.v), which the kit's cell holds as
+`non_seq_setup_rising` and `non_seq_hold_rising` but OpenSTA writes no SDF entry for. They stand
+with the cell's left-out tables. No gate-level simulation was run on these SDF files.
+
 ## Make targets
 
 | Target | Work |
 |---|---|
-| `make` | the CI sample, then the nominal library of its six cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, and `signoff run signoff/nominal.toml`, whose planted faults rebuild and check the CI sample |
+| `make` | the CI sample, then the nominal library of its six cells at tt, 1.20 V, 25 C, its unseen-point, CCS, receiver, constraint and OpenSTA checks, the Yosys mapping check, `plover beside`, and `signoff run signoff/nominal.toml`, whose planted faults rebuild and check the CI sample |
 | `make test` | pytest |
 | `make ci-sample` | the CI sample (sg13g2_dfrbp_1 with one constraint table, setup of a rising D), built afresh into `build/lib/ci/` |
 | `make lib/ci/plover_ci_typ_1p20V_25C.lib` | rebuilds and commits the CI sample after a change to the generator |
@@ -318,7 +435,7 @@ sign-off configurations whole.
 
 | File | Cells | Content |
 |---|---|---|
-| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance; setup, hold, recovery and removal of the three sg13g2_dfrbp cells, setup and hold of D against a falling GATE of sg13g2_dlhq_1 (sg13g2_sdfbbp_1 and sg13g2_slgcp_1 have no constraint table yet, see `signoff/pending`) |
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance, a default group beside every arc written under several `when` conditions; setup, hold, recovery and removal of the three sg13g2_dfrbp cells, setup and hold of D against a falling GATE of sg13g2_dlhq_1 (sg13g2_sdfbbp_1 and sg13g2_slgcp_1 have no constraint table yet, see `signoff/pending`) |
 | `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc with its CCS vectors, pin and receiver capacitance and the setup table of a rising D), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
@@ -349,16 +466,17 @@ The grid is recorded in each cell card, so a rebuild uses the same points.
 
 | Figure | Bound | Result | Run |
 |---|---|---|---|
-| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 13272 points on the six cells, met on every table, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.88 % (median absolute error over 8282 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 10714 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 562 points on the three sg13g2_dfrbp cells and sg13g2_dlhq_1, worst 1.50 ps; sg13g2_sdfbbp_1 and sg13g2_slgcp_1 have no constraint table yet | `reports/plover_typ_1p20V_25C/*/constraints.md` |
 | Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 88 points on the same four cells, worst 0.50 ps (one sweep step) | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
 | Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 492 points on the same four cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
 | Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +6.48 ps, hold +10.77 ps, recovery +10.78 ps, removal -5.02 ps; latch setup -0.90 ps, latch hold -0.17 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4141 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 13272 points on the six cells, worst 3.16 ps (1.45 %, 0.29 of its bound) on a delay and 1.07 ps (2.66 %, 0.53 of its bound) on a slew, both of sg13g2_sdfbbp_1 | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4913 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 7896 points on the six cells, worst 5.30 ps (1.37 %, 0.27 of its bound) on a delay, GATE to Q of sg13g2_dlhq_1, and 1.47 ps (7.25 %, 0.74 of its bound) on a slew, the default group of RESET_B to Q of sg13g2_dfrbp_1; five default groups carry no vectors (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 2040 points on the six cells, worst 1.61 % (sg13g2_dlhq_1) | `reports/plover_typ_1p20V_25C/*/receiver.md` |
 | OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network: CLK to Q of the flops, D to Q of sg13g2_dlhq_1 with GATE high, CLK to GCLK of sg13g2_slgcp_1 | 10 % | 72 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`), both sg13g2_dfrbp_2; sg13g2_dlhq_1 within -4.48 % and sg13g2_slgcp_1 within 1.45 % | `reports/plover_typ_1p20V_25C/*/sta.md` |
+| Our cells beside the kit's library in OpenSTA: gcd's minimum period against the kit's library alone, SDF entries against our library alone and against the kit's Verilog models | 5 %; equal; every model path and check, each warning and exception with a listed cause | gcd 3.1003 ns against 3.0985 ns (+0.06 %); 43 entries of designs/sdf_cells.v equal; no problem on the three designs | `reports/beside_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS on the six cells | `make` at the source fingerprint named in the reports |
 
 The step check searches each point at the largest slew of either axis with a quarter of the

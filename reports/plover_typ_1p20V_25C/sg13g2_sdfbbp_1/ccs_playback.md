@@ -1,19 +1,25 @@
 # CCS playback check of plover_typ_1p20V_25C.lib
 
-Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check playback --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.md` at source fingerprint 89d9f176fe80efd9. Each point lies one third or two thirds along an interval of both axes of the vector grid. The current at the point is rebuilt from the four neighbouring vectors by bilinear interpolation of the times at which each reaches fixed shares of the swing on its own load, driven as a PWL current into the point's load in ngspice, and its delay and slew are compared with the transistor run at the same point in the side state with the slowest delay, the state that the vectors hold. Generated file.
+Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check playback --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.md` at source fingerprint 3a5ad4b101753161. Each point lies one third or two thirds along an interval of both axes of the vector grid. The current at the point is rebuilt from the four neighbouring vectors by bilinear interpolation of the times at which each reaches fixed shares of the swing on its own load, driven as a PWL current into the point's load in ngspice, and its delay and slew are compared with the transistor run at the same point in the side state with the slowest delay, the state that the vectors hold. Generated file.
 
 | Cell | Arc | Edge | Points | Worst error | Figure | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&!SCE | fall | 192 | 0.44 ps (1.18 %) | slew | 0.1224 ns, 0.0084667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&!SCE | rise | 192 | 8.25 ps (0.83 %) | delay | 0.0446 ns, 0.26 pF | 49.98 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&SCE | fall | 192 | 0.44 ps (1.19 %) | slew | 0.2258 ns, 0.0084667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q@RESET_B&SET_B&SCE | rise | 192 | 8.30 ps (0.83 %) | delay | 0.0446 ns, 0.26 pF | 49.98 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&!SCE | fall | 192 | 0.57 ps (1.73 %) | slew | 0.2776 ns, 0.0014667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&!SCE | rise | 192 | 8.74 ps (0.93 %) | delay | 0.0446 ns, 0.26 pF | 46.76 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&SCE | fall | 192 | 0.57 ps (1.73 %) | slew | 0.2776 ns, 0.0014667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | CLK-Q_N@RESET_B&SET_B&SCE | rise | 192 | 9.85 ps (0.94 %) | slew | 0.4332 ns, 0.26 pF | 52.43 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q | fall | 192 | 0.44 ps (1.18 %) | slew | 0.1224 ns, 0.0084667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q | rise | 192 | 8.30 ps (0.83 %) | delay | 0.0446 ns, 0.26 pF | 49.98 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@!SCE | fall | 192 | 0.44 ps (1.18 %) | slew | 0.1224 ns, 0.0084667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@!SCE | rise | 192 | 8.25 ps (0.83 %) | delay | 0.0446 ns, 0.26 pF | 49.98 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@SCE | fall | 192 | 0.44 ps (1.19 %) | slew | 0.2258 ns, 0.0084667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q@SCE | rise | 192 | 8.30 ps (0.83 %) | delay | 0.0446 ns, 0.26 pF | 49.98 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N | fall | 192 | 0.57 ps (1.73 %) | slew | 0.2776 ns, 0.0014667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N | rise | 192 | 8.74 ps (0.93 %) | delay | 0.0446 ns, 0.26 pF | 46.76 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@!SCE | fall | 192 | 0.57 ps (1.73 %) | slew | 0.2776 ns, 0.0014667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@!SCE | rise | 192 | 8.74 ps (0.93 %) | delay | 0.0446 ns, 0.26 pF | 46.76 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@SCE | fall | 192 | 0.57 ps (1.73 %) | slew | 0.2776 ns, 0.0014667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | CLK-Q_N@SCE | rise | 192 | 9.85 ps (0.94 %) | slew | 0.4332 ns, 0.26 pF | 52.43 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q | fall | 192 | 0.50 ps (2.38 %) | slew | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&!CLK | fall | 192 | 0.52 ps (1.48 %) | slew | 2.3 ns, 0.0075333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&CLK | fall | 192 | 0.50 ps (2.38 %) | slew | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N | rise | 192 | 2.93 ps (1.43 %) | slew | 1.1593 ns, 0.0476 pF | 10.23 ps | pass |
 | sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&!CLK | rise | 192 | 0.40 ps (1.07 %) | slew | 2.3 ns, 0.0014667 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | rise | 192 | 0.49 ps (1.41 %) | slew | 1.6778 ns, 0.0014667 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise | 192 | 0.75 ps (2.11 %) | slew | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |

@@ -1,4 +1,4 @@
-Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.md` at source fingerprint 89d9f176fe80efd9, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
+Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.md` at source fingerprint 3a5ad4b101753161, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
 
 # OpenSTA against ngspice on pi-model nets of plover_typ_1p20V_25C.lib
 
@@ -13,14 +13,14 @@ Each net is driven from Q of one flop clocked with a 96.6 ps transition. Delays 
 | Cell | Pi model | Edge | Calculator | Driver delay (ps) | Error | Driver slew (ps) | Error | Far delay (ps) | Error | Far slew (ps) | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_sdfbbp_1 | short | rise | dmp_ceff_elmore | 370.2 / 380.3 | -2.64 % | 107.5 / 114.2 | -5.83 % | 380.1 / 390.5 | -2.66 % | 109.0 / 114.8 | -5.06 % | reported |
-| sg13g2_sdfbbp_1 | short | fall | dmp_ceff_elmore | 315.3 / 321.1 | -1.80 % | 83.6 / 86.7 | -3.56 % | 325.1 / 331.3 | -1.86 % | 85.5 / 87.6 | -2.43 % | reported |
+| sg13g2_sdfbbp_1 | short | fall | dmp_ceff_elmore | 315.3 / 321.1 | -1.80 % | 83.6 / 86.7 | -3.55 % | 325.1 / 331.3 | -1.86 % | 85.5 / 87.6 | -2.42 % | reported |
 | sg13g2_sdfbbp_1 | short | rise | ccs_ceff | 369.5 / 380.3 | -2.84 % | 115.2 / 114.2 | +0.90 % | 380.5 / 390.5 | -2.57 % | 117.8 / 114.8 | +2.60 % | pass |
 | sg13g2_sdfbbp_1 | short | fall | ccs_ceff | 314.5 / 321.1 | -2.07 % | 84.0 / 86.7 | -3.14 % | 325.0 / 331.3 | -1.90 % | 87.5 / 87.6 | -0.16 % | pass |
 | sg13g2_sdfbbp_1 | short | rise | prima | 370.0 / 380.3 | -2.69 % | 114.0 / 114.2 | -0.21 % | 380.2 / 390.5 | -2.64 % | 114.5 / 114.8 | -0.29 % | pass |
 | sg13g2_sdfbbp_1 | short | fall | prima | 314.2 / 321.1 | -2.15 % | 85.5 / 86.7 | -1.37 % | 324.3 / 331.3 | -2.10 % | 86.4 / 87.6 | -1.38 % | pass |
 | sg13g2_sdfbbp_1 | long | rise | dmp_ceff_elmore | 388.0 / 392.7 | -1.22 % | 217.5 / 246.3 | -11.70 % | 482.8 / 505.2 | -4.44 % | 285.7 / 309.6 | -7.72 % | reported |
-| sg13g2_sdfbbp_1 | long | fall | dmp_ceff_elmore | 316.4 / 316.2 | +0.06 % | 163.7 / 161.9 | +1.09 % | 413.7 / 424.3 | -2.50 % | 249.8 / 241.7 | +3.35 % | reported |
-| sg13g2_sdfbbp_1 | long | rise | ccs_ceff | 391.3 / 392.7 | -0.37 % | 222.6 / 246.3 | -9.61 % | 495.5 / 505.2 | -1.93 % | 334.5 / 309.6 | +8.05 % | pass |
+| sg13g2_sdfbbp_1 | long | fall | dmp_ceff_elmore | 316.4 / 316.2 | +0.07 % | 163.7 / 161.9 | +1.09 % | 413.7 / 424.3 | -2.50 % | 249.8 / 241.7 | +3.35 % | reported |
+| sg13g2_sdfbbp_1 | long | rise | ccs_ceff | 391.3 / 392.7 | -0.37 % | 222.6 / 246.3 | -9.60 % | 495.5 / 505.2 | -1.93 % | 334.5 / 309.6 | +8.05 % | pass |
 | sg13g2_sdfbbp_1 | long | fall | ccs_ceff | 328.9 / 316.2 | +4.01 % | 133.3 / 161.9 | -17.67 % | 414.7 / 424.3 | -2.27 % | 275.6 / 241.7 | +14.01 % | pass |
 | sg13g2_sdfbbp_1 | long | rise | prima | 383.2 / 392.7 | -2.44 % | 250.3 / 246.3 | +1.62 % | 495.1 / 505.2 | -2.00 % | 310.6 / 309.6 | +0.32 % | pass |
 | sg13g2_sdfbbp_1 | long | fall | prima | 308.9 / 316.2 | -2.30 % | 160.5 / 161.9 | -0.86 % | 417.1 / 424.3 | -1.69 % | 240.6 / 241.7 | -0.47 % | pass |
