@@ -54,7 +54,7 @@ parsed by liberty-parser under a thin layer of our own (below).
 | `plover receiver` | drives each input with a ramp at slews off the receiver grid in a separate deck and compares the charge between the input's own threshold crossings with the library's receiver capacitances |
 | `plover sta` | times one cell driving each pi-model SPEF net in OpenSTA (`ccs_ceff`, `prima`, and `dmp_ceff_elmore` on the NLDM tables for comparison), compares the delay and slew at the driver pin and the far node with ngspice on the same RC network, and gates the far-node delay of both CCS calculators at 10 %. A flop is timed from CLK to Q with CLK as the clock; the latch on its transparent D to Q arc, with GATE held high by case analysis, and the clock gate on CLK to GCLK, each as a data path from an input port with no input delay on a virtual clock |
 | `plover map` | maps designs/map_check.v with Yosys (`synth -noabc`, `clockgate` where the library has a clock gate, `dfflibmap`, `stat`) onto each library, reports each register as mapped or as having no cell, and fails on a Yosys warning or error not listed in `signoff/pending`, on a register left unmapped although a cell's `ff` or `latch` group holds its kind, or on a clock-enabled bank that no `clockgate` route gates where the library has a clock gate |
-| `plover beside` | reads our library first and the kit's after it in OpenSTA on three designs, classifies every warning, writes SDF and reads it back, and compares each SDF entry of our cells with the specify block of the kit's Verilog model (see Beside the kit's library) |
+| `plover beside` | reads the kit's library first and ours after it in OpenSTA on three designs, classifies every warning, writes SDF and reads it back, and compares each SDF entry of our cells with the specify block of the kit's Verilog model and, on a design of our cells alone, with the SDF of our library read alone (see Beside the kit's library) |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache, and the constraint gate and quarter-step check on its library |
 
