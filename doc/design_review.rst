@@ -20,7 +20,8 @@ bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
-sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate, and rows E1 to E7
+sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate, C12 when the
+constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E7
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B7 from the cost work itself. Rows L1 to L6 were found when
@@ -706,11 +707,21 @@ belongs to a later step and the row is still open.
        and after the second round five tables still missed (worst
        2.04 ps). That run was cut off in its third round when its machine
        was shut down, and its log went with it.
-     - None yet. Each of the twelve constraints is marked ``left_out`` in
-       the card, so none is simulated or written, and ``signoff/pending``
-       lists them until refinement finishes and the constraint gate passes
-       on them.
-     - not built yet
+     - Refinement was run again on 2026-12-22 and passed in its fourth
+       round, every midpoint within 1.49 ps, with 154 to 418 points a
+       table, recorded in the card. On 2026-12-23 the tables were written
+       and the constraint gate run on them: eleven passed, and setup of
+       SCE missed at 5 of its 64 points (3.00 to 3.50 ps, and by more
+       than the 4 ps of the sweep at two), always above the direct limit.
+       That table is the greater of two probes (D and SCD unequal both
+       ways), whose limits cross near the diagonal of the grid, where the
+       gate samples and refinement, which probes no cell centre, does
+       not. Setup of SCE is left out with that error in its card and
+       ``signoff/pending``; the other eleven are written.
+     - ``reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraints.md``,
+       ``constraint_corners.md`` and ``constraint_step.md`` (``make
+       nominal`` of 2026-12-23); the miss of setup of SCE stays open
+       (``plover:constraints:sdfbbp_1``)
    * - A6
      - high
      - The preset arcs of sg13g2_sdfbbp_1 were written once for each level
@@ -1234,6 +1245,23 @@ belongs to a later step and the row is still open.
      - open, listed in signoff/pending (plover:constraints:slgcp_1); the
        runs of this row were made outside the project's targets and are
        not kept
+   * - C12
+     - medium
+     - The quarter-step check searched every probe of an edge with
+       several probes from a bracket around the written value, which is
+       the greatest probe's limit. A probe whose own limit lies further
+       below than its widenings reach (about 11 ps) ended with "every end
+       passes" and failed its point: 53 of the 415 points of
+       sg13g2_sdfbbp_1, every one on hold of SCE, in ``make nominal`` of
+       2026-12-23. The gate already let such a probe lie below its sweep.
+     - A probe of a multi-probe edge whose last bracket passes at both
+       ends lies below and does not decide the point, as in the gate. The
+       point still needs another probe's limit; a point whose every probe
+       lies below (the written value too high) has no limit and fails, and
+       a probe that fails at both ends is a failure.
+     - tests/test_scan_constraints.py (the lesser probe 30 ps below in
+       both orders of the probes; every probe below; a written value
+       30 ps too low)
    * - E1
      - high
      - Read beside the kit's library, the CLK to Q groups of the three
@@ -1332,10 +1360,18 @@ belongs to a later step and the row is still open.
        ``non_seq_hold_rising``, from the kit's library too, so the
        ``$setuphold`` of SET_B against RESET_B in the scan flop's model
        receives none.
-     - None yet: the two checks stand with the scan flop's left-out
-       tables. When those are written the check will report them, and a
-       row starting 'tool:' will be needed.
-     - ``reports/beside_plover_typ_1p20V_25C.md``
+     - Now that the scan flop's twelve constraint tables are written,
+       ``plover beside`` counts the two unmatched entries of each
+       instance under a cause of their own, OpenSTA's, with the row
+       ``plover:sdf:non_seq`` of ``signoff/pending``, and only where our
+       card writes that non-sequential pair. The row does not start with
+       'tool:', which is kept for ``signoff`` itself; any other unmatched
+       check is still a problem.
+     - tests/test_kit_beside.py (a written pair has the cause for SETUP
+       and HOLD; the pair the other way round, a RECOVERY of the same
+       pins, a check against CLK and another cell have none, and so has
+       a value taken from the kit's cell);
+       ``reports/beside_plover_typ_1p20V_25C.md``
    * - L7
      - low
      - liberty-parser, which the specification names, served only the

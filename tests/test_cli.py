@@ -199,8 +199,9 @@ def with_left_out(monkeypatch, cell, keep=()):
     monkeypatch.setattr(cli, "find_card", find_card)
 
 
-def test_cell_with_every_constraint_left_out_is_named_and_nothing_passes(capsys, tmp_path):
-    # the committed card of sg13g2_sdfbbp_1 leaves every constraint out
+def test_cell_with_every_constraint_left_out_is_named_and_nothing_passes(capsys, monkeypatch,
+                                                                       tmp_path):
+    with_left_out(monkeypatch, "sg13g2_sdfbbp_1")
     assert check_constraints(tmp_path, ["sg13g2_sdfbbp_1"]) == 1
     out = capsys.readouterr().out
     assert "LEFT OUT sg13g2_sdfbbp_1" in out and "FAIL" not in out

@@ -5,9 +5,10 @@ from pathlib import Path
 import pytest
 
 from plover.cards import all_cards
-from plover.checks.beside import (ARC_CAUSE, CHECK_CAUSE, DESIGNS, GCD, GCD_DESIGN, PG_CAUSE,
-                                  WHEN_CAUSE, WIDTH_CAUSE, BesideError, LeftOut, check_design,
-                                  finding_cause, left_out_parts, parse_output, pending_keys,
+from plover.checks.beside import (ARC_CAUSE, CHECK_CAUSE, DESIGNS, GCD, GCD_DESIGN,
+                                  NON_SEQ_CAUSE, NON_SEQ_ROW, PG_CAUSE, WHEN_CAUSE, WIDTH_CAUSE,
+                                  BesideError, LeftOut, check_design, finding_cause,
+                                  left_out_cause, left_out_parts, parse_output, pending_keys,
                                   pending_row, unlisted, warning_cause)
 from plover.checks.sdf import Check, Event, Finding, Path as SpecifyPath
 from plover.kit import Kit
@@ -112,6 +113,33 @@ def test_sdf_findings_without_a_cause(finding):
     assert finding_cause(finding, LEFT_OUT) is None
 
 
+# A non-sequential check that our library writes gets no SDF entry from OpenSTA; the cause
+# holds for that pin pair only, in the model's order, and not for a value taken from the kit.
+WRITTEN_NON_SEQ = LeftOut(non_seq={("sg13g2_sdfbbp_1", "SET_B", "RESET_B")})
+
+
+@pytest.mark.parametrize("kind", ["SETUP", "HOLD"])
+def test_written_non_seq_check_has_the_opensta_cause(kind):
+    check = Check(kind, (Event("SET_B", "posedge"), Event("RESET_B", "posedge")))
+    cause = finding_cause(Finding("sg13g2_sdfbbp_1", "u3", check, "missing"), WRITTEN_NON_SEQ)
+    assert (cause.text, cause.pending) == (NON_SEQ_CAUSE, NON_SEQ_ROW)
+
+
+@pytest.mark.parametrize("cell, check", [
+    ("sg13g2_sdfbbp_1", Check("SETUP", (Event("RESET_B", "posedge"), Event("SET_B", "posedge")))),
+    ("sg13g2_sdfbbp_1", Check("RECOVERY", (Event("SET_B", "posedge"), Event("RESET_B")))),
+    ("sg13g2_sdfbbp_1", Check("SETUP", (Event("SET_B", "posedge"), Event("CLK", "posedge")))),
+    ("sg13g2_dfrbp_1", Check("SETUP", (Event("SET_B", "posedge"), Event("RESET_B", "posedge")))),
+])
+def test_other_checks_have_no_non_seq_cause(cell, check):
+    assert finding_cause(Finding(cell, "u3", check, "missing"), WRITTEN_NON_SEQ) is None
+
+
+def test_non_seq_value_from_the_kit_has_no_cause():
+    check = Check("SETUP", (Event("SET_B", "posedge"), Event("RESET_B", "posedge")))
+    assert left_out_cause("sg13g2_sdfbbp_1", check, WRITTEN_NON_SEQ, "taken: ") is None
+
+
 def test_left_out_parts_name_their_rows():
     cards = all_cards()
     parts = left_out_parts(cards)
@@ -121,6 +149,7 @@ def test_left_out_parts_name_their_rows():
             for constraint in card.constraints]
     assert all(("sg13g2_sdfbbp_1", constraint.pin, constraint.kind) in parts.checks
                for constraint in scan if constraint.left_out)
+    assert parts.non_seq == {("sg13g2_sdfbbp_1", "SET_B", "RESET_B")}
     assert pending_row("left out (signoff/pending, row plover:constraints:slgcp_1)") == \
         "plover:constraints:slgcp_1"
     assert pending_row("left out, listed in signoff/pending") is None

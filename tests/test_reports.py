@@ -117,6 +117,23 @@ def test_missing_or_twice_set_make_list_fails(text):
         make_list(text, "CONSTRAINT_CELLS")
 
 
-def test_a_cell_that_leaves_every_constraint_out_is_not_a_constraint_cell():
+# A copy of a card with every constraint left out, and one with a single constraint kept, in both
+# orders of the cells.
+def test_a_cell_that_leaves_every_constraint_out_is_not_a_constraint_cell(monkeypatch):
+    from dataclasses import replace
+
+    import plover.cards
+
+    real = plover.cards.find_card
+
+    def find_card(cell, kit=None):
+        card = real(cell, kit=kit)
+        keep = 1 if cell == "sg13g2_dfrbp_2" else 0
+        if cell == "sg13g2_dfrbp_1":
+            return card
+        return replace(card, constraints=[replace(c, left_out=None if n < keep else "test")
+                                          for n, c in enumerate(card.constraints)])
+    monkeypatch.setattr(plover.cards, "find_card", find_card)
     assert cells_keeping_a_constraint(["sg13g2_sdfbbp_1", "sg13g2_dfrbp_1"]) == ["sg13g2_dfrbp_1"]
-    assert cells_keeping_a_constraint(["sg13g2_dfrbp_1", "sg13g2_slgcp_1"]) == ["sg13g2_dfrbp_1"]
+    assert cells_keeping_a_constraint(["sg13g2_dfrbp_1", "sg13g2_sdfbbp_1"]) == ["sg13g2_dfrbp_1"]
+    assert cells_keeping_a_constraint(["sg13g2_sdfbbp_1", "sg13g2_dfrbp_2"]) == ["sg13g2_dfrbp_2"]

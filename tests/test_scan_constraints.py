@@ -123,3 +123,61 @@ def test_a_probe_that_fails_over_its_sweep_leaves_the_point_without_a_value():
     assert combined(found).direct is None and "d0" in combined(found).note
     both = [("d0", row(None, "passes at every offset from 0.0760 ns"))] * 2
     assert combined(both).direct is None
+
+
+# QUARTER-STEP CHECK OF A MULTI-PROBE EDGE
+# The written value is the greater probe's limit; the other probe's limit lies 30 ps below it on
+# the rising edge, further than every widening of its bracket reaches, so its search ends with
+# both ends passing and does not decide the point, in either order of the probes.
+def greatest_tables(card, kit):
+    from plover.table import Table
+
+    tables = {}
+    for (constraint, edge), points in table_points(card, kit).items():
+        if constraint.pin != "SCE":
+            continue
+        index_1 = sorted({x for x, _ in points})
+        index_2 = sorted({y for _, y in points})
+        names = constraint.probe_names(edge)
+        tables[(constraint.name, f"{edge}_constraint")] = Table(
+            index_1, index_2, [[max(limit(name, x, y) for name in names) for y in index_2]
+                               for x in index_1])
+    return tables
+
+
+def sce_only(card):
+    return replace(card, constraints=[c for c in card.constraints if c.pin == "SCE"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_check_passes_over_a_probe_far_below_the_written_limit(card, order):
+    from plover.checks.constraints import step_rows
+
+    kit = Kit()
+    scan = sce_only(card)
+    scan = replace(scan, constraints=[replace(c, probes={edge: tuple(names)[::order]
+                                                         for edge, names in c.probes.items()})
+                                      for c in scan.constraints])
+    rows, failures = step_rows(scan, greatest_tables(scan, kit), kit, ProbeRunner())
+    assert failures == []
+    assert rows and all(row.passed for row in rows)
+    assert all(row.note == "another probe lies below its bracket" for row in rows)
+
+
+# A probe that fails at both ends of its bracket after every widening is a failure, and so is a
+# point whose every probe lies below its bracket: the written value is then too high.
+def test_step_check_fails_a_probe_above_and_a_point_with_every_probe_below(card):
+    from plover.checks.constraints import step_rows
+
+    kit = Kit()
+    scan = sce_only(card)
+    tables = greatest_tables(scan, kit)
+    high = {key: replace(table, values=table.values + 0.03)
+            for key, table in tables.items()}
+    rows, failures = step_rows(scan, high, kit, ProbeRunner())
+    assert failures == [] and rows
+    assert all(row.direct is None and not row.passed for row in rows)
+    low = {key: replace(table, values=table.values - 0.03)
+           for key, table in tables.items()}
+    rows, failures = step_rows(scan, low, kit, ProbeRunner())
+    assert failures and all("every end fails" in failure for failure in failures)

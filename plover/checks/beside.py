@@ -192,12 +192,18 @@ OPENSTA_KINDS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "remo
 SDF_KINDS = {"SETUP": ("setup", "non_seq_setup"), "HOLD": ("hold", "non_seq_hold"),
              "RECOVERY": ("recovery",), "REMOVAL": ("removal",)}
 ARC_CAUSE = "the arc is left out of our library"
+# OpenSTA 3.1.0 writes no SDF entry for a non-sequential check, from the kit's library as from
+# ours (Design review, row E7), so the $setuphold of a written non_seq table stays unmatched.
+NON_SEQ_CAUSE = ("OpenSTA 3.1.0 writes no SDF entry for non_seq_setup_rising or "
+                 "non_seq_hold_rising, from the kit's library too")
+NON_SEQ_ROW = "plover:sdf:non_seq"
 
 
 @dataclass
 class LeftOut:
     checks: dict = field(default_factory=dict)   # (cell, constrained pin, kind) -> row
     arcs: dict = field(default_factory=dict)     # (cell, related pin, pin) -> row
+    non_seq: set = field(default_factory=set)    # (cell, constrained pin, related pin) written
 
     def check_row(self, cell, pin, kinds):
         rows = [self.checks[(cell, pin, kind)] for kind in kinds if (cell, pin, kind) in self.checks]
@@ -218,6 +224,8 @@ def left_out_parts(cards):
             row = pending_row(constraint.left_out)
             if row:
                 parts.checks[(card.cell, constraint.pin, constraint.kind)] = row
+            elif not constraint.left_out and constraint.kind.startswith("non_seq"):
+                parts.non_seq.add((card.cell, constraint.pin, constraint.related_pin))
         for arc in card.arcs:
             row = pending_row(arc.left_out)
             if row:
@@ -294,7 +302,13 @@ def left_out_cause(cell, entry, parts, prefix=""):
         if entry.kind == "WIDTH":
             return Cause(0, prefix + WIDTH_CAUSE, "plover:min_pulse_width")
         row = parts.check_row(cell, entry.events[0].port, SDF_KINDS.get(entry.kind, ()))
-        return Cause(0, prefix + CHECK_CAUSE, row) if row else None
+        if row:
+            return Cause(0, prefix + CHECK_CAUSE, row)
+        pins = tuple(event.port for event in entry.events[:2])
+        if not prefix and entry.kind in ("SETUP", "HOLD") and len(pins) == 2 \
+                and (cell, *pins) in parts.non_seq:
+            return Cause(0, NON_SEQ_CAUSE, NON_SEQ_ROW)
+        return None
     row = parts.arcs.get((cell, entry.source.port, entry.output))
     return Cause(0, prefix + ARC_CAUSE, row) if row else None
 

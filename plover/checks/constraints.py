@@ -3,7 +3,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from plover.constraints import (PROBES_PER_DECK, far_offset, greatest, plan_searches,
+from plover.constraints import (PROBES_PER_DECK, far_offset, greatest, judge_at, plan_searches,
                                 run_searches)
 from plover.criteria import NEEDS_REFERENCE, OWN_REFERENCE, CriterionError, judge
 from plover.probes import offgrid_points
@@ -242,19 +242,46 @@ def step_rows(card, tables, kit, runner, corner=NOMINAL):
                 search.step_share = STEP_SHARE
                 search.resolution = STEP_RESOLUTION_NS
                 searches.append(search)
-    for failure in run_searches(kit, runner, searches, corner):
-        failures.append(f"{card.cell} {failure.message} ({failure.key})")
-
+    found = run_searches(kit, runner, searches, corner)
+    failed = [search for search in searches if search.failure]
+    judged = judge_at(corner.vdd)
     limits = {}
+    below = {}
+    for search, failure in zip(failed, found):
+        key = (search.constraint, search.edge, search.point)
+        if len(search.constraint.probe_names(search.edge)) > 1 and lies_below(search, judged):
+            below[key] = below.get(key, 0) + 1
+            continue
+        failures.append(f"{card.cell} {failure.message} ({failure.key})")
     for search in searches:
-        limits.setdefault((search.constraint, search.edge, search.point), []).append(search.value)
+        key = (search.constraint, search.edge, search.point)
+        if not search.failure or key not in below:
+            limits.setdefault(key, []).append(search.value)
     rows = []
     for (constraint, edge, point), value in written.items():
         limit = greatest(limits.get((constraint, edge, point), []))
         note = "" if limit is not None else "the quarter-step search ended without a limit"
+        if limit is not None and (constraint, edge, point) in below:
+            note = "another probe lies below its bracket"
         rows.append(Row(card.cell, constraint.name, edge, *point, value, limit, note,
                         STEP_BOUND_NS, probe_step(*point), probe_step(*point, STEP_SHARE)))
     return rows, failures
+
+
+# A probe of an edge with several probes whose limit lies well below the written one, the
+# greatest, still passes at both ends of its bracket after every widening: like a probe that
+# passes over the gate's whole sweep, it does not decide the point. A point needs the limit of
+# another probe, and a probe that fails at both ends, or whose search fails otherwise, is a
+# failure.
+def lies_below(search, judged):
+    """The search ended because both ends of its last bracket passed."""
+    if not (search.failure or "").startswith("every end passes"):
+        return False
+    try:
+        return all(judged(search, search.values[offset], search.reference).passed
+                   for offset in (search.low, search.high))
+    except (KeyError, CriterionError):
+        return False
 
 
 def worst(rows):
