@@ -39,7 +39,7 @@ CHECK_CELLS ?= $(CELLS)
 # The cells whose cards keep a constraint. The constraint checks of a cell whose card leaves
 # every constraint out would compare nothing, which fails; its tables stand in signoff/pending.
 # tests/test_reports.py holds this list to the cards.
-CONSTRAINT_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1
+CONSTRAINT_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_slgcp_1
 CELL_REPORTS := reports/$(LIBRARY)
 
 nominal: $(VENV)/installed ci-sample library checks library-checks

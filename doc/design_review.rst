@@ -1199,10 +1199,12 @@ belongs to a later step and the row is still open.
        refinement of sg13g2_slgcp_1 with it (2026-12-22) passed seven of
        its eight tables within 1.49 ps in six rounds but still missed by
        28.33 ps at two midpoints of hold of a falling GATE (17 by 13),
-       which row C11 explains; not fixed yet.
+       which row C11 explains. With the fix of C11, refinement from the
+       seed grids passed all eight tables in its fifth round
+       (2026-12-23), hold of a falling GATE at 13 by 11.
      - tests/test_search.py (a pulse search bisects, an edge search on the
-       same margin takes secants); open, listed in signoff/pending; the
-       cause was found later and is row C11
+       same margin takes secants); the refinement and constraint checks of
+       row C11
    * - C10
      - low
      - At the kit's first point (18.6 ps on both slews), our setup of a
@@ -1237,14 +1239,30 @@ belongs to a later step and the row is still open.
        0.39192 ns clock slew, enable slews from 0.52 to 0.88 ns, the
        same sweep and our search agreed (-154 to -217 ps, one passing
        region at each point).
-     - Not fixed yet. A dent must be a fall of GCLK back through 90 % of
-       the supply after its first rise through it, not a minimum that
-       starts on the crossing; the deck's measurement and the criterion
-       change together, and every table of the pulse criterion is
-       searched again.
-     - open, listed in signoff/pending (plover:constraints:slgcp_1); the
-       runs of this row were made outside the project's targets and are
-       not kept
+     - A dent is now a fall of GCLK back through 90 % of the supply after
+       its first rise through it. The deck prints ``pulse_low``, the
+       lowest simulated sample after the crossing time, which it compares
+       as a vector; every such sample lies at or above 90 % unless GCLK
+       falls back. ngspice's ``meas ... min from=`` starts on the first
+       sample at or after ``from``, but ``$&tup`` passes the crossing time
+       on as text with six significant digits (2.50741E-09 for
+       2.50741234567e-9 in a run of 2026-12-23), which can place it before
+       the last sample below 90 %, so that the minimum starts on a sample
+       just below it; this accounts for 1.07993 V, though that probe was
+       not run again. The
+       criterion and the deck changed together, the separate bisection of
+       tests/cases/slgcp_1_hold_point.sp counts samples below 90 % after
+       the crossing in the same way, and the constraint grids of the cell
+       were refined again from its seed grids.
+     - tests/test_constraint_decks.py (the pulse lines in ngspice on a
+       source sampled every 40 ps: no dent, a dent 5 mV above and one
+       5 mV below 90 %); tests/test_criteria.py (``pulse_low`` just past
+       90 % both ways); tests/test_second_simulation.py (the separate
+       bisection); ``plover refine --tables constraint`` of sg13g2_slgcp_1
+       from its seed grids (2026-12-23), which passed in its fifth round
+       with every midpoint within 1.49 ps, hold of a falling GATE
+       included, and the constraint gate, corner and step checks of
+       ``make nominal`` on its eight tables
    * - C12
      - medium
      - The quarter-step check searched every probe of an edge with

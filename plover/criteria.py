@@ -92,8 +92,10 @@ def latch(values, probe, vdd, reference):
 
 
 # A clock gate whose enable falls after the clock rises: the gated clock must rise as an edge
-# probe does, on time, and then stay above PULSE_HIGH of the swing until the window ends (the
-# clock stays high through it), so a pulse cut short or dented by the closing latch fails.
+# probe does, on time, and then not fall back through PULSE_HIGH of the swing before the window
+# ends (the clock stays high through it), so a pulse cut short or dented by the closing latch
+# fails. pulse_low is the lowest simulated sample after the first rise through PULSE_HIGH, which
+# lies at or above it unless the output falls back (Design review, row C11).
 PULSE_HIGH = 0.9
 
 
@@ -101,11 +103,11 @@ def pulse(values, probe, vdd, reference):
     found = edge(values, probe, vdd, reference)
     if not found.passed:
         return found
-    if "pulse_min" not in values:
-        raise CriterionError(f"pulse probe {probe.name} printed no pulse minimum")
-    if values["pulse_min"] < PULSE_HIGH * vdd:
-        return Outcome(False, found.delay, f"{probe.output} falls to {values['pulse_min']:.3f} V "
-                                           f"after rising")
+    if "pulse_low" not in values:
+        raise CriterionError(f"pulse probe {probe.name} printed no lowest level after its rise")
+    if values["pulse_low"] < PULSE_HIGH * vdd:
+        return Outcome(False, found.delay, f"{probe.output} falls back to "
+                                           f"{values['pulse_low']:.3f} V after rising")
     return Outcome(True, found.delay, found.detail + ", held high")
 
 

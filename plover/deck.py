@@ -345,6 +345,20 @@ def probe_step(constrained_ns, related_ns, share=1.0):
     return PROBE_STEP * min(1.0, STEP_KNEE_NS / slower) * share
 
 
+# The pulse criterion's figure: the lowest simulated sample of the output after its first rise
+# through PULSE_HIGH of the supply, up to the end of the run. A minimum measured from the
+# crossing itself starts on the interpolated crossing, which is PULSE_HIGH of the supply give or
+# take the interpolation, so a pulse with no dent failed by chance (Design review, row C11).
+# Every sample after the crossing lies above it unless the output falls back through it. Each
+# line is indented to sit inside the deck's loop.
+def pulse_lines(output, vdd):
+    high = number(vdd * PULSE_HIGH)
+    return (f"\n    meas tran tup when v({output})={high} rise=1"
+            f"\n    let after = v({output})*(time gt tup) + {number(vdd)}*(time le tup)"
+            f"\n    let pulse_low = vecmin(after)"
+            f'\n    echo "pulse_low[$&n] = $&pulse_low"')
+
+
 def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_name=None,
                     step_share=1.0):
     """probes: list of (constrained slew ns, related slew ns, offset ns), one transient each.
@@ -404,9 +418,7 @@ def constraint_deck(card, constraint, edge, probes, kit, corner=NOMINAL, probe_n
                      f'\n  echo "tdmid[$&n] = $&tdmid"')
         fields += ("tdmid",)
     if criterion == "pulse":
-        after_rise = (f"\n    meas tran tup when v({output})={number(vdd * PULSE_HIGH)} rise=1"
-                      f"\n    meas tran pulse_min min v({output}) from=$&tup to=$&tstop"
-                      f'\n    echo "pulse_min[$&n] = $&pulse_min"')
+        after_rise = pulse_lines(output, vdd)
     values = common_values(card, kit, corner, f"{card.cell} {constraint.name} {edge}{which} at "
                                               f"{corner.name}")
     values.update({

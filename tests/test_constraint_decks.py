@@ -117,16 +117,18 @@ def deck_of(cell, pin, timing_type, edge):
 def test_latch_and_pulse_decks_print_their_own_figures_and_no_other_deck_does():
     latch = deck_of("sg13g2_dlhq_1", "D", "setup_falling", "rise")
     assert "let tdmid = tc - 1*off" in latch.text and "tdmid" in latch.fields
-    assert "pulse_min" not in latch.text
+    assert "pulse_low" not in latch.text
     pulse = deck_of("sg13g2_slgcp_1", "GATE", "hold_rising", "fall")
     assert "meas tran tup when v(gclk)=1.08 rise=1" in pulse.text
-    assert "meas tran pulse_min min v(gclk) from=$&tup to=$&tstop" in pulse.text
+    assert "let after = v(gclk)*(time gt tup) + 1.2*(time le tup)" in pulse.text
+    assert 'echo "pulse_low[$&n] = $&pulse_low"' in pulse.text
+    assert "from=$&tup" not in pulse.text
     assert "tdmid" not in pulse.text and "tdmid" not in pulse.fields
     for cell, pin, timing_type, edge in [("sg13g2_dfrbp_1", "D", "setup_rising", "rise"),
                                          ("sg13g2_slgcp_1", "GATE", "hold_rising", "rise"),
                                          ("sg13g2_dlhq_1", "D", "hold_falling", "fall")]:
         other = deck_of(cell, pin, timing_type, edge)
-        assert "tdmid" not in other.text and "pulse_min" not in other.text
+        assert "tdmid" not in other.text and "pulse_low" not in other.text
         assert "@" not in other.text
         assert other.fields == ("tc", "out_end", "out_max", "out_min", "node_end")
 
@@ -136,3 +138,35 @@ def test_latch_data_edge_follows_the_sign_of_the_lead():
     assert "{tc+off-0.5*sd/" in hold.text
     setup = deck_of("sg13g2_dlhq_1", "D", "setup_falling", "fall")
     assert "{tc-off-0.5*sd/" in setup.text
+
+
+# The pulse lines in ngspice on a source of known shape, sampled every 40 ps so that the first
+# crossing of 1.08 V falls between samples: a rise to the rail with no dent, and dents that stop
+# 5 mV above and 5 mV below 1.08 V.
+PULSE_SOURCE = "0 0 1.01n 1.2 2n 1.2 2.2n {dent} 2.4n 1.2 4n 1.2"
+
+
+def pulse_low(tmp_path, dent):
+    import re
+    import subprocess
+
+    from plover.deck import pulse_lines
+
+    loop = pulse_lines("a", 1.2).replace("$&n", "0")
+    deck = (f"* pulse lines\nV1 a 0 PWL({PULSE_SOURCE.format(dent=dent)})\nR1 a 0 1k\n"
+            f".control\nset num_threads=1\ntran 40p 4n 0 40p{loop}\nquit\n.endc\n.end\n")
+    (tmp_path / "pulse.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return float(dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE))["pulse_low[0]"])
+
+
+@pytest.mark.parametrize("dent, passes", [(1.2, True), (1.085, True), (1.075, False)])
+def test_pulse_lines_find_a_fall_back_through_ninety_percent(tmp_path, dent, passes):
+    low = pulse_low(tmp_path, dent)
+    assert (low >= 1.08) == passes
+    if dent < 1.2:
+        assert low == pytest.approx(dent, abs=1e-6)
+    else:
+        assert 1.08 < low < 1.2

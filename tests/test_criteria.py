@@ -149,33 +149,34 @@ def test_latch_without_a_data_edge_time_is_an_error():
         latch(values, RISE, VDD, 180e-12)
 
 
-# PULSE: an edge that must then stay above 90 % of the swing
+# PULSE: an edge that must then not fall back through 90 % of the swing
 def test_pulse_dip_just_past_ninety_percent_either_side():
     from plover.criteria import pulse
 
-    values = dict(rising(100e-12), pulse_min=0.9 * VDD + 0.001)
+    values = dict(rising(100e-12), pulse_low=0.9 * VDD + 0.001)
     assert pulse(values, RISE, VDD, 100e-12).passed
-    dented = dict(values, pulse_min=0.9 * VDD - 0.001)
+    assert pulse(dict(values, pulse_low=0.9 * VDD), RISE, VDD, 100e-12).passed
+    dented = dict(values, pulse_low=0.9 * VDD - 0.001)
     outcome = pulse(dented, RISE, VDD, 100e-12)
-    assert not outcome.passed and "falls to" in outcome.detail
+    assert not outcome.passed and "falls back to" in outcome.detail
 
 
 def test_pulse_late_edge_fails_before_its_dip_is_looked_at():
     from plover.criteria import pulse
 
-    values = dict(rising(110.1e-12), pulse_min=VDD)
+    values = dict(rising(110.1e-12), pulse_low=VDD)
     assert not pulse(values, RISE, VDD, 100e-12).passed
     assert pulse(dict(values, tout=1e-9 + 109.9e-12), RISE, VDD, 100e-12).passed
 
 
-def test_pulse_that_never_reaches_its_rail_fails_and_one_without_a_minimum_is_an_error():
+def test_pulse_that_never_reaches_its_rail_fails_and_one_without_a_lowest_level_is_an_error():
     from plover.criteria import pulse
 
     assert not pulse(dict(rising(100e-12, end=0.5 * VDD)), RISE, VDD, 100e-12).passed
-    with pytest.raises(CriterionError, match="pulse minimum"):
+    with pytest.raises(CriterionError, match="no lowest level"):
         pulse(rising(100e-12), RISE, VDD, 100e-12)
 
 
 def test_judge_knows_the_latch_and_pulse_criteria():
-    assert judge("pulse", dict(rising(100e-12), pulse_min=VDD), RISE, VDD, 100e-12).passed
+    assert judge("pulse", dict(rising(100e-12), pulse_low=VDD), RISE, VDD, 100e-12).passed
     assert judge("latch", latch_values(100e-12), RISE, VDD, 100e-12).passed

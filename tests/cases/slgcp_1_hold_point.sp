@@ -37,7 +37,9 @@ destroy all
 let reference = $found
 echo "reference = $&reference"
 * A point passes when GCLK ends above 90 % of the supply, crosses half of it at most 10 % later
-* than the reference, and stays above 90 % from its first crossing of that level to the end.
+* than the reference, and has no sample below 90 % after its first rise through that level. The
+* crossing time is compared as a vector, not passed on as printed text, whose six digits can
+* place it before the last sample below the level.
 while k < 13
   let middle = (low + high) / 2
   alterparam off = $&middle
@@ -48,10 +50,10 @@ while k < 13
   if gend gt 1.08
     meas tran tg when v(gclk)=0.6 rise=last
     meas tran tup when v(gclk)=1.08 rise=1
-    meas tran lowest min v(gclk) from=$&tup to=3.6e-9
+    let dips = vecmax((v(gclk) lt 1.08) * (time gt tup))
     let delay = tg - 3e-9
     if delay le 1.1*reference
-      if lowest ge 1.08
+      if dips eq 0
         set passed = 1
       end
     end

@@ -11,8 +11,7 @@ resistive-open variants, and an OpenSTA Fmax(Vdd) study that selects a small set
 voltages. This release holds the first part of it, the nominal library of the six cells with
 NLDM and CCS models: the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, the scan
 flop with asynchronous set and reset sg13g2_sdfbbp_1, the latch sg13g2_dlhq_1 and the integrated
-clock gate sg13g2_slgcp_1. The constraint tables of sg13g2_slgcp_1 and the setup of SCE of
-sg13g2_sdfbbp_1 are not written yet.
+clock gate sg13g2_slgcp_1. The setup of SCE of sg13g2_sdfbbp_1 is not written yet.
 
 ## Set-up
 
@@ -216,7 +215,7 @@ failing end and fails at its passing end is a failed point.
 | `quiet` | the output stays within 10 % of the swing of its rail for the whole window, and the storage node (the slave node the card names: `net5` in the sg13g2_dfrbp cells, `pre_q` in sg13g2_sdfbbp_1) ends within 10 % of its rail | removal of RESET_B and SET_B |
 | `release` | both asynchronous inputs start asserted and the one released last decides the state: for non_seq_setup_rising, SET_B released first leaves Q low and the storage node at its rail; for non_seq_hold_rising, RESET_B released first leaves Q within 10 % of the high rail throughout | the non-sequential checks of SET_B against RESET_B (sg13g2_sdfbbp_1) |
 | `latch` | Q ends within 10 % of its new rail a window after GATE falls, and its 50 % crossing comes no more than 10 % later after the middle of the D ramp than in a reference probe whose D edge ends a whole window before GATE falls (the transparent delay); the reference is taken at each point's own slews, because the transparent delay follows the D slew | setup of D against a falling GATE (sg13g2_dlhq_1) |
-| `pulse` | as `edge`, and GCLK then stays above 90 % of the swing from its first crossing of that level to the end of the window, while CLK is still high; these searches bisect and take no secant step (Design review, row C9) | hold of a falling GATE or SCE (sg13g2_slgcp_1) |
+| `pulse` | as `edge`, and GCLK then does not fall back through 90 % of the swing after its first rise through it, up to the end of the window, while CLK is still high: no simulated sample after that crossing lies below 90 % (Design review, row C11); these searches bisect and take no secant step (Design review, row C9) | hold of a falling GATE or SCE (sg13g2_slgcp_1) |
 
 The `quiet` criterion also times hold of D on sg13g2_dlhq_1 (Q and `qint` keep the stored value),
 and setup of a falling enable and hold of a rising one on sg13g2_slgcp_1 (GCLK stays low and
@@ -272,7 +271,9 @@ error, and the step check below takes a quarter.
 Each constraint table has its own grid, recorded in the cell card. It starts from the kit's
 4 by 4 index values, and `make refine` halves every interval whose midpoint misses linear
 interpolation by more than 1.5 ps. The midpoints are probed on the first, middle and last line
-of the other axis.
+of the other axis. The eight tables of sg13g2_slgcp_1 were refined from the seed grids on
+2026-12-23 and passed in the fifth round, every midpoint within 1.49 ps, with 11 by 9 to 13 by
+11 points a table.
 
 ## Mapping
 
@@ -395,7 +396,7 @@ no group of ours and is timed from the kit's table.
 In the run of `make` recorded in `reports/beside_plover_typ_1p20V_25C.md`, all 35 registers of
 gcd are sg13g2_dfrbpq_1, and the minimum period is 3.1003 ns timed from our tables against
 3.0985 ns on the kit's library alone (+0.06 %); with our library read first it is 3.0985 ns,
-the kit's. On designs/sdf_cells.v, 57 SDF entries of our cells equal those of our library
+the kit's. On designs/sdf_cells.v, 65 SDF entries of our cells equal those of our library
 alone. The warnings, the same in every design's run and each printed once for each analysis
 point, are:
 
@@ -405,10 +406,9 @@ point, are:
 | 1111 | 44 | a state-dependent group of ours has no counterpart in the kit's cell, which pairs with our default group instead | none |
 | 1111 | 22 | `min_pulse_width` of the kit's cells, not written yet | plover:min_pulse_width |
 | 1111 | 2 | setup of SCE of sg13g2_sdfbbp_1, left out | plover:constraints:sdfbbp_1 |
-| 1111 | 8 | setup and hold of GATE and SCE of sg13g2_slgcp_1, left out | plover:constraints:slgcp_1 |
 
-The SDF of designs/sdf_cells.v carries 16 `WIDTH` entries and 10 timing checks of
-sg13g2_sdfbbp_1 and sg13g2_slgcp_1 from the kit's tables, for the rows above, and leaves out
+The SDF of designs/sdf_cells.v carries 16 `WIDTH` entries and 2 timing checks of
+sg13g2_sdfbbp_1 from the kit's tables, for the rows above, and leaves out
 the 22 COND entries of our state-dependent groups. The model checks that receive no entry at
 all are the non-sequential checks of sg13g2_sdfbbp_1 (`$setuphold` of SET_B against RESET_B, 8
 on designs/map_check.v and 2 on designs/sdf_cells.v): our library writes them as
@@ -437,7 +437,7 @@ sign-off configurations whole.
 
 | File | Cells | Content |
 |---|---|---|
-| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance, a default group beside every arc written under several `when` conditions; setup, hold, recovery and removal of the three sg13g2_dfrbp cells; setup and hold of D and SCD, hold of SCE, recovery and removal of RESET_B and SET_B, and the non-sequential setup and hold of SET_B against RESET_B of sg13g2_sdfbbp_1; setup and hold of D against a falling GATE of sg13g2_dlhq_1 (setup of SCE of sg13g2_sdfbbp_1 and the tables of sg13g2_slgcp_1 are not written yet, see `signoff/pending`) |
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance, a default group beside every arc written under several `when` conditions; setup, hold, recovery and removal of the three sg13g2_dfrbp cells; setup and hold of D and SCD, hold of SCE, recovery and removal of RESET_B and SET_B, and the non-sequential setup and hold of SET_B against RESET_B of sg13g2_sdfbbp_1; setup and hold of D against a falling GATE of sg13g2_dlhq_1; setup and hold of GATE and SCE against a rising CLK of sg13g2_slgcp_1 (setup of SCE of sg13g2_sdfbbp_1 is not written yet, see `signoff/pending`) |
 | `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc with its CCS vectors, pin and receiver capacitance and the setup table of a rising D), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
@@ -451,8 +451,8 @@ unchanged fingerprint leaves the working tree clean, and a change to one card ca
 cell's checks alone, `make nominal CHECK_CELLS=CELL`, which characterises every cell again (from
 the cache where it holds them) but checks only the named ones. The constraint checks run only on the
 cells whose cards keep a constraint (`CONSTRAINT_CELLS` in the Makefile, which a test holds to the
-cards), because a constraint check that compares nothing fails; sg13g2_slgcp_1 leaves every
-constraint out for now, and `signoff/pending` holds its tables. A test compares each report with
+cards), because a constraint check that compares nothing fails; every cell keeps one today. A
+test compares each report with
 the sources. The CI stage times and the bench report are timing records of one run and are not
 compared.
 
@@ -470,10 +470,10 @@ The grid is recorded in each cell card, so a rebuild uses the same points.
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 10714 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 1030 points on the three sg13g2_dfrbp cells, sg13g2_sdfbbp_1 and sg13g2_dlhq_1, worst 3.00 ps, at the bound to the sweep's 0.5 ps resolution (setup of a falling D of sg13g2_sdfbbp_1 at 0.06008 ns data and 2.3 ns clock slew; 1.50 ps on the other four cells); setup of SCE of sg13g2_sdfbbp_1 missed at 5 of its 64 points and is left out (`signoff/pending`); sg13g2_slgcp_1 has no constraint table yet | `reports/plover_typ_1p20V_25C/*/constraints.md` |
-| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 152 points on the same five cells, worst 2.00 ps (setup of a falling D and of a falling SCD of sg13g2_sdfbbp_1 at 18.6 ps data and 2.5074 ns clock slew), 0.50 ps on the other four cells | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
-| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 907 points on the same five cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
-| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +5.93 ps, hold +7.30 ps, recovery +9.12 ps, removal -5.02 ps, non-sequential setup +11.33 ps, non-sequential hold -11.07 ps; latch setup -0.90 ps, latch hold -0.17 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 1228 points on the six cells, worst 3.00 ps, at the bound to the sweep's 0.5 ps resolution (setup of a falling D of sg13g2_sdfbbp_1 at 0.06008 ns data and 2.3 ns clock slew; 1.50 ps on the other five cells); setup of SCE of sg13g2_sdfbbp_1 missed at 5 of its 64 points and is left out (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/constraints.md` |
+| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 184 points on the six cells, worst 2.00 ps (setup of a falling D and of a falling SCD of sg13g2_sdfbbp_1 at 18.6 ps data and 2.5074 ns clock slew), 1.00 ps on the other five cells | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
+| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 1079 points on the six cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +5.93 ps, hold +7.30 ps, recovery +9.12 ps, removal -5.02 ps, non-sequential setup +11.33 ps, non-sequential hold -11.07 ps; latch setup -0.90 ps, latch hold -0.17 ps; clock gate setup +8.98 ps, clock gate hold -24.32 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4913 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
 | CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 7896 points on the six cells, worst 5.30 ps (1.37 %, 0.27 of its bound) on a delay, GATE to Q of sg13g2_dlhq_1, and 1.47 ps (7.25 %, 0.74 of its bound) on a slew, the default group of RESET_B to Q of sg13g2_dfrbp_1; five default groups carry no vectors (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 2040 points on the six cells, worst 1.61 % (sg13g2_dlhq_1) | `reports/plover_typ_1p20V_25C/*/receiver.md` |
@@ -495,8 +495,9 @@ sg13g2_dlhq_1, whose D is timed against a falling GATE:
 | sg13g2_dfrbpq_1 | 0.41 ps | 0.16 ps | 0.22 ps | 0.21 ps | 0.24 ps | 0.34 ps |
 | sg13g2_dlhq_1 | 0.32 ps | 0.29 ps | 0.40 ps | 0.32 ps | none | none |
 
-On sg13g2_sdfbbp_1 the worst of its eleven tables is 0.45 ps (recovery of RESET_B), and every
-table's worst point is in `reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraint_step.md`.
+On sg13g2_sdfbbp_1 the worst of its eleven tables is 0.45 ps (recovery of RESET_B), on
+sg13g2_slgcp_1 the worst of its eight is 0.41 ps (hold of GATE and of a falling SCE), and every
+table's worst point is in `reports/plover_typ_1p20V_25C/CELL/constraint_step.md`.
 
 Against the library of c6c547d, whose probes all took a 10 ps step, 10 of the 18 tables moved by
 more than 0.5 ps at one point or more. Hold of a rising D moved the most, at slow data slews and

@@ -1,0 +1,14 @@
+# Constraints of plover_typ_1p20V_25C.lib against direct runs (step)
+
+Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_slgcp_1 --points step --report build/reports/plover_typ_1p20V_25C/sg13g2_slgcp_1/constraint_step.csv --summary reports/plover_typ_1p20V_25C/sg13g2_slgcp_1/constraint_step.md` at source fingerprint f152f760a955d0c1. Each point is a search with the table's criterion and 0.25 of the tables' time step, started around the written value and ended below 0.1 ps, at every grid point of the greatest constrained slew and of the greatest related slew. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file.
+
+| Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | Steps there, table and direct | Result |
+|---|---|---|---|---|---|---|---|
+| sg13g2_slgcp_1 | CLK-GATE hold_rising | fall | 23 | 0.41 ps | 0.51636 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-GATE hold_rising | rise | 21 | 0.41 ps | 0.51636 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-GATE setup_rising | fall | 22 | 0.31 ps | 2.5074 ns, 0.51636 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-GATE setup_rising | rise | 22 | 0.26 ps | 0.14304 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-SCE hold_rising | fall | 23 | 0.41 ps | 1.8852 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-SCE hold_rising | rise | 19 | 0.32 ps | 2.5074 ns, 0.88968 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-SCE setup_rising | fall | 21 | 0.32 ps | 0.51636 ns, 2.5074 ns | 1.994 ps, 0.4985 ps | pass |
+| sg13g2_slgcp_1 | CLK-SCE setup_rising | rise | 21 | 0.22 ps | 2.5074 ns, 0.14304 ns | 1.994 ps, 0.4985 ps | pass |
