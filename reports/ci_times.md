@@ -1,43 +1,44 @@
 # CI stage times
 
 Stage times, transients and ngspice CPU time printed by `.ci/run` on a clean clone of
-commit 5946981, run with `JOBS=2`, an empty `HOME` and an empty ngspice cache on 2026-12-22. CI passed
-in 26 min 14 s, the sum of the stages. The machine has 8 cores and nothing else of ours ran
-beside it; the CI sample took 0.51 CPU-s a transient.
+commit a901695, run with `JOBS=2`, an empty `HOME` and an empty ngspice cache on 2026-12-23. CI passed
+in 27 min 23 s, the sum of the stages. The machine has 8 cores; for its first 10 minutes the CI run
+of 4d4d052 (below) ran beside it, and nothing else of ours after that. The CI sample took 0.56
+CPU-s a transient.
 
 | Stage | Wall time | Transients | ngspice CPU-s |
 |---|---|---|---|
 | install packages (none missing) | 0 s | 0 | 0 |
-| Python environment from requirements.lock | 34 s | 0 | 0 |
-| pytest | 142 s | 234 | 70 |
-| characterise CI sample (sg13g2_dfrbp_1 with one constraint table) | 394 s | 1494 | 758 |
-| unseen-point gate | 152 s | 648 | 301 |
+| Python environment from requirements.lock | 35 s | 0 | 0 |
+| pytest | 173 s | 234 | 84 |
+| characterise CI sample (sg13g2_dfrbp_1 with one constraint table) | 437 s | 1494 | 840 |
+| unseen-point gate | 166 s | 648 | 327 |
 | CCS charge | 3 s | 0 | 0 |
-| CCS playback (transistor runs from the unseen-point gate) | 18 s | 0 | 27 |
-| constraint gate (setup of a rising D), half the tables' step | 216 s | 468 | 427 |
-| constraint grid points, half the tables' step | 57 s | 72 | 105 |
-| constraint step check, a quarter of the tables' step | 387 s | 144 | 554 |
-| receiver ramp check | 103 s | 338 | 198 |
-| OpenSTA pi-model nets | 5 s | 6 | 3 |
-| Yosys mapping (three libraries) | 3 s | 0 | 0 |
-| signoff ci | 10 s | 0 | 0 |
-| signoff nominal, six cells, with the four planted faults | 41 s | 0 | 0 |
-| kit error histograms (five largest errors simulated again) | 9 s | 14 | 7 |
+| CCS playback (transistor runs from the unseen-point gate) | 20 s | 0 | 33 |
+| constraint gate (setup of a rising D), half the tables' step | 204 s | 468 | 403 |
+| constraint grid points, half the tables' step | 55 s | 72 | 102 |
+| constraint step check, a quarter of the tables' step | 369 s | 144 | 520 |
+| receiver ramp check | 98 s | 338 | 186 |
+| OpenSTA pi-model nets | 5 s | 6 | 4 |
+| Yosys mapping (three libraries) | 4 s | 0 | 0 |
+| signoff ci | 16 s | 0 | 0 |
+| signoff nominal, six cells, with the four planted faults | 50 s | 0 | 0 |
+| kit error histograms (five largest errors simulated again) | 8 s | 12 | 5 |
 
 signoff runs ngspice on its own, so its stages count no transients here. The CCS playback stage
 reads the transistor runs of the unseen-point gate from the cache and simulates only the
 playback decks, whose CPU time is counted but which are not arc transients.
 
-Against the run of fadfc20 (below), three stages changed with the default groups and the check
-of our cells beside the kit's library. pytest holds tests/test_kit_beside.py, which runs Yosys
-and OpenSTA on three designs and no ngspice; the stage took 142 s against 154 s there with the
-same 234 transients, so its growth is smaller than the spread between the two runs. The CCS
-playback stage plays back the vectors of the new default group of RESET_B to Q (27 CPU-s
-against 25), and the histograms simulated 14 transients against 10, because a default group
-lists the side states of both levels of CLK. Every other stage counts the same transients as
-before. With 4 transients more than fadfc20, the run priced stage by stage at 0.94 CPU-s a
-characterisation transient stays at the architecture's figure of about 47 minutes; it was not
-priced again here.
+Against the run of 5946981 (below), no stage simulates more: the CI sample, its checks and the
+planted faults are those of sg13g2_dfrbp_1 as before, and the constraint tables of
+sg13g2_sdfbbp_1 and sg13g2_slgcp_1 enter CI only through the committed library that signoff
+reads. pytest took 173 s against 142 s with the same 234 transients, and gained three ngspice
+runs of a few transients on a PWL source (the pulse lines of Design review, row C11), which
+plover's tally does not count; most of the rest is the other CI run that shared the machine
+then. The kit error histograms simulated 12 transients against 14, because their five largest
+errors are other entries now. With no transient more in any stage, the run priced stage by
+stage at 0.94 CPU-s a characterisation transient stays at the architecture's figure of about
+47 minutes; it was not priced again here.
 
 ## What the finer constraint steps cost
 
@@ -53,6 +54,8 @@ understate these stages, and both figures are kept.
 
 | Run | Commit | Result | Wall time | CPU-s a transient |
 |---|---|---|---|---|
+| ours, clean clone, `JOBS=2`, empty `HOME`, up to 7 other cores busy | 4d4d052 | passed | 28 min 59 s | 0.63 |
+| ours, clean clone, `JOBS=2`, empty `HOME`, nothing else of ours running | 5946981 | passed | 26 min 14 s | 0.51 |
 | ours, clean clone, `JOBS=2`, empty `HOME`, 5 other cores busy | fadfc20 | passed | 26 min 30 s | 0.54 |
 | ours, clean clone, `JOBS=2`, empty `HOME`, 5 to 7 other cores busy | 5d6a3c6 | passed | 58 min 57 s | 1.23 |
 | review of issue 16, clean clone, `JOBS=2`, empty `HOME` | c6c547d | passed | 19 min 38 s | 0.55 |
