@@ -35,8 +35,11 @@ sg13g2_sdfbbp_1 and sg13g2_slgcp_1 enter CI only through the committed library t
 reads. pytest took 173 s against 142 s with the same 234 transients, and gained three ngspice
 runs of a few transients on a PWL source (the pulse lines of Design review, row C11), which
 plover's tally does not count; most of the rest is the other CI run that shared the machine
-then. The kit error histograms simulated 12 transients against 14, because their five largest
-errors are other entries now. With no transient more in any stage, the run priced stage by
+then. The kit error histograms simulated 12 transients here and 14 in the runs of 4d4d052 and
+0370efe, whose reference CSV and report are byte-equal to this run's. They submit the same deck
+twice where a default group and a group with a `when` share a side state (clear_clk_low of
+sg13g2_dfrbp_2), and the second copy is taken from the cache only when the first has finished
+before it starts, so the count depends on the order in which the two workers finish. With no transient more in any stage, the run priced stage by
 stage at 0.94 CPU-s a characterisation transient stays at the architecture's figure of about
 47 minutes; it was not priced again here.
 
