@@ -24,7 +24,8 @@ sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate, C12 when
 constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E7
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
-characterisation cost, row W3 from the review of the plan for the latch and the clock gate, and rows B1 to B7 from the cost work itself. Rows L1 to L6 were found when
+characterisation cost, row W3 from the review of the plan for the latch and the clock gate, rows B1 to B7 from the cost work itself and B8 from the CI runs of
+2026-12-23. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again, and L7 and L8
 when the reading of Liberty was moved onto liberty-parser. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
@@ -1049,6 +1050,18 @@ belongs to a later step and the row is still open.
        4 minutes of wall time, signoff included, with its delay grid log
        made again in 10 s, and left the other five cells' reports
        current
+   * - B8
+     - low
+     - The kit error histograms submit the same deck twice where a
+       default group and a group with a ``when`` share a side state
+       (clear_clk_low of sg13g2_dfrbp_2). The second copy is taken from
+       the cache only if the first has finished before it starts, so the
+       CI stage counted 12 transients on a901695 and 14 on 4d4d052 and
+       0370efe, with byte-equal reference CSV and report; a few transients
+       are simulated twice.
+     - None yet: one run of each distinct deck in a batch belongs in the
+       runner, whose change makes every report stale.
+     - reports/ci_times.md (the three runs)
    * - L1
      - medium
      - A Liberty file was parsed in five places, each with its own error
