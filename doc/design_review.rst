@@ -24,10 +24,11 @@ sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate, C12 when
 constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E7
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
-characterisation cost, row W3 from the review of the plan for the latch and the clock gate, rows B1 to B7 from the cost work itself and B8 from the CI runs of
-2026-12-23. Rows L1 to L6 were found when
+characterisation cost, row W3 from the review of the plan for the latch and the clock gate, rows B1 to B7 from the cost work itself, B8 from the CI runs of
+2026-12-23 and B9 from a run of ``make`` on a new machine that day. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again, and L7 and L8
-when the reading of Liberty was moved onto liberty-parser. Where a row says "not built yet", the part that covers it
+when the reading of Liberty was moved onto liberty-parser. Rows V1 to V7 come from a review of
+the plan for the supply sweep, and say how far each is built. Where a row says "not built yet", the part that covers it
 belongs to a later step and the row is still open.
 
 .. list-table::
@@ -707,22 +708,27 @@ belongs to a later step and the row is still open.
        constraint`` on 2026-12-20 the midpoints missed by up to 5.21 ps,
        and after the second round five tables still missed (worst
        2.04 ps). That run was cut off in its third round when its machine
-       was shut down, and its log went with it.
+       was shut down, and its log went with it. Refined again, the grids
+       of setup of SCE still missed the constraint gate at 5 of 64 points
+       (3.00 to 3.50 ps, and by more than the 4 ps of the sweep at two),
+       always above the direct limit: that table is the greater of two
+       probes (D and SCD unequal both ways), whose limits cross near the
+       diagonal of the grid, where the gate samples and refinement, which
+       probes no cell centre, does not.
      - Refinement was run again on 2026-12-22 and passed in its fourth
        round, every midpoint within 1.49 ps, with 154 to 418 points a
-       table, recorded in the card. On 2026-12-23 the tables were written
-       and the constraint gate run on them: eleven passed, and setup of
-       SCE missed at 5 of its 64 points (3.00 to 3.50 ps, and by more
-       than the 4 ps of the sweep at two), always above the direct limit.
-       That table is the greater of two probes (D and SCD unequal both
-       ways), whose limits cross near the diagonal of the grid, where the
-       gate samples and refinement, which probes no cell centre, does
-       not. Setup of SCE is left out with that error in its card and
-       ``signoff/pending``; the other eleven are written.
-     - ``reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraints.md``,
-       ``constraint_corners.md`` and ``constraint_step.md`` (``make
-       nominal`` of 2026-12-23); the miss of setup of SCE stays open
-       (``plover:constraints:sdfbbp_1``)
+       table, recorded in the card. The two tables of setup of SCE halve
+       every interval of those grids from 0.39192 ns up on both axes
+       (fall 27 by 21, was 16 by 14; rise 23 by 25, was 14 by 16), as the
+       card says; refinement itself still probes no cell centre (row
+       plover:constraints:refine_lines of ``signoff/pending``). All
+       twelve tables are written.
+     - ``reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraints.md``
+       (564 points, worst 3.00 ps; setup of SCE 96 points, worst
+       1.50 ps), ``constraint_corners.md`` (72 points, worst 2.00 ps) and
+       ``constraint_step.md`` (509 points, worst 0.45 ps; setup of SCE
+       0.34 ps), ``make nominal CHECK_CELLS=sg13g2_sdfbbp_1`` of
+       2026-12-23 from an empty cache
    * - A6
      - high
      - The preset arcs of sg13g2_sdfbbp_1 were written once for each level
@@ -1062,6 +1068,37 @@ belongs to a later step and the row is still open.
      - None yet: one run of each distinct deck in a batch belongs in the
        runner, whose change makes every report stale.
      - reports/ci_times.md (the three runs)
+   * - B9
+     - high
+     - ``make nominal`` from an empty cache takes far longer than the
+       plan's 20 minutes and than the 240 minutes that row R9 allows a
+       target. On 2026-12-23 the session began on a new machine with no
+       cache, and ``make nominal CHECK_CELLS=sg13g2_sdfbbp_1 JOBS=8``
+       characterised the six cells in 98.7 minutes (10,537 decks, 58,567
+       transients, 40,918 CPU-s) before any check ran. The checks of
+       sg13g2_sdfbbp_1 then took about 41,600 CPU-s: the quarter-step
+       check 20,714, the constraint gate 14,880, the corner points 3,298
+       and the unseen points 2,142 (the quarter-step check, corner points,
+       receiver and OpenSTA checks ran first in a second copy of the tree
+       beside ``make``, which then took them from the cache). The checks
+       of the other five cells were not run, since their cards did not
+       change; at the CPU-s a point of the bench report (29.5 for the
+       gate, 41.2 for the quarter-step check) their 760 gate points and
+       664 quarter-step points alone need about 50,000 CPU-s. A change to
+       any fingerprinted source makes every report stale, so on a machine
+       with no cache it calls for all of this, about 140,000 CPU-s or
+       five hours on eight cores, which does not fit a session of 300
+       minutes together with a CI run.
+     - None yet. The deck changes that the supply sweep needs (every time
+       step, window and init step times r(V)) leave every nominal deck
+       byte for byte as it is, but they change fingerprinted sources, so
+       they wait for a session whose cache holds the nominal runs, or for
+       a narrower fingerprint. ``signoff/pending`` holds the figure (row
+       plover:make:resumable).
+     - the run of ``make nominal`` above; the characterised library was
+       byte for byte the committed one apart from the new tables of row
+       A5 and the template names, and the CI sample was byte for byte the
+       committed one
    * - L1
      - medium
      - A Liberty file was parsed in five places, each with its own error
@@ -1289,10 +1326,14 @@ belongs to a later step and the row is still open.
        ends lies below and does not decide the point, as in the gate. The
        point still needs another probe's limit; a point whose every probe
        lies below (the written value too high) has no limit and fails, and
-       a probe that fails at both ends is a failure.
+       a probe that fails at both ends is a failure. The check pairs each
+       failed search with the failure that the search driver returns for
+       it by their order; since 2026-12-23 it stops where the counts
+       differ or a failure names another search's table, point or reason,
+       instead of relying on that order unchecked.
      - tests/test_scan_constraints.py (the lesser probe 30 ps below in
        both orders of the probes; every probe below; a written value
-       30 ps too low)
+       30 ps too low; failures in the wrong order or one short)
    * - E1
      - high
      - Read beside the kit's library, the CLK to Q groups of the three
@@ -1435,6 +1476,94 @@ belongs to a later step and the row is still open.
        libraries writes such a name.
      - tests/test_liberty_reader.py (strict xfail on
        tests/cases/wire_load_names.lib)
+   * - V1
+     - high
+     - A whole-cell sweep as one unit of work: sg13g2_dfrbp_1 at 5,495
+       transients a step would take about 53,000 CPU-s for twelve steps,
+       110 minutes on eight cores and 442 on two, and a session that stops
+       at 0.85 V on a new machine has lost the cache and starts again from
+       1.20 V.
+     - ``make sweep CELLS=... STEPS=...`` runs a block of steps; a step
+       whose upper neighbour is not cached starts its searches by the
+       first-wave rule; blocks are sized from the measured cost a step.
+     - not built yet
+   * - V2
+     - medium
+     - Per-step libraries are never durable, yet six cells filled by six
+       runs on different machines would have to be simulated again to
+       assemble one step.
+     - No later part reads the sweep libraries: the variant libraries and
+       the study are built from the committed r(V) and grids, and the
+       per-cell sweep reports are the committed record.
+     - not built yet
+   * - V3
+     - high
+     - Step grids recorded in the cell card change the fingerprint of
+       every committed library, since it hashes ``cells/*.toml``, so one
+       cell's sweep would make the nominal library, the CI samples and
+       every report stale.
+     - Every sweep file lies under ``cells/sweep/``, which neither the
+       fingerprint's ``cells/*.toml`` nor the card loader reads. r(V) is
+       in ``cells/sweep/steps.toml``, not in ``cells/sweep.toml`` as the
+       plan has it: that name matches ``cells/*.toml``, so the card loader
+       would read it as a cell card and the fingerprint of every report
+       that names no cell would hash it. The sweep grids go to
+       ``cells/sweep/CELL.toml``; each sweep library's own fingerprint is
+       not built yet.
+     - tests/test_libraries.py (sweep files leave the nominal fingerprint
+       unchanged, and the card loader reads no steps file); the grid
+       files and the sweep fingerprint are not built yet
+   * - V4
+     - high
+     - CI priced at 0.5 CPU-s a transient: a 0.60 V sample with every arc,
+       the variants, the defect study and more signoff corners reach about
+       58 minutes, and a monotonic test between 1.20 V and 0.60 V samples
+       sees delays nine times apart.
+     - The 0.60 V sample keeps the clock-to-Q arcs and one constraint
+       table; each stage is added with its minutes at the slowest speed; a
+       planted fault whose 0.60 V decks keep the nominal supply must fail
+       the monotonic test.
+     - not built yet
+   * - V5
+     - high
+     - r(V) measured in every sweep: a code change that moves one
+       clock-to-Q by 0.1 ps changes r(V) in its fourth digit, and with it
+       every deck's step, window and init length, every cache key and the
+       constraint bound.
+     - ``plover scale`` measures r(V) once, from the reference arc deck at
+       each step with the card's init steps ten times longer (at 0.60 V the
+       clock-to-Q of about 2.5 ns outlasts the card's 1 ns init step at
+       23.4 fF, and a deck with the card's init ended with Q unset), and
+       writes it rounded to three significant digits into
+       ``cells/sweep/steps.toml``. The run of ``plover scale`` committed
+       there gave 270.4 ps at 1.20 V and 2467.4 ps at 0.60 V (r = 9.12;
+       the plan's 280 ps and 2572 ps came from its own planning decks).
+       Decks and bounds rendered from it are not built yet.
+     - tests/test_sweep.py (r(V) measured again at 0.60 V and 0.90 V within
+       1 %, a case just past 1 % both ways, a missing, garbled, incomplete
+       or non-falling steps file)
+   * - V6
+     - low
+     - The top slew row of step V (2.51 ns times r(V)) always lies above
+       the range of step V + 50 mV, so a monotonic test that compares only
+       inside the other step's range never sees 10 of 70 points of a 7 by
+       10 table.
+     - ``plover.checks.monotonic`` compares every grid point of each step
+       with the other step both ways round: interpolated where the point
+       lies inside the other's range, and against a direct run at the
+       other step where it lies outside (the lower step's top rows and the
+       upper step's lowest). A table that only one step holds fails.
+     - tests/test_monotonic.py (off the grid in both axes and in the last
+       interval, a value equal to the other step's and one just above it,
+       the top row against a direct value, the least margin in both
+       orders); not run on sweep libraries yet
+   * - V7
+     - low
+     - A step left out for a cell that the pipeline uses leaves the study
+       without a library at that step, while Algorithm 1 assumes 13 steps.
+     - The operating set is the steps at which every pipeline cell has a
+       library; subset counts follow it.
+     - not built yet
 
 The first review found the rest of the plan sound. The chain from deck to
 NLDM table holds for sg13g2_dfrbp_1 clock-to-Q, and the CCS sign and time

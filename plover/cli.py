@@ -523,6 +523,41 @@ def command_refine(args):
     return status
 
 
+def command_scale(args):
+    from plover.sweep import (STEPS_FILE, VDDS, SweepError, disagreements, measure_delays,
+                              read_steps, reference_point, scales, steps_text)
+
+    kit = Kit(args.kit)
+    runner = Runner(kit, args.build, args.jobs)
+    vdds = VDDS if args.vdd is None else args.vdd
+    try:
+        measured = scales(measure_delays(kit, runner, vdds))
+        if args.check:
+            committed = read_steps(args.steps or STEPS_FILE)
+            found = disagreements(committed, measured)
+            for vdd, step in sorted(measured.items()):
+                print(f"{vdd:.2f} V: clock-to-Q {step.clock_to_q_ns * 1000:.1f} ps, "
+                      f"r(V) {step.scale:g}, committed {committed[vdd].scale:g}")
+            for line in found:
+                print(f"plover scale: {line}", file=sys.stderr)
+            return 1 if found else 0
+    except SweepError as error:
+        print(f"plover scale: {error}", file=sys.stderr)
+        return 1
+    missing = [vdd for vdd in VDDS if vdd not in measured]
+    if missing:
+        print(f"plover scale: a steps file needs every step; {len(missing)} were not measured",
+              file=sys.stderr)
+        return 1
+    out = Path(args.steps or STEPS_FILE)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(steps_text(measured, recorded_command(args.words), reference_point(kit)))
+    for vdd, step in sorted(measured.items()):
+        print(f"{vdd:.2f} V: clock-to-Q {step.clock_to_q_ns * 1000:.1f} ps, r(V) {step.scale:g}")
+    print(f"{out}: {len(measured)} steps written")
+    return 0
+
+
 class BenchError(Exception):
     pass
 
@@ -772,6 +807,14 @@ def main(argv=None):
     bench.add_argument("--against", help="bench report of another commit to compare with")
     bench.set_defaults(handler=command_bench)
 
+    scale = commands.add_parser("scale", help="measure the sweep's time scale r(V) and write "
+                                              "cells/sweep/steps.toml, or check it")
+    scale.add_argument("--steps", help="steps file (default cells/sweep/steps.toml)")
+    scale.add_argument("--vdd", nargs="+", type=float, help="supplies to measure (default all)")
+    scale.add_argument("--check", action="store_true",
+                       help="compare with the steps file instead of writing it; fails beyond 1 %%")
+    scale.set_defaults(handler=command_scale)
+
     timing = commands.add_parser("sta", help="OpenSTA on pi-model nets against ngspice")
     timing.add_argument("--library", required=True)
     timing.add_argument("--cells", nargs="+", required=True)
@@ -799,7 +842,7 @@ def main(argv=None):
     kit_beside.add_argument("--build", default="build")
     kit_beside.set_defaults(handler=command_beside)
 
-    for sub in (build, check, limits, receiver, currents, grid, bench, timing):
+    for sub in (build, check, limits, receiver, currents, grid, bench, timing, scale):
         sub.add_argument("--kit", default="ihp-sg13g2")
         sub.add_argument("--build", default="build")
         sub.add_argument("--jobs", type=positive_count, default=None,

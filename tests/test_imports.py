@@ -17,7 +17,7 @@ LAYERS = (
     ("plover.ccs", "plover.receiver", "plover.constraints"),
     ("plover.characterise", "plover.probes"),
     ("plover.liberty.writer", "plover.liberty.tables", "plover.provenance"),
-    ("plover.refine", "plover.checks.*", "plover.report.*"),
+    ("plover.refine", "plover.sweep", "plover.checks.*", "plover.report.*"),
     ("plover.cli", "plover.__main__"),
 )
 

@@ -138,6 +138,9 @@ def test_other_checks_have_no_non_seq_cause(cell, check):
 def test_non_seq_value_from_the_kit_has_no_cause():
     check = Check("SETUP", (Event("SET_B", "posedge"), Event("RESET_B", "posedge")))
     assert left_out_cause("sg13g2_sdfbbp_1", check, WRITTEN_NON_SEQ, "taken: ") is None
+    assert left_out_cause("sg13g2_sdfbbp_1", check, WRITTEN_NON_SEQ) is None
+    cause = left_out_cause("sg13g2_sdfbbp_1", check, WRITTEN_NON_SEQ, unwritten=True)
+    assert (cause.text, cause.pending) == (NON_SEQ_CAUSE, NON_SEQ_ROW)
 
 
 def test_left_out_parts_name_their_rows():

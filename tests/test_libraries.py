@@ -111,6 +111,20 @@ def test_fingerprint_of_every_card_is_the_writers(tmp_path):
     assert fingerprint(["a"], tmp_path) != writer.fingerprint(tmp_path)
 
 
+# Design review, row V3: the sweep's steps and grids lie under cells/sweep/, which neither the
+# fingerprint of the nominal library and its reports nor the card loader reads.
+def test_sweep_files_leave_the_nominal_fingerprint_unchanged(tmp_path):
+    scoped_sources(tmp_path)
+    before = (fingerprint(None, tmp_path), fingerprint(["a"], tmp_path))
+    (tmp_path / "cells" / "sweep").mkdir()
+    (tmp_path / "cells" / "sweep" / "steps.toml").write_text("[[step]]\nvdd = 0.6\n")
+    (tmp_path / "cells" / "sweep" / "a.toml").write_text("[grid]\n")
+    assert (fingerprint(None, tmp_path), fingerprint(["a"], tmp_path)) == before
+    # the committed steps file is no card
+    assert (ROOT / "cells" / "sweep" / "steps.toml").exists()
+    assert "steps" not in {card.cell for card in all_cards()}
+
+
 def test_fingerprint_of_a_cell_without_a_card_fails(tmp_path):
     scoped_sources(tmp_path)
     with pytest.raises(ProvenanceError, match="nokit_cell"):

@@ -181,3 +181,28 @@ def test_step_check_fails_a_probe_above_and_a_point_with_every_probe_below(card)
            for key, table in tables.items()}
     rows, failures = step_rows(scan, low, kit, ProbeRunner())
     assert failures and all("every end fails" in failure for failure in failures)
+
+
+# The quarter-step check pairs the failed searches with the failures that run_searches returns
+# for them, by their order; a failure that names another search must stop the check.
+def test_failures_pair_with_their_own_searches_or_the_check_stops():
+    from plover.checks.constraints import ConstraintCheckError, paired_failures
+
+    card = find_card("sg13g2_sdfbbp_1")
+    constraint = next(c for c in card.constraints if c.pin == "SCE"
+                      and c.timing_type == "hold_rising")
+    searches = plan_searches(card, Kit(), {(constraint, "rise"): [(0.0186, 0.0186),
+                                                                 (2.5074, 0.0186)]})
+    first, second = searches[0], searches[1]
+    first.fail("every end passes after 4 widenings (0.1000 to 0.2000 ns)")
+    second.fail("bracket on the wrong side: 0.1000 ns passes and 0.2000 ns fails")
+
+    def failure(search):
+        return Failure("deck", "key", 0, f"{search.constraint.name} {search.edge} at "
+                                          f"{search.point}: {search.failure}")
+    pairs = paired_failures([first, second], [failure(first), failure(second)])
+    assert [search for search, _ in pairs] == [first, second]
+    with pytest.raises(ConstraintCheckError, match="does not belong"):
+        paired_failures([first, second], [failure(second), failure(first)])
+    with pytest.raises(ConstraintCheckError, match="2 searches failed"):
+        paired_failures([first, second], [failure(first)])

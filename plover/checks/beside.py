@@ -283,7 +283,7 @@ def finding_cause(finding, parts):
                         "Verilog model does not have", None)
     if finding.kind != "missing":
         return None
-    return left_out_cause(finding.cell, finding.entry, parts)
+    return left_out_cause(finding.cell, finding.entry, parts, unwritten=True)
 
 
 # TABLES TAKEN
@@ -296,8 +296,12 @@ UNUSED_CAUSE = ("a state-dependent group of ours, which OpenSTA does not use whe
                 "cell is the linked one")
 
 
-def left_out_cause(cell, entry, parts, prefix=""):
-    """Cause of an SDF entry whose group is a part of ours not built or left out, or None."""
+def left_out_cause(cell, entry, parts, prefix="", unwritten=False):
+    """Cause of an SDF entry whose group is a part of ours not built or left out, or None.
+
+    unwritten marks an entry of the kit's Verilog model that OpenSTA's SDF does not hold at
+    all; only such an entry can be a non-sequential check that OpenSTA never writes. prefix
+    begins the cause's text."""
     if isinstance(entry, Check):
         if entry.kind == "WIDTH":
             return Cause(0, prefix + WIDTH_CAUSE, "plover:min_pulse_width")
@@ -305,7 +309,7 @@ def left_out_cause(cell, entry, parts, prefix=""):
         if row:
             return Cause(0, prefix + CHECK_CAUSE, row)
         pins = tuple(event.port for event in entry.events[:2])
-        if not prefix and entry.kind in ("SETUP", "HOLD") and len(pins) == 2 \
+        if unwritten and entry.kind in ("SETUP", "HOLD") and len(pins) == 2 \
                 and (cell, *pins) in parts.non_seq:
             return Cause(0, NON_SEQ_CAUSE, NON_SEQ_ROW)
         return None

@@ -247,7 +247,7 @@ def step_rows(card, tables, kit, runner, corner=NOMINAL):
     judged = judge_at(corner.vdd)
     limits = {}
     below = {}
-    for search, failure in zip(failed, found):
+    for search, failure in paired_failures(failed, found):
         key = (search.constraint, search.edge, search.point)
         if len(search.constraint.probe_names(search.edge)) > 1 and lies_below(search, judged):
             below[key] = below.get(key, 0) + 1
@@ -273,6 +273,21 @@ def step_rows(card, tables, kit, runner, corner=NOMINAL):
 # passes over the gate's whole sweep, it does not decide the point. A point needs the limit of
 # another probe, and a probe that fails at both ends, or whose search fails otherwise, is a
 # failure.
+def paired_failures(failed, found):
+    """Each failed search with the failure that run_searches returned for it. run_searches gives
+    one failure for each failed search, in the order of the searches and naming the search's
+    table, edge, point and reason; anything else is an error rather than a wrong pairing."""
+    if len(failed) != len(found):
+        raise ConstraintCheckError(f"{len(failed)} searches failed, but the search driver "
+                                   f"returned {len(found)} failures")
+    for search, failure in zip(failed, found):
+        expected = f"{search.constraint.name} {search.edge} at {search.point}: {search.failure}"
+        if failure.message != expected:
+            raise ConstraintCheckError(f"failure '{failure.message}' does not belong to the "
+                                       f"search it pairs with ({expected})")
+    return list(zip(failed, found))
+
+
 def lies_below(search, judged):
     """The search ended because both ends of its last bracket passed."""
     if not (search.failure or "").startswith("every end passes"):

@@ -11,7 +11,7 @@ resistive-open variants, and an OpenSTA Fmax(Vdd) study that selects a small set
 voltages. This release holds the first part of it, the nominal library of the six cells with
 NLDM and CCS models: the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, the scan
 flop with asynchronous set and reset sg13g2_sdfbbp_1, the latch sg13g2_dlhq_1 and the integrated
-clock gate sg13g2_slgcp_1. The setup of SCE of sg13g2_sdfbbp_1 is not written yet.
+clock gate sg13g2_slgcp_1.
 
 ## Set-up
 
@@ -56,6 +56,7 @@ parsed by liberty-parser under a thin layer of our own (below).
 | `plover beside` | reads the kit's library first and ours after it in OpenSTA on three designs, classifies every warning, writes SDF and reads it back, and compares each SDF entry of our cells with the specify block of the kit's Verilog model and, on a design of our cells alone, with the SDF of our library read alone (see Beside the kit's library) |
 | `plover refine` | adds grid points until interpolation at interval midpoints is within half the accuracy bound, and records the grid in the cell card |
 | `plover bench` | times one cell's characterisation from an empty cache, and the constraint gate and quarter-step check on its library |
+| `plover scale` | measures the supply sweep's time scale r(V), the clock-to-Q of sg13g2_dfrbp_1 at each 50 mV step from 0.60 V to 1.20 V over the same at 1.20 V, and writes it rounded to three significant digits into `cells/sweep/steps.toml`; `--check --vdd V ...` measures it again and fails beyond 1 % |
 
 A cell card (`cells/*.toml`) names the pins, the storage group, the arcs with their
 `timing_type`, `timing_sense` and `when`, and the stimulus cases. The storage group is an `ff`
@@ -193,9 +194,11 @@ refinement added one data slew to its setup table of a rising D. sg13g2_sdfbbp_1
 same receiver and constraint grids; a receiver refinement of it on 2026-12-20, whose log was lost
 with its machine, added no slew. Its constraint grids were refined on 2026-12-22 on a copy of its
 card without the lines that leave its constraints out (fourth round, every midpoint within
-1.49 ps, 154 to 418 points a table) and are recorded in the card. Eleven of its twelve tables
-pass the constraint gate and are written; setup of SCE missed it (Accuracy, below) and is left
-out.
+1.49 ps, 154 to 418 points a table) and are recorded in the card. With those grids setup of
+SCE missed the constraint gate at 5 of its 64 points (Design review, row A5): it is the greater
+of two probes whose limits cross near the diagonal of the grid, where refinement probes no cell
+centre. Its two tables now halve every interval of those grids from 0.39192 ns up on both axes
+(fall 27 by 21, rise 23 by 25, recorded in the card), and all twelve tables are written.
 
 ## Constraints
 
@@ -396,7 +399,7 @@ no group of ours and is timed from the kit's table.
 In the run of `make` recorded in `reports/beside_plover_typ_1p20V_25C.md`, all 35 registers of
 gcd are sg13g2_dfrbpq_1, and the minimum period is 3.1003 ns timed from our tables against
 3.0985 ns on the kit's library alone (+0.06 %); with our library read first it is 3.0985 ns,
-the kit's. On designs/sdf_cells.v, 65 SDF entries of our cells equal those of our library
+the kit's. On designs/sdf_cells.v, 67 SDF entries of our cells equal those of our library
 alone. The warnings, the same in every design's run and each printed once for each analysis
 point, are:
 
@@ -405,10 +408,9 @@ point, are:
 | 1110 | 24 | VDD and VSS are ports of our cells, as `pg_pin` groups, and not of the kit's | none |
 | 1111 | 44 | a state-dependent group of ours has no counterpart in the kit's cell, which pairs with our default group instead | none |
 | 1111 | 22 | `min_pulse_width` of the kit's cells, not written yet | plover:min_pulse_width |
-| 1111 | 2 | setup of SCE of sg13g2_sdfbbp_1, left out | plover:constraints:sdfbbp_1 |
 
-The SDF of designs/sdf_cells.v carries 16 `WIDTH` entries and 2 timing checks of
-sg13g2_sdfbbp_1 from the kit's tables, for the rows above, and leaves out
+The SDF of designs/sdf_cells.v carries 16 `WIDTH` entries of sg13g2_sdfbbp_1 from the kit's
+tables, for the row above, and leaves out
 the 22 COND entries of our state-dependent groups. The model checks that receive no entry at
 all are the non-sequential checks of sg13g2_sdfbbp_1 (`$setuphold` of SET_B against RESET_B, 8
 on designs/map_check.v and 2 on designs/sdf_cells.v): our library writes them as
@@ -437,7 +439,7 @@ sign-off configurations whole.
 
 | File | Cells | Content |
 |---|---|---|
-| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance, a default group beside every arc written under several `when` conditions; setup, hold, recovery and removal of the three sg13g2_dfrbp cells; setup and hold of D and SCD, hold of SCE, recovery and removal of RESET_B and SET_B, and the non-sequential setup and hold of SET_B against RESET_B of sg13g2_sdfbbp_1; setup and hold of D against a falling GATE of sg13g2_dlhq_1; setup and hold of GATE and SCE against a rising CLK of sg13g2_slgcp_1 (setup of SCE of sg13g2_sdfbbp_1 is not written yet, see `signoff/pending`) |
+| `lib/plover_typ_1p20V_25C.lib` | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | NLDM delay and transition, CCS driver vectors, pin and receiver capacitance, a default group beside every arc written under several `when` conditions; setup, hold, recovery and removal of the three sg13g2_dfrbp cells; setup and hold of D, SCD and SCE, recovery and removal of RESET_B and SET_B, and the non-sequential setup and hold of SET_B against RESET_B of sg13g2_sdfbbp_1; setup and hold of D against a falling GATE of sg13g2_dlhq_1; setup and hold of GATE and SCE against a rising CLK of sg13g2_slgcp_1 |
 | `lib/ci/plover_ci_typ_1p20V_25C.lib` | sg13g2_dfrbp_1 | the CI sample (every arc with its CCS vectors, pin and receiver capacitance and the setup table of a rising D), paired with a fresh build by `signoff`'s `rebuilt` check |
 
 Each library begins with a comment that names its generator, the command that made it and a
@@ -464,21 +466,35 @@ again in the first round of a delay refinement at the source fingerprint that it
 (worst 0.50 to 0.78 of that bound), in `reports/plover_typ_1p20V_25C/CELL/grid.txt`.
 The grid is recorded in each cell card, so a rebuild uses the same points.
 
+## Supply sweep
+
+Only the first parts of the sweep from 0.60 V to 1.20 V are built (`signoff/pending`, row
+plover:sweep). `cells/sweep/steps.toml` holds the time scale r(V) of each 50 mV step, made by
+`plover scale`: the clock-to-Q of sg13g2_dfrbp_1, CLK rise to Q rise at the kit's second slew
+and second load (96.6 ps, 23.4 fF), at V over the same at 1.20 V, rounded to three significant
+digits. In the run committed there it is 270.4 ps at 1.20 V, 517.6 ps at 0.90 V (r = 1.91) and
+2467.4 ps at 0.60 V (r = 9.12). The measurement decks lengthen the card's init steps ten times,
+because at 0.60 V the card's own init left Q unset. A test measures r(V) again at 0.60 V and
+0.90 V and fails beyond 1 % (tests/test_sweep.py). The sweep's files lie under `cells/sweep/`,
+which the fingerprint of the nominal library does not cover (Design review, row V3).
+`plover.checks.monotonic` holds the monotonic test between two steps' libraries (tests with
+made-up tables in tests/test_monotonic.py); no sweep library is built yet, so it has not run.
+
 ## Accuracy
 
 | Figure | Bound | Result | Run |
 |---|---|---|---|
 | NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 10714 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 1228 points on the six cells, worst 3.00 ps, at the bound to the sweep's 0.5 ps resolution (setup of a falling D of sg13g2_sdfbbp_1 at 0.06008 ns data and 2.3 ns clock slew; 1.50 ps on the other five cells); setup of SCE of sg13g2_sdfbbp_1 missed at 5 of its 64 points and is left out (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/constraints.md` |
-| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 184 points on the six cells, worst 2.00 ps (setup of a falling D and of a falling SCD of sg13g2_sdfbbp_1 at 18.6 ps data and 2.5074 ns clock slew), 1.00 ps on the other five cells | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
-| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 1079 points on the six cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
-| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +5.93 ps, hold +7.30 ps, recovery +9.12 ps, removal -5.02 ps, non-sequential setup +11.33 ps, non-sequential hold -11.07 ps; latch setup -0.90 ps, latch hold -0.17 ps; clock gate setup +8.98 ps, clock gate hold -24.32 ps | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 1324 points on the six cells, worst 3.00 ps, at the bound to the sweep's 0.5 ps resolution (setup of a falling D of sg13g2_sdfbbp_1 at 0.06008 ns data and 2.3 ns clock slew; 1.50 ps on the other five cells, and on setup of SCE of sg13g2_sdfbbp_1, 96 points on its halved grids) | `reports/plover_typ_1p20V_25C/*/constraints.md` |
+| Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 192 points on the six cells, worst 2.00 ps (setup of a falling D and of a falling SCD of sg13g2_sdfbbp_1 at 18.6 ps data and 2.5074 ns clock slew), 1.00 ps on the other five cells | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
+| Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 1173 points on the six cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
+| Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +7.58 ps, hold +7.30 ps, recovery +9.12 ps, removal -5.02 ps, non-sequential setup +11.33 ps, non-sequential hold -11.07 ps; latch setup -0.90 ps, latch hold -0.17 ps; clock gate setup +8.98 ps, clock gate hold -24.32 ps; the largest setup differences, up to +134.62 ps, are on setup of a falling SCE of sg13g2_sdfbbp_1, whose table is the greater of the two probes with D and SCD unequal | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4913 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
 | CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 7896 points on the six cells, worst 5.30 ps (1.37 %, 0.27 of its bound) on a delay, GATE to Q of sg13g2_dlhq_1, and 1.47 ps (7.25 %, 0.74 of its bound) on a slew, the default group of RESET_B to Q of sg13g2_dfrbp_1; five default groups carry no vectors (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 2040 points on the six cells, worst 1.61 % (sg13g2_dlhq_1) | `reports/plover_typ_1p20V_25C/*/receiver.md` |
 | OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network: CLK to Q of the flops, D to Q of sg13g2_dlhq_1 with GATE high, CLK to GCLK of sg13g2_slgcp_1 | 10 % | 72 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`), both sg13g2_dfrbp_2; sg13g2_dlhq_1 within -4.48 % and sg13g2_slgcp_1 within 1.45 % | `reports/plover_typ_1p20V_25C/*/sta.md` |
-| Our cells beside the kit's library in OpenSTA: gcd's minimum period against the kit's library alone, SDF entries against our library alone and against the kit's Verilog models | 5 %; equal; every model path and check, each warning and exception with a listed cause | gcd 3.1003 ns against 3.0985 ns (+0.06 %); 43 entries of designs/sdf_cells.v equal; no problem on the three designs | `reports/beside_plover_typ_1p20V_25C.md` |
+| Our cells beside the kit's library in OpenSTA: gcd's minimum period against the kit's library alone, SDF entries against our library alone and against the kit's Verilog models | 5 %; equal; every model path and check, each warning and exception with a listed cause | gcd 3.1003 ns against 3.0985 ns (+0.06 %); 67 entries of designs/sdf_cells.v equal; no problem on the three designs | `reports/beside_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS on the six cells | `make` at the source fingerprint named in the reports |
 
 The step check searches each point at the largest slew of either axis with a quarter of the
@@ -495,7 +511,8 @@ sg13g2_dlhq_1, whose D is timed against a falling GATE:
 | sg13g2_dfrbpq_1 | 0.41 ps | 0.16 ps | 0.22 ps | 0.21 ps | 0.24 ps | 0.34 ps |
 | sg13g2_dlhq_1 | 0.32 ps | 0.29 ps | 0.40 ps | 0.32 ps | none | none |
 
-On sg13g2_sdfbbp_1 the worst of its eleven tables is 0.45 ps (recovery of RESET_B), on
+On sg13g2_sdfbbp_1 the worst of its twelve tables is 0.45 ps (recovery of RESET_B; setup of SCE
+0.34 ps), on
 sg13g2_slgcp_1 the worst of its eight is 0.41 ps (hold of GATE and of a falling SCE), and every
 table's worst point is in `reports/plover_typ_1p20V_25C/CELL/constraint_step.md`.
 

@@ -1,6 +1,6 @@
 # Our cells beside the kit's library
 
-Made by `plover beside --library lib/plover_typ_1p20V_25C.lib --summary reports/beside_plover_typ_1p20V_25C.md` at source fingerprint c152d59f9e93d1c7. Yosys mapped each design, OpenSTA read the kit's typical library first and ours after it, wrote SDF and read it back, and every SDF entry of our cells was compared with the specify block of the kit's Verilog model. Generated file.
+Made by `plover beside --library lib/plover_typ_1p20V_25C.lib --summary reports/beside_plover_typ_1p20V_25C.md` at source fingerprint 80e2753951390367. Yosys mapped each design, OpenSTA read the kit's typical library first and ours after it, wrote SDF and read it back, and every SDF entry of our cells was compared with the specify block of the kit's Verilog model. Generated file.
 
 | Design | Mapped onto | Instances of our cells | Registers, all of our cells | Minimum period, kit alone | Minimum period, kit first and ours after | Minimum period, ours first | Problems |
 |---|---|---|---|---|---|---|---|
@@ -12,13 +12,12 @@ Made by `plover beside --library lib/plover_typ_1p20V_25C.lib --summary reports/
 
 OpenSTA links each instance to the cell of the library read first and times it from the cell of that name in the library read last. The rows compare, on the designs of our cells alone, the SDF written with the kit's library first and ours after it with the SDF of our library read alone.
 
-- sdf_cells: 65 entries equal to those of our library alone. With our library read first instead, every register links to it (5 of 5), and 65 of 65 entries equal those of the kit's library alone.
+- sdf_cells: 67 entries equal to those of our library alone. With our library read first instead, every register links to it (5 of 5), and 67 of 67 entries equal those of the kit's library alone.
 
 | Cause | Open row | gcd | map_check | sdf_cells |
 |---|---|---|---|---|
 | a state-dependent group of ours, which OpenSTA does not use where the kit's cell is the linked one | none | 0 | 0 | 22 |
 | taken from the kit's cell, because ours has no such group: min_pulse_width is not written yet | plover:min_pulse_width | 0 | 0 | 16 |
-| taken from the kit's cell, because ours has no such group: the constraint table is left out of our library | plover:constraints:sdfbbp_1 | 0 | 0 | 2 |
 
 ## OpenSTA warnings
 
@@ -29,7 +28,6 @@ OpenSTA pairs the cells of the same name in the two libraries and warns, in both
 | 1110 | VDD and VSS are pg_pin groups in our cells, which the kit's library does not write | none | 24 | 24 | 24 |
 | 1111 | a state-dependent group of ours (with a when), beside which we write the default group that the kit's cell pairs with | none | 44 | 44 | 44 |
 | 1111 | min_pulse_width is not written yet | plover:min_pulse_width | 22 | 22 | 22 |
-| 1111 | the constraint table is left out of our library | plover:constraints:sdfbbp_1 | 2 | 2 | 2 |
 
 ## SDF entries against the kit's Verilog models
 
