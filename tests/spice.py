@@ -11,10 +11,19 @@ CASES = ROOT / "tests" / "cases"
 NOMINAL_LIBRARY = ROOT / "lib" / "plover_typ_1p20V_25C.lib"
 
 
-def run_case(name, folder):
+# A case may hold @NAME@ marks, which take the values given here, so that a deck can be run at a
+# figure read from the library.
+def run_case(name, folder, **marks):
     kit = Kit()
     shutil.copyfile(kit.spiceinit, Path(folder) / ".spiceinit")
-    shutil.copyfile(CASES / name, Path(folder) / name)
+    text = (CASES / name).read_text()
+    for mark, value in marks.items():
+        if f"@{mark}@" not in text:
+            raise KeyError(f"{name} has no mark @{mark}@")
+        text = text.replace(f"@{mark}@", value)
+    if re.search(r"@\w+@", text):
+        raise KeyError(f"{name} keeps a mark with no value")
+    (Path(folder) / name).write_text(text)
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK=kit.name, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True,
                             text=True, timeout=600, stdin=subprocess.DEVNULL)

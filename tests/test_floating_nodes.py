@@ -1,0 +1,48 @@
+import pytest
+
+from plover.liberty.tables import library_tables
+from tests.spice import NOMINAL_LIBRARY, run_case
+
+# Internal nodes of sg13g2_sdfbbp_1 that float in some states keep the level their history left.
+# Each deck here is written apart from the templates and reaches the state of a card's probe or
+# case by another path.
+PUSHOUT = 1.1                      # the edge criterion: 10 % over the reference delay
+SETTLED_V = 0.12                   # within 10 % of the rail at the end of the window
+BOUND_NS = 0.003                   # setup and hold within 3 ps of a direct run
+
+
+# HOLD OF A RISING SCE AFTER A SCAN-PATH LOAD
+# After a one is shifted in with SCD high and SCE falls, the node between the pull-ups of SCD and
+# SCEb (net2) floats low. The flop must still capture D at the written hold, and must fail 3 ps
+# earlier, or the table is more than 3 ps from the limit of this history.
+def test_hold_of_a_rising_sce_after_a_scan_load(tmp_path):
+    table = library_tables(NOMINAL_LIBRARY, constraints=True)["sg13g2_sdfbbp_1"][
+        ("CLK-SCE hold_rising", "rise_constraint")]
+    written = table.lookup(0.0186, 0.0186)
+    direct = run_case("sdfbbp_1_sce_hold_scan.sp", tmp_path, written=f"{written}n",
+                      tighter=f"{written - BOUND_NS}n")
+    limit = PUSHOUT * direct["reference_delay"]
+    assert direct["reference_end"] < SETTLED_V
+    assert direct["written_end"] < SETTLED_V and direct["written_delay"] <= limit, \
+        f"hold {written * 1e3:.2f} ps: Q after {direct['written_delay'] * 1e12:.1f} ps, " \
+        f"limit {limit * 1e12:.1f} ps"
+    assert direct["tighter_end"] > SETTLED_V or direct["tighter_delay"] > limit
+
+
+# PRESET WITH CLEAR HELD, AFTER AN EARLIER PRESET
+# Starting with both asynchronous inputs asserted leaves net8 and net14 of the slave lower than a
+# start with SET_B high, and Q rises more slowly when SET_B falls again.
+@pytest.fixture(scope="module")
+def preset_history(tmp_path_factory):
+    return run_case("sdfbbp_1_preset_history.sp", tmp_path_factory.mktemp("preset_history"))
+
+
+@pytest.mark.parametrize("point, instance", [((1.5741, 0.0017), "a"), ((2.1963, 0.0031), "b")])
+@pytest.mark.parametrize("kind, figure", [("cell_rise", "delay"), ("rise_transition", "slew")])
+def test_preset_with_clear_held_after_an_earlier_preset(preset_history, point, instance, kind,
+                                                         figure):
+    tables = library_tables(NOMINAL_LIBRARY)["sg13g2_sdfbbp_1"]
+    direct = preset_history[f"{instance}_{figure}"] * 1e9
+    written = tables[("SET_B-Q@!RESET_B&CLK", kind)].lookup(*point)
+    assert abs(written - direct) <= max(0.05 * direct, 0.002), \
+        f"{kind} at {point}: table {written * 1e3:.2f} ps, direct {direct * 1e3:.2f} ps"
