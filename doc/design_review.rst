@@ -20,7 +20,7 @@ bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N3 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
-sg13g2_sdfbbp_1 was added, C8 to C11 with the latch and the clock gate, C12 when the
+sg13g2_sdfbbp_1 was added, A9 from direct runs in other input histories, C8 to C11 with the latch and the clock gate, C12 when the
 constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E7
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
@@ -798,6 +798,12 @@ belongs to a later step and the row is still open.
      - tests/test_ccs.py (the samples of that run end at 5.0589 ns with no
        current against the fall; a turn just before and just past 99 %);
        the refinement run of 2026-12-21
+   * - A9
+     - high
+     - sg13g2_sdfbbp_1 after a scan load: hold of rising SCE 10.3 ps optimistic; preset after
+       preset, clear held: Q transition 7.6 % fast.
+     - Floating-node partner probes; held presets start preset.
+     - tests/test_floating_nodes.py
    * - D4
      - low
      - A library reader names a timing group ``RELATED-PIN@WHEN`` only

@@ -165,7 +165,12 @@ names the error), and `signoff/pending` lists it. Clear and preset groups are wr
 each level of CLK, because with one group for both the slowest side state changed from CLK low
 to CLK high inside the grid and one waveform per point did not interpolate. The preset groups of
 sg13g2_sdfbbp_1 are also written once for each level of RESET_B, because its outputs move
-more slowly when preset is asserted with clear held. The default groups of the next section take
+more slowly when preset is asserted with clear held. With clear held, two nodes of its slave
+float, and the cases start with both asynchronous inputs asserted, which leaves them at the lower
+level that an earlier preset gives. In that history Q rose up to 1.73 times the accuracy bound
+more slowly at grid points than after a start with SET_B high, which in turn was slower by at most
+0.33 of the bound. Clear and preset with RESET_B released keep the history of their cards, and
+the preset-first history differed from it by at most 0.46 of the bound (Design review, row A9). The default groups of the next section take
 the slowest of those groups at each point, so on the clear arcs of the sg13g2_dfrbp cells and
 the preset arcs of sg13g2_sdfbbp_1 their vectors blend the two levels of CLK again. Five of them
 missed the playback check and carry no vectors (`signoff/pending`, row
@@ -208,7 +213,12 @@ constraint in a card names a probe (init steps that leave the cell opposite to t
 related edge must leave) and a pass criterion, one for the constraint or one for each
 constrained edge. An edge may name several probes: SCE is probed with D and SCD unequal both
 ways round, each probe is searched, and the greatest limit is written. D is probed with SCE low
-and SCD with SCE high. The passing end of every bracket is the earlier constrained edge for
+and SCD with SCE high. The scan mux of sg13g2_sdfbbp_1 has nodes between its series devices that
+float in some states and keep the level their history left, so hold of SCE and of SCD and setup
+of a rising SCD are also probed with the stored value taken in through the other data input
+(probes named `_by_scan` and `_by_d`). The partner history gave the greater limit at one of the
+five points of these tables that were compared, by up to 48 ps on hold of a rising SCE, and a
+lower one, or one within 0.04 ps, on the other tables (Design review, row A9). The passing end of every bracket is the earlier constrained edge for
 setup and recovery and the later one for hold and removal, and a bracket that passes at its
 failing end and fails at its passing end is a failed point.
 
