@@ -18,7 +18,7 @@ while the constraint tables were built, C5 and C6 when the constraint gate was
 checked against a bisection written apart from the templates, C7 when such a
 bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
-model, rows N1 to N3 with the receiver
+model, rows N1 to N4 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
 sg13g2_sdfbbp_1 was added, A9 from direct runs in other input histories, C8 to C11 with the latch and the clock gate, C12 when the
 constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E7
@@ -617,6 +617,12 @@ belongs to a later step and the row is still open.
        gives a settled value, and the drift, 2 % over 1 to 12 ns, is inside
        the 3 % receiver bound and is not modelled.
      - ``plover receiver`` (the same steps as the measurement)
+   * - N4
+     - medium
+     - Receiver states left out CLK high: RESET_B of the sg13g2_dfrbp cells 4.2 % and SCE of
+       sg13g2_sdfbbp_1 up to 7.1 % low against a ramp.
+     - Every probe and case state; sg13g2_sdfbbp_1 done.
+     - tests/test_receiver_states.py
    * - Y1
      - medium
      - Yosys 0.69 prints "Complex async reset for dff" for the set-and-reset
