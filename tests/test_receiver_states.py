@@ -16,10 +16,7 @@ from tests.spice import NOMINAL_LIBRARY
 SLEW_NS = 0.2905
 
 STATES = [
-    pytest.param("sg13g2_dfrbp_1", "RESET_B", "rise", ["D=1", "CLK=1"], id="dfrbp_1-RESET_B-removal",
-                 marks=pytest.mark.xfail(strict=True, reason="the receiver states of the card of "
-                                         "sg13g2_dfrbp_1 leave out CLK high (signoff/pending, row "
-                                         "plover:receiver:clk_high_states)")),
+    pytest.param("sg13g2_dfrbp_1", "RESET_B", "rise", ["D=1", "CLK=1"], id="dfrbp_1-RESET_B-removal"),
     pytest.param("sg13g2_sdfbbp_1", "SCE", "rise",
                  ["SET_B=1 D=1", "RESET_B=1", "CLK=1", "CLK=0 D=0 SCD=1", "CLK=1"],
                  id="sdfbbp_1-SCE-hold-rise"),

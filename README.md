@@ -189,10 +189,12 @@ mean of rise and fall, as the kit writes it for most of its pins.
 Every input also carries a pin-level `receiver_capacitance` group with
 `receiver_capacitance1_rise`, `_fall` and `receiver_capacitance2_rise`, `_fall`, indexed by input
 transition. They come from receiver decks in which the pin ramps in each state that the card's
-`[receiver]` section lists (the states of the arcs and constraint probes in which the pin
-switches). Capacitance 1 is the charge drawn from the ideal ramp between its 20 % and 50 % points
-over that voltage step, capacitance 2 the same between 50 % and 80 %, and the largest over the
-states is written. The receiver slew axis starts from the delay slews and is refined like the
+`[receiver]` section lists. These are the states of the arc cases and constraint probes in which
+the pin switches. A hold or removal probe gives its constrained pin a state before the clock and
+one after it, with CLK high, and a setup or recovery probe gives the clock a state before the
+constrained edge and one after it. Capacitance 1 is the charge drawn from the ideal ramp between
+its 20 % and 50 % points over that voltage step, capacitance 2 the same between 50 % and 80 %,
+and the largest over the states is written. The receiver slew axis starts from the delay slews and is refined like the
 other grids; the cards record 10 to 15 slews. sg13g2_dfrbp_2 started from the refined grids
 of sg13g2_dfrbp_1, whose netlist has the same topology with other device sizes, and
 refinement added one data slew to its setup table of a rising D. sg13g2_sdfbbp_1 uses the

@@ -1,6 +1,6 @@
 # Unseen points of plover_typ_1p20V_25C.lib
 
-Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.md` at source fingerprint 3c95f1a547529251. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
+Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.md` at source fingerprint c11b404f8c66d66b. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
 
 | Cell | Arc | Table | Points | Simulated before | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -42,20 +42,20 @@ Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdf
 | sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | rise_transition | 192 | 0 | 0.26 ps (0.75 %) | 1.6778 ns, 0.0014667 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q | cell_rise | 192 | 0 | 3.52 ps (1.33 %) | 0.4332 ns, 0.0019333 pF | 13.27 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q | rise_transition | 192 | 0 | 0.59 ps (1.92 %) | 1.6778 ns, 0.0014667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | cell_rise | 192 | 0 | 3.41 ps (1.27 %) | 0.4332 ns, 0.0019333 pF | 13.37 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise_transition | 192 | 0 | 0.56 ps (1.79 %) | 1.6778 ns, 0.0014667 pF | 2.00 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | cell_rise | 192 | 0 | 3.31 ps (1.22 %) | 0.4332 ns, 0.0019333 pF | 13.60 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | rise_transition | 192 | 0 | 0.59 ps (1.73 %) | 1.4704 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | cell_rise | 192 | 0 | 3.39 ps (1.27 %) | 0.4332 ns, 0.0019333 pF | 13.35 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise_transition | 192 | 0 | 0.55 ps (1.54 %) | 2.0926 ns, 0.0019333 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | cell_rise | 192 | 0 | 3.28 ps (1.21 %) | 0.4332 ns, 0.0019333 pF | 13.57 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | rise_transition | 192 | 0 | 0.69 ps (1.91 %) | 1.4704 ns, 0.0019333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | cell_rise | 192 | 0 | 3.36 ps (1.28 %) | 0.4332 ns, 0.0019333 pF | 13.16 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | rise_transition | 192 | 0 | 0.59 ps (1.92 %) | 1.6778 ns, 0.0014667 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | cell_rise | 192 | 0 | 3.52 ps (1.33 %) | 0.4332 ns, 0.0019333 pF | 13.27 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | rise_transition | 192 | 0 | 0.28 ps (0.97 %) | 2.0926 ns, 0.0033333 pF | 2.00 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N | cell_fall | 192 | 0 | 3.39 ps (1.54 %) | 0.4332 ns, 0.0019333 pF | 11.02 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N | fall_transition | 192 | 0 | 0.66 ps (1.64 %) | 0.537 ns, 0.0014667 pF | 2.01 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | cell_fall | 192 | 0 | 3.43 ps (1.54 %) | 0.4332 ns, 0.0019333 pF | 11.14 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall_transition | 192 | 0 | 1.96 ps (1.40 %) | 2.3 ns, 0.0159333 pF | 7.00 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | cell_fall | 192 | 0 | 3.40 ps (1.51 %) | 0.4332 ns, 0.0019333 pF | 11.28 ps | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall_transition | 192 | 0 | 0.56 ps (2.42 %) | 0.1482 ns, 0.0014667 pF | 2.00 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | cell_fall | 192 | 0 | 3.38 ps (1.52 %) | 0.4332 ns, 0.0019333 pF | 11.13 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall_transition | 192 | 0 | 2.64 ps (1.84 %) | 2.3 ns, 0.0159333 pF | 7.18 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | cell_fall | 192 | 0 | 3.39 ps (1.51 %) | 0.4332 ns, 0.0019333 pF | 11.26 ps | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall_transition | 192 | 0 | 0.87 ps (1.24 %) | 0.0706 ns, 0.0159333 pF | 3.53 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | cell_fall | 192 | 0 | 3.37 ps (1.54 %) | 0.4332 ns, 0.0019333 pF | 10.92 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | fall_transition | 192 | 0 | 2.33 ps (1.39 %) | 2.3 ns, 0.0476 pF | 8.41 ps | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&CLK | cell_fall | 192 | 0 | 3.39 ps (1.54 %) | 0.4332 ns, 0.0019333 pF | 11.02 ps | pass |
