@@ -21,7 +21,7 @@ models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N4 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
 sg13g2_sdfbbp_1 was added, A9 from direct runs in other input histories, C8 to C11 with the latch and the clock gate, C12 when the
-constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E7
+constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E8
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, row W3 from the review of the plan for the latch and the clock gate, rows B1 to B7 from the cost work itself, B8 from the CI runs of
@@ -1457,6 +1457,12 @@ belongs to a later step and the row is still open.
        pins, a check against CLK and another cell have none, and so has
        a value taken from the kit's cell);
        ``reports/beside_plover_typ_1p20V_25C.md``
+   * - E8
+     - medium
+     - Kit's library first, with a SPEF: ``ccs_ceff`` and ``prima`` stop with errors 1700 and
+       1720, since the kit's library has no ``voltage_map``.
+     - README says so; only ``dmp_ceff_elmore`` runs there.
+     - none; the run named in the README, section Beside the kit's library
    * - L7
      - low
      - liberty-parser, which the specification names, served only the

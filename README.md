@@ -2,9 +2,12 @@
 
 PLOVER characterises sequential cells of the IHP SG13G2 standard-cell library in ngspice 45 and
 writes Liberty models of them that OpenSTA and Yosys read. Every table comes from our own
-transistor-level runs of the kit's netlists. The kit's typical Liberty is read only for its header
-conventions (units, thresholds, slew derate, operating conditions and index values) and as the
-reference that `signoff` compares our tables with.
+transistor-level runs of the kit's schematic netlists (`sg13g2_stdcell.spice`), whose transistors
+carry the device model's pre-layout drain and source areas and perimeters and no wiring. The
+layout's extracted parasitics are not modelled, and no table was compared with an extracted cell.
+The kit's typical Liberty is read only for its header conventions (units, thresholds, slew
+derate, operating conditions and index values) and as the reference that `signoff` compares our
+tables with.
 
 The libraries feed a defect-aware timing study: per-supply libraries, Monte Carlo and
 resistive-open variants, and an OpenSTA Fmax(Vdd) study that selects a small set of supply
@@ -345,6 +348,15 @@ and on gcd the minimum period equals the kit's to the picosecond. A state-depend
 that the kit's cell lacks is not used when the kit's cell is the linked one, so the default
 groups below carry the arc.
 
+In this order the CCS calculators stop on a design with parasitics. OpenSTA looks up the supply
+of a driver that has `output_current` groups in the library of the linked cell, which is the
+kit's, and the kit's library has no `voltage_map`. With the pi-model net of `plover sta` for
+sg13g2_dfrbp_1 and the kit's library read first, `set_delay_calculator ccs_ceff` stops with
+"Error: 1700 VDD not defined in library sg13g2_stdcell_typ_1p20V_25C" and `prima` with error
+1720, and no path is reported; a copy of our library without its `output_current` groups runs
+under both. Only `dmp_ceff_elmore` on our NLDM tables runs beside the kit's library as shipped,
+and our CCS vectors are used only with our library read alone.
+
 In OpenROAD-flow-scripts the ihp-sg13g2 platform reads `ADDITIONAL_TYP_LIBS` after its own
 library, so one line in the design's `config.mk` gives the same order:
 
@@ -496,7 +508,7 @@ made-up tables in tests/test_monotonic.py); no sweep library is built yet, so it
 
 | Figure | Bound | Result | Run |
 |---|---|---|---|
-| NLDM delay and transition at points off the grid, against direct ngspice runs | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
+| NLDM delay and transition at points off the grid, against direct ngspice runs of the same schematic netlists | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
 | Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 10714 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 1324 points on the six cells, worst 3.00 ps, at the bound to the sweep's 0.5 ps resolution (setup of a falling D of sg13g2_sdfbbp_1 at 0.06008 ns data and 2.3 ns clock slew; 1.50 ps on the other five cells, and on setup of SCE of sg13g2_sdfbbp_1, 96 points on its halved grids) | `reports/plover_typ_1p20V_25C/*/constraints.md` |
 | Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 192 points on the six cells, worst 2.00 ps (setup of a falling D and of a falling SCD of sg13g2_sdfbbp_1 at 18.6 ps data and 2.5074 ns clock slew), 1.00 ps on the other five cells | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
@@ -505,7 +517,7 @@ made-up tables in tests/test_monotonic.py); no sweep library is built yet, so it
 | CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4913 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
 | CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 7896 points on the six cells, worst 5.30 ps (1.37 %, 0.27 of its bound) on a delay, GATE to Q of sg13g2_dlhq_1, and 1.47 ps (7.25 %, 0.74 of its bound) on a slew, the default group of RESET_B to Q of sg13g2_dfrbp_1; five default groups carry no vectors (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 2040 points on the six cells, worst 1.61 % (sg13g2_dlhq_1) | `reports/plover_typ_1p20V_25C/*/receiver.md` |
-| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network: CLK to Q of the flops, D to Q of sg13g2_dlhq_1 with GATE high, CLK to GCLK of sg13g2_slgcp_1 | 10 % | 72 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`), both sg13g2_dfrbp_2; sg13g2_dlhq_1 within -4.48 % and sg13g2_slgcp_1 within 1.45 % | `reports/plover_typ_1p20V_25C/*/sta.md` |
+| OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network, with our library read alone (`plover sta`): CLK to Q of the flops, D to Q of sg13g2_dlhq_1 with GATE high, CLK to GCLK of sg13g2_slgcp_1 | 10 % | 72 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`), both sg13g2_dfrbp_2; sg13g2_dlhq_1 within -4.48 % and sg13g2_slgcp_1 within 1.45 % | `reports/plover_typ_1p20V_25C/*/sta.md` |
 | Our cells beside the kit's library in OpenSTA: gcd's minimum period against the kit's library alone, SDF entries against our library alone and against the kit's Verilog models | 5 %; equal; every model path and check, each warning and exception with a listed cause | gcd 3.1003 ns against 3.0985 ns (+0.06 %); 67 entries of designs/sdf_cells.v equal; no problem on the three designs | `reports/beside_plover_typ_1p20V_25C.md` |
 | `signoff run signoff/nominal.toml` | SIGNOFF PASS | SIGNOFF PASS on the six cells | `make` at the source fingerprint named in the reports |
 
