@@ -621,8 +621,7 @@ belongs to a later step and the row is still open.
      - medium
      - Receiver states left out CLK high: RESET_B of the sg13g2_dfrbp cells 4.2 % and SCE of
        sg13g2_sdfbbp_1 up to 7.1 % low against a ramp.
-     - Every probe and case state in the cards of the sg13g2_dfrbp cells and
-       sg13g2_sdfbbp_1; sg13g2_slgcp_1 open (``signoff/pending``).
+     - Every arc case and probe state, CLK high included, in all six cards.
      - tests/test_receiver_states.py
    * - Y1
      - medium

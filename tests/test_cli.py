@@ -122,7 +122,7 @@ def test_failing_cell_leaves_committed_files_alone(capsys, tmp_path, failing_ngs
     constraint_points = sum(len(points) for points in table_points(card, Kit()).values())
     receiver_states = sum(len(states) for edges in card.receiver.values()
                           for states in edges.values())
-    assert receiver_states == 13
+    assert receiver_states == 23
     receiver_points = len(receiver_slews(card, Kit())) * receiver_states
     assert len(failures) == 7 * 10 * (1 + 1 + 4) + 3 * 3 + constraint_points + receiver_points
     assert err[-1].startswith("plover characterise: sg13g2_dfrbp_1 failed;")
