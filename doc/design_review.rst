@@ -20,7 +20,7 @@ bisection was run again with a finer time step, rows K1 to K5 while the CCS
 models were checked in OpenSTA, rows D1 to D3 with the CCS driver
 model, rows N1 to N4 with the receiver
 model, rows Y1 to Y3 with the Yosys mapping check, and rows A1 to A8, C4 and D4 while
-sg13g2_sdfbbp_1 was added, A9 from direct runs in other input histories, C8 to C11 with the latch and the clock gate, C12 when the
+sg13g2_sdfbbp_1 was added, A9 and D5 from direct runs in other input histories, C8 to C11 with the latch and the clock gate, C12 when the
 constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E8
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
@@ -806,9 +806,10 @@ belongs to a later step and the row is still open.
        the refinement run of 2026-12-21
    * - A9
      - high
-     - sg13g2_sdfbbp_1 after a scan load: hold of rising SCE 10.3 ps optimistic; preset after
-       preset, clear held: Q transition 7.6 % fast.
-     - Floating-node partner probes; held presets start preset.
+     - sg13g2_sdfbbp_1: after a scan load, SCE hold 10.3 ps optimistic; preset after preset
+       with clear held, Q transition 7.6 % fast.
+     - Partner probes on SCE and SCD; preset and clear in two histories, slowest written;
+       some probes in one (``signoff/pending``).
      - tests/test_floating_nodes.py
    * - D4
      - low
@@ -821,6 +822,12 @@ belongs to a later step and the row is still open.
        the cards and in the readers, so a lone twin keeps its name. The
        failure had become silent once default groups took the plain name.
      - tests/test_ccs.py, tests/test_liberty.py (the left-out twin)
+   * - D5
+     - medium
+     - sg13g2_sdfbbp_1 SET_B to Q under ``!RESET_B&CLK``, vectors from the slower of two
+       histories at each point: CCS playback misses by 2.18 ps (6.01 %) in slew at one point.
+     - Vectors left out (``signoff/pending``); NLDM tables kept.
+     - ``plover ccs --check playback``
    * - W1
      - high
      - Plain regula falsi on a convex pushout keeps its failing end fixed.

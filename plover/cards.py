@@ -249,6 +249,19 @@ def check_arc(entry, pins, path):
                         f"{', '.join(TIMING_SENSES)}")
 
 
+# An arc edge names one case, or a list of cases whose slowest side state is written: the same
+# levels reached by other input histories, where the cell has nodes that float.
+def arc_cases(entry, edge, path):
+    names = entry[edge]
+    if isinstance(names, str):
+        return names
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names) \
+            or len(set(names)) != len(names):
+        raise CardError(f"{path}: arc {entry['related_pin']}-{entry['pin']} {edge} needs a case "
+                        f"name or a list of distinct case names")
+    return names[0] if len(names) == 1 else tuple(names)
+
+
 def check_ports(card, kit):
     """The card's pins must be exactly the signal ports of the kit's subcircuit."""
     ports = [port for port in kit.subckt_ports(card.cell) if port not in SUPPLY_PORTS]
@@ -303,12 +316,13 @@ def build_card(data, path):
     arcs = []
     for entry in data["arc"]:
         check_arc(entry, pins, path)
-        edges = {edge: entry[edge] for edge in ("rise", "fall") if edge in entry}
+        edges = {edge: arc_cases(entry, edge, path) for edge in ("rise", "fall") if edge in entry}
         if not edges:
             raise CardError(f"{path}: arc {entry['related_pin']}-{entry['pin']} has no case")
-        for case_name in edges.values():
-            if case_name not in cases:
-                raise CardError(f"{path}: unknown case {case_name}")
+        for names in edges.values():
+            for case_name in (names,) if isinstance(names, str) else names:
+                if case_name not in cases:
+                    raise CardError(f"{path}: unknown case {case_name}")
         if ("when" in entry) != ("sdf_cond" in entry):
             raise CardError(f"{path}: arc {entry['related_pin']}-{entry['pin']} needs both "
                             f"when and sdf_cond")
@@ -491,7 +505,8 @@ def default_arc(siblings, path):
                         f"{len(kinds)} timing types or senses, so it has no default group")
     cases = {}
     for edge in ("rise", "fall"):
-        names = tuple(dict.fromkeys(arc.cases[edge] for arc in siblings if edge in arc.cases))
+        names = tuple(dict.fromkeys(name for arc in siblings if edge in arc.cases
+                                    for name in arc.case_names(edge)))
         if names:
             cases[edge] = names
     left_out = [arc.left_out for arc in siblings if arc.left_out]

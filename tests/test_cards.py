@@ -96,6 +96,36 @@ def test_broken_cards_fail(tmp_path, old, new):
         card_from(tmp_path, GOOD.replace(old, new))
 
 
+# An arc edge may name several cases, the same levels reached by other input histories.
+TWO_HISTORIES = GOOD.replace('rise = "one"', 'rise = ["one", "one_after_clear"]').replace(
+    "[capacitance]", '[case.one_after_clear]\ninit = ["D=1", "RESET_B=1 D=1"]\nedge = "CLK=rise"\n'
+    "[capacitance]")
+
+
+def test_arc_edge_takes_several_cases(tmp_path):
+    card = card_from(tmp_path, TWO_HISTORIES)
+    (arc,) = card.arcs
+    assert arc.case_names("rise") == ("one", "one_after_clear")
+    assert card.outputs_of("one_after_clear") == {"Q": "rise"}
+    assert card.side_count(arc.case_names("rise")) == 2
+    single = card_from(tmp_path, TWO_HISTORIES.replace('["one", "one_after_clear"]', '["one"]'))
+    assert single.arcs[0].case_names("rise") == ("one",)
+
+
+@pytest.mark.parametrize("new, named", [
+    ('rise = []', "list of distinct case names"),
+    ('rise = ["one", "one"]', "list of distinct case names"),
+    ('rise = ["one", 3]', "list of distinct case names"),
+    ('rise = 3', "list of distinct case names"),
+    ('rise = ["one", "two"]', "unknown case two"),
+])
+def test_broken_case_lists_fail(tmp_path, new, named):
+    text = TWO_HISTORIES.replace('rise = ["one", "one_after_clear"]', new)
+    assert text != TWO_HISTORIES
+    with pytest.raises(CardError, match=named):
+        card_from(tmp_path, text)
+
+
 RECEIVER_D = '[receiver.D]\nrise = [["", "RESET_B=1"]]\nfall = [["D=1", "RESET_B=1"]]\n'
 
 
@@ -387,11 +417,13 @@ def test_arcs_written_under_several_whens_gain_a_default_before_them():
     assert not any(arc.default for arc in card.arcs if arc.related_pin == "CLK")
     scan = find_card("sg13g2_sdfbbp_1")
     (clear,) = [arc for arc in scan.arcs if arc.default and arc.name == "RESET_B-Q"]
-    assert len(clear.case_names("fall")) == 2
-    # the card's preset defaults take the states with RESET_B released alone
+    assert clear.case_names("fall") == ("clear_clk_low", "clear_clk_low_after_preset",
+                                        "clear_clk_high", "clear_clk_high_after_preset")
+    # the card's preset defaults take the states with RESET_B released alone, in both histories
     (preset,) = [arc for arc in scan.arcs if arc.default and arc.name == "SET_B-Q"]
-    assert preset.case_names("rise") == ("preset_clk_low_reset_released",
-                                         "preset_clk_high_reset_released")
+    assert preset.case_names("rise") == (
+        "preset_clk_low_reset_released", "preset_clk_low_reset_released_after_preset",
+        "preset_clk_high_reset_released", "preset_clk_high_reset_released_after_preset")
     assert [arc.name for arc in scan.arcs if arc.default] == [
         "CLK-Q", "CLK-Q_N", "RESET_B-Q", "RESET_B-Q_N", "SET_B-Q", "SET_B-Q_N"]
 

@@ -221,6 +221,41 @@ def test_default_group_takes_the_slower_case(tmp_path, slower):
     assert default.currents["fall"][point].times[-1] != other.currents["fall"][point].times[-1]
 
 
+# An arc with a when that names one case in two input histories holds the slower history at
+# every point, and its current vector comes from that history's run. The second history of
+# clear with CLK high is made here by loading the one through a second clock pulse.
+@pytest.mark.parametrize("slower", ["clear_clk_high", "clear_clk_high_twice"])
+def test_when_group_takes_the_slower_history(tmp_path, slower):
+    from dataclasses import replace
+
+    from plover.cards import find_card, parse_levels
+    from plover.kit import Kit
+    from plover.characterise import characterise
+
+    card = find_card("sg13g2_dfrbp_1")
+    case = card.cases["clear_clk_high"]
+    twice = replace(case, name="clear_clk_high_twice", init=tuple(
+        parse_levels(step, card.inputs, "test") for step in
+        ["D=1", "RESET_B=1", "CLK=1", "CLK=0", "CLK=1"]))
+    histories = ("clear_clk_high", "clear_clk_high_twice")
+    arcs = [replace(arc, cases={edge: histories for edge in arc.cases})
+            if arc.when == "CLK" and arc.related_pin == "RESET_B" else arc for arc in card.arcs]
+    card = replace(card, cases={**card.cases, twice.name: twice}, arcs=arcs)
+    (cell,) = characterise([card], Kit(), StandInRunner(tmp_path, case_delay={slower: 5e-12}),
+                           constraints=False)
+    assert cell.ok, cell.failures
+    entries = {entry.arc.name: entry for entry in cell.arcs}
+    both = entries["RESET_B-Q@CLK"]
+    assert both.arc.case_names("fall") == histories
+    low = entries["RESET_B-Q@!CLK"]
+    slews, loads = cell.grid
+    for i, j in ((0, 0), (len(slews) - 1, len(loads) - 1)):
+        written = both.tables["cell_fall"].values[i][j]
+        assert written == pytest.approx(low.tables["cell_fall"].values[i][j] + 0.005, abs=2e-3)
+    point = (slews[0], loads[0])
+    assert both.currents["fall"][point].times[-1] != low.currents["fall"][point].times[-1]
+
+
 def test_capacitance_takes_the_largest_state_in_either_order():
     from plover.measure import pin_capacitance
 

@@ -168,16 +168,21 @@ names the error), and `signoff/pending` lists it. Clear and preset groups are wr
 each level of CLK, because with one group for both the slowest side state changed from CLK low
 to CLK high inside the grid and one waveform per point did not interpolate. The preset groups of
 sg13g2_sdfbbp_1 are also written once for each level of RESET_B, because its outputs move
-more slowly when preset is asserted with clear held. With clear held, two nodes of its slave
-float, and the cases start with both asynchronous inputs asserted, which leaves them at the lower
-level that an earlier preset gives. In that history Q rose up to 1.73 times the accuracy bound
-more slowly at grid points than after a start with SET_B high, which in turn was slower by at most
-0.33 of the bound. Clear and preset with RESET_B released keep the history of their cards, and
-the preset-first history differed from it by at most 0.46 of the bound (Design review, row A9). The default groups of the next section take
+more slowly when preset is asserted with clear held. Two nodes of its slave float in some states
+and keep the level that the history left, so an arc edge of its card names each clear and preset
+case in two histories, and the slowest side state of both is written at each point: clear after a
+one captured from a start with RESET_B low, and after a preset at the start; preset with
+RESET_B released from a start with SET_B high and from a start with every input low (the second
+history of each named `_after_preset`); preset with RESET_B held from a start with every input low, so preset first, and
+from a start with SET_B high (`_after_clear`). With clear held, Q rose up to 1.73 times the
+accuracy bound more slowly at grid points after the preset-first start (comparison runs of
+2026-12-23, Design review, row A9). The default groups of the next section take
 the slowest of those groups at each point, so on the clear arcs of the sg13g2_dfrbp cells and
 the preset arcs of sg13g2_sdfbbp_1 their vectors blend the two levels of CLK again. Five of them
 missed the playback check and carry no vectors (`signoff/pending`, row
-`plover:ccs:default_vectors`).
+`plover:ccs:default_vectors`). So does the group of SET_B to Q under `!RESET_B&CLK` of
+sg13g2_sdfbbp_1, whose vectors come at each point from the slower of its two histories; it
+missed by 2.18 ps (6.01 %) in slew at one of 192 points (row `plover:ccs:history_vectors`).
 
 Input capacitance is measured in every state that the card lists for the pin. A state is a short
 list of init steps, after which the pin ramps away from its level (96.6 ps from 20 % to 80 %) and
@@ -508,14 +513,14 @@ made-up tables in tests/test_monotonic.py); no sweep library is built yet, so it
 
 | Figure | Bound | Result | Run |
 |---|---|---|---|
-| NLDM delay and transition at points off the grid, against direct ngspice runs of the same schematic netlists | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.38 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
-| Median error against the kit's typical tables (plain netlists) | 25 % | 2.89 % (median absolute error over 10714 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
+| NLDM delay and transition at points off the grid, against direct ngspice runs of the same schematic netlists | 5 % or 2 ps, worst point | 17208 points on the six cells, met on every table, default groups included, worst 0.37 of its bound | `reports/plover_typ_1p20V_25C/*/unseen.md` |
+| Median error against the kit's typical tables (plain netlists) | 25 % | 2.88 % (median absolute error over 10714 entries of the six cells; latch and gated-clock classes 0.67 % to 2.83 %) | `reports/kit_error_plover_typ_1p20V_25C.md` |
 | Constraints at points off the grid (one and two thirds across the diagonal cells and the four corner cells of every table), direct sweep with half the tables' time step against interpolation | 3 ps | 1324 points on the six cells, worst 3.00 ps, at the bound to the sweep's 0.5 ps resolution (setup of a falling D of sg13g2_sdfbbp_1 at 0.06008 ns data and 2.3 ns clock slew; 1.50 ps on the other five cells, and on setup of SCE of sg13g2_sdfbbp_1, 96 points on its halved grids) | `reports/plover_typ_1p20V_25C/*/constraints.md` |
 | Constraints at the four corners of every table, direct sweep with half the tables' time step against the written value | 3 ps | 192 points on the six cells, worst 2.00 ps (setup of a falling D and of a falling SCD of sg13g2_sdfbbp_1 at 18.6 ps data and 2.5074 ns clock slew), 1.00 ps on the other five cells | `reports/plover_typ_1p20V_25C/*/constraint_corners.md` |
 | Constraints at every grid point of the largest data slew and of the largest clock slew, a search with a quarter of the tables' time step against the written value | 0.5 ps | 1173 points on the six cells, worst 0.47 ps (table below) | `reports/plover_typ_1p20V_25C/*/constraint_step.md` |
 | Constraints against the kit's tables, ours less the kit's (not an accuracy bound) | none | median setup +7.58 ps, hold +7.30 ps, recovery +9.12 ps, removal -5.02 ps, non-sequential setup +11.33 ps, non-sequential hold -11.07 ps; latch setup -0.90 ps, latch hold -0.17 ps; clock gate setup +8.98 ps, clock gate hold -24.32 ps; the largest setup differences, up to +134.62 ps, are on setup of a falling SCE of sg13g2_sdfbbp_1, whose table is the greater of the two probes with D and SCD unequal | `reports/kit_error_plover_typ_1p20V_25C.md` |
-| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4913 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
-| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 7896 points on the six cells, worst 5.30 ps (1.37 %, 0.27 of its bound) on a delay, GATE to Q of sg13g2_dlhq_1, and 1.47 ps (7.25 %, 0.74 of its bound) on a slew, the default group of RESET_B to Q of sg13g2_dfrbp_1; five default groups carry no vectors (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
+| CCS charge: each current vector's integral against its load capacitance times the voltage change | 3 % | 4796 vectors on the six cells, worst 0.72 % | `reports/plover_typ_1p20V_25C/*/ccs_charge.md` |
+| CCS playback: interpolated current into the load in ngspice at points off the grid, delay and slew against transistor runs | 5 % or 2 ps, worst point | 7704 points on the six cells, worst 5.30 ps (1.37 %, 0.27 of its bound) on a delay, GATE to Q of sg13g2_dlhq_1, and 1.47 ps (7.25 %, 0.74 of its bound) on a slew, the default group of RESET_B to Q of sg13g2_dfrbp_1; five default groups and the group of SET_B to Q under `!RESET_B&CLK` of sg13g2_sdfbbp_1 carry no vectors (`signoff/pending`) | `reports/plover_typ_1p20V_25C/*/ccs_playback.md` |
 | Receiver capacitance at slews off the grid, separate ramp deck against the library's tables | 3 % or 0.1 fF | 2040 points on the six cells, worst 1.61 % (sg13g2_dlhq_1) | `reports/plover_typ_1p20V_25C/*/receiver.md` |
 | OpenSTA `ccs_ceff` and `prima` far-node delay on pi-model nets against ngspice on the same network, with our library read alone (`plover sta`): CLK to Q of the flops, D to Q of sg13g2_dlhq_1 with GATE high, CLK to GCLK of sg13g2_slgcp_1 | 10 % | 72 nets, edges and calculators, worst -5.72 % (`ccs_ceff`) and -4.63 % (`prima`), both sg13g2_dfrbp_2; sg13g2_dlhq_1 within -4.48 % and sg13g2_slgcp_1 within 1.45 % | `reports/plover_typ_1p20V_25C/*/sta.md` |
 | Our cells beside the kit's library in OpenSTA: gcd's minimum period against the kit's library alone, SDF entries against our library alone and against the kit's Verilog models | 5 %; equal; every model path and check, each warning and exception with a listed cause | gcd 3.1003 ns against 3.0985 ns (+0.06 %); 67 entries of designs/sdf_cells.v equal; no problem on the three designs | `reports/beside_plover_typ_1p20V_25C.md` |

@@ -1,6 +1,6 @@
 # Yosys mapping of map_check
 
-Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint 3c0d933d2a7ee0a0. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
+Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint 1a821df2b9a415a6. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
 
 ## plover_typ_1p20V_25C.lib
 

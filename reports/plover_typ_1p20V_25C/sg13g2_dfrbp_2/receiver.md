@@ -1,6 +1,6 @@
 # Receiver capacitance of plover_typ_1p20V_25C.lib against ramp runs
 
-Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_2 --report build/reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/receiver.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/receiver.md` at source fingerprint 04b62a4c582829c6. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
+Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_2 --report build/reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/receiver.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/receiver.md` at source fingerprint 91c615e306a861e7. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
 
 | Cell | Pin | Table | Points | Worst error | At slew | Bound | Result |
 |---|---|---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_2 --report build/reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/sta.md` at source fingerprint 04b62a4c582829c6, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
+Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbp_2 --report build/reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dfrbp_2/sta.md` at source fingerprint 91c615e306a861e7, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
 
 # OpenSTA against ngspice on pi-model nets of plover_typ_1p20V_25C.lib
 

@@ -1,4 +1,4 @@
-Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbpq_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_dfrbpq_1/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dfrbpq_1/sta.md` at source fingerprint 6b0bee6f6bc28781, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
+Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dfrbpq_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_dfrbpq_1/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dfrbpq_1/sta.md` at source fingerprint f55ee2c843d6aa9a, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
 
 # OpenSTA against ngspice on pi-model nets of plover_typ_1p20V_25C.lib
 

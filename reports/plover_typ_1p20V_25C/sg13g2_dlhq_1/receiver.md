@@ -1,6 +1,6 @@
 # Receiver capacitance of plover_typ_1p20V_25C.lib against ramp runs
 
-Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dlhq_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_dlhq_1/receiver.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dlhq_1/receiver.md` at source fingerprint bd234e14338d4100. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
+Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_dlhq_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_dlhq_1/receiver.csv --summary reports/plover_typ_1p20V_25C/sg13g2_dlhq_1/receiver.md` at source fingerprint 6d554e868a4c421f. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
 
 | Cell | Pin | Table | Points | Worst error | At slew | Bound | Result |
 |---|---|---|---|---|---|---|---|

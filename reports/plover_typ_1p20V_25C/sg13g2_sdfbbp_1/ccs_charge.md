@@ -1,6 +1,6 @@
 # CCS charge check of plover_typ_1p20V_25C.lib
 
-Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check charge --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.md` at source fingerprint c11b404f8c66d66b. Each vector of the library is integrated over its time points and compared with its load capacitance times the output voltage change over the same span in the raw waveform of the transistor run. Generated file.
+Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check charge --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.md` at source fingerprint a9079368c2b23db8. Each vector of the library is integrated over its time points and compared with its load capacitance times the output voltage change over the same span in the raw waveform of the transistor run. Generated file.
 
 | Cell | Arc | Edge | Vectors | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|
@@ -16,17 +16,16 @@ Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp
 | sg13g2_sdfbbp_1 | CLK-Q_N@!SCE | rise | 117 | 0.15 % | 0.6408 ns, 0.001 pF | 3 % | pass |
 | sg13g2_sdfbbp_1 | CLK-Q_N@SCE | fall | 117 | 0.47 % | 0.6408 ns, 0.001 pF | 3 % | pass |
 | sg13g2_sdfbbp_1 | CLK-Q_N@SCE | rise | 117 | 0.16 % | 0.0186 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | RESET_B-Q | fall | 117 | 0.65 % | 0.6408 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&!CLK | fall | 117 | 0.55 % | 0.0186 ns, 0.0066 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&CLK | fall | 117 | 0.65 % | 0.6408 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | RESET_B-Q_N | rise | 117 | 0.19 % | 0.3294 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&!CLK | rise | 117 | 0.18 % | 1.8852 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | rise | 117 | 0.19 % | 0.3294 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise | 117 | 0.22 % | 0.174 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&CLK | rise | 117 | 0.23 % | 0.3294 ns, 0.001 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q | fall | 117 | 0.62 % | 0.0966 ns, 0.0024 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&!CLK | fall | 117 | 0.65 % | 0.0186 ns, 0.0024 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q@SET_B&CLK | fall | 117 | 0.62 % | 0.0966 ns, 0.0024 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N | rise | 117 | 0.18 % | 1.8852 ns, 0.001 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&!CLK | rise | 117 | 0.19 % | 1.8852 ns, 0.001 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | RESET_B-Q_N@SET_B&CLK | rise | 117 | 0.18 % | 1.8852 ns, 0.001 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q@!RESET_B&!CLK | rise | 117 | 0.21 % | 0.0966 ns, 0.001 pF | 3 % | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&!CLK | rise | 117 | 0.25 % | 0.0186 ns, 0.001 pF | 3 % | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q@RESET_B&CLK | rise | 117 | 0.23 % | 0.0186 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall | 117 | 0.40 % | 0.0186 ns, 0.001 pF | 3 % | pass |
-| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall | 117 | 0.13 % | 0.0186 ns, 0.001 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&!CLK | fall | 117 | 0.18 % | 0.0186 ns, 0.001 pF | 3 % | pass |
+| sg13g2_sdfbbp_1 | SET_B-Q_N@!RESET_B&CLK | fall | 117 | 0.12 % | 0.0966 ns, 0.001 pF | 3 % | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&!CLK | fall | 117 | 0.32 % | 0.0966 ns, 0.001 pF | 3 % | pass |
 | sg13g2_sdfbbp_1 | SET_B-Q_N@RESET_B&CLK | fall | 117 | 0.12 % | 0.0186 ns, 0.0066 pF | 3 % | pass |

@@ -1,6 +1,6 @@
 # Receiver capacitance of plover_typ_1p20V_25C.lib against ramp runs
 
-Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/receiver.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/receiver.md` at source fingerprint c11b404f8c66d66b. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
+Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/receiver.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/receiver.md` at source fingerprint a9079368c2b23db8. Each point is the largest over the card's states of the charge that a separate ramp deck draws between the input's own threshold crossings, at one third and two thirds along every slew interval, against linear interpolation of the written table. Generated file.
 
 | Cell | Pin | Table | Points | Worst error | At slew | Bound | Result |
 |---|---|---|---|---|---|---|---|
@@ -26,5 +26,5 @@ Made by `plover receiver --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_s
 | sg13g2_sdfbbp_1 | SCE | receiver_capacitance2_rise | 26 | 0.0380 fF (0.90 %) | 0.0706 ns | 0.1263 fF | pass |
 | sg13g2_sdfbbp_1 | SET_B | receiver_capacitance1_fall | 26 | 0.0110 fF (0.21 %) | 1.6778 ns | 0.1555 fF | pass |
 | sg13g2_sdfbbp_1 | SET_B | receiver_capacitance1_rise | 26 | 0.0831 fF (1.35 %) | 1.6778 ns | 0.1846 fF | pass |
-| sg13g2_sdfbbp_1 | SET_B | receiver_capacitance2_fall | 26 | 0.0483 fF (0.55 %) | 0.8482 ns | 0.2634 fF | pass |
+| sg13g2_sdfbbp_1 | SET_B | receiver_capacitance2_fall | 26 | 0.0226 fF (0.47 %) | 0.0316 ns | 0.1436 fF | pass |
 | sg13g2_sdfbbp_1 | SET_B | receiver_capacitance2_rise | 26 | 0.0629 fF (0.98 %) | 0.0706 ns | 0.1926 fF | pass |

@@ -1,6 +1,6 @@
 # Constraints of plover_typ_1p20V_25C.lib against direct runs (step)
 
-Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_slgcp_1 --points step --report build/reports/plover_typ_1p20V_25C/sg13g2_slgcp_1/constraint_step.csv --summary reports/plover_typ_1p20V_25C/sg13g2_slgcp_1/constraint_step.md` at source fingerprint cb6eb62a7cf9f947. Each point is a search with the table's criterion and 0.25 of the tables' time step, started around the written value and ended below 0.1 ps, at every grid point of the greatest constrained slew and of the greatest related slew. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file.
+Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_slgcp_1 --points step --report build/reports/plover_typ_1p20V_25C/sg13g2_slgcp_1/constraint_step.csv --summary reports/plover_typ_1p20V_25C/sg13g2_slgcp_1/constraint_step.md` at source fingerprint cf868c539d3bd64a. Each point is a search with the table's criterion and 0.25 of the tables' time step, started around the written value and ended below 0.1 ps, at every grid point of the greatest constrained slew and of the greatest related slew. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file.
 
 | Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | Steps there, table and direct | Result |
 |---|---|---|---|---|---|---|---|
