@@ -228,7 +228,10 @@ float in some states and keep the level their history left, so hold of SCE and o
 of a rising SCD are also probed with the stored value taken in through the other data input
 (probes named `_by_scan` and `_by_d`). The partner history gave the greater limit at one of the
 five points of these tables that were compared, by up to 48 ps on hold of a rising SCE, and a
-lower one, or one within 0.04 ps, on the other tables (Design review, row A9). The passing end of every bracket is the earlier constrained edge for
+lower one, or one within 0.04 ps, on the other tables (Design review, row A9). The other tables
+are probed in the card's history alone. On a copy of the card with partner probes on them too
+(`plover characterise` of 2026-12-24, branch `sdfbbp-partner-probes`, not merged) they came out
+higher by at most 0.29 ps; that library was not written (`signoff/pending`). The passing end of every bracket is the earlier constrained edge for
 setup and recovery and the later one for hold and removal, and a bracket that passes at its
 failing end and fails at its passing end is a failed point.
 
