@@ -25,7 +25,7 @@ constraint checks first ran on sg13g2_sdfbbp_1, and rows E1 to E8
 while our library was read beside the kit's in OpenSTA, E3 and E5 to E7 of them from a review of
 that change by a reviewer who had no part in it. Rows W1 and W2 come from a review of the plan for the
 characterisation cost, row W3 from the review of the plan for the latch and the clock gate, rows B1 to B7 from the cost work itself, B8 from the CI runs of
-2026-12-23 and B9 from a run of ``make`` on a new machine that day. Rows L1 to L6 were found when
+2026-12-23, B9 from a run of ``make`` on a new machine that day and B10 from the CI runs of 2026-12-24. Rows L1 to L6 were found when
 the reading of Liberty and the imports of the package were looked at again, and L7 and L8
 when the reading of Liberty was moved onto liberty-parser. Rows V1 to V7 come from a review of
 the plan for the supply sweep, and say how far each is built. Where a row says "not built yet", the part that covers it
@@ -1118,6 +1118,12 @@ belongs to a later step and the row is still open.
        byte for byte the committed one apart from the new tables of row
        A5 and the template names, and the CI sample was byte for byte the
        committed one
+   * - B10
+     - medium
+     - CI priced at 0.94 CPU-s a transient came to 50 min 3 s after the receiver states of issue
+       39 added 403 transients to the CI sample (run of 6cceb82).
+     - The CI sample's step check keeps one point (``--points slowest``): 39 min 51 s.
+     - tests/test_constraint_driver.py; ``reports/ci_times.md``
    * - L1
      - medium
      - A Liberty file was parsed in five places, each with its own error

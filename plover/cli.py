@@ -262,15 +262,17 @@ class ConstraintCheck(Check):
         self.check = check
         self.where = {"all": partial(check.unseen_points, every=True),
                       "sample": check.unseen_points, "corners": check.corner_points,
-                      "step": None}[args.points]
+                      "step": None, "slowest": None}[args.points]
         steps = (f"The tables' probes take a largest time step of {PROBE_STEP * 1e12:g} ps, "
                  f"cut in proportion to the slower input slew above {STEP_KNEE_NS:g} ns.")
-        if args.points == "step":
+        if args.points in ("step", "slowest"):
+            where = ("at every grid point of the greatest constrained slew and of the greatest "
+                     "related slew" if args.points == "step" else
+                     "at the one grid point of the greatest constrained and related slews")
             self.method = (f"Each point is a search with the table's criterion and "
                            f"{check.STEP_SHARE:g} of the tables' time step, started around the "
                            f"written value and ended below {check.STEP_RESOLUTION_NS * 1e3:g} ps, "
-                           f"at every grid point of the greatest constrained slew and of the "
-                           f"greatest related slew. {steps}")
+                           f"{where}. {steps}")
         else:
             self.method = (f"Each point is a linear sweep of offsets in "
                            f"{check.SWEEP_STEP_NS * 1e3:g} ps steps, {check.SWEEP_STEPS} each side "
@@ -296,6 +298,9 @@ class ConstraintCheck(Check):
             return [], []
         if not library.get(name):
             return [], [f"{name}: no constraint table in {self.args.library}"]
+        if self.args.points == "slowest":
+            return self.check.step_rows(card, library[name], kit, runner,
+                                        points_of=self.check.slowest_point)
         if self.where is None:
             return self.check.step_rows(card, library[name], kit, runner)
         return self.check.check_cell(card, library[name], kit, runner, self.where)
@@ -769,11 +774,13 @@ def main(argv=None):
     limits = commands.add_parser("constraints", help="constraint tables against direct sweeps")
     limits.add_argument("--library", required=True)
     limits.add_argument("--cells", nargs="+", required=True)
-    limits.add_argument("--points", choices=("all", "sample", "corners", "step"), required=True,
+    limits.add_argument("--points", choices=("all", "sample", "corners", "step", "slowest"),
+                        required=True,
                         help="off the grid in every cell (all), in the diagonal and the four "
                              "corner cells (sample), at the four grid corners (corners), or a "
                              "search with a quarter of the tables' time step at the grid points "
-                             "of the largest slew of either axis (step)")
+                             "of the largest slew of either axis (step) or at the one point of "
+                             "the largest slew of both (slowest, the CI sample)")
     limits.add_argument("--report", required=True)
     limits.add_argument("--summary", help="markdown table of the worst error per table")
     limits.add_argument("--constraints", nargs="+", metavar="TIMING_TYPE[:EDGE]",

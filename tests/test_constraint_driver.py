@@ -250,6 +250,24 @@ def test_quarter_step_check_just_past_half_a_picosecond(card, shift, passed):
         assert row.direct_step == pytest.approx(probe_step(row.constrained, row.related) / 4)
 
 
+# The CI sample's share of the step check: one search a table, at the largest slew of both
+# axes, judged by the same bound.
+@pytest.mark.parametrize("shift, passed", [(0.00039, True), (-0.00061, False)])
+def test_step_check_at_the_slowest_point_alone(card, shift, passed):
+    from plover.checks.constraints import slowest_point, step_rows
+
+    assert slowest_point([0.1, 0.2, 0.4], [0.3, 0.9]) == [(0.4, 0.9)]
+    kit = Kit()
+    tables = exact_tables(card, kit)
+    rows, failures = step_rows(card, tables, kit, ShiftedRunner(shift), points_of=slowest_point)
+    assert failures == []
+    assert len(rows) == len(tables)
+    for row in rows:
+        table = tables[(row.constraint, f"{row.edge}_constraint")]
+        assert (row.constrained, row.related) == (table.index_1[-1], table.index_2[-1])
+        assert row.passed == passed
+
+
 def test_quarter_step_check_without_a_table_fails(card):
     from plover.checks.constraints import step_rows
 

@@ -216,10 +216,16 @@ def slow_lines(index_1, index_2):
     return sorted({(index_1[-1], y) for y in index_2} | {(x, index_2[-1]) for x in index_1})
 
 
-def step_rows(card, tables, kit, runner, corner=NOMINAL):
-    """Each written limit at the largest slew of either axis of its table against a search with
-    a quarter of the tables' time step, started around the written value. Returns rows and
-    failures."""
+def slowest_point(index_1, index_2):
+    """The one grid point of a table at the largest slew of both axes, the CI sample's share of
+    the step check."""
+    return [(index_1[-1], index_2[-1])]
+
+
+def step_rows(card, tables, kit, runner, corner=NOMINAL, points_of=slow_lines):
+    """Each written limit at the grid points that points_of picks (by default those at the
+    largest slew of either axis of its table) against a search with a quarter of the tables'
+    time step, started around the written value. Returns rows and failures."""
     failures = []
     searches = []
     written = {}
@@ -232,7 +238,7 @@ def step_rows(card, tables, kit, runner, corner=NOMINAL):
                 failures.append(f"{card.cell} {constraint.name} {edge}: no table in the library")
                 continue
             table = tables[key]
-            points = slow_lines(table.index_1, table.index_2)
+            points = points_of(table.index_1, table.index_2)
             for point in points:
                 written[(constraint, edge, point)] = table.lookup(*point)
             for search in plan_searches(card, kit, {(constraint, edge): points}, corner):

@@ -465,7 +465,9 @@ Design review, row E7). No gate-level simulation was run on these SDF files.
 
 `JOBS` sets the number of ngspice workers (default: the machine's cores). `.ci/run` installs what
 it needs, runs `make test`, builds the CI sample with an empty cache and `JOBS=2`, and runs both
-sign-off configurations whole.
+sign-off configurations whole. On the CI sample the step check searches the one grid point of the
+largest slew of both axes (`plover constraints --points slowest`); `make` searches every grid
+point of the largest slew of either axis (`--points step`).
 
 ## Libraries
 

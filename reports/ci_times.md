@@ -34,9 +34,45 @@ sg13g2_dfrbp_1, whose `[receiver]` section now lists 23 states in place of 13 (i
 characterisation of the CI sample runs 140 more transients (10 states at 14 receiver slews), and
 the receiver ramp check 260 more. pytest runs 3 more. The kit error histograms simulated 20
 transients here and 14 on 3c4f837, for the cause of Design review, row B8. No stage was added.
-Priced stage by stage at 0.94 CPU-s a characterisation transient over two workers, the 403 more
-transients add about 3 minutes to the architecture's figure of about 47 minutes; no sample was
-shrunk to offset them, and the run was not priced again here.
+The price of these stages is below.
+
+## Priced at the slowest quiet speed
+
+The run of 6cceb82 (clean clone, `JOBS=2`, empty `HOME`, 2026-12-24, nothing else of ours running,
+passed in 35 min 33 s) took 0.655 CPU-s a characterisation transient (1071 CPU-s, 1634
+transients). Each stage that runs ngspice is priced at its wall time times 0.94 / 0.655 = 1.434;
+the Python environment, CCS charge, Yosys and the two signoff stages are taken as measured. The
+saving is the one that the architecture names (Continuous integration): the step check of the CI
+sample keeps one point, the grid point of the largest slew of both axes (`--points slowest`, in
+`.ci/run` since this commit). Run alone on the committed CI sample with `JOBS=2` and an empty
+cache on 2026-12-24, after the run of 6cceb82 and on the same quiet machine, it took 33 s, 5
+transients and 30 CPU-s, against 460 s, 144 transients and 653 CPU-s for the 24 points of
+`--points step` in that run.
+
+| Stage | 6cceb82, measured | Priced | With the step check at one point, priced |
+|---|---|---|---|
+| Python environment | 41 s | 41 s | 41 s |
+| pytest | 193 s | 277 s | 277 s |
+| characterise CI sample | 558 s | 800 s | 800 s |
+| unseen-point gate | 202 s | 290 s | 290 s |
+| CCS charge | 4 s | 4 s | 4 s |
+| CCS playback | 23 s | 33 s | 33 s |
+| constraint gate | 268 s | 384 s | 384 s |
+| constraint grid points | 72 s | 103 s | 103 s |
+| constraint step check | 460 s | 660 s | 47 s |
+| receiver ramp check | 204 s | 293 s | 293 s |
+| OpenSTA pi-model nets | 5 s | 7 s | 7 s |
+| Yosys mapping | 5 s | 5 s | 5 s |
+| signoff ci | 14 s | 14 s | 14 s |
+| signoff nominal | 64 s | 64 s | 64 s |
+| kit error histograms | 20 s | 29 s | 29 s |
+| total | 35 min 33 s | 50 min 3 s | 39 min 51 s |
+
+Without the saving the total stood at 50 min 3 s, over the 50 minutes that the architecture
+allows, because of the 403 transients above. With it, 39 min 51 s. The architecture planned this
+saving (-11 minutes) against the 0.60 V sample (+8 minutes) and the other additions of the sweep,
+the variants and the study (+6 minutes), from about 47 minutes; from 39 min 51 s those additions
+come to about 54 minutes, so they now need about 4 minutes of further saving.
 
 ## What the finer constraint steps cost
 
@@ -53,6 +89,7 @@ and both figures are kept.
 
 | Run | Commit | Result | Wall time | CPU-s a transient |
 |---|---|---|---|---|
+| ours, clean clone, `JOBS=2`, empty `HOME`, nothing else of ours running (priced above) | 6cceb82 | passed | 35 min 33 s | 0.66 |
 | ours, clean clone, `JOBS=2`, empty `HOME`, up to 12 other workers of ours beside it | 5bb87da | passed | 38 min 45 s | 0.65 |
 | ours, clean clone, `JOBS=2`, empty `HOME`, 3 to 4 of our workers beside it for 17 minutes | 3c4f837 | passed | 27 min 29 s | 0.57 |
 | ours, clean clone, `JOBS=2`, empty `HOME`, the CI run of 4d4d052 beside it for 10 minutes | a901695 | passed | 27 min 23 s | 0.56 |
