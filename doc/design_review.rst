@@ -1474,7 +1474,8 @@ belongs to a later step and the row is still open.
      - Kit's library first, with a SPEF: ``ccs_ceff`` and ``prima`` stop with errors 1700 and
        1720, since the kit's library has no ``voltage_map``.
      - README says so; only ``dmp_ceff_elmore`` runs there.
-     - none; the run named in the README, section Beside the kit's library
+     - OpenSTA run of 2026-12-24 on the pi-model netlist and SPEF of ``plover sta`` for
+       sg13g2_dfrbp_1, kit's library first (script not kept)
    * - L7
      - low
      - liberty-parser, which the specification names, served only the
