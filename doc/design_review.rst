@@ -808,8 +808,8 @@ belongs to a later step and the row is still open.
      - high
      - sg13g2_sdfbbp_1: after a scan load, SCE hold 10.3 ps optimistic; preset after preset
        with clear held, Q transition 7.6 % fast.
-     - Partner probes on SCE and SCD; preset and clear in two histories, slowest written;
-       some probes in one (``signoff/pending``).
+     - A partner history for every D, SCD and SCE probe, greatest limit written; preset and
+       clear cases in two histories, slowest written.
      - tests/test_floating_nodes.py
    * - D4
      - low

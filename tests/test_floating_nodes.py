@@ -1,5 +1,9 @@
+from dataclasses import replace
+
 import pytest
 
+from plover.cards import find_card
+from plover.kit import Kit
 from plover.liberty.tables import library_tables
 from tests.spice import NOMINAL_LIBRARY, run_case
 
@@ -46,3 +50,61 @@ def test_preset_with_clear_held_after_an_earlier_preset(preset_history, point, i
     written = tables[("SET_B-Q@!RESET_B&CLK", kind)].lookup(*point)
     assert abs(written - direct) <= max(0.05 * direct, 0.002), \
         f"{kind} at {point}: table {written * 1e3:.2f} ps, direct {direct * 1e3:.2f} ps"
+
+
+# PARTNER PROBES OF THE SCAN MUX
+# Every probe of D, SCD and SCE names a partner on the same edge that reaches the same input
+# levels by another history (named _by_scan or _by_d), so the written table is the greater limit
+# of both. Only the data input that SCE leaves unselected may end at another level.
+SCAN_MUX_PINS = ("D", "SCD", "SCE")
+
+
+def final_levels(card, name):
+    levels = dict.fromkeys(card.inputs, 0)
+    for step in card.probes[name].init:
+        levels.update(step)
+    return levels
+
+
+def partner_problems(card):
+    problems = []
+    for constraint in card.constraints:
+        if constraint.pin not in SCAN_MUX_PINS:
+            continue
+        for edge in constraint.probes:
+            names = constraint.probe_names(edge)
+            for name in (n for n in names if "_by_" not in n):
+                partners = [n for n in names if n.startswith(f"{name}_by_")]
+                if not partners:
+                    problems.append(f"{constraint.name} {edge}: {name} has no partner")
+                for partner in partners:
+                    base, other = final_levels(card, name), final_levels(card, partner)
+                    unselected = "SCD" if base["SCE"] == 0 else "D"
+                    moved = sorted(pin for pin in base
+                                   if base[pin] != other[pin] and pin != unselected)
+                    if moved or card.probes[name].init == card.probes[partner].init:
+                        problems.append(f"{constraint.name} {edge}: {partner} ends with "
+                                        f"{moved} moved or repeats the history of {name}")
+    return problems
+
+
+def test_every_scan_mux_probe_has_a_partner_history():
+    card = find_card("sg13g2_sdfbbp_1", kit=Kit())
+    assert partner_problems(card) == []
+
+
+def test_a_probe_without_a_partner_is_found():
+    card = find_card("sg13g2_sdfbbp_1", kit=Kit())
+    constraints = [replace(c, probes={**c.probes, "rise": "d_setup_one"})
+                   if c.name == "CLK-D setup_rising" else c for c in card.constraints]
+    assert partner_problems(replace(card, constraints=constraints)) == \
+        ["CLK-D setup_rising rise: d_setup_one has no partner"]
+
+
+def test_a_partner_that_ends_elsewhere_is_found():
+    card = find_card("sg13g2_sdfbbp_1", kit=Kit())
+    probe = card.probes["sce_hold_rise_d1_by_scan"]
+    moved = replace(probe, init=probe.init + ({"D": 0},))
+    problems = partner_problems(replace(card, probes={**card.probes, probe.name: moved}))
+    assert problems == ["CLK-SCE hold_rising rise: sce_hold_rise_d1_by_scan ends with ['D'] "
+                        "moved or repeats the history of sce_hold_rise_d1"]

@@ -132,11 +132,11 @@ def test_broken_scan_attributes_fail(tmp_path, old, new):
 
 def test_probe_lists_must_name_known_distinct_probes(tmp_path):
     with pytest.raises(CardError, match="distinct"):
-        edited(tmp_path, 'rise = ["sce_setup_rise_d1", "sce_setup_rise_d0"]',
-               'rise = ["sce_setup_rise_d1", "sce_setup_rise_d1"]')
+        edited(tmp_path, 'rise = ["sce_setup_rise_d1", "sce_setup_rise_d0",',
+               'rise = ["sce_setup_rise_d1", "sce_setup_rise_d1",')
     with pytest.raises(CardError, match="unknown probe"):
-        edited(tmp_path, 'rise = ["sce_setup_rise_d1", "sce_setup_rise_d0"]',
-               'rise = ["sce_setup_rise_d1", "sce_setup_rise_d2"]')
+        edited(tmp_path, 'rise = ["sce_setup_rise_d1", "sce_setup_rise_d0",',
+               'rise = ["sce_setup_rise_d1", "sce_setup_rise_d2",')
     with pytest.raises(CardError, match="does not suit"):
         edited(tmp_path, 'output = "Q=1"\nstorage = "pre_q=1"\n\n[probe.set_first]',
                'output = "Q=1"\n\n[probe.set_first]')

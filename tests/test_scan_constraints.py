@@ -13,10 +13,13 @@ from plover.runner import DeckResult, Failure
 from tests.standins import InlinePool
 from tests.test_constraint_driver import outcome_values
 
-# Made-up SCE limits in ns: the D-high probe leads on the rising edge, the D-low probe on the
-# falling one, so the greater is picked from each order.
+# Made-up SCE limits in ns: the first probe of the card's list leads on the rising edge and the
+# third, a partner history, on the falling one, so the greater is picked from either place. Every
+# other probe lies at least 30 ps below the leader of its edge.
 OFFSETS = {"sce_setup_rise_d1": 0.08, "sce_setup_rise_d0": 0.05,
-           "sce_setup_fall_d1": 0.04, "sce_setup_fall_d0": 0.07}
+           "sce_setup_rise_d1_by_scan": 0.04, "sce_setup_rise_d0_by_scan": 0.03,
+           "sce_setup_fall_d1": 0.04, "sce_setup_fall_d0": 0.07,
+           "sce_setup_fall_d1_by_d": 0.10, "sce_setup_fall_d0_by_d": 0.02}
 
 
 def limit(probe_name, constrained, related):
@@ -126,9 +129,9 @@ def test_a_probe_that_fails_over_its_sweep_leaves_the_point_without_a_value():
 
 
 # QUARTER-STEP CHECK OF A MULTI-PROBE EDGE
-# The written value is the greater probe's limit; the other probe's limit lies 30 ps below it on
-# the rising edge, further than every widening of its bracket reaches, so its search ends with
-# both ends passing and does not decide the point, in either order of the probes.
+# The written value is the greatest probe's limit; every other probe's limit lies 30 ps or more
+# below it, further than every widening of its bracket reaches, so its search ends with both ends
+# passing and does not decide the point, in either order of the probes.
 def greatest_tables(card, kit):
     from plover.table import Table
 

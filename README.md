@@ -224,14 +224,16 @@ related edge must leave) and a pass criterion, one for the constraint or one for
 constrained edge. An edge may name several probes: SCE is probed with D and SCD unequal both
 ways round, each probe is searched, and the greatest limit is written. D is probed with SCE low
 and SCD with SCE high. The scan mux of sg13g2_sdfbbp_1 has nodes between its series devices that
-float in some states and keep the level their history left, so hold of SCE and of SCD and setup
-of a rising SCD are also probed with the stored value taken in through the other data input
-(probes named `_by_scan` and `_by_d`). The partner history gave the greater limit at one of the
-five points of these tables that were compared, by up to 48 ps on hold of a rising SCE, and a
-lower one, or one within 0.04 ps, on the other tables (Design review, row A9). The other tables
-are probed in the card's history alone. On a copy of the card with partner probes on them too
-(`plover characterise` of 2026-12-24, branch `sdfbbp-partner-probes`, not merged) they came out
-higher by at most 0.29 ps; that library was not written (`signoff/pending`). The passing end of every bracket is the earlier constrained edge for
+float in some states and keep the level their history left, so every probe of D, SCD and SCE
+has a partner that reaches the same input levels with the stored value taken in through the
+other data input (probes named `_by_scan` and `_by_d`; the partners of the D probes raise and
+lower SCE with SCD high, and end with SCD high, which SCE low leaves unselected). Each is
+searched and the greatest limit is written. At the five points of each table that were compared
+before the partners were probed (the four corners and the middle), the partner history gave a
+limit greater by up to 48 ps on hold of a rising SCE (Design review, row A9). The partners
+of the D probes, of setup of SCE and of a falling SCD and of the d1 probe of hold of a falling
+SCE, probed last, raised those tables by at most 0.29 ps (`plover characterise` of
+2026-12-24). The passing end of every bracket is the earlier constrained edge for
 setup and recovery and the later one for hold and removal, and a bracket that passes at its
 failing end and fails at its passing end is a failed point.
 

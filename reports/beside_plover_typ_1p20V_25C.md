@@ -1,6 +1,6 @@
 # Our cells beside the kit's library
 
-Made by `plover beside --library lib/plover_typ_1p20V_25C.lib --summary reports/beside_plover_typ_1p20V_25C.md` at source fingerprint 1a821df2b9a415a6. Yosys mapped each design, OpenSTA read the kit's typical library first and ours after it, wrote SDF and read it back, and every SDF entry of our cells was compared with the specify block of the kit's Verilog model. Generated file.
+Made by `plover beside --library lib/plover_typ_1p20V_25C.lib --summary reports/beside_plover_typ_1p20V_25C.md` at source fingerprint 176658e1ba8eb7ce. Yosys mapped each design, OpenSTA read the kit's typical library first and ours after it, wrote SDF and read it back, and every SDF entry of our cells was compared with the specify block of the kit's Verilog model. Generated file.
 
 | Design | Mapped onto | Instances of our cells | Registers, all of our cells | Minimum period, kit alone | Minimum period, kit first and ours after | Minimum period, ours first | Problems |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Yosys mapping of map_check
 
-Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint 1a821df2b9a415a6. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
+Made by `plover map --libraries lib/plover_typ_1p20V_25C.lib lib/ci/plover_ci_typ_1p20V_25C.lib --summary reports/mapping_plover_typ_1p20V_25C.md` at source fingerprint 176658e1ba8eb7ce. Yosys read the design, ran `synth -noabc`, `dfflibmap` and `stat` against each library. Generated file.
 
 ## plover_typ_1p20V_25C.lib
 

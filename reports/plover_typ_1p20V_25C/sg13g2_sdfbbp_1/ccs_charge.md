@@ -1,6 +1,6 @@
 # CCS charge check of plover_typ_1p20V_25C.lib
 
-Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check charge --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.md` at source fingerprint a9079368c2b23db8. Each vector of the library is integrated over its time points and compared with its load capacitance times the output voltage change over the same span in the raw waveform of the transistor run. Generated file.
+Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check charge --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_charge.md` at source fingerprint 66e1c0bbf91fa6c4. Each vector of the library is integrated over its time points and compared with its load capacitance times the output voltage change over the same span in the raw waveform of the transistor run. Generated file.
 
 | Cell | Arc | Edge | Vectors | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|

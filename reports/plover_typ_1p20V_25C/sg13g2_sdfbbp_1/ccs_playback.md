@@ -1,6 +1,6 @@
 # CCS playback check of plover_typ_1p20V_25C.lib
 
-Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check playback --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.md` at source fingerprint a9079368c2b23db8. Each point lies one third or two thirds along an interval of both axes of the vector grid. The current at the point is rebuilt from the four neighbouring vectors by bilinear interpolation of the times at which each reaches fixed shares of the swing on its own load, driven as a PWL current into the point's load in ngspice, and its delay and slew are compared with the transistor run at the same point in the side state with the slowest delay, the state that the vectors hold. Generated file.
+Made by `plover ccs --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --check playback --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/ccs_playback.md` at source fingerprint 66e1c0bbf91fa6c4. Each point lies one third or two thirds along an interval of both axes of the vector grid. The current at the point is rebuilt from the four neighbouring vectors by bilinear interpolation of the times at which each reaches fixed shares of the swing on its own load, driven as a PWL current into the point's load in ngspice, and its delay and slew are compared with the transistor run at the same point in the side state with the slowest delay, the state that the vectors hold. Generated file.
 
 | Cell | Arc | Edge | Points | Worst error | Figure | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|

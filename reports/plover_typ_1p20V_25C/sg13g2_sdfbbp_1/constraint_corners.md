@@ -1,6 +1,6 @@
 # Constraints of plover_typ_1p20V_25C.lib against direct runs (corners)
 
-Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --points corners --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraint_corners.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraint_corners.md` at source fingerprint a9079368c2b23db8. Each point is a linear sweep of offsets in 0.5 ps steps, 8 each side of the interpolated table value, with the criterion that the table was searched with and 0.5 of the tables' time step. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file.
+Made by `plover constraints --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --points corners --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraint_corners.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/constraint_corners.md` at source fingerprint 66e1c0bbf91fa6c4. Each point is a linear sweep of offsets in 0.5 ps steps, 8 each side of the interpolated table value, with the criterion that the table was searched with and 0.5 of the tables' time step. The tables' probes take a largest time step of 10 ps, cut in proportion to the slower input slew above 0.5 ns. Generated file.
 
 | Cell | Constraint | Edge | Points | Worst error | At constrained, related slew | Steps there, table and direct | Result |
 |---|---|---|---|---|---|---|---|

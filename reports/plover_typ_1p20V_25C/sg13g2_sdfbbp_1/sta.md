@@ -1,4 +1,4 @@
-Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.md` at source fingerprint a9079368c2b23db8, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
+Made by `plover sta --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/sta.md` at source fingerprint 66e1c0bbf91fa6c4, with the OpenSTA delay calculators dmp_ceff_elmore, ccs_ceff, prima. plover_typ_1p20V_25C.lib carries output_current vectors, which OpenSTA uses on this net because it has parasitics. Generated file.
 
 # OpenSTA against ngspice on pi-model nets of plover_typ_1p20V_25C.lib
 

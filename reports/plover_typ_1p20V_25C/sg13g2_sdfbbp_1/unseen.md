@@ -1,6 +1,6 @@
 # Unseen points of plover_typ_1p20V_25C.lib
 
-Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.md` at source fingerprint a9079368c2b23db8. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
+Made by `plover unseen --library lib/plover_typ_1p20V_25C.lib --cells sg13g2_sdfbbp_1 --report build/reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.csv --summary reports/plover_typ_1p20V_25C/sg13g2_sdfbbp_1/unseen.md` at source fingerprint 66e1c0bbf91fa6c4. Each point is a direct ngspice run against bilinear interpolation of the written table, at one third and two thirds along every interval of both axes. Simulated before counts the points that characterisation or grid refinement also runs on this grid. Generated file.
 
 | Cell | Arc | Table | Points | Simulated before | Worst error | At slew, load | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
