@@ -810,7 +810,8 @@ belongs to a later step and the row is still open.
        with clear held, Q transition 7.6 % fast.
      - A partner history for every D, SCD and SCE probe, greatest limit written; preset and
        clear cases in two histories, slowest written.
-     - tests/test_floating_nodes.py
+     - tests/test_floating_nodes.py; the gate, corner and step checks of sg13g2_sdfbbp_1 of
+       2026-12-24 (``plover constraints``)
    * - D4
      - low
      - A library reader names a timing group ``RELATED-PIN@WHEN`` only

@@ -260,12 +260,16 @@ class ConstraintCheck(Check):
 
         super().__init__(args)
         self.check = check
+        # A sweep around the written value at off-grid or corner points, or a search with a finer
+        # time step at the grid points that step_points picks.
         self.where = {"all": partial(check.unseen_points, every=True),
-                      "sample": check.unseen_points, "corners": check.corner_points,
-                      "step": None, "slowest": None}[args.points]
+                      "sample": check.unseen_points,
+                      "corners": check.corner_points}.get(args.points)
+        self.step_points = {"step": check.slow_lines,
+                            "slowest": check.slowest_point}.get(args.points)
         steps = (f"The tables' probes take a largest time step of {PROBE_STEP * 1e12:g} ps, "
                  f"cut in proportion to the slower input slew above {STEP_KNEE_NS:g} ns.")
-        if args.points in ("step", "slowest"):
+        if self.step_points is not None:
             where = ("at every grid point of the greatest constrained slew and of the greatest "
                      "related slew" if args.points == "step" else
                      "at the one grid point of the greatest constrained and related slews")
@@ -298,11 +302,9 @@ class ConstraintCheck(Check):
             return [], []
         if not library.get(name):
             return [], [f"{name}: no constraint table in {self.args.library}"]
-        if self.args.points == "slowest":
+        if self.step_points is not None:
             return self.check.step_rows(card, library[name], kit, runner,
-                                        points_of=self.check.slowest_point)
-        if self.where is None:
-            return self.check.step_rows(card, library[name], kit, runner)
+                                        points_of=self.step_points)
         return self.check.check_cell(card, library[name], kit, runner, self.where)
 
     def write_report(self, path, rows):

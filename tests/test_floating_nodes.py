@@ -6,6 +6,7 @@ from plover.cards import find_card
 from plover.kit import Kit
 from plover.liberty.tables import library_tables
 from tests.spice import NOMINAL_LIBRARY, run_case
+from tests.test_receiver_states import levels
 
 # Internal nodes of sg13g2_sdfbbp_1 that float in some states keep the level their history left.
 # Each deck here is written apart from the templates and reaches the state of a card's probe or
@@ -59,13 +60,6 @@ def test_preset_with_clear_held_after_an_earlier_preset(preset_history, point, i
 SCAN_MUX_PINS = ("D", "SCD", "SCE")
 
 
-def final_levels(card, name):
-    levels = dict.fromkeys(card.inputs, 0)
-    for step in card.probes[name].init:
-        levels.update(step)
-    return levels
-
-
 def partner_problems(card):
     problems = []
     for constraint in card.constraints:
@@ -78,7 +72,8 @@ def partner_problems(card):
                 if not partners:
                     problems.append(f"{constraint.name} {edge}: {name} has no partner")
                 for partner in partners:
-                    base, other = final_levels(card, name), final_levels(card, partner)
+                    base = levels(card, card.probes[name].init)
+                    other = levels(card, card.probes[partner].init)
                     unselected = "SCD" if base["SCE"] == 0 else "D"
                     moved = sorted(pin for pin in base
                                    if base[pin] != other[pin] and pin != unselected)
