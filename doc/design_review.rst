@@ -825,10 +825,10 @@ belongs to a later step and the row is still open.
      - tests/test_ccs.py, tests/test_liberty.py (the left-out twin)
    * - D5
      - medium
-     - sg13g2_sdfbbp_1 SET_B to Q under ``!RESET_B&CLK``, vectors from the slower of two
-       histories at each point: CCS playback misses by 2.18 ps (6.01 %) in slew at one point.
+     - sg13g2_sdfbbp_1 SET_B to Q, ``!RESET_B&CLK``: its histories' delays cross at 1.263 ns,
+       slews 2.5 to 9.6 % apart; playback missed by 2.18 ps (6.01 %) in slew.
      - Vectors left out (``signoff/pending``); NLDM tables kept.
-     - ``plover ccs --check playback``
+     - ``plover ccs --check playback``; tests/test_floating_nodes.py (strict xfail)
    * - W1
      - high
      - Plain regula falsi on a convex pushout keeps its failing end fixed.

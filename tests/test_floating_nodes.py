@@ -1,10 +1,17 @@
+import io
 from dataclasses import replace
 
 import pytest
 
 from plover.cards import find_card
+from plover.checks.ccs import (LEAD_NS, LEVELS, crossing_times, interpolate_times,
+                               library_vectors, playback_deck, playback_figures,
+                               rebuild_current)
+from plover.deck import NOMINAL, kit_levels
 from plover.kit import Kit
 from plover.liberty.tables import library_tables
+from plover.probes import allowed
+from plover.runner import Runner
 from tests.spice import NOMINAL_LIBRARY, run_case
 from tests.test_receiver_states import levels
 
@@ -51,6 +58,64 @@ def test_preset_with_clear_held_after_an_earlier_preset(preset_history, point, i
     written = tables[("SET_B-Q@!RESET_B&CLK", kind)].lookup(*point)
     assert abs(written - direct) <= max(0.05 * direct, 0.002), \
         f"{kind} at {point}: table {written * 1e3:.2f} ps, direct {direct * 1e3:.2f} ps"
+
+
+# CURRENT VECTORS OF PRESET WITH CLEAR HELD
+# The group of SET_B to Q under !RESET_B&CLK holds at each point the slower of the card's two
+# histories, preset first and cleared first. Its vectors, interpolated to a point off the grid,
+# must play back the run of the history with the slower delay at that point, within the accuracy
+# bound of unseen points in delay and in slew. There the case deck's two histories give Q slews
+# 2.39 ps apart (35.81 ps and 33.42 ps), more than the 2 ps bound.
+VECTOR_POINT = (1.4704, 0.0019333)
+VECTOR_HISTORIES = ("p", "c")
+
+
+@pytest.fixture(scope="module")
+def preset_vector_runs(tmp_path_factory):
+    return run_case("sdfbbp_1_preset_vectors.sp", tmp_path_factory.mktemp("preset_vectors"))
+
+
+def preset_vector_problems(library, runs, folder):
+    units, found = library_vectors(library)
+    vectors = found.get("sg13g2_sdfbbp_1", {}).get(("SET_B-Q@!RESET_B&CLK", "rise"))
+    if not vectors:
+        return ["SET_B-Q@!RESET_B&CLK carries no output_current_rise"]
+    slowest = max(VECTOR_HISTORIES, key=lambda name: runs[f"{name}_delay"])
+    direct = {"delay": runs[f"{slowest}_delay"] * 1e9, "slew": runs[f"{slowest}_slew"] * 1e9}
+
+    kit = Kit()
+    trip = kit_levels(kit.header())
+    slew, load = VECTOR_POINT
+    grid = {point: crossing_times(vector, "rise", NOMINAL.vdd, units)
+            for point, vector in vectors.items()}
+    times = interpolate_times(grid, slew, load) * units.time
+    origin = LEAD_NS * 1e-9 - times[0]
+    farads = load * units.capacitance
+    source = rebuild_current(times + origin, LEVELS, farads, NOMINAL.vdd, "rise")
+    deck = playback_deck("playback of SET_B-Q@!RESET_B&CLK", [(source, farads, "rise")],
+                         NOMINAL.vdd, (trip.delay, trip.lower, trip.upper))
+    (result,) = Runner(kit, folder, jobs=1, progress=io.StringIO()).run([deck])
+    if not result.ok:
+        return [f"playback deck: {failure.message}" for failure in result.failures]
+    delay, slew_time = playback_figures(result.values[0], "rise", trip.derate)
+    played = {"delay": (delay - origin) * 1e9, "slew": slew_time * 1e9}
+    return [f"{figure} at {VECTOR_POINT}: playback {played[figure] * 1e3:.2f} ps, {slowest} run "
+            f"{direct[figure] * 1e3:.2f} ps"
+            for figure in ("delay", "slew")
+            if abs(played[figure] - direct[figure]) > allowed(direct[figure])]
+
+
+@pytest.mark.xfail(strict=True, reason="the group carries no vectors: they missed the playback "
+                   "check (signoff/pending, row plover:ccs:history_vectors; Design review, row D5)")
+def test_preset_with_clear_held_vectors_play_back_the_slower_history(preset_vector_runs,
+                                                                    tmp_path):
+    assert preset_vector_problems(NOMINAL_LIBRARY, preset_vector_runs, tmp_path) == []
+
+
+def test_the_histories_of_the_vector_point_differ_in_slew_by_more_than_the_bound(
+        preset_vector_runs):
+    slews = [preset_vector_runs[f"{name}_slew"] * 1e9 for name in VECTOR_HISTORIES]
+    assert max(slews) - min(slews) > allowed(max(slews))
 
 
 # PARTNER PROBES OF THE SCAN MUX
